@@ -1,0 +1,41 @@
+"""Staircase bench: trim search, then codes 0 to 31 through the logic, each held one 45 MHz period."""
+
+import macro
+from gaydpa import measure
+
+CODES = list(range(32))
+CYCLES = 10
+BACKOFF_DB = 6.0
+
+
+def bench():
+    picked, _, _ = macro.trim_search()
+    supplies = macro.conditions(nominal=False)
+
+    # two more periods so that code 31 reaches the cells and holds a whole window
+    held = CODES + [CODES[-1]] * 2
+    stop = macro.edge_time(len(held)) + 1e-9
+    lines = macro.preamble(f"codes at trim {picked}") + macro.core(picked) + macro.logic(held)
+    vectors = macro.simulate("codes", lines + macro.control(f"{stop:g}", ["v(out)", "i(vvpa)", *macro.bits_saved()], "codes"))
+    time = vectors["time"]
+
+    windows = measure.code_windows(time, macro.therm_count(vectors, supplies["vdd"]), expected=len(CODES))
+    amplitudes, phases = measure.staircase(time, vectors["v(out)"], windows, macro.CARRIER_HZ, CYCLES)
+
+    # efficiency at the code nearest 6 dB below full code
+    powers = [measure.power_dbm(amplitude) if amplitude > 0 else float("-inf") for amplitude in amplitudes]
+    code = measure.backoff_code(powers, BACKOFF_DB)
+    _, _, window_stop = windows[code]
+    current = measure.mean_over(time, vectors["i(vvpa)"], window_stop, CYCLES / macro.CARRIER_HZ)
+    backoff = measure.drain_efficiency_pct(10 ** (powers[code] / 10) * 1e-3, supplies["vpa"], current)
+
+    figures = {"trim_code": picked, "min_step_ratio": measure.min_step_ratio(amplitudes),
+               "phase_spread_deg": measure.phase_spread_deg(phases), "backoff_eff_pct": backoff, "backoff_code": code,
+               "pout31_dbm": powers[-1]}
+    macro.report(figures)
+    for index in range(len(CODES)):
+        print(f"code {index}: {powers[index]:.3f} dBm {phases[index]:.2f} deg")
+
+
+if __name__ == "__main__":
+    macro.main(bench)

@@ -1,0 +1,62 @@
+"""Full-code bench: trim search, code 31 at the corner, then the logic alone at code 31."""
+
+import os
+
+import macro
+from gaydpa import measure
+
+# a recorded sweep runs longer to show vg2 settled, never CI
+STOP = float(os.environ.get("GAYDPA_FULLCODE_STOP", "40e-9"))
+CYCLES = 20
+GATE = "v(xcore.xarray.xsite0.gate)"
+LOGIC_GATES = macro.ROOT / "build" / "logic" / "gaydpa_logic_gates.spice"
+
+
+def logic_current(vdd_volts):
+    """Mean vdd current of the synthesised logic over two clock periods at code 31, loaded by the kit buffers."""
+    period = 1 / macro.CLOCK_HZ
+    if not LOGIC_GATES.exists():
+        raise macro.BenchError(f"{LOGIC_GATES} is missing: run make synth")
+    therm = " ".join(f"therm{index}" for index in range(macro.CELLS))
+    lines = macro.preamble("logic at code 31", core_cells=False) + [f'.include "{macro.KIT_CELLS}"', f'.include "{LOGIC_GATES}"', "vvdd vdd 0 {vdd}", "",
+             "* clock and reset through 50 ohm with 100 ps edges",
+             f"vclock clock_source 0 pulse(0 {{vdd}} 8n 100p 100p {period / 2 - 100e-12:g} {period:g})",
+             "rclock clock_source clk 50", "vreset reset_source 0 pwl(0 0 5n 0 5.1n {vdd})", "rreset reset_source rst_n 50"]
+    for bit in range(5):
+        lines += [f"vcode{bit} code_source{bit} 0 {{vdd}}", f"rcode{bit} code_source{bit} code{bit} 50"]
+    lines += ["", f"xlogic clk rst_n code0 code1 code2 code3 code4 {therm} vdd 0 gaydpa_logic_gates", "", "* next stage"]
+    for index in range(macro.CELLS):
+        lines.append(f"xload{index} therm{index} 0 0 vdd vdd bit{index} sky130_fd_sc_hd__buf_2")
+    vectors = macro.simulate("logic", lines + macro.control(f"{4 * period:g}", ["i(vvdd)", "v(therm30)"], "logic", step="50p"))
+    if vectors["v(therm30)"][-1] < 0.9 * vdd_volts:
+        raise macro.BenchError("the logic did not reach code 31 in two periods")
+    return -measure.mean_over(vectors["time"], vectors["i(vvdd)"], vectors["time"][-1], 2 * period)
+
+
+def bench():
+    picked, predicted, probes = macro.trim_search()
+    supplies = macro.conditions(nominal=False)
+    vectors = macro.full_code_run("fullcode", picked, f"{STOP:g}", nominal=False,
+                                  extra_saved=["v(drain)", "i(vvpa)", "i(vvdd)", GATE])
+    time = vectors["time"]
+    window = CYCLES / macro.CARRIER_HZ
+
+    amplitude = abs(measure.phasor(time, vectors["v(out)"], macro.CARRIER_HZ, STOP, CYCLES))
+    pout = measure.power_dbm(amplitude)
+    vpa_current = measure.mean_over(time, vectors["i(vvpa)"], STOP, window)
+    efficiency = measure.drain_efficiency_pct(10 ** (pout / 10) * 1e-3, supplies["vpa"], vpa_current)
+    core_current = -measure.mean_over(time, vectors["i(vvdd)"], STOP, window)
+    logic = logic_current(supplies["vdd"])
+
+    # the shunt inductor holds no dc, so the drain's mean is vpa less the drop in its series loss
+    drop = supplies["vpa"] - measure.mean_over(time, vectors["v(drain)"], STOP, window)
+    duty = measure.duty_pct(time, vectors[GATE.lower()], supplies["vdd"] / 2, STOP - window, STOP)
+
+    macro.report({"trim_code": picked, "trim_predicted_dbm": predicted, "probe4_dbm": probes[4], "probe11_dbm": probes[11],
+                  "pout_dbm": pout, "drain_eff_pct": efficiency, "idd18_ma": 1e3 * (core_current + logic),
+                  "idd18_core_ma": 1e3 * core_current, "idd18_logic_ma": 1e3 * logic, "vpa_drop_v": drop, "duty_pct": duty,
+                  "ivpa_ma": -1e3 * vpa_current})
+
+
+if __name__ == "__main__":
+    macro.main(bench)

@@ -1,0 +1,53 @@
+"""Stress bench: code 31, trim 15, peak terminal voltages of every device, then a carrier gap at full code."""
+
+import numpy
+
+import macro
+from gaydpa import measure
+
+TRIM = 15
+SETTLED = (20e-9 - 10 / macro.CARRIER_HZ, 20e-9)
+GAP = (20e-9, 40e-9)
+STOP = 55e-9
+
+
+def devices():
+    env = macro.environment()
+    text = "\n".join(path.read_text() for path in (macro.pathlib.Path(env["netlist"]), macro.ROOT / "cells" / "unit_array.spice",
+                                                   macro.ROOT / "cells" / "gaydpa_core.spice"))
+    return measure.flatten(measure.first_definitions(text), "\n".join(line for line in macro.core(TRIM) if line.startswith("x")))
+
+
+def worst(found, voltages, mask):
+    return measure.rating_ratio(found, {name: values[mask] for name, values in voltages.items()})
+
+
+def bench():
+    found = devices()
+    nodes = sorted({node for device in found for node in device.nodes.values()} - {"0"} | {"drain"})
+
+    # the carrier stops for 20 ns with code 31 held, as when the radio drops it before the code
+    lines = macro.preamble(f"stress at trim {TRIM}") + macro.core(TRIM, carrier_gap=GAP) + macro.held_code(macro.CELLS)
+    saved = [f"v({node})" for node in nodes]
+    control = macro.control(f"{STOP:g}", saved, "stress")
+    control[control.index(f"tran 2p {STOP:g} 0 10p")] = f"tran 2p {STOP:g} {SETTLED[0]:g} 10p"
+    vectors = macro.simulate("stress", lines + control)
+    time = vectors["time"]
+    voltages = {node: vectors[f"v({node})"] for node in nodes}
+
+    settled = (time >= SETTLED[0]) & (time <= SETTLED[1])
+    whole = time >= SETTLED[0]
+    overall, thick = worst(found, voltages, settled)
+    gap, gap_thick = worst(found, voltages, whole)
+    switches = [device for device in found if device.name.endswith("xswitch")]
+    switch = measure.drain_ratio(switches, {node: values[settled] for node, values in voltages.items()})
+    macro.report({"rating_ratio": overall.ratio, "thick_ratio": thick.ratio, "switch_ratio": switch.ratio,
+                  "gap_ratio": gap.ratio, "gap_thick_ratio": gap_thick.ratio, "peak_drain_v": float(numpy.max(voltages["drain"][settled]))})
+    print(f"worst device {overall.device} across {''.join(overall.pair)} at {overall.volts:.3f} V")
+    print(f"worst thick-oxide device {thick.device} across {''.join(thick.pair)} at {thick.volts:.3f} V")
+    print(f"worst switch drain {switch.device} against {switch.pair[1]} at {switch.volts:.3f} V")
+    print(f"worst in the carrier gap {gap.device} across {''.join(gap.pair)} at {gap.volts:.3f} V")
+
+
+if __name__ == "__main__":
+    macro.main(bench)

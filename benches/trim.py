@@ -1,0 +1,25 @@
+"""Trim bench at 25 C, 1.8 V and 3.3 V: the tester's two probes, the pick, a check at the picked code and the middle code."""
+
+import os
+
+import macro
+
+STOP = 20e-9
+
+
+def bench():
+    picked, predicted, probes = macro.trim_search(STOP)
+    check = macro.carrier_dbm(macro.full_code_run("picked", picked, f"{STOP:g}", nominal=True), STOP)
+    middle = macro.carrier_dbm(macro.full_code_run("middle", macro.MIDDLE_TRIM, f"{STOP:g}", nominal=True), STOP)
+    macro.report({"trim_code": picked, "predicted_dbm": predicted, "pout_dbm": check, "pout_untrimmed_dbm": middle,
+                  "probe4_dbm": probes[4], "probe11_dbm": probes[11]})
+
+    # every code's step, once at typical without mismatch
+    if os.environ.get("SIGNOFF_CORNER") == "typical" and not os.environ.get("SIGNOFF_SEED"):
+        powers = {code: macro.carrier_dbm(macro.full_code_run(f"code{code}", code, f"{STOP:g}", nominal=True), STOP) for code in range(16)}
+        for code in range(1, 16):
+            print(f"trim_step{code}_db = {powers[code] - powers[code - 1]:.4f}")
+
+
+if __name__ == "__main__":
+    macro.main(bench)

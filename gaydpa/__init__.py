@@ -1,0 +1,2 @@
+class MeasurementError(ValueError):
+    """Input that a measurement cannot be trusted on."""
