@@ -1,5 +1,3 @@
-"""Staircase bench: trim search, then codes 0 to 31 through the logic, each held one 45 MHz period."""
-
 import macro
 from gaydpa import measure
 

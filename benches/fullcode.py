@@ -1,5 +1,3 @@
-"""Full-code bench: trim search, code 31 at the corner, then the logic alone at code 31."""
-
 import os
 
 import macro

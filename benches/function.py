@@ -1,5 +1,3 @@
-"""Function bench: trim search, then eight symbols of amplitude code and carrier phase through the logic, then reset with the clock stopped."""
-
 import math
 
 import macro

@@ -34,27 +34,13 @@ let offset_mv = 1000*(v(xinput.gate) - v(xclosed.xinput.gate))
 echo bias_gate_v = $&v(xinput.gate)
 echo bias_offset_mv = $&offset_mv
 
+* the return ratio, positive at low frequency, for the post script
 ac dec 50 1k 100g
-let gain = v(out)/v(fb)
-let gain_db = db(gain)
-let phase = cph(gain)*180/pi
-let dc_gain_db = gain_db[0]
-echo dc_loop_gain_db = $&dc_gain_db
-
-* a failed meas keeps the old value, so preset both
-let ugf = -1
-let margin = -1000
-meas ac ugf when gain_db=0 fall=1
-if ugf > 0
-  meas ac margin find phase at=$&ugf
-end
-if margin > -999
-  let loop_ugf_mhz = ugf/1e6
-  echo loop_ugf_mhz = $&loop_ugf_mhz
-  echo phase_margin_deg = $&margin
-else
-  echo loop gain never crosses 0 dB
-end
+set wr_singlescale
+set wr_vecnames
+let loop_re = real(-v(out)/v(fb))
+let loop_im = imag(-v(out)/v(fb))
+wrdata loop_gain.txt loop_re loop_im
 .endc
 
 .end

@@ -1,5 +1,3 @@
-"""Decks of the whole core for the command benches, run one at a time in the bench's own folder."""
-
 import os
 import pathlib
 import re

@@ -1,5 +1,3 @@
-"""Stress bench: code 31, trim 15, peak terminal voltages of every device, then a carrier gap at full code."""
-
 import numpy
 
 import macro

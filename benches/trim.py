@@ -1,5 +1,3 @@
-"""Trim bench at 25 C, 1.8 V and 3.3 V: the tester's two probes, the pick, a check at the picked code and the middle code."""
-
 import os
 
 import macro

@@ -1,5 +1,3 @@
-* cascode gate bias with 4-bit trim
-
 .subckt thick_tg a b on onb vpa vss
 * passes taps of 1.3 to 2.1 V, where both devices are near threshold at ss, 2.7 V, -40 C
 * wide so that four in series stay under a third of the 30 kohm source budget
@@ -76,7 +74,7 @@ xtg2_3 pick1_3 pick2_1 sel2 selb2 vpa vss thick_tg
 xtg3_0 pick2_0 vg2 selb3 sel3 vpa vss thick_tg
 xtg3_1 pick2_1 vg2 sel3 selb3 vpa vss thick_tg
 
-* vg2 decoupling, 47 pF
+* vg2 decoupling, 47 pF: 26 copies of the kit capacitor; they share one mismatch draw, which a decoupling capacitor does not mind
 xcdec vg2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=26
 
 .ends cascode_bias

@@ -1,5 +1,3 @@
-* trim level shifter, vdd logic in, vpa out
-
 .subckt level_shifter in out outb vdd vpa vss
 
 * input inverter, vdd domain

@@ -1,5 +1,3 @@
-* carrier limiter, 50 ohm input to the H-tree
-
 .subckt limiter rf_in carrier vdd vss
 xinput rf_in first first vdd vss limiter_input
 xoutput first carrier vdd vss limiter_output

@@ -33,4 +33,13 @@ The synthesised logic (83 cells, 36 flops) took 150 s for 111 ns at 20 ps steps.
 Carrier gap at code 31
 ----------------------
 
-With the carrier stopped for 20 ns at code 31 and trim 15 at fast_cold and 3.6 V, a cascode's gate to drain reached 5.69 V, over its 5.5 V rating, when the carrier returned. This is the second review's case R3. The requirement on the user (code 0 or rst_n low before the carrier stops) stands in the datasheet, and the project row ``stress_carrier_gap`` stays open until the circuit itself is safe.
+With the carrier stopped for 20 ns at code 31 and trim 15 at fast_cold and 3.6 V, the limiter came to rest with its output high, so all 31 switches conducted about 150 mA of dc through the shunt inductor. When the carrier returned and the cells opened, the drain rang to 11.0 V and a cascode's gate to drain reached 8.8 V against its 5.5 V rating. Where the limiter rested depended on the corner (high at typical and fast_cold, low at the slow corners), because every stage had the same 2:1 ratio and so the same trip point.
+
+The first gain inverter's nfet was widened from 1 um to 1.5 um, which puts its trip about 0.3 V below the self-bias point, so the carrier now rests low at every corner and no dc flows in a gap. An nfet of 3 um parked just as well but cut the duty at the switch gates to 24% at slow_hot, because the first stage's output swings far less than the rails at 900 MHz. The remaining duty loss of about 4% is given back by the NAND's 1 um pull-ups, and the duty at the switch gates is now 47.4 to 50.9% over the corners.
+
+The gap still overstresses the cascodes. As the carrier stops, the limiter's input drifts back to its bias over the 40 ns of its coupling and feedback, and the carrier stays high for about a nanosecond on the way. The inductor current built up in that time rings the drain to 10.8 V, and a cascode's gate to drain reaches 8.7 V. The requirement on the user (code 0 or rst_n low before the carrier stops, and until the limiter toggles again) stands, and the project row ``stress_carrier_gap`` stays open until a circuit holds the cells off by itself.
+
+Power at slow_hot
+-----------------
+
+Full-code power at slow_hot is 13.27 dBm against 13, with the ss pick. Runs of the same bench with one condition moved back to 25 C, 3.3 V or 1.8 V show where the 2.9 dB below the trimmed 16 dBm go: 1.70 dB to vpa at 2.7 V, 0.85 dB to 85 C and 0.35 dB to vdd at 1.62 V. A wider switch (16 and 20 um) and a stronger cell lowered the margin, because the trim then picks a lower vg2 where the cascode is more current-limited and follows mobility more. More ballast with a wider cascode (80 um, ballast 2 um long) gave 13.54 dBm but cut the efficiency to 34% at slow_hot and put the drain's dc drop at 0.15 V at fast_cold, so the smaller cell was kept. vg2 itself falls by 112 mV between 3.3 and 2.7 V of vpa, since the reference's feed current follows vpa. A feed that does not is the next lever for this margin.

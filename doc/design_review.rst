@@ -80,10 +80,10 @@ The plan was reviewed before any design work, by reading and hand calculation, a
    * - R2
      - Power read as mean v squared over R counts the harmonics of the switched waveform, about 0.9 dB high.
      - medium
-     - Every bench, the efficiency figure and the trim take the 900 MHz component in the 50 ohm load, over whole carrier cycles. The datasheet defines output power so for the tester.
+     - Every bench, the efficiency figure and the trim take the 900 MHz component in the 50 ohm load, over whole carrier cycles. The README's Ports section defines output power so for the tester, and the datasheet, not written yet, is to repeat it.
      - pytest of the phasor on a square wave (fundamental only).
    * - R3
      - If the carrier stops at a non-zero code, the cells can park on and the inductor kicks the drain when they open.
      - medium
-     - The datasheet requires code 0 or rst_n low before the carrier stops and until the limiter toggles again. The stress bench runs a 20 ns carrier gap at code 31.
-     - Project row ``stress_carrier_gap``.
+     - The README's operating requirements ask for code 0 or rst_n low before the carrier stops and until the limiter toggles again; the datasheet, not written yet, is to repeat them. No circuit holds the cells off by itself yet. The stress bench runs a 20 ns carrier gap at code 31.
+     - Project row ``stress_carrier_gap`` at every corner: unmet at fast_cold (1.58), listed in ``signoff/pending``.

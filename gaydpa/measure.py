@@ -521,3 +521,81 @@ def backoff_code(powers_dbm, backoff_db=6.0):
     if not powers[1:].min() <= target <= powers[-1]:
         raise MeasurementError(f"no code lies near {backoff} dB below the top code")
     return int(1 + np.argmin(np.abs(powers[1:] - target)))
+
+
+# loop and start-up
+
+def phase_margin(frequency, loop_gain):
+    """Phase margin in degrees and unity-gain frequency of a return ratio T, where the loop is stable for 1 + T.
+
+    T is positive real at low frequency for negative feedback. The margin is 180 degrees plus T's phase where |T| first falls through 1.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(loop_gain, dtype=complex)
+    if frequency.ndim != 1 or gain.shape != frequency.shape or frequency.size < 3:
+        raise MeasurementError("frequency and loop gain must be equal 1-D arrays of three or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))):
+        raise MeasurementError("loop gain is not finite")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasurementError("frequency must be positive and rise")
+    if gain[0].real <= 0 or abs(gain[0].imag) > abs(gain[0].real):
+        raise MeasurementError(f"low-frequency loop gain {gain[0]:.3g} is not positive: not negative feedback")
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasurementError("loop gain is below 1 at the lowest frequency")
+    below = np.nonzero(magnitude <= 1)[0]
+    if below.size == 0:
+        raise MeasurementError("loop gain never falls through 1")
+    index = int(below[0])
+
+    # crossing by interpolation in log frequency and dB
+    low, high = np.log10(frequency[index - 1 : index + 1]), 20 * np.log10(magnitude[index - 1 : index + 1])
+    share = high[0] / (high[0] - high[1])
+    crossing = 10 ** (low[0] + share * (low[1] - low[0]))
+    phase = np.unwrap(np.angle(gain[: index + 1]))
+    phase_at = phase[index - 1] + share * (phase[index] - phase[index - 1])
+    return float(180.0 + np.degrees(phase_at)), float(crossing)
+
+
+def settle_time(time, values, start, tolerance=0.01, flat=1e-6):
+    """Time from start until the values stay within a share of their final value, the final value being the last.
+
+    The last `flat` seconds must move by less than a tenth of the tolerance, or the run was too short to say.
+    """
+    time, values = _signal(time, values)
+    start = _number(start, "start")
+    tolerance = _positive(tolerance, "tolerance")
+    _inside(time, start, time[-1])
+    final = values[-1]
+    if final == 0:
+        raise MeasurementError("final value is zero, so a share of it means nothing")
+    tail = time >= time[-1] - _positive(flat, "flat window")
+    if np.max(np.abs(values[tail] - final)) > 0.1 * tolerance * abs(final):
+        raise MeasurementError("still moving at the end of the run")
+    outside = np.nonzero((np.abs(values - final) > tolerance * abs(final)) & (time >= start))[0]
+    if outside.size == 0:
+        return 0.0
+    return float(max(time[outside[-1]] - start, 0.0))
+
+
+def toggle_time(time, values, low, high, start, period, last=20):
+    """Time from start until every period after it swings below low and above high.
+
+    The last `last` periods of the run must all swing, or the signal never settled to rail-to-rail toggling.
+    """
+    time, values = _signal(time, values)
+    low, high = _number(low, "low"), _number(high, "high")
+    start, period = _number(start, "start"), _positive(period, "period")
+    if low >= high:
+        raise MeasurementError("low must lie below high")
+    windows = int(np.floor((time[-1] - start) / period + 1e-9))
+    if windows < last + 1:
+        raise MeasurementError(f"fewer than {last + 1} whole periods after the start")
+    failing = -1
+    for window in range(windows):
+        inside = (time >= start + window * period) & (time < start + (window + 1) * period)
+        if not np.any(inside) or values[inside].min() > low or values[inside].max() < high:
+            failing = window
+    if failing >= windows - last:
+        raise MeasurementError("the signal does not swing rail to rail in its last periods")
+    return float((failing + 1) * period)

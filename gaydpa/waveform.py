@@ -19,7 +19,7 @@ class Vectors(dict):
         return dict.__contains__(self, name.lower())
 
 
-def read_wrdata(path, names=()):
+def read_wrdata(path, names=(), scale="time"):
     try:
         with open(path, encoding="ascii") as handle:
             lines = handle.read().splitlines()
@@ -32,8 +32,8 @@ def read_wrdata(path, names=()):
 
     # header
     header = [name.lower() for name in lines[0].split()]
-    if not header or header[0] != "time":
-        raise MeasurementError(f"{path}: header must start with 'time', found {lines[0][:40]!r}")
+    if not header or header[0] != scale:
+        raise MeasurementError(f"{path}: header must start with {scale!r}, found {lines[0][:40]!r}")
     if len(set(header)) != len(header):
         raise MeasurementError(f"{path}: repeated vector name in header")
     if len(header) < 2:

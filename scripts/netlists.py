@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Writes the repetitive netlists: cells/unit_array.spice and cells/gaydpa_core.spice."""
-
 import pathlib
 
 SITES = 32

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Recorded runs too long for CI. Each writes build/sweeps/NAME.log, and the table goes to build/sweeps/summary.txt."""
-
 import os
 import pathlib
 import re
@@ -15,7 +13,9 @@ CONFIG = "signoff/gaydpa.toml"
 # name, bench, extra signoff arguments, environment
 RUNS = [
     ("vdd_sweep", "fullcode", ["--corner", "typical", "--at", "vdd=1.62,1.8,1.98"], {}),
-    ("vg2_settling", "fullcode", ["--corner", "typical"], {"GAYDPA_FULLCODE_STOP": "2e-6"}),
+    # four time constants of vg2, read off the start-up bench's bias transient: about 0.94 us at typical, 1.5 us at slow_cold
+    ("vg2_settling", "fullcode", ["--corner", "typical"], {"GAYDPA_FULLCODE_STOP": "4e-6"}),
+    ("vg2_settling_slow_cold", "fullcode", ["--corner", "slow_cold"], {"GAYDPA_FULLCODE_STOP": "6e-6"}),
     ("slow_pick_minus_one", "fullcode", ["--corner", "slow_cold,slow_hot"], {"GAYDPA_TRIM_OFFSET": "-1"}),
     ("fast_pick_plus_one", "codes", ["--corner", "fast_cold"], {"GAYDPA_TRIM_OFFSET": "1"}),
 ]
@@ -28,8 +28,12 @@ def run(name, bench, arguments, environment):
     done = subprocess.run(command, cwd=ROOT, env=os.environ | environment, capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
     figures = [line for line in done.stdout.splitlines() if re.match(rf"{bench} \S+.*:", line)]
-    status = "ran" if done.returncode == 0 and figures else f"failed (exit {done.returncode})"
-    return f"{name}: {status} in {time.monotonic() - started:.0f} s\n" + "\n".join(figures)
+    rows = [line for line in done.stdout.splitlines() if line.startswith("row ")]
+    # signoff sim exits 1 when a row misses or is not measured; that is a recorded result, a run without figures is not
+    status = f"ran, signoff sim exit {done.returncode}," if figures else f"failed, no figures (exit {done.returncode})"
+    summary = f"{name}: {status} in {time.monotonic() - started:.0f} s\n" + "\n".join(figures + rows)
+    (OUT / f"{name}.summary").write_text(summary + "\n")
+    return summary
 
 
 def main(names):
@@ -39,9 +43,8 @@ def main(names):
         print(f"unknown run among {names}; known: {[entry[0] for entry in RUNS]}", file=sys.stderr)
         return 2
     summary = [run(*entry) for entry in chosen]
-    (OUT / "summary.txt").write_text("\n\n".join(summary) + "\n")
     print("\n\n".join(summary))
-    return 0 if all(" ran in " in block for block in summary) else 1
+    return 0 if all(block.split(": ", 1)[1].startswith("ran") for block in summary) else 1
 
 
 if __name__ == "__main__":

@@ -1,4 +1,3 @@
-* gaydpa logic through d_cosim and Verilator
 .subckt gaydpa_logic_cosim clk rst_n code0 code1 code2 code3 code4
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10
 + therm11 therm12 therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20

@@ -13,13 +13,61 @@ gaydpa is a digitally modulated polar power amplifier macro for the transmitter 
  trim[3:0] --[level shifters]--[cascode_bias: two-diode reference, 16-tap ladder, TG tree, 47 pF]
 ```
 
-The datasheet is not written yet. Ports, operation and the user's requirements are in the design documents below until it is.
+## Ports
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| rf_in | input | analog | Phase-modulated carrier, 0 dBm from a 50 ohm source, 900 MHz, terminated on chip in 50 ohm |
+| clk | input | vdd | Amplitude clock, 45 MHz |
+| rst_n | input | vdd | Reset, active low. Asserted, it turns every cell off at once, without a clock edge |
+| code[4:0] | input | vdd | Amplitude code. 0 turns every cell off, 31 turns 31 cells on. The cells follow a code two rising clk edges after it is sampled |
+| trim[3:0] | input | vdd | Cascode gate bias trim, static, 15 gives the highest bias |
+| drain | output | vpa | Common drain of the array, to the output match |
+| vpa | supply | 2.7 to 3.6 V | Drain supply, through the match's shunt inductor, and the bias reference |
+| vdd | supply | 1.62 to 1.98 V | Limiter, drivers, logic and level shifters |
+| vss | ground | | |
+
+The output match (13.8 nH shunt inductor from vpa to drain with Q 20, 3.5 pF series capacitor to the 50 ohm load) lies outside the drawn core. Output power is always the power of the 900 MHz component in the 50 ohm load, taken over whole carrier cycles, in the benches, in the efficiency and at the tester, because the switched drain carries strong harmonics that a broadband meter would add.
+
+## Operating requirements
+
+- The cells must be off (code 0 taken effect, or rst_n low) before the carrier stops, and stay off until the limiter toggles again. Without a carrier the limiter rests low, but as the carrier stops it passes one long pulse, and at 3.6 V the drain then rings far above the cascodes' rating (see the design notes).
+- The specification's logic supply reaches 1.98 V, which is above the 1.95 V rating of every thin-oxide device of the kit. At vdd above 1.95 V the thin-oxide devices run outside their rating.
+- Trim: with code 31 held at 25 C, 1.8 V and 3.3 V, measure the carrier power at trim codes 4 and 11, and set the code that `python3 -m gaydpa.trim 4 P4 11 P11` prints (a straight line in dBm over the code, nearest to 16 dBm, clamped to 0 to 15).
 
 ## Results
 
 Every figure below is from the schematic with estimated wire loads, run by `signoff run signoff/gaydpa.toml` (the run recorded under CPU time), unless the row says otherwise. No layout exists yet, so no figure comes from an extracted layout, and the model is not written. The worst corner is named. Rows not met stand in `signoff/pending` with their reasons.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Worst corner | Bench | Source |
+|---|---|---|---|---|---|
+| Whole macro at typical, least full-code symbol power | at least 13 dBm | 16.25 dBm | typical | function | schematic |
+| Whole macro, least full-code symbol power | at least 13 dBm | 13.22 dBm | slow_hot | function | schematic |
+| Full-code power at the corner's trim code | at least 13 dBm | 13.27 dBm | slow_hot | fullcode | schematic |
+| Full-code drain efficiency | at least 30% | 41.9% | slow_hot | fullcode | schematic |
+| Current from the 1.8 V supply at full code | at most 6 mA | 2.50 mA | typical | fullcode | schematic |
+| Smallest step over mean step, 32-code staircase | at least 0.25 | 0.315 | fast_cold | codes | schematic |
+| Phase spread over codes 4 to 31 | at most 25 deg | 1.0 deg | slow_hot | codes | schematic |
+| Power after trim, each process at 25 C and 3.3 V | 15.5 to 16.5 dBm | 16.10 to 16.26 dBm | typical | trim | schematic |
+| Power after trim, 20 mismatch samples | 15.5 to 16.5 dBm | 16.10 to 16.27 dBm | sample 7 | trim | schematic |
+| Power at trim 8 before trim, printed | 15.5 to 16.5 dBm | 16.24 to 16.50 dBm | fast_cold | trim | schematic |
+| Power at trim 8 before trim, 20 samples, printed | 15.5 to 16.5 dBm | 16.29 to 16.45 dBm | sample 4 | trim | schematic |
+| Peak terminal voltage over rating, every device, 3.6 V, trim 15 | at most 1.0 | 1.038 (unmet, vdd 1.98 V alone) | fast_cold | stress | schematic |
+| Thick-oxide peak over rating, 3.6 V, trim 15 (project row) | at most 1.0 | 0.951 | fast_cold | stress | schematic |
+| Switch drain over 1.95 V, 3.6 V, trim 15 (project row) | at most 1.0 | 0.653 | slow_cold | stress | schematic |
+| Thick-oxide peak over rating in a 20 ns carrier gap at code 31 (project row) | at most 1.0 | 1.583 (unmet) | fast_cold | stress | schematic |
+| Limiter loop phase margin | at least 45 deg | 64.7 deg | slow_cold | loop | schematic |
+| Start-up, vg2 within 1% and limiter toggling | at most 10 us | 6.66 us | slow_cold | startup | schematic |
+| Model agreement over codes 8 to 31 | at most 0.3 dB | not measured, no model yet | | codes | model |
+| Model EVM, 16-QAM after predistortion (stretch) | at most 4% | not measured, no model yet | | codes | model |
+| Drain efficiency 6 dB below full code (stretch) | at least 25% | 21.4% (unmet) | slow_hot | codes | schematic |
+| Logic bench mismatches | 0 | 0 | | logic | RTL |
+| Unknown outputs after reset, clk held still | 0 | 0 | | logic | RTL |
+| Setup slack, slow and fast with 5% derate | at least 0 ns | 11.26 ns | slow | flow | routed logic |
+| Hold slack, slow and fast with 5% derate | at least 0 ns | 0.228 ns | fast | flow | routed logic |
+| Detailed-router violations | 0 | 0 | | flow | routed logic |
+
+At typical the pick is trim 7, ss picks 8 and ff picks 5. Duty at the switch gates is 47.4 to 50.9% and the dc drop in the shunt inductor 0.07 to 0.13 V over the corners.
 
 ## Commands
 
@@ -55,4 +103,8 @@ ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-script
 
 ## CPU time
 
-CPU_TABLE
+The unit of the plan, 40 ns of the whole core at full code at typical, took 18 s of one core (ngspice alone, the kit's models loaded). One `signoff run signoff/gaydpa.toml -j 8` on this 8-core machine took 929 s of wall time, of which the spec check took 898 s and the planted fault 29 s. Its critical path is the 32-code staircase of the codes bench, about 13 minutes a corner, with the four corners in parallel. The start-up deck at slow_cold spent 2.5 s on the bias transient and 65 s on the limiter transient.
+
+## Recorded runs
+
+RECORDS
