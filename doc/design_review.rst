@@ -16,12 +16,12 @@ The plan was reviewed before any design work, by reading and hand calculation, a
      - A vdd tap for vg2 left the cascode no overdrive at slow_cold and moved power by about 4 dB over the vdd range.
      - high
      - vg2 is a tap of a two-diode thick-oxide reference fed from vpa.
-     - fullcode at slow_cold and slow_hot with the ss pick (met). The 25 C sweep of vdd 1.62, 1.8 and 1.98 V (``make sweeps``) is recorded in the README.
+     - fullcode at slow_cold and slow_hot with the ss pick (met). The 25 C sweep of vdd 1.62, 1.8 and 1.98 V (``make sweeps``, run vdd_sweep) moved pout by 0.36 dB, recorded in the README.
    * - DR2
      - With the cell's resistance all in MOS devices, k moved by about 2 over the corners, and the power and step rows could not both hold.
      - high
      - A res_high_po ballast in each cell's drain leg. The stack now carries most of the resistance at the trimmed code, because the trim needs the cascode's leverage (design notes). The step row holds with a wide margin, since the cells saturate near their current peak.
-     - Open: the make target that runs fullcode at the ss pick and pick - 1 and codes at the ff pick and pick + 1 is not written yet.
+     - ``make sweeps`` (runs slow_pick_minus_one and fast_pick_plus_one), recorded in the README. Open: at one code below the ss pick, slow_hot gives 12.96 dBm against 13; at one code above the ff pick the step ratio holds (0.299).
    * - DR3
      - The staircase ended before codes 30 and 31 reached the drain.
      - medium
@@ -61,7 +61,7 @@ The plan was reviewed before any design work, by reading and hand calculation, a
      - Switching moved vg2, which still held 91% of its step at 40 ns with 11 to 29 pF.
      - medium
      - At least 60 pF on vg2 (47 pF in the bias, 16 pF local) and at most 30 kohm source resistance.
-     - fullcode at typical run to 40 ns and to four time constants of vg2, recorded in the README.
+     - fullcode at typical and slow_cold run to 40 ns (CI) and to about four time constants of vg2 (``make sweeps``, runs vg2_settling and vg2_settling_slow_cold), recorded in the README. VG2_STATE
    * - DR11
      - Equal ladder segments on a cascode give uneven dB steps near the picks.
      - medium

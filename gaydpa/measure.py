@@ -24,6 +24,19 @@ def _signal(time, values):
     return time, values
 
 
+def _pair(first, second, names, least, kind=float):
+    try:
+        first = np.asarray(first, dtype=float)
+        second = np.asarray(second, dtype=kind)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"{names} are not numeric ({error})") from error
+    if first.ndim != 1 or second.shape != first.shape or first.size < least:
+        raise MeasurementError(f"{names} must be equal 1-D arrays of {least} or more")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise MeasurementError(f"{names} hold a value that is not finite")
+    return first, second
+
+
 def _number(value, name):
     try:
         number = float(value)
@@ -496,12 +509,7 @@ def thermometer_count(bits, threshold):
 
 def phase_error_deg(measured_deg, expected_deg):
     """Largest phase error of the symbols about their mean offset, so a fixed delay does not count."""
-    measured = np.asarray(measured_deg, dtype=float)
-    expected = np.asarray(expected_deg, dtype=float)
-    if measured.ndim != 1 or measured.shape != expected.shape or measured.size < 2:
-        raise MeasurementError("measured and expected phases must be equal 1-D arrays of two or more")
-    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(expected))):
-        raise MeasurementError("phase is not finite")
+    measured, expected = _pair(measured_deg, expected_deg, "measured and expected phases", 2)
     errors = np.exp(1j * np.radians(measured - expected))
     mean = np.mean(errors)
     if abs(mean) < 1e-3:
@@ -530,12 +538,7 @@ def phase_margin(frequency, loop_gain):
 
     T is positive real at low frequency for negative feedback. The margin is 180 degrees plus T's phase where |T| first falls through 1.
     """
-    frequency = np.asarray(frequency, dtype=float)
-    gain = np.asarray(loop_gain, dtype=complex)
-    if frequency.ndim != 1 or gain.shape != frequency.shape or frequency.size < 3:
-        raise MeasurementError("frequency and loop gain must be equal 1-D arrays of three or more")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))):
-        raise MeasurementError("loop gain is not finite")
+    frequency, gain = _pair(frequency, loop_gain, "frequency and loop gain", 3, complex)
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise MeasurementError("frequency must be positive and rise")
     if gain[0].real <= 0 or abs(gain[0].imag) > abs(gain[0].real):

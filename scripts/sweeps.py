@@ -8,7 +8,11 @@ import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "sweeps"
-CONFIG = "signoff/gaydpa.toml"
+CONFIG = ROOT / "signoff" / "gaydpa.toml"
+# the settling runs take up to an hour of one core, past signoff's 30 minute time-out, so the sweeps
+# run a copy of the configuration with patience 4 (time-outs four times as long), written into build/
+SWEEP_CONFIG = OUT / "gaydpa_sweeps.toml"
+PATIENCE = 4
 
 # name, bench, extra signoff arguments, environment
 RUNS = [
@@ -24,10 +28,10 @@ RUNS = [
 def run(name, bench, arguments, environment):
     started = time.monotonic()
     log = OUT / f"{name}.log"
-    command = ["signoff", "sim", CONFIG, bench, "-j", "1", "--out", str(OUT / name), *arguments]
+    command = ["signoff", "sim", str(SWEEP_CONFIG.relative_to(ROOT)), bench, "-j", "1", "--out", str(OUT / name), *arguments]
     done = subprocess.run(command, cwd=ROOT, env=os.environ | environment, capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
-    figures = [line for line in done.stdout.splitlines() if re.match(rf"{bench} \S+.*:", line)]
+    figures = [line for line in done.stdout.splitlines() if re.match(rf"{bench} \S+.*: \w+=", line)]
     rows = [line for line in done.stdout.splitlines() if line.startswith("row ")]
     # signoff sim exits 1 when a row misses or is not measured; that is a recorded result, a run without figures is not
     status = f"ran, signoff sim exit {done.returncode}," if figures else f"failed, no figures (exit {done.returncode})"
@@ -38,6 +42,7 @@ def run(name, bench, arguments, environment):
 
 def main(names):
     OUT.mkdir(parents=True, exist_ok=True)
+    SWEEP_CONFIG.write_text(f"# written by scripts/sweeps.py from {CONFIG.relative_to(ROOT)}\npatience = {PATIENCE}\n" + CONFIG.read_text())
     chosen = [entry for entry in RUNS if not names or entry[0] in names]
     if names and len(chosen) != len(names):
         print(f"unknown run among {names}; known: {[entry[0] for entry in RUNS]}", file=sys.stderr)

@@ -86,7 +86,7 @@ The project needs the `signoff` command, which judges every row of `signoff/gayd
 
 ## Tools
 
-ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts and the sky130A PDK come with the machine image and are not served by a package registry, so `.ci/run` checks that they are present. Python 3 with numpy and pytest is installed by `.ci/run`.
+ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts and the sky130A PDK come with the machine image and are not served by a package registry, so `.ci/run` checks that they are present. `.ci/run` installs make, patch and python3-venv with apt, and numpy and pytest into a virtual environment in `build/venv`, which it puts first on PATH.
 
 ## Layout of the repository
 
@@ -107,4 +107,14 @@ The unit of the plan, 40 ns of the whole core at full code at typical, took 18 s
 
 ## Recorded runs
 
-RECORDS
+Runs too long for CI, made by `make sweeps` (`scripts/sweeps.py`, which leaves each run's figures in `build/sweeps/NAME.summary`), all from the schematic with estimated wire loads, on 2026-12-21. Failures are recorded as they came.
+
+| Run | Bench and condition | Result |
+|---|---|---|
+| vdd_sweep | fullcode at typical, 25 C, vpa 3.3 V, vdd 1.62, 1.8 and 1.98 V, trim 7 | pout 16.03, 16.26 and 16.39 dBm: 0.36 dB over the vdd range. Efficiency 48.3 to 47.4%, vdd current 2.21 to 2.82 mA |
+| vg2_settling | fullcode at typical to 4 us (four time constants of vg2) against the 40 ns of CI | VG2_TYP |
+| vg2_settling_slow_cold | fullcode at slow_cold to 6 us (about four time constants) against the 40 ns of CI | VG2_SC |
+| slow_pick_minus_one | fullcode at slow_cold and slow_hot at trim 7, one below the ss pick of 8 | Missed: 12.96 dBm at slow_hot against 13 (14.64 dBm at slow_cold). Efficiency 40.6% and 49.7% |
+| fast_pick_plus_one | codes at fast_cold at trim 6, one above the ff pick of 5 | Met: smallest step over mean step 0.299 against 0.25, phase spread 0.88 deg, full-code power 17.88 dBm |
+
+The time constants of vg2 come from the start-up bench's bias transient at typical and slow_cold (`signoff sim signoff/gaydpa.toml startup`, an exponential fitted to the tail of vg2): 0.94 us at typical and 1.3 to 1.7 us at slow_cold, where the thick-oxide gates near their threshold make it grow as vg2 settles.
