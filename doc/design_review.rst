@@ -61,7 +61,7 @@ The plan was reviewed before any design work, by reading and hand calculation, a
      - Switching moved vg2, which still held 91% of its step at 40 ns with 11 to 29 pF.
      - medium
      - At least 60 pF on vg2 (47 pF in the bias, 16 pF local) and at most 30 kohm source resistance.
-     - fullcode at typical and slow_cold run to 40 ns (CI) and to about four time constants of vg2 (``make sweeps``, runs vg2_settling and vg2_settling_slow_cold), recorded in the README. VG2_STATE
+     - fullcode at typical and slow_cold run to 40 ns (CI) and to about four time constants of vg2 (``make sweeps``, runs vg2_settling and vg2_settling_slow_cold), recorded in the README. pout moved by 0.05 dB at each, within the 0.1 dB of the case.
    * - DR11
      - Equal ladder segments on a cascode give uneven dB steps near the picks.
      - medium

@@ -112,8 +112,8 @@ Runs too long for CI, made by `make sweeps` (`scripts/sweeps.py`, which leaves e
 | Run | Bench and condition | Result |
 |---|---|---|
 | vdd_sweep | fullcode at typical, 25 C, vpa 3.3 V, vdd 1.62, 1.8 and 1.98 V, trim 7 | pout 16.03, 16.26 and 16.39 dBm: 0.36 dB over the vdd range. Efficiency 48.3 to 47.4%, vdd current 2.21 to 2.82 mA |
-| vg2_settling | fullcode at typical to 4 us (four time constants of vg2) against the 40 ns of CI | VG2_TYP |
-| vg2_settling_slow_cold | fullcode at slow_cold to 6 us (about four time constants) against the 40 ns of CI | VG2_SC |
+| vg2_settling | fullcode at typical to 4 us (four time constants of vg2) against the 40 ns of CI | Within 0.1 dB: pout 16.31 dBm at 4 us against 16.26 dBm at 40 ns. A 2 us run gave 16.31 dBm too |
+| vg2_settling_slow_cold | fullcode at slow_cold to 6 us (about four time constants) against the 40 ns of CI | Within 0.1 dB: pout 14.68 dBm at 6 us against 14.73 dBm at 40 ns (`signoff sim signoff/gaydpa.toml fullcode --corner slow_cold`), trim 8 |
 | slow_pick_minus_one | fullcode at slow_cold and slow_hot at trim 7, one below the ss pick of 8 | Missed: 12.96 dBm at slow_hot against 13 (14.64 dBm at slow_cold). Efficiency 40.6% and 49.7% |
 | fast_pick_plus_one | codes at fast_cold at trim 6, one above the ff pick of 5 | Met: smallest step over mean step 0.299 against 0.25, phase spread 0.88 deg, full-code power 17.88 dBm |
 
