@@ -103,7 +103,7 @@ ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-script
 
 ## CPU time
 
-The unit of the plan, 40 ns of the whole core at full code at typical, took 18 s of one core (ngspice alone, the kit's models loaded). One `signoff run signoff/gaydpa.toml -j 8` on this 8-core machine took 929 s of wall time, of which the spec check took 898 s and the planted fault 29 s. Its critical path is the 32-code staircase of the codes bench, about 13 minutes a corner, with the four corners in parallel. The start-up deck at slow_cold spent 2.5 s on the bias transient and 65 s on the limiter transient.
+The unit of the plan, 40 ns of the whole core at full code at typical, took 18 s of one core (ngspice alone, the kit's models loaded). `.ci/run` on a clean clone with an empty HOME took 10 min 41 s of wall time on this 8-core machine, installs and builds included, of which the spec check took 579 s and the planted fault 31 s. An earlier `signoff run signoff/gaydpa.toml -j 8` of the same design took 929 s. Its critical path is the 32-code staircase of the codes bench, about 13 minutes a corner, with the four corners in parallel. The start-up deck at slow_cold spent 2.5 s on the bias transient and 65 s on the limiter transient.
 
 ## Recorded runs
 
