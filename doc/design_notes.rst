@@ -30,6 +30,11 @@ The gate-level logic run is slow
 
 The synthesised logic (83 cells, 36 flops) took 150 s for 111 ns at 20 ps steps. The fullcode bench now runs it for four periods at 50 ps steps and takes the current over the last two.
 
+The vg2 settling runs outlast the time-out
+-----------------------------------------
+
+The first settling run stopped at 2 us, which the start-up bench's bias transient later showed to be only about two time constants of vg2 (0.94 us at typical, about 1.5 us at slow_cold). Runs to 4 us at typical and 6 us at slow_cold then hit signoff's 30 minute time-out and gave no figure. ``scripts/sweeps.py`` now runs them on a copy of the configuration in ``build/`` with patience 4, and they took 30 and 45 minutes of one core.
+
 Carrier gap at code 31
 ----------------------
 
