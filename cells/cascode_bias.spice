@@ -74,8 +74,8 @@ xtg2_3 pick1_3 pick2_1 sel2 selb2 vpa vss thick_tg
 xtg3_0 pick2_0 vg2 selb3 sel3 vpa vss thick_tg
 xtg3_1 pick2_1 vg2 sel3 selb3 vpa vss thick_tg
 
-* vg2 decoupling, 47 pF
-* the 26 copies share one mismatch draw, which does not matter for decoupling
-xcdec vg2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=26
+* vg2 decoupling, 13 pF here beside about 50 pF in the array and its dummy ring
+* the 7 copies share one mismatch draw, which does not matter for decoupling
+xcdec vg2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=7
 
 .ends cascode_bias

@@ -21,6 +21,7 @@ xcascode stack vg2 source vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as
 * ballast, about 260 ohm that follows neither mobility nor vpa
 xballast stack drain vss sky130_fd_pr__res_high_po w=2.85 l=1
 
-* local vg2 decoupling, 0.5 pF a site
-xdecouple vg2 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* local vg2 decoupling, 0.8 pF a site
+* vss on the top plate (met4) shields vg2 from the drain strap above
+xdecouple vss vg2 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends unit_cell
