@@ -6,7 +6,6 @@ from gaydpa import measure
 # a recorded sweep runs longer to show vg2 settled, never CI
 STOP = float(os.environ.get("GAYDPA_FULLCODE_STOP", "40e-9"))
 CYCLES = 20
-GATE = "v(xcore.xarray.xsite0.gate)"
 LOGIC_GATES = macro.ROOT / "build" / "logic" / "gaydpa_logic_gates.spice"
 
 
@@ -34,8 +33,9 @@ def logic_current(vdd_volts):
 def bench():
     picked, predicted, probes = macro.trim_search()
     supplies = macro.conditions(nominal=False)
+    gate, vg2 = macro.array_node(0, "gate"), macro.array_vg2()
     vectors = macro.full_code_run("fullcode", picked, f"{STOP:g}", nominal=False,
-                                  extra_saved=["v(drain)", "i(vvpa)", "i(vvdd)", GATE])
+                                  extra_saved=["v(drain)", "i(vvpa)", "i(vvdd)", gate, vg2])
     time = vectors["time"]
     window = CYCLES / macro.CARRIER_HZ
 
@@ -48,12 +48,16 @@ def bench():
 
     # the shunt inductor holds no dc, so the drain's mean is vpa less the drop in its series loss
     drop = supplies["vpa"] - measure.mean_over(time, vectors["v(drain)"], STOP, window)
-    duty = measure.duty_pct(time, vectors[GATE.lower()], supplies["vdd"] / 2, STOP - window, STOP)
+    duty = measure.duty_pct(time, vectors[gate.lower()], supplies["vdd"] / 2, STOP - window, STOP)
+
+    # harmonics at the load, which the board must filter, and vg2 ripple at the cascode gates
+    harmonics = {order: measure.harmonic_dbc(time, vectors["v(out)"], macro.CARRIER_HZ, order, STOP, CYCLES) for order in (2, 3)}
+    ripple = measure.peak_to_peak(time, vectors[vg2.lower()], STOP - window, STOP)
 
     macro.report({"trim_code": picked, "trim_predicted_dbm": predicted, "probe4_dbm": probes[4], "probe11_dbm": probes[11],
                   "pout_dbm": pout, "drain_eff_pct": efficiency, "idd18_ma": 1e3 * (core_current + logic),
                   "idd18_core_ma": 1e3 * core_current, "idd18_logic_ma": 1e3 * logic, "vpa_drop_v": drop, "duty_pct": duty,
-                  "ivpa_ma": -1e3 * vpa_current})
+                  "ivpa_ma": -1e3 * vpa_current, "h2_dbc": harmonics[2], "h3_dbc": harmonics[3], "vg2_ripple_mv": 1e3 * ripple})
 
 
 if __name__ == "__main__":

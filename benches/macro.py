@@ -48,8 +48,37 @@ def preamble(title, nominal=False, core_cells=True):
     if nominal:
         lines += [f".temp {NOMINAL['temp']}", f".param vdd={NOMINAL['vdd']}", f".param vpa={NOMINAL['vpa']}"]
     if core_cells:
-        lines += [f'.include "{env["netlist"]}"', f'.include "{ROOT}/cells/unit_array.spice"', f'.include "{ROOT}/cells/gaydpa_core.spice"']
+        lines.append(f'.include "{env["netlist"]}"')
+        if not array_in_netlist():
+            lines.append(f'.include "{ROOT}/cells/unit_array.spice"')
+        lines.append(f'.include "{ROOT}/cells/gaydpa_core.spice"')
     return lines
+
+
+def array_in_netlist():
+    """True where signoff hands the unit array over itself, extracted from its layout."""
+    text = pathlib.Path(environment()["netlist"]).read_text()
+    return re.search(r"^\s*\.subckt\s+unit_array\s", text, re.I | re.M) is not None
+
+
+def array_text():
+    env = environment()
+    path = pathlib.Path(env["netlist"]) if array_in_netlist() else ROOT / "cells" / "unit_array.spice"
+    return path.read_text()
+
+
+def array_node(site, net):
+    """A site's inner net as ngspice names it: hierarchical in the schematic, flattened with _ once extracted."""
+    if array_in_netlist():
+        return f"v(xcore.xarray.xsite{site}_{net})"
+    return f"v(xcore.xarray.xsite{site}.{net})"
+
+
+def array_vg2():
+    """vg2 at the cascode gates: behind the estimated route in the schematic, the one extracted net otherwise."""
+    if re.search(r"\bsite_vg2_0\b", array_text()):
+        return "v(xcore.xarray.site_vg2_0)"
+    return "v(xcore.vg2)"
 
 
 def core(trim_code, phase_steps=None, carrier_gap=None):
@@ -74,9 +103,27 @@ def core(trim_code, phase_steps=None, carrier_gap=None):
     for bit in range(4):
         level = "{vdd}" if trim_code >> bit & 1 else "0"
         lines += [f"vtrim{bit} trim_source{bit} 0 {level}", f"rtrim{bit} trim_source{bit} trim{bit} 1k"]
-    lines += ["", f"xcore rf_in {' '.join(therm)} trim0 trim1 trim2 trim3 drain vpa vdd 0 gaydpa_core",
+    lines += ["", f"xcore rf_in {' '.join(therm)} trim0 trim1 trim2 trim3 {bond_wires()} gaydpa_core",
               "xmatch drain vpa out 0 output_match", "rload out 0 50"]
-    return lines
+    return lines + bond_wires(lines=True)
+
+
+def bond_wires(lines=False):
+    """The core's drain, vpa, vdd and vss pins, or with GAYDPA_BOND (henries a wire, vss wires, drain wires)
+    the inductors of the bond wires between the die and the board for vss and the drain. Recorded runs only."""
+    setting = os.environ.get("GAYDPA_BOND", "")
+    if not setting:
+        return [] if lines else "drain vpa vdd 0"
+    try:
+        henries, vss_wires, drain_wires = setting.split()
+        henries, vss_wires, drain_wires = float(henries), int(vss_wires), int(drain_wires)
+    except ValueError:
+        raise BenchError(f"GAYDPA_BOND={setting!r} is not 'henries vss_wires drain_wires'") from None
+    if henries <= 0 or vss_wires < 1 or drain_wires < 1:
+        raise BenchError(f"GAYDPA_BOND={setting!r} needs a positive inductance and at least one wire each")
+    if not lines:
+        return "drain_die vpa vdd vss_die"
+    return ["", "* bond wires", f"lbond_vss vss_die 0 {henries / vss_wires:g}", f"lbond_drain drain_die drain {henries / drain_wires:g}"]
 
 
 def held_code(code):

@@ -11,8 +11,8 @@ STOP = 55e-9
 
 def devices():
     env = macro.environment()
-    text = "\n".join(path.read_text() for path in (macro.pathlib.Path(env["netlist"]), macro.ROOT / "cells" / "unit_array.spice",
-                                                   macro.ROOT / "cells" / "gaydpa_core.spice"))
+    text = "\n".join([macro.pathlib.Path(env["netlist"]).read_text(), "" if macro.array_in_netlist() else macro.array_text(),
+                      (macro.ROOT / "cells" / "gaydpa_core.spice").read_text()])
     return measure.flatten(measure.first_definitions(text), "\n".join(line for line in macro.core(TRIM) if line.startswith("x")))
 
 

@@ -107,6 +107,31 @@ def power_dbm(amplitude_peak_volts, resistance=50.0):
     return 10.0 * math.log10(amplitude ** 2 / (2.0 * resistance) / 1e-3)
 
 
+def harmonic_dbc(time, values, frequency, order, stop, cycles):
+    """Level of harmonic order of a carrier at frequency against the carrier, over whole carrier cycles."""
+    order = _whole(order, "harmonic order")
+    if order < 2:
+        raise MeasurementError(f"harmonic order must be 2 or more, got {order}")
+    carrier = abs(phasor(time, values, frequency, stop, cycles))
+    if carrier <= 0:
+        raise MeasurementError("no carrier to refer the harmonic to")
+    harmonic = abs(phasor(time, values, order * _positive(frequency, "frequency"), stop, order * cycles))
+    if harmonic <= 0:
+        return float("-inf")
+    return 20.0 * math.log10(harmonic / carrier)
+
+
+def peak_to_peak(time, values, start, stop):
+    time, values = _signal(time, values)
+    start = _number(start, "start")
+    stop = _number(stop, "stop")
+    _inside(time, start, stop)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"fewer than two samples between {start:.6g} and {stop:.6g} s")
+    return float(np.max(values[inside]) - np.min(values[inside]))
+
+
 def mean_over(time, values, stop, duration):
     time, values = _signal(time, values)
     stop = _number(stop, "stop")

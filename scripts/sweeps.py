@@ -22,7 +22,20 @@ RUNS = [
     ("vg2_settling_slow_cold", "fullcode", ["--corner", "slow_cold"], {"GAYDPA_FULLCODE_STOP": "6e-6"}),
     ("slow_pick_minus_one", "fullcode", ["--corner", "slow_cold,slow_hot"], {"GAYDPA_TRIM_OFFSET": "-1"}),
     ("fast_pick_plus_one", "codes", ["--corner", "fast_cold"], {"GAYDPA_TRIM_OFFSET": "1"}),
+    # bond wires of 0.5 nH, four on vss and two on the drain
+    ("bond_wires_slow_hot", "fullcode", ["--corner", "slow_hot"], {"GAYDPA_BOND": "0.5e-9 4 2"}),
+    ("trim_mismatch_100", "trim", ["--corner", "typical", "--samples", "100", "-j", "6"], {}),
 ]
+
+# crossings that the specification's ranges allow, each block's shortest benches once
+CROSSINGS = {
+    "cross_ss_cold_high_supply": 'process = "ss"\nvdd = 1.98\ntemp = -40\nres = "high"\ncap = "high"\nparams = {vpa = 3.6}',
+    "cross_ff_hot_low_supply": 'process = "ff"\nvdd = 1.62\ntemp = 85\nres = "low"\ncap = "low"\nparams = {vpa = 2.7}',
+    "cross_ss_passives_low": 'process = "ss"\nvdd = 1.62\ntemp = 85\nres = "low"\ncap = "low"\nparams = {vpa = 2.7}',
+    "cross_ff_passives_high": 'process = "ff"\nvdd = 1.98\ntemp = -40\nres = "high"\ncap = "high"\nparams = {vpa = 3.6}',
+}
+RUNS += [(f"{corner}_{bench}", bench, ["--corner", corner], {}) for corner in CROSSINGS for bench in ("fullcode", "startup", "loop")]
+RUNS += [("cross_ss_cold_high_supply_stress", "stress", ["--corner", "cross_ss_cold_high_supply"], {})]
 
 
 def run(name, bench, arguments, environment):
@@ -42,7 +55,8 @@ def run(name, bench, arguments, environment):
 
 def main(names):
     OUT.mkdir(parents=True, exist_ok=True)
-    SWEEP_CONFIG.write_text(f"# written by scripts/sweeps.py from {CONFIG.relative_to(ROOT)}\npatience = {PATIENCE}\n" + CONFIG.read_text())
+    corners = "".join(f'\n[[corner]]\nname = "{name}"\n{values}\n' for name, values in CROSSINGS.items())
+    SWEEP_CONFIG.write_text(f"# written by scripts/sweeps.py from {CONFIG.relative_to(ROOT)}\npatience = {PATIENCE}\n" + CONFIG.read_text() + corners)
     chosen = [entry for entry in RUNS if not names or entry[0] in names]
     if names and len(chosen) != len(names):
         print(f"unknown run among {names}; known: {[entry[0] for entry in RUNS]}", file=sys.stderr)

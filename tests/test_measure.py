@@ -51,6 +51,43 @@ def test_phasor_of_square_wave_holds_fundamental_only():
     assert math.degrees(np.angle(value)) == pytest.approx(0.0, abs=1.0)
 
 
+def test_harmonics_of_known_wave():
+    time = uneven_grid(30 * PERIOD, step=2e-12)
+    phase = 2 * np.pi * CARRIER * time
+    values = 3.3 + 2.0 * np.sin(phase) + 0.2 * np.cos(2 * phase) + 0.02 * np.sin(3 * phase - 1.0)
+    assert measure.harmonic_dbc(time, values, CARRIER, 2, 25 * PERIOD, 10) == pytest.approx(-20.0, abs=0.05)
+    assert measure.harmonic_dbc(time, values, CARRIER, 3, 25 * PERIOD, 10) == pytest.approx(-40.0, abs=0.2)
+
+
+def test_harmonics_of_square_wave():
+    time = uneven_grid(12 * PERIOD, step=1e-12)
+    values = np.where(np.cos(2 * np.pi * CARRIER * time) > 0, 1.0, -1.0)
+    assert measure.harmonic_dbc(time, values, CARRIER, 3, time[-1], 10) == pytest.approx(20 * math.log10(1 / 3), abs=0.1)
+    assert measure.harmonic_dbc(time, values, CARRIER, 2, time[-1], 10) < -40
+
+
+def test_harmonic_order_and_input_checked():
+    time = uneven_grid(12 * PERIOD)
+    values = np.sin(2 * np.pi * CARRIER * time)
+    with pytest.raises(MeasurementError):
+        measure.harmonic_dbc(time, values, CARRIER, 1, time[-1], 10)
+    with pytest.raises(MeasurementError):
+        measure.harmonic_dbc(time, values[:-1], CARRIER, 2, time[-1], 10)
+    with pytest.raises(MeasurementError):
+        measure.harmonic_dbc(time, np.zeros_like(time), CARRIER, 2, time[-1], 10)
+
+
+def test_peak_to_peak_in_window():
+    time = np.linspace(0, 10e-9, 1001)
+    values = 1.5 + 0.01 * np.sin(2 * np.pi * CARRIER * time)
+    values[time < 2e-9] += 0.5
+    assert measure.peak_to_peak(time, values, 4e-9, 10e-9) == pytest.approx(0.02, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        measure.peak_to_peak(time, values, 4e-9, 12e-9)
+    with pytest.raises(MeasurementError):
+        measure.peak_to_peak(time, values[::-1] * 0 + np.nan, 4e-9, 10e-9)
+
+
 def test_phasor_on_ngspice_steps(tmp_path):
     assert shutil.which("ngspice"), "ngspice is needed for this check"
     deck = ["phasor check",
