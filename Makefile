@@ -1,16 +1,30 @@
 PYTHON ?= python3
+# the klayout module's Python
+PYTHON_EXE ?= python3
 CONFIG := signoff/gaydpa.toml
 
 include mk/logic.mk
 
-.PHONY: all netlists test signoff check typical sweeps clean
+.PHONY: all netlists layout png test signoff check typical sweeps clean
 
-all: netlists cosim synth
+all: netlists layout cosim synth
 
 netlists: cells/unit_array.spice cells/gaydpa_core.spice
 
 cells/unit_array.spice cells/gaydpa_core.spice: scripts/netlists.py
 	$(PYTHON) scripts/netlists.py
+
+layout: build/layout/unit_array.gds
+
+build/layout/unit_array.gds: scripts/layout/unit_array.py
+	mkdir -p build/layout
+	$(PYTHON_EXE) scripts/layout/unit_array.py $@
+
+# the committed picture of the drawn array
+png: doc/unit_array.png
+
+doc/unit_array.png: build/layout/unit_array.gds scripts/layout/png.py
+	$(PYTHON_EXE) scripts/layout/png.py $< $@ 1300 760
 
 test: all
 	$(PYTHON) -m pytest -q tests
