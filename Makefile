@@ -1,6 +1,6 @@
 PYTHON ?= python3
-# the klayout module's Python
-PYTHON_EXE ?= python3
+# the machine image's Python with the klayout module
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/gaydpa.toml
 
 include mk/logic.mk
