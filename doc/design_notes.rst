@@ -50,3 +50,13 @@ Power at slow_hot
 Full-code power at slow_hot is 13.27 dBm against 13, with the ss pick. Runs of the same bench with one condition moved back to 25 C, 3.3 V or 1.8 V show where the 2.9 dB below the trimmed 16 dBm go: 1.70 dB to vpa at 2.7 V, 0.85 dB to 85 C and 0.35 dB to vdd at 1.62 V. A wider switch (16 and 20 um) and a stronger cell lowered the margin, because the trim then picks a lower vg2 where the cascode is more current-limited and follows mobility more. More ballast with a wider cascode (80 um, ballast 2 um long) gave 13.54 dBm but cut the efficiency to 34% at slow_hot and put the drain's dc drop at 0.15 V at fast_cold, so the smaller cell was kept. vg2 itself falls by 112 mV between 3.3 and 2.7 V of vpa, since the reference's feed current follows vpa. A feed that does not is the next lever for this margin.
 
 The margin is smaller than one trim step. The recorded run slow_pick_minus_one, fullcode at trim 7 (one below the ss pick) at slow_hot, gave 12.96 dBm, so an ss die whose trim lands a code low would miss the row at 85 C and 2.7 V. The review case DR2 stays open on this figure.
+
+The dummy's NAND left a node open
+---------------------------------
+
+The first LVS of the drawn array found 28 more nfet_01v8 in the layout than in the schematic. In each dummy the node between the NAND's two series pull-downs had no contact, so those two devices were not shorted as in the schematic, and netgen kept them. The dummy now contacts that node too.
+
+Drain coupling to vg2 through the plane's openings
+--------------------------------------------------
+
+Each site's drain stack passes the met3 vg2 plane through an opening. With 0.4 um between the drain's met3 and the plane, the extracted drain-to-vg2 capacitance was 41.8 fF over the 32 sites; with 1.0 um it is 17.8 fF, against 567 fF from the drain to vss.

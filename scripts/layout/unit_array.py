@@ -58,8 +58,11 @@ TAP_X = 2.035                        # carrier tap (NAND input A) on the bottom 
 BIT_X = (0.35, 0.95)                 # columns of the bit lines
 BIT_Y = 3.6                          # height of the NAND's B input stub
 VDD_Y = (8.42, 8.92)                 # vdd rail
+SWITCH_Y = 3.0                       # bottom of the switch's diffusion
+GATE_Y = SWITCH_Y + SWITCH_W / 4 + 0.475   # the driver's output run to the switch's gate contact
 CAPM = (1.5, 2.0, 1.5 + MIM_W, 2.0 + MIM_L)
 STRIP = (22.9, 25.75)                # right strip: stacks and ballast, clear of the MIM
+assert BALLAST_W <= STRIP[1] - STRIP[0] and 2.0 + MIM_L <= 22.0 and 1.5 + MIM_W <= 21.5, "sizes beyond the cell's room"
 VSS_LOW, VSS_HIGH = (2.0, 4.5), (20.0, 22.6)
 HEAD = 2.08                          # ballast head past the resistor body
 CASCODE_X = 20.2 - CASCODE_W / 4 - 0.95   # cascode gate bar, where vg2 comes down
@@ -207,23 +210,24 @@ def logic(c, dummy):
     # gate: both driver drains on met1, then along y = 6 to the switch
     for x in (drive_c[0], drive_c[2]):
         c.box("met1", x - 0.145, n_y + 0.04, x + 0.145, p_top - 0.04)
-    c.box("met1", drive_c[0] - 0.145, 5.85, 18.445, 6.15)
+    c.box("met1", drive_c[0] - 0.145, GATE_Y - 0.15, 18.445, GATE_Y + 0.15)
     if dummy:
         c.box("li", nand_x - 0.1, 0.83, drive_x + width + 0.2, tap_y[1])
 
 
 def switch(c, dummy):
     """Four fingers in the n row's right part: sources down to the vss rail, drains up to met2."""
-    sd, x0, y0, w = 0.45, 18.6, 3.0, SWITCH_W / 4
+    sd, x0, y0, w = 0.45, 18.6, SWITCH_Y, SWITCH_W / 4
     centres, gates = fingers(x0, 4, sd, SWITCH_L)
     top = y0 + w
+    assert top + 1.23 <= VDD_Y[0] - 0.3, "the switch's drain bar reaches the vdd rail"
     c.box("diff", x0, y0, centres[-1] + sd / 2, top)
     c.box("nsdm", x0 - 0.125, y0 - 0.125, centres[-1] + sd / 2 + 0.125, top + 0.125)
     bar_y = top + 0.3
     for x1, x2 in gates:
         c.box("poly", x1, y0 - 0.15, x2, bar_y + 0.35)
     c.box("poly", 18.0, bar_y, gates[-1][1], bar_y + 0.35)
-    c.poly_contact(18.3, bar_y + 0.175)
+    c.poly_contact(18.3, GATE_Y)
     c.box("li", 18.15, bar_y + 0.01, 18.45, bar_y + 0.34)
     for i, x in enumerate(centres):
         c.column(x, y0 + 0.1, top - 0.1)
@@ -233,7 +237,7 @@ def switch(c, dummy):
             c.box("met1", x - 0.145, y0, x + 0.145, bar_y + 0.93)
     c.box("met1", centres[1] - 0.145, bar_y + 0.6, centres[3] + 0.145, bar_y + 0.93)
     c.cuts("via", centres[1] + 0.2, bar_y + 0.6, centres[3] - 0.2, bar_y + 0.93)
-    c.box("met2", 19.6, bar_y + 0.5, 20.45, 18.45)    # source: up across the middle channel to the cascode
+    c.box("met2", 19.6, bar_y + 0.5, 20.45, SWITCH_Y + 12.0)   # source: up across the middle channel to the cascode
     if dummy:
         c.box("li", 18.15, y0, centres[-1] + 0.085, bar_y + 0.34)
 
@@ -269,6 +273,7 @@ def cascode(c, dummy):
                 c.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
         else:            # drain
             c.box("met1", left + 0.04, y - 0.145, 20.9, y + 0.145)
+    c.box("met2", 19.6, SWITCH_Y + 12.0, 20.45, ys[-1] + 0.2)
     c.box("met1", 20.6, 14.75, 20.9, ys[3] + 0.145)
     c.box("met1", 20.6, 14.75, STRIP[0] + 0.2, 15.5)   # stack: to the ballast's lower head
     # thick-oxide p-tap above, to the upper vss stack

@@ -71,7 +71,7 @@ At typical the pick is trim 7, ss picks 8 and ff picks 5. Duty at the switch gat
 
 ## Commands
 
-Two commands cover the project. Both build what they need from source first (the unit array and core netlists, the Verilator view of the logic for d_cosim, and the synthesised gate-level logic).
+Two commands cover the project. Both build what they need from source first (the unit array and core netlists, the unit array's layout, the Verilator view of the logic for d_cosim, and the synthesised gate-level logic).
 
 | Purpose | Command |
 |---|---|
@@ -82,7 +82,7 @@ Two commands cover the project. Both build what they need from source first (the
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges every row of `signoff/gaydpa.limits.toml` (the locked specification) and the project's own rows in `signoff/gaydpa.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything which failed is listed in `signoff/pending`, each with its reason, and that list is printed by CI.
+The project needs the `signoff` command, which judges every row of `signoff/gaydpa.limits.toml` (the locked specification) and the project's own rows in `signoff/gaydpa.toml`, and the drawn unit array (DRC, LVS, extraction and its locked row) in `signoff/unit_array.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything which failed is listed in `signoff/pending`, each with its reason, and that list is printed by CI.
 
 ## Tools
 
@@ -98,7 +98,8 @@ ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-script
 | `gaydpa/` | Measurements and the production trim routine |
 | `flow/` | The logic through the stock OpenROAD flow at slow and fast corners |
 | `signoff/` | Configuration, the locked limits and the list of open items |
-| `doc/` | Design review and design notes |
+| `scripts/layout/` | The klayout.db script that draws the unit array (`make layout`, into `build/layout/`) and the one that renders it (`make png`) |
+| `doc/` | Design review, design notes and a picture of the drawn unit array |
 | `tests/` | pytest, cases written here and the planted fault |
 
 ## CPU time
