@@ -176,6 +176,7 @@ def logic(c, dummy):
     pad_y = (n_top + p_y) / 2
     b_y, a_y, d_y = BIT_Y, pad_y + 0.4, pad_y - 0.25
     b_x, a_x, d_x = (gate_b[0] + gate_b[1]) / 2, gate_a[1] - 0.165, drive_c[1]
+    assert abs(a_x - TAP_X) < 1e-9 and b_y - 0.185 >= n_top + 0.25, "the gate pads have moved"
     c.box("poly", b_x - 0.165, b_y - 0.185, b_x + 0.165, b_y + 0.185)
     c.box("poly", a_x - 0.165, a_y - 0.185, a_x + 0.165, a_y + 0.185)
     c.box("poly", drive_g[0][0], d_y - 0.175, drive_g[1][1], d_y + 0.175)
