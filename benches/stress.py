@@ -37,7 +37,7 @@ def bench():
     whole = time >= SETTLED[0]
     overall, thick = worst(found, voltages, settled)
     gap, gap_thick = worst(found, voltages, whole)
-    switches = [device for device in found if device.name.endswith("xswitch")]
+    _, switches = measure.stack_devices(found)
     switch = measure.drain_ratio(switches, {node: values[settled] for node, values in voltages.items()})
     macro.report({"rating_ratio": overall.ratio, "thick_ratio": thick.ratio, "switch_ratio": switch.ratio,
                   "gap_ratio": gap.ratio, "gap_thick_ratio": gap_thick.ratio, "peak_drain_v": float(numpy.max(voltages["drain"][settled]))})

@@ -492,6 +492,38 @@ def drain_ratio(devices, voltages, rating=THIN_RATING):
     return worst
 
 
+def stack_devices(devices):
+    """Thick-oxide devices, and the switches under the cascodes, found by model and nets alone.
+
+    A switch is a thin-oxide nfet whose drain is a thick nfet's source. The dummy ring's copies have their drain on
+    their own source and are left out.
+    """
+    devices = list(devices)
+    thick = [device for device in devices if device.thick]
+    cascode_sources = {device.nodes["s"] for device in thick if "nfet" in device.model} - {"0"}
+    switches = [device for device in devices if not device.thick and _thin.match(device.model) and "nfet" in device.model
+                and device.nodes["d"] in cascode_sources and device.nodes["d"] != device.nodes["s"]]
+    if not thick:
+        raise MeasurementError("no thick-oxide device found")
+    if not switches:
+        raise MeasurementError("no thin-oxide nfet found under a cascode")
+    return thick, switches
+
+
+def worst_rating(ratings):
+    """The label and rating of the highest ratio among labelled ratings, such as one per trim code."""
+    if not ratings:
+        raise MeasurementError("no ratings to compare")
+    worst = None
+    for label, rating in ratings.items():
+        if not isinstance(rating, Rating):
+            raise MeasurementError(f"{label}: {rating!r} is not a rating")
+        ratio = _number(rating.ratio, f"ratio of {label}")
+        if worst is None or ratio > worst[1].ratio:
+            worst = (label, rating)
+    return worst
+
+
 # symbols and codes
 
 def thermometer_count(bits, threshold):

@@ -123,3 +123,62 @@ def test_backoff_code_out_of_range_fails():
         measure.backoff_code([-150.0, 14.0, 15.0, 16.0], 6.0)
     with pytest.raises(MeasurementError):
         measure.backoff_code([-150.0, np.nan, 15.0, 16.0], 1.0)
+
+
+# devices under stress, by model and nets
+
+def extracted_stack():
+    # flat names as an extracted array gives them, the dummy's copy tied off on its own vss
+    return [Device("xcore.xarray.x0", "sky130_fd_pr__nfet_g5v0d10v5", {"d": "xsite0_stack", "g": "vg2", "s": "xsite0_source", "b": "vss"}, {}),
+            Device("xcore.xarray.x1", "sky130_fd_pr__nfet_01v8", {"d": "xsite0_source", "g": "xsite0_gate", "s": "vss", "b": "vss"}, {}),
+            Device("xcore.xarray.x2", "sky130_fd_pr__nfet_01v8", {"d": "xsite0_gate", "g": "xsite0_nand", "s": "vss", "b": "vss"}, {}),
+            Device("xcore.xarray.x3", "sky130_fd_pr__pfet_01v8", {"d": "xsite0_source", "g": "xsite0_nand", "s": "vdd", "b": "vdd"}, {}),
+            Device("xcore.xarray.x4", "sky130_fd_pr__nfet_g5v0d10v5", {"d": "vss", "g": "vss", "s": "vss", "b": "vss"}, {}),
+            Device("xcore.xarray.x5", "sky130_fd_pr__nfet_01v8", {"d": "vss", "g": "vss", "s": "vss", "b": "vss"}, {}),
+            Device("xcore.xbias.x6", "sky130_fd_pr__pfet_g5v0d10v5", {"d": "vg2", "g": "sel", "s": "tap", "b": "vpa"}, {})]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_stack_devices_by_model_and_nets(reverse):
+    devices = extracted_stack()[::-1] if reverse else extracted_stack()
+    thick, switches = measure.stack_devices(devices)
+    assert sorted(device.name for device in thick) == ["xcore.xarray.x0", "xcore.xarray.x4", "xcore.xbias.x6"]
+    assert [device.name for device in switches] == ["xcore.xarray.x1"]
+
+
+def test_stack_devices_named_cells():
+    first, second = switches()
+    cascode = Device("xa.xcascode", "sky130_fd_pr__nfet_g5v0d10v5", {"d": "xa.stack", "g": "vg2", "s": "da", "b": "0"}, {})
+    _, found = measure.stack_devices([first, second, cascode])
+    assert found == [first]
+
+
+def test_stack_devices_without_cascode_or_switch_fails():
+    devices = extracted_stack()
+    with pytest.raises(MeasurementError, match="under a cascode"):
+        measure.stack_devices([device for device in devices if device.name != "xcore.xarray.x1"])
+    with pytest.raises(MeasurementError, match="thick"):
+        measure.stack_devices([device for device in devices if not device.thick])
+    with pytest.raises(MeasurementError):
+        measure.stack_devices([])
+
+
+# worst of several runs
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_rating_picks_highest(reverse):
+    ratings = {0: measure.Rating(1.10, "x0", ("g", "d"), 6.05), 5: measure.Rating(0.55, "x1", ("g", "d"), 3.03),
+               15: measure.Rating(0.93, "x2", ("g", "d"), 5.12)}
+    if reverse:
+        ratings = dict(reversed(list(ratings.items())))
+    label, worst = measure.worst_rating(ratings)
+    assert label == 0 and worst.ratio == pytest.approx(1.10) and worst.device == "x0"
+
+
+def test_worst_rating_garbled_fails():
+    with pytest.raises(MeasurementError):
+        measure.worst_rating({})
+    with pytest.raises(MeasurementError):
+        measure.worst_rating({0: 1.1})
+    with pytest.raises(MeasurementError):
+        measure.worst_rating({0: measure.Rating(float("nan"), "x0", ("g", "d"), 1.0)})

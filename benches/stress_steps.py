@@ -1,0 +1,75 @@
+import numpy
+
+import macro
+from gaydpa import measure
+
+UP = 5e-9
+DOWN = 17e-9
+STOP = 29e-9
+SITES = 32
+
+
+def stacked():
+    """Thick-oxide devices and switches of the core, found by model and nets so that an extracted array serves too."""
+    env = macro.environment()
+    text = "\n".join(path.read_text() for path in (macro.pathlib.Path(env["netlist"]), macro.ROOT / "cells" / "unit_array.spice",
+                                                   macro.ROOT / "cells" / "gaydpa_core.spice"))
+    found = measure.flatten(measure.first_definitions(text), "\n".join(line for line in macro.core(0) if line.startswith("x")))
+    thick, switches = measure.stack_devices(found)
+    if len(switches) != SITES:
+        raise macro.BenchError(f"found {len(switches)} switches under cascodes, the array has {SITES} sites")
+    return thick, switches
+
+
+def stepped_code():
+    """Every thermometer input steps from 0 to 31 and back through 1 kohm, with 100 ps edges."""
+    levels = macro.stepped(["0", "{vdd}", "0"], [0.0, UP, DOWN])
+    lines = [f"vcode_step code_step 0 {macro.pwl(levels)}"]
+    return lines + [f"rtherm{index} code_step therm{index} 1k" for index in range(macro.CELLS)]
+
+
+def when(time):
+    if time < UP:
+        return "at code 0 before the steps"
+    return "after the step to 31" if time < DOWN else "after the step to 0"
+
+
+def peak_time(vectors, device, pair):
+    first, second = (vectors[f"v({device.nodes[terminal]})"] if device.nodes[terminal] != "0" else 0.0 for terminal in pair)
+    return float(vectors["time"][numpy.argmax(numpy.abs(first - second))])
+
+
+def bench():
+    thick, switches = stacked()
+    nodes = sorted({node for device in thick + switches for node in device.nodes.values()} - {"0"} | {"drain"})
+    saved = [f"v({node})" for node in nodes]
+    picked, _, _ = macro.trim_search()
+
+    thick_ratios, switch_ratios, figures, timing = {}, {}, {"trim_code": picked}, {}
+    for trim_code in sorted({0, picked, 15}):
+        name = f"steps{trim_code}"
+        lines = macro.preamble(f"code steps at trim {trim_code}") + macro.core(trim_code) + stepped_code()
+        vectors = macro.simulate(name, lines + macro.control(f"{STOP:g}", saved, name))
+        voltages = {node: vectors[f"v({node})"] for node in nodes}
+
+        # every cycle from the start counts, the steps' own included
+        _, thick_ratios[trim_code] = measure.rating_ratio(thick, voltages)
+        switch_ratios[trim_code] = measure.drain_ratio(switches, voltages)
+        for label, rating, devices in (("thick", thick_ratios[trim_code], thick), ("switch", switch_ratios[trim_code], switches)):
+            device = next(device for device in devices if device.name == rating.device)
+            timing[label, trim_code] = when(peak_time(vectors, device, rating.pair))
+        figures[f"thick_ratio_trim{trim_code}"] = thick_ratios[trim_code].ratio
+        figures[f"switch_ratio_trim{trim_code}"] = switch_ratios[trim_code].ratio
+        figures[f"peak_drain_v_trim{trim_code}"] = float(numpy.max(voltages["drain"]))
+
+    thick_trim, thick_worst = measure.worst_rating(thick_ratios)
+    switch_trim, switch_worst = measure.worst_rating(switch_ratios)
+    macro.report({"thick_ratio": thick_worst.ratio, "switch_ratio": switch_worst.ratio, **figures})
+    print(f"worst thick-oxide device {thick_worst.device} across {''.join(thick_worst.pair)} at {thick_worst.volts:.3f} V,"
+          f" trim {thick_trim}, {timing['thick', thick_trim]}")
+    print(f"worst switch drain {switch_worst.device} against {switch_worst.pair[1]} at {switch_worst.volts:.3f} V,"
+          f" trim {switch_trim}, {timing['switch', switch_trim]}")
+
+
+if __name__ == "__main__":
+    macro.main(bench)
