@@ -1,6 +1,5 @@
 limiter self-bias loop gain
 
-.include cells/unit_array.spice
 
 vdd vdd 0 {vdd}
 vpa vpa 0 {vpa}

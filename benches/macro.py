@@ -48,35 +48,48 @@ def preamble(title, nominal=False, core_cells=True):
     if nominal:
         lines += [f".temp {NOMINAL['temp']}", f".param vdd={NOMINAL['vdd']}", f".param vpa={NOMINAL['vpa']}"]
     if core_cells:
-        lines.append(f'.include "{env["netlist"]}"')
-        if not array_in_netlist():
-            lines.append(f'.include "{ROOT}/cells/unit_array.spice"')
-        lines.append(f'.include "{ROOT}/cells/gaydpa_core.spice"')
+        lines += [f'.include "{path}"' for path in core_files()]
     return lines
 
 
-def array_in_netlist():
-    """True where signoff hands the unit array over itself, extracted from its layout."""
+# the blocks of the core, from their schematics where the configuration does not hand them over
+SCHEMATICS = {"limiter": ["cells/limiter.spice"], "unit_array": ["cells/unit_array.spice", "cells/unit_cell.spice", "cells/unit_dummy.spice"],
+              "cascode_bias": ["cells/cascode_bias.spice"], "level_shifter": ["cells/level_shifter.spice"],
+              "output_match": ["cells/output_match.spice"], "sky130_fd_sc_hd__buf_2": [KIT_CELLS]}
+
+
+def defined(text, name):
+    return re.search(rf"^\s*\.subckt\s+{name}\s", text, re.I | re.M) is not None
+
+
+def core_files():
+    netlist = pathlib.Path(environment()["netlist"])
+    text = netlist.read_text()
+    files = [netlist] + [ROOT / path for name, paths in SCHEMATICS.items() if not defined(text, name) for path in paths]
+    return files + [ROOT / "cells" / "gaydpa_core.spice"]
+
+
+def core_text():
+    """Every subcircuit that the core's decks include, for benches that list devices."""
+    return "\n".join(path.read_text() for path in core_files() if path != KIT_CELLS)
+
+
+def array_extracted():
+    """True where the unit array is the flat netlist extracted from its layout."""
     text = pathlib.Path(environment()["netlist"]).read_text()
-    return re.search(r"^\s*\.subckt\s+unit_array\s", text, re.I | re.M) is not None
-
-
-def array_text():
-    env = environment()
-    path = pathlib.Path(env["netlist"]) if array_in_netlist() else ROOT / "cells" / "unit_array.spice"
-    return path.read_text()
+    return defined(text, "unit_array") and not defined(text, "unit_cell")
 
 
 def array_node(site, net):
     """A site's inner net as ngspice names it: hierarchical in the schematic, flattened with _ once extracted."""
-    if array_in_netlist():
+    if array_extracted():
         return f"v(xcore.xarray.xsite{site}_{net})"
     return f"v(xcore.xarray.xsite{site}.{net})"
 
 
 def array_vg2():
     """vg2 at the cascode gates: behind the estimated route in the schematic, the one extracted net otherwise."""
-    if re.search(r"\bsite_vg2_0\b", array_text()):
+    if re.search(r"\bsite_vg2_0\b", core_text()):
         return "v(xcore.xarray.site_vg2_0)"
     return "v(xcore.vg2)"
 

@@ -1,6 +1,5 @@
 gaydpa start-up, bias at code 0 and then the limiter with the carrier
 
-.include cells/unit_array.spice
 .include cells/gaydpa_core.spice
 
 .param ramp = 1u

@@ -10,9 +10,7 @@ STOP = 55e-9
 
 
 def devices():
-    env = macro.environment()
-    text = "\n".join([macro.pathlib.Path(env["netlist"]).read_text(), "" if macro.array_in_netlist() else macro.array_text(),
-                      (macro.ROOT / "cells" / "gaydpa_core.spice").read_text()])
+    text = macro.core_text()
     return measure.flatten(measure.first_definitions(text), "\n".join(line for line in macro.core(TRIM) if line.startswith("x")))
 
 

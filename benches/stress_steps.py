@@ -11,9 +11,7 @@ SITES = 32
 
 def stacked():
     """Thick-oxide devices and switches of the core, found by model and nets so that an extracted array serves too."""
-    env = macro.environment()
-    text = "\n".join(path.read_text() for path in (macro.pathlib.Path(env["netlist"]), macro.ROOT / "cells" / "unit_array.spice",
-                                                   macro.ROOT / "cells" / "gaydpa_core.spice"))
+    text = macro.core_text()
     found = measure.flatten(measure.first_definitions(text), "\n".join(line for line in macro.core(0) if line.startswith("x")))
     thick, switches = measure.stack_devices(found)
     if len(switches) != SITES:
