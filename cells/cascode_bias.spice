@@ -13,34 +13,53 @@ xshift1 trim1 sel1 selb1 vdd vpa vss level_shifter
 xshift2 trim2 sel2 selb2 vdd vpa vss level_shifter
 xshift3 trim3 sel3 selb3 vdd vpa vss level_shifter
 
+* feed current, a beta multiplier
+* its current goes as 1/(mobility R^2), so it rises with temperature and not with vpa
+* pfets 4 um long, because at 2 um their channel-length modulation put 108 mV on ref from 2.7 to 3.6 V at ff, 85 C
+xmtop_diode bias_p bias_p vpa vpa sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmtop_copy bias_n bias_p vpa vpa sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmbot_diode bias_n bias_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* four times the diode, 5 to 13 uA over the corners with 20 kohm of degeneration
+xmbot_wide bias_p bias_n degen vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrdegen degen vss vss sky130_fd_pr__res_high_po w=1.41 l=60
+
+* start-up
+* the loop also rests with no current, so a weak pull-up holds the kick on until the diodes conduct
+* the kick ends on mid, not bias_n, so that it also speeds the charge of ref and the vg2 decoupling
+xmstart_pull start vss vpa vpa sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmstart_sense start mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmstart_kick bias_p start bias_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * two-diode reference
-* 12 kohm keeps the diodes above 10 uA at ss, 2.7 V, -40 C beside the ladder's 35 uA
-xrfeed vpa ref vss sky130_fd_pr__res_high_po w=1.41 l=50.86
+* eight times the loop's current, 40 to 105 uA over the corners, of which the ladder takes about 30 uA
+xmfeed ref bias_p vpa vpa sky130_fd_pr__pfet_g5v0d10v5 w=256 l=4 ad=74.24 as=74.24 pd=512.58 ps=512.58
 * l=0.5 as in the cascode so ref follows its threshold, bodies at vss as the cascode's
-xmref1 ref ref mid vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmref2 mid mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* narrow for an overdrive near 0.25 V, whose rise with the feed current at 85 C makes up the cells' loss of mobility
+xmref1 ref ref mid vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmref2 mid mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * tap ladder, 0.70 to 1.00 of ref in equal ratios
+* 1.5 times the first cut's resistance, so that the ladder leaves the diodes about 10 uA at ss, -40 C
 * every piece 1.41 um wide so that heads and bodies track
-xrbot0 vss bot1 vss sky130_fd_pr__res_high_po w=1.41 l=41.31
-xrbot1 bot1 bot2 vss sky130_fd_pr__res_high_po w=1.41 l=41.31
-xrbot2 bot2 bot3 vss sky130_fd_pr__res_high_po w=1.41 l=41.31
-xrbot3 bot3 tap0 vss sky130_fd_pr__res_high_po w=1.41 l=41.31
-xrseg0 tap0 tap1 vss sky130_fd_pr__res_high_po w=1.41 l=2.89
-xrseg1 tap1 tap2 vss sky130_fd_pr__res_high_po w=1.41 l=2.99
-xrseg2 tap2 tap3 vss sky130_fd_pr__res_high_po w=1.41 l=3.09
-xrseg3 tap3 tap4 vss sky130_fd_pr__res_high_po w=1.41 l=3.19
-xrseg4 tap4 tap5 vss sky130_fd_pr__res_high_po w=1.41 l=3.30
-xrseg5 tap5 tap6 vss sky130_fd_pr__res_high_po w=1.41 l=3.40
-xrseg6 tap6 tap7 vss sky130_fd_pr__res_high_po w=1.41 l=3.51
-xrseg7 tap7 tap8 vss sky130_fd_pr__res_high_po w=1.41 l=3.63
-xrseg8 tap8 tap9 vss sky130_fd_pr__res_high_po w=1.41 l=3.74
-xrseg9 tap9 tap10 vss sky130_fd_pr__res_high_po w=1.41 l=3.86
-xrseg10 tap10 tap11 vss sky130_fd_pr__res_high_po w=1.41 l=3.99
-xrseg11 tap11 tap12 vss sky130_fd_pr__res_high_po w=1.41 l=4.11
-xrseg12 tap12 tap13 vss sky130_fd_pr__res_high_po w=1.41 l=4.24
-xrseg13 tap13 tap14 vss sky130_fd_pr__res_high_po w=1.41 l=4.37
-xrseg14 tap14 ref vss sky130_fd_pr__res_high_po w=1.41 l=4.50
+xrbot0 vss bot1 vss sky130_fd_pr__res_high_po w=1.41 l=61.97
+xrbot1 bot1 bot2 vss sky130_fd_pr__res_high_po w=1.41 l=61.97
+xrbot2 bot2 bot3 vss sky130_fd_pr__res_high_po w=1.41 l=61.97
+xrbot3 bot3 tap0 vss sky130_fd_pr__res_high_po w=1.41 l=61.97
+xrseg0 tap0 tap1 vss sky130_fd_pr__res_high_po w=1.41 l=4.33
+xrseg1 tap1 tap2 vss sky130_fd_pr__res_high_po w=1.41 l=4.49
+xrseg2 tap2 tap3 vss sky130_fd_pr__res_high_po w=1.41 l=4.63
+xrseg3 tap3 tap4 vss sky130_fd_pr__res_high_po w=1.41 l=4.79
+xrseg4 tap4 tap5 vss sky130_fd_pr__res_high_po w=1.41 l=4.95
+xrseg5 tap5 tap6 vss sky130_fd_pr__res_high_po w=1.41 l=5.10
+xrseg6 tap6 tap7 vss sky130_fd_pr__res_high_po w=1.41 l=5.26
+xrseg7 tap7 tap8 vss sky130_fd_pr__res_high_po w=1.41 l=5.45
+xrseg8 tap8 tap9 vss sky130_fd_pr__res_high_po w=1.41 l=5.61
+xrseg9 tap9 tap10 vss sky130_fd_pr__res_high_po w=1.41 l=5.79
+xrseg10 tap10 tap11 vss sky130_fd_pr__res_high_po w=1.41 l=5.99
+xrseg11 tap11 tap12 vss sky130_fd_pr__res_high_po w=1.41 l=6.17
+xrseg12 tap12 tap13 vss sky130_fd_pr__res_high_po w=1.41 l=6.36
+xrseg13 tap13 tap14 vss sky130_fd_pr__res_high_po w=1.41 l=6.55
+xrseg14 tap14 ref vss sky130_fd_pr__res_high_po w=1.41 l=6.75
 
 * tap select tree, trim0 first
 xtg0_0 tap0 pick0_0 selb0 sel0 vpa vss thick_tg
