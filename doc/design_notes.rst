@@ -47,6 +47,23 @@ The gap still overstresses the cascodes. As the carrier stops, the limiter's inp
 Power at slow_hot
 -----------------
 
-Full-code power at slow_hot is 13.27 dBm against 13, with the ss pick. Runs of the same bench with one condition moved back to 25 C, 3.3 V or 1.8 V show where the 2.9 dB below the trimmed 16 dBm go: 1.70 dB to vpa at 2.7 V, 0.85 dB to 85 C and 0.35 dB to vdd at 1.62 V. A wider switch (16 and 20 um) and a stronger cell lowered the margin, because the trim then picks a lower vg2 where the cascode is more current-limited and follows mobility more. More ballast with a wider cascode (80 um, ballast 2 um long) gave 13.54 dBm but cut the efficiency to 34% at slow_hot and put the drain's dc drop at 0.15 V at fast_cold, so the smaller cell was kept. vg2 itself falls by 112 mV between 3.3 and 2.7 V of vpa, since the reference's feed current follows vpa. A feed that does not is the next lever for this margin.
+Full-code power at slow_hot is 13.27 dBm against 13, with the ss pick. Runs of the same bench with one condition moved back to 25 C, 3.3 V or 1.8 V show where the 2.9 dB below the trimmed 16 dBm go: 1.70 dB to vpa at 2.7 V, 0.85 dB to 85 C and 0.35 dB to vdd at 1.62 V. A wider switch (16 and 20 um) and a stronger cell lowered the margin, because the trim then picks a lower vg2 where the cascode is more current-limited and follows mobility more. More ballast with a wider cascode (80 um, ballast 2 um long) gave 13.54 dBm but cut the efficiency to 34% at slow_hot and put the drain's dc drop at 0.15 V at fast_cold, so the smaller cell was kept. vg2 itself fell by 112 mV between 3.3 and 2.7 V of vpa, since the reference's feed current followed vpa. The feed that replaced it is described below.
 
 The margin is smaller than one trim step. The recorded run slow_pick_minus_one, fullcode at trim 7 (one below the ss pick) at slow_hot, gave 12.96 dBm, so an ss die whose trim lands a code low would miss the row at 85 C and 2.7 V. The review case DR2 stays open on this figure.
+
+Reference feed that followed vpa
+--------------------------------
+
+The two diodes of the cascode reference were fed from vpa through 12 kohm. At 2.7 V only about 0.7 V was left across that resistor, so the diodes' current halved from 3.3 V and vg2 fell by 108 mV at slow_hot, worth about 0.6 dB. Between 25 and 85 C vg2 followed the cascode's threshold, but the cells still lost about 15% of their current to mobility.
+
+The resistor was replaced by a beta multiplier from vpa, mirrored eight times into the diodes. Its current goes as 1/(mobility R^2), so it rises by about 25% from 25 to 85 C. The diodes were narrowed from 20 to 6 um for an overdrive near 0.25 V, and the rise of that overdrive with the feed current lifts ref at 85 C by about 0.1 V against the old reference, at the same trim code. At slow_hot the power at the ss pick (trim 7) rose from 13.22 to 13.95 dBm, and one code below from 12.96 to 13.85 dBm. At the crossing of ff, 85 C, 1.62 V and 2.7 V it rose from 13.15 to 13.89 dBm at the ff pick (trim 2).
+
+Three failures were met on the way:
+
+- The ladder took 33 uA of a feed of 35 uA at ss, -40 C, so the diodes were starved and vg2's source resistance reached 37.7 kohm at trim 2. The ladder was made 1.5 times longer, which leaves the diodes about 10 uA there and puts the worst source resistance at 25.7 kohm (trim 0, ss, -40 C, 2.7 V).
+- With 2 um pfets the multiplier's current rose by 25% from 2.7 to 3.6 V at ff and 85 C through channel-length modulation, and ref moved by 108 mV, as much as the resistor feed had. At 4 um long it moves by 25 mV, and the bias draws at most 132 uA from vpa (ff, 85 C, 3.6 V).
+- The loop also rests with no current. The first start-up kick ended as soon as the multiplier ran, and vg2 then took 9.4 us to settle within 1% at ss, -40 C in a run of the bias alone, because the feed charged the 63 pF of decoupling through the ladder with only a few microamperes to spare. The kick now ends when the lower diode conducts, which gives 8.4 us in the same run.
+
+Note that the reference now sits about 70 mV higher at 25 C than before, so the picks moved down (ss 7, ff 2). At ff the lowest code is about 0.17 dB below the pick.
+
+The start-up bench still fails at slow_cold. vg2 comes within 1% at about 9.5 us, but it still moves by more than 0.1% in the last microsecond of the 12 us run, so the bench gives no figure. The time constant of the tap's source resistance and the decoupling (about 1.9 us at ss, -40 C with the array's route) sets it. A ladder 1.25 times the first cut's with the feed at nine times the loop's current came within 1% at 7.8 us, still moved at 12 us, drew 145 uA at ff, 85 C, 3.6 V and moved the ff pick to 1, so it was not kept. A lower source resistance at trim 0, or a start-up path that charges the decoupling directly and stops short of the lowest tap, is still to be found.
