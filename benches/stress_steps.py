@@ -3,9 +3,11 @@ import numpy
 import macro
 from gaydpa import measure
 
-UP = 5e-9
-DOWN = 17e-9
-STOP = 29e-9
+# two pairs of steps, the second half a carrier cycle later in phase, since the first peak after a step
+# depends on where in the carrier cycle the cells turn on
+HALF_CYCLE = 0.5 / macro.CARRIER_HZ
+STEPS = [(0.0, 0), (4e-9, 31), (12e-9, 0), (20e-9 + HALF_CYCLE, 31), (28e-9 + HALF_CYCLE, 0)]
+STOP = 36e-9 + HALF_CYCLE
 SITES = 32
 
 
@@ -22,16 +24,17 @@ def stacked():
 
 
 def stepped_code():
-    """Every thermometer input steps from 0 to 31 and back through 1 kohm, with 100 ps edges."""
-    levels = macro.stepped(["0", "{vdd}", "0"], [0.0, UP, DOWN])
+    """Every thermometer input steps between codes 0 and 31 through 1 kohm, with 100 ps edges."""
+    levels = macro.stepped(["{vdd}" if code else "0" for _, code in STEPS], [time for time, _ in STEPS])
     lines = [f"vcode_step code_step 0 {macro.pwl(levels)}"]
     return lines + [f"rtherm{index} code_step therm{index} 1k" for index in range(macro.CELLS)]
 
 
 def when(time):
-    if time < UP:
+    if time < STEPS[1][0]:
         return "at code 0 before the steps"
-    return "after the step to 31" if time < DOWN else "after the step to 0"
+    index = max(index for index, (start, _) in enumerate(STEPS) if start <= time)
+    return f"after step {index} (to {STEPS[index][1]})"
 
 
 def peak_time(vectors, device, pair):

@@ -493,20 +493,22 @@ def drain_ratio(devices, voltages, rating=THIN_RATING):
 
 
 def stack_devices(devices):
-    """Thick-oxide devices, and the switches under the cascodes, found by model and nets alone.
+    """Thick-oxide devices, and the switches in series with the cascodes, found by model and nets alone.
 
-    A switch is a thin-oxide nfet whose drain is a thick nfet's source. The dummy ring's copies have their drain on
-    their own source and are left out.
+    A switch is a thin-oxide nfet whose drain or source is the drain or source of a thick nfet, other than that
+    nfet's bulk or ground, so that a stack drawn upside down is still rated. Tied-off copies, drain on source, are
+    left out.
     """
     devices = list(devices)
     thick = [device for device in devices if device.thick]
-    cascode_sources = {device.nodes["s"] for device in thick if "nfet" in device.model} - {"0"}
-    switches = [device for device in devices if not device.thick and _thin.match(device.model) and "nfet" in device.model
-                and device.nodes["d"] in cascode_sources and device.nodes["d"] != device.nodes["s"]]
+    channels = {device.nodes[terminal] for device in thick if "nfet" in device.model for terminal in "ds"
+                if device.nodes[terminal] not in (device.nodes["b"], "0")}
+    switches = [device for device in devices if not device.thick and "nfet" in device.model and device.nodes["d"] != device.nodes["s"]
+                and {device.nodes["d"], device.nodes["s"]} & channels]
     if not thick:
         raise MeasurementError("no thick-oxide device found")
     if not switches:
-        raise MeasurementError("no thin-oxide nfet found under a cascode")
+        raise MeasurementError("no thin-oxide nfet found in series with a cascode")
     return thick, switches
 
 

@@ -153,9 +153,18 @@ def test_stack_devices_named_cells():
     assert found == [first]
 
 
+def test_stack_devices_upside_down_stack():
+    # the switch above the cascode, as the planted fault draws it
+    cascode = Device("xa.xcascode", "sky130_fd_pr__nfet_g5v0d10v5", {"d": "xa.source", "g": "xa.gate", "s": "0", "b": "0"}, {})
+    switch = Device("xa.xswitch", "sky130_fd_pr__nfet_01v8", {"d": "xa.stack", "g": "vg2", "s": "xa.source", "b": "0"}, {})
+    driver = Device("xa.xdrive_n", "sky130_fd_pr__nfet_01v8", {"d": "xa.gate", "g": "xa.nand", "s": "0", "b": "0"}, {})
+    _, found = measure.stack_devices([driver, cascode, switch])
+    assert found == [switch]
+
+
 def test_stack_devices_without_cascode_or_switch_fails():
     devices = extracted_stack()
-    with pytest.raises(MeasurementError, match="under a cascode"):
+    with pytest.raises(MeasurementError, match="in series with a cascode"):
         measure.stack_devices([device for device in devices if device.name != "xcore.xarray.x1"])
     with pytest.raises(MeasurementError, match="thick"):
         measure.stack_devices([device for device in devices if not device.thick])
