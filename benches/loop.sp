@@ -25,7 +25,7 @@ xbias code_low code_low code_low code_low vg2 vpa vdd 0 cascode_bias
 * closed-loop copy, to check that the opened loop sits at the same bias
 vsrc_closed src_closed 0 dc 0
 rsrc_closed src_closed rf_closed 50
-xclosed rf_closed carrier_closed vdd 0 limiter
+xclosed rf_closed carrier_closed vdd vdd 0 limiter
 xload_closed carrier_closed code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low vpa vg2 vdd 0 unit_array
 
 .control

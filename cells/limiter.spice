@@ -1,5 +1,7 @@
-.subckt limiter rf_in carrier vdd vss
-xinput rf_in first first vdd vss limiter_input
+* the self-biased input stage runs from vdd and the gain stages from the lower core rail,
+* whose drop also lowers the first gain stage's trip below the self-bias point
+.subckt limiter rf_in carrier vdd_input vdd vss
+xinput rf_in first first vdd_input vss limiter_input
 xoutput first carrier vdd vss limiter_output
 .ends limiter
 
@@ -26,10 +28,10 @@ xmn out gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 .subckt limiter_output in carrier vdd vss
 
 * gain inverters
-* the first one's nfet is 1.5 um, not 1 um, so its trip sits below the self-bias point
+* the first one's nfet is 1.25 um, not 1 um, so its trip sits below the self-bias point
 * and the carrier rests low without an input, which holds every switch off
 xmp1 mid1 in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn1 mid1 in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmn1 mid1 in vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xmp2 mid2 mid1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmn2 mid2 mid1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

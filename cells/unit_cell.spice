@@ -1,12 +1,12 @@
 .subckt unit_cell carrier bit drain vg2 vdd vss
 
 * carrier and bit
-* pull-ups at 1 um on purpose: their slow rise lengthens the gate pulse by about 4%
+* pull-ups at 0.8 um on purpose: their slow rise lengthens the gate pulse
 * and gives back what the limiter's resting offset takes from the duty
 xnand_n1 nand carrier nand_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnand_n2 nand_mid bit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnand_p1 nand carrier vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnand_p2 nand bit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand_p1 nand carrier vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xnand_p2 nand bit vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * switch gate driver, about 3 above the nand and 4 below the switch
 xdrive_n gate nand vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58

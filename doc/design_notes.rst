@@ -50,3 +50,82 @@ Power at slow_hot
 Full-code power at slow_hot is 13.27 dBm against 13, with the ss pick. Runs of the same bench with one condition moved back to 25 C, 3.3 V or 1.8 V show where the 2.9 dB below the trimmed 16 dBm go: 1.70 dB to vpa at 2.7 V, 0.85 dB to 85 C and 0.35 dB to vdd at 1.62 V. A wider switch (16 and 20 um) and a stronger cell lowered the margin, because the trim then picks a lower vg2 where the cascode is more current-limited and follows mobility more. More ballast with a wider cascode (80 um, ballast 2 um long) gave 13.54 dBm but cut the efficiency to 34% at slow_hot and put the drain's dc drop at 0.15 V at fast_cold, so the smaller cell was kept. vg2 itself falls by 112 mV between 3.3 and 2.7 V of vpa, since the reference's feed current follows vpa. A feed that does not is the next lever for this margin.
 
 The margin is smaller than one trim step. The recorded run slow_pick_minus_one, fullcode at trim 7 (one below the ss pick) at slow_hot, gave 12.96 dBm, so an ss die whose trim lands a code low would miss the row at 85 C and 2.7 V. The review case DR2 stays open on this figure.
+
+Code steps overstress an off cascode
+------------------------------------
+
+The stress bench holds code 31 and rates only settled cycles. The stress_steps bench steps every thermometer input between codes 0 and 31 through 1 kohm with 100 ps edges while the carrier runs, twice, the second pair half a carrier cycle later in phase, at trim 0, at the corner's own pick and at trim 15, and rates every cycle of the run. At code 0 the shunt inductor carries no current, so the first cycles after a step to 31 swing the drain further than the settled ones, and how far depends on where in the carrier cycle the cells turn on. At fast_cold and 3.6 V with the pick (trim 7), the drain reached 7.79 V after the first step and 7.57 V after the second, against 7.1 V settled. The spare site's cascode, which never conducts, then saw 6.05 V from gate to drain against 5.5 V (1.100). Trim 15 gives a higher drain but also a higher vg2 and reads 1.079, and trim 0 reads 1.019, so a low vg2 with a step is the worst case and not the top tap. The first version of the bench, with a single pair of steps, read 1.041 at fast_cold on the circuit before the core rail (next entry), where the present bench reads 1.084. The step's phase accounts for most of the difference, and the core rail's higher duty adds 0.016.
+
+No fix is made in the cells. The cascode bias must hold the gate to drain within 5.5 V through steps at its low taps, and the rows ``stress_steps_thick`` and ``stress_steps_switch`` stay in ``signoff/pending`` while they fail. The bench finds the switches and the thick-oxide devices by model and nets (a thin-oxide nfet in series with a thick nfet's channel), so that it also rates an extracted array whose devices are renamed.
+
+Thin-oxide nodes overshoot vdd at fast_cold
+-------------------------------------------
+
+At fast_cold vdd is 1.98 V, and the locked stress row read 1.0345 (``signoff sim signoff/gaydpa.toml stress --corner fast_cold``), a switch-gate driver's nfet at 2.017 V from drain to source. Every switching node of the core crossed its rails. The switch gate reached 2.023 V and -17 mV, the NAND output 2.016 V and -21 mV, the carrier 2.011 V, and the limiter's two inner gain stages 2.001 V and 2.012 V.
+
+The gate peaks at the start of its falling edge. The NAND output is then rising while the driver's pfet still holds the gate at vdd, and the rising input drives charge through the driver's own gate-drain capacitance into its output. The switch's gate-drain capacitance plays no part here, since the switch's drain was still at 0.10 V when its gate peaked. The same feedforward lifts every inverter and the NAND by 10 to 45 mV. Sizing cannot remove it, because the injected charge and the holding device's conductance both scale with width.
+
+The switching stages now run from a core rail, vdd_core, that sits below vdd by their own current. A res_generic_po of about 25 ohm from vdd feeds it, and 36 pF of cap_mim_m3_1 decouple it. The limiter's gain stages and the unit array run from it, while the limiter's self-biased input stage stays on vdd. The kit buffers that carry the bits take a filtered copy of vdd_core (about 100 ohm and 10 pF). Without the filter, the rail's ripple moved the buffer's inner node about 3 mV below ground, while the logic holds the buffer's input at vdd. A capacitor of 0.1 pF on each bit removed the NAND's kick of a further 0.7 mV, but the 31 bits would then draw about 6 pC from the filter's 10 pF at every step to code 31, so the bit capacitors were left out.
+
+The lower rail moved the duty at the switch gates. With the whole limiter on it, the duty at slow_cold rose from 47.4% to 57% with a 20 ohm rail and to 66% with 30 ohm. With the input stage alone on vdd, it fell to 41.9%, and power at slow_hot fell by 0.3 dB, because the first gain stage's trip then sits lower against the self-bias point. That stage's nfet went from 1.5 um to 1.25 um, which gives back the trip, and the carrier still rests low in a gap (the stress bench's gap at fast_cold ends with the carrier at 0 V). The NAND's pull-ups went from 1 um to 0.8 um, which lengthens the gate pulse by about 3% and recovers the power that the lower gate drive costs. The scratch runs that chose these sizes were the stress deck cut to 20 ns at code 31 and trim 15.
+
+The figures below are from ``signoff sim`` of the named bench at each corner, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Before
+     - After
+   * - Locked stress row at fast_cold
+     - stress
+     - 1.0345 (driver, 2.017 V)
+     - 1.0158 (kit buffer's input, 1.981 V)
+   * - Locked stress row at typical and slow_cold
+     - stress
+     - 0.944 and 0.864
+     - 0.923 and 0.835
+   * - Full-code power at slow_hot
+     - fullcode
+     - 13.22 dBm
+     - 13.23 dBm
+   * - Drain efficiency at slow_hot
+     - fullcode
+     - 40.8%
+     - 39.0%
+   * - Duty at the switch gates
+     - fullcode
+     - 47.3% at slow_hot
+     - 47.5% at slow_cold to 51.6% at fast_cold (50.4% at slow_hot)
+   * - Thick-oxide peak in a 20 ns carrier gap at typical
+     - stress
+     - 0.981
+     - 1.020
+
+The higher duty costs 1.8 points of efficiency at slow_hot and raises the drain swing, so the carrier-gap figure at typical now fails too. The gap row was open already at fast_cold (1.54), and the user's requirement to turn the cells off before the carrier stops covers both corners.
+
+Thin-oxide rating against the 1.98 V supply
+-------------------------------------------
+
+With the core rail in place, the locked stress row reads 1.0158 at fast_cold, 1.981 V against 1.95 V, where 1.98 V alone gives 1.0154. The core's switching stages now peak at 1.970 V (1.0105) in the shortened stress deck described below. The worst pairs are thin-oxide devices whose terminals span vdd and vss at once: the kit buffers, whose inputs the logic holds at vdd, and the input inverters of the trim level shifters, whose inputs are the trim pins. The logic itself, which runs from vdd and is not in the stress bench, is in the same state. No circuit inside the core can take such a device below 1.98 V, because its input comes from outside at vdd. Meeting the row at fast_cold needs the logic and every pin it drives on a supply of at most 1.95 V, which the specification's vdd range does not give.
+
+Three attempts were run on the stress deck cut to 20 ns at code 31, trim 15 and 3.6 V, at fast_cold for the ratio and at slow_hot (2.7 V) for power. The design with the 25 ohm rail gives 14.21 dBm in that deck at slow_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Worst thin-oxide peak at fast_cold
+     - Cost
+   * - Core rail of about 45 ohm
+     - 1.927 V (0.988) in the limiter and array, the row still 1.0154 or more at the buffers' inputs and the level shifters
+     - 14.01 dBm at slow_hot, 0.20 dB lower
+   * - The 45 ohm rail, with two thick-oxide inverters in place of each kit buffer
+     - 0.988 in the core but for the trim level shifters' input inverters, which hold the row at 1.0154
+     - The same power loss, and the logic still runs at 1.98 V
+   * - The 25 ohm rail with a shunt clamp of three diode-connected nfet_01v8
+     - Unchanged, 1.970 V (1.0105) in the core, since the clamp drew no current at the rail's 1.919 V
+     - None, and no gain. A clamp with a lower knee was not run
+
+The row stays unmet at fast_cold with 1.0158 as its best figure, and ``signoff/pending`` gives the reason. The datasheet must state that the thin-oxide devices, the logic's included, run 1.5% above their rating at vdd of 1.98 V.

@@ -43,21 +43,23 @@ Every figure below is from the schematic with estimated wire loads, run by `sign
 |---|---|---|---|---|---|
 | Whole macro at typical, least full-code symbol power | at least 13 dBm | 16.25 dBm | typical | function | schematic |
 | Whole macro, least full-code symbol power | at least 13 dBm | 13.22 dBm | slow_hot | function | schematic |
-| Full-code power at the corner's trim code | at least 13 dBm | 13.27 dBm | slow_hot | fullcode | schematic |
-| Full-code drain efficiency | at least 30% | 41.9% | slow_hot | fullcode | schematic |
-| Current from the 1.8 V supply at full code | at most 6 mA | 2.50 mA | typical | fullcode | schematic |
+| Full-code power at the corner's trim code | at least 13 dBm | 13.23 dBm | slow_hot | fullcode | schematic |
+| Full-code drain efficiency | at least 30% | 39.0% | slow_hot | fullcode | schematic |
+| Current from the 1.8 V supply at full code | at most 6 mA | 2.61 mA | typical | fullcode | schematic |
 | Smallest step over mean step, 32-code staircase | at least 0.25 | 0.315 | fast_cold | codes | schematic |
 | Phase spread over codes 4 to 31 | at most 25 deg | 1.0 deg | slow_hot | codes | schematic |
 | Power after trim, each process at 25 C and 3.3 V | 15.5 to 16.5 dBm | 16.10 to 16.26 dBm | typical | trim | schematic |
 | Power after trim, 20 mismatch samples | 15.5 to 16.5 dBm | 16.10 to 16.27 dBm | sample 7 | trim | schematic |
 | Power at trim 8 before trim, printed | 15.5 to 16.5 dBm | 16.24 to 16.50 dBm | fast_cold | trim | schematic |
 | Power at trim 8 before trim, 20 samples, printed | 15.5 to 16.5 dBm | 16.29 to 16.45 dBm | sample 4 | trim | schematic |
-| Peak terminal voltage over rating, every device, 3.6 V, trim 15 | at most 1.0 | 1.038 (unmet, vdd 1.98 V alone) | fast_cold | stress | schematic |
-| Thick-oxide peak over rating, 3.6 V, trim 15 (project row) | at most 1.0 | 0.951 | fast_cold | stress | schematic |
-| Switch drain over 1.95 V, 3.6 V, trim 15 (project row) | at most 1.0 | 0.653 | slow_cold | stress | schematic |
-| Thick-oxide peak over rating in a 20 ns carrier gap at code 31 (project row) | at most 1.0 | 1.583 (unmet) | fast_cold | stress | schematic |
-| Limiter loop phase margin | at least 45 deg | 64.7 deg | slow_cold | loop | schematic |
-| Start-up, vg2 within 1% and limiter toggling | at most 10 us | 6.66 us | slow_cold | startup | schematic |
+| Peak terminal voltage over rating, every device, 3.6 V, trim 15 | at most 1.0 | 1.016 (unmet, vdd 1.98 V alone) | fast_cold | stress | schematic |
+| Thick-oxide peak over rating, 3.6 V, trim 15 (project row) | at most 1.0 | 0.950 | fast_cold | stress | schematic |
+| Switch drain over 1.95 V, 3.6 V, trim 15 (project row) | at most 1.0 | 0.699 | slow_hot | stress | schematic |
+| Thick-oxide peak over rating in a 20 ns carrier gap at code 31 (project row) | at most 1.0 | 1.540 (unmet, and 1.020 at typical) | fast_cold | stress | schematic |
+| Thick-oxide peak over rating, code steps 0 to 31 and back, trims 0, pick and 15 (project row) | at most 1.0 | 1.100 (unmet) | fast_cold | stress_steps | schematic |
+| Switch drain over 1.95 V, code steps 0 to 31 and back, trims 0, pick and 15 (project row) | at most 1.0 | 0.934 | typical | stress_steps | schematic |
+| Limiter loop phase margin | at least 45 deg | 67.2 deg | slow_cold | loop | schematic |
+| Start-up, vg2 within 1% and limiter toggling | at most 10 us | 6.42 us | slow_cold | startup | schematic |
 | Model agreement over codes 8 to 31 | at most 0.3 dB | not measured, no model yet | | codes | model |
 | Model EVM, 16-QAM after predistortion (stretch) | at most 4% | not measured, no model yet | | codes | model |
 | Drain efficiency 6 dB below full code (stretch) | at least 25% | 21.4% (unmet) | slow_hot | codes | schematic |
@@ -67,7 +69,9 @@ Every figure below is from the schematic with estimated wire loads, run by `sign
 | Hold slack, slow and fast with 5% derate | at least 0 ns | 0.228 ns | fast | flow | routed logic |
 | Detailed-router violations | 0 | 0 | | flow | routed logic |
 
-At typical the pick is trim 7, ss picks 8 and ff picks 5. Duty at the switch gates is 47.4 to 50.9% and the dc drop in the shunt inductor 0.07 to 0.13 V over the corners.
+At typical the pick is trim 8, ss picks 9 and ff picks 7. Duty at the switch gates is 47.5 to 51.6% and the dc drop in the shunt inductor 0.08 to 0.14 V over the corners.
+
+The rows of the fullcode, stress, stress_steps, loop and startup benches come from `signoff sim` runs of each bench at each corner after the core rail went in (design notes). The function, codes and trim rows are from the whole run before it and were not run again.
 
 ## Commands
 
@@ -103,7 +107,7 @@ ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-script
 
 ## CPU time
 
-The unit of the plan, 40 ns of the whole core at full code at typical, took 18 s of one core (ngspice alone, the kit's models loaded). `.ci/run` on a clean clone with an empty HOME took 10 min 41 s of wall time on this 8-core machine, installs and builds included, of which the spec check took 579 s and the planted fault 31 s. An earlier `signoff run signoff/gaydpa.toml -j 8` of the same design took 929 s. Its critical path is the 32-code staircase of the codes bench, about 13 minutes a corner, with the four corners in parallel. The start-up deck at slow_cold spent 2.5 s on the bias transient and 65 s on the limiter transient.
+The unit of the plan, 40 ns of the whole core at full code at typical, took 18 s of one core (ngspice alone, the kit's models loaded). `.ci/run` on a clean clone with an empty HOME took 10 min 41 s of wall time on this 8-core machine, installs and builds included, of which the spec check took 579 s and the planted fault 31 s. An earlier `signoff run signoff/gaydpa.toml -j 8` of the same design took 929 s. Its critical path is the 32-code staircase of the codes bench, about 13 minutes a corner, with the four corners in parallel. The start-up deck at slow_cold spent 2.5 s on the bias transient and 65 s on the limiter transient. The stress_steps bench (a trim search, then three runs of 37 ns) took 5 min 41 s of one core at slow_hot, with the machine shared.
 
 ## Recorded runs
 
