@@ -25,9 +25,9 @@ rload out 0 50
 set wr_singlescale
 set wr_vecnames
 
-* first run: bias from the supply ramp, coarse steps
+* first run: bias from the supply ramp, coarse steps, long enough past 10 us that the final value is known
 save v(xcore.vg2)
-tran 20n 12u
+tran 20n 20u
 rusage time
 wrdata vg2.txt v(xcore.vg2)
 
