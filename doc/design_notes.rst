@@ -54,7 +54,12 @@ The margin is smaller than one trim step. The recorded run slow_pick_minus_one, 
 The dummy's NAND left a node open
 ---------------------------------
 
-The first LVS of the drawn array found 28 more nfet_01v8 in the layout than in the schematic. In each dummy the node between the NAND's two series pull-downs had no contact, so those two devices were not shorted as in the schematic, and netgen kept them. The dummy now contacts that node too.
+The first LVS of the drawn array found 28 more nfet_01v8 in the layout than in the schematic. In each dummy the node between the NAND's two series pull-downs had no contact, so those two devices were not shorted as in the schematic, and netgen kept them. The dummy then contacted that node too, and the ring has since lost its transistors (below).
+
+Dummy devices slowed the benches
+--------------------------------
+
+Each dummy held the site's transistors and ballast with every terminal at vss. They made up 476 of the 1080 devices of the extracted array and roughly doubled the run time of every bench that simulated it. The dummies now keep the site's poly, metal, taps and MIM but draw no diffusion and no resistor marker, so the extracted array holds 604 devices, and its wiring capacitance moved by less than 10 fF.
 
 Drain coupling to vg2 through the plane's openings
 --------------------------------------------------

@@ -1,21 +1,11 @@
 #!/usr/bin/env python3
-"""Draws the unit array: 4 by 8 unit cells in a ring of 28 dummy cells, all of one orientation,
-with the carrier H-tree, the thermometer bits, vdd, the vss and vg2 planes and the drain strap.
-
-Per cell, bottom to top: the vss rail over a p-tap row, the NAND and driver (n row, gate pads, p row
-under the vdd rail) and the switch; the tree's middle channel at half height; the cascode with its
-thick-oxide p-tap, and the ballast in the right strip under the drain stack. The cell's MIM covers
-most of it. met3 is one vg2 plane holding every MIM's bottom plate, met4 one vss plane holding every
-top plate, and met5 carries the drain. Prints the strap resistances.
-
-Usage: unit_array.py OUT.gds
-"""
 import sys
 
 import klayout.db as db
 
 # device sizes of cells/unit_cell.spice, which LVS compares with the drawing
-NAND_W = 1.0
+NAND_N_W = 1.0
+NAND_P_W = 0.8
 LOGIC_L = 0.15
 DRIVE_N_W = 2.5      # two fingers
 DRIVE_P_W = 5.5      # two fingers
@@ -105,17 +95,19 @@ class Cell:
             else:
                 self.box(layer, x1, y1, x2, y2)
 
-    def column(self, x, y1, y2, metal=True):
+    def column(self, x, y1, y2, metal=True, licon=True):
         """Diffusion contacts along y at x: licons, li, and mcons under a met1 strip."""
-        self.cuts("licon", x - 0.085, y1, x + 0.085, y2)
+        if licon:
+            self.cuts("licon", x - 0.085, y1, x + 0.085, y2)
         self.box("li", x - 0.085, y1 - 0.08, x + 0.085, y2 + 0.08)
         if metal:
             self.cuts("mcon", x - 0.085, y1, x + 0.085, y2, inset=0)
             self.box("met1", x - 0.145, y1 - 0.06, x + 0.145, y2 + 0.06)
 
-    def row(self, y, x1, x2, metal=True):
+    def row(self, y, x1, x2, metal=True, licon=True):
         """Diffusion contacts along x at y."""
-        self.cuts("licon", x1, y - 0.085, x2, y + 0.085)
+        if licon:
+            self.cuts("licon", x1, y - 0.085, x2, y + 0.085)
         self.box("li", x1 - 0.08, y - 0.085, x2 + 0.08, y + 0.085)
         if metal:
             self.cuts("mcon", x1, y - 0.085, x2, y + 0.085, inset=0)
@@ -150,13 +142,14 @@ def logic(c, dummy):
     drive_n, drive_p = DRIVE_N_W / 2, DRIVE_P_W / 2
     width = 3 * sd + 2 * LOGIC_L
     (nand_c, (gate_b, gate_a)), (drive_c, drive_g) = fingers(nand_x, 2, sd, LOGIC_L), fingers(drive_x, 2, sd, LOGIC_L)
-    p_top = p_y + max(NAND_W, drive_p)
+    p_top = p_y + max(NAND_P_W, drive_p)
     assert p_top + 0.45 <= VDD_Y[0] + 0.08
-    for x, w in ((nand_x, NAND_W), (drive_x, drive_n)):
-        c.box("diff", x, n_y, x + width, n_y + w)
-    for x, w in ((nand_x, NAND_W), (drive_x, drive_p)):
-        c.box("diff", x, p_y, x + width, p_y + w)
-    c.box("nsdm", nand_x - 0.125, n_y - 0.125, drive_x + width + 0.125, n_y + max(NAND_W, drive_n) + 0.125)
+    if not dummy:
+        for x, w in ((nand_x, NAND_N_W), (drive_x, drive_n)):
+            c.box("diff", x, n_y, x + width, n_y + w)
+        for x, w in ((nand_x, NAND_P_W), (drive_x, drive_p)):
+            c.box("diff", x, p_y, x + width, p_y + w)
+    c.box("nsdm", nand_x - 0.125, n_y - 0.125, drive_x + width + 0.125, n_y + max(NAND_N_W, drive_n) + 0.125)
     c.box("psdm", nand_x - 0.125, p_y - 0.125, drive_x + width + 0.125, p_top + 0.125)
     c.box("nwell", nand_x - 0.4, p_y - 0.7, drive_x + width + 0.5, VDD_Y[1] + 0.28)
     # n-tap under the vdd rail
@@ -168,9 +161,9 @@ def logic(c, dummy):
         c.cuts("mcon", nand_x, tap_y[0], drive_x + width, tap_y[1], inset=0)
 
     # gates: B and A of the NAND, D1 and D2 of the driver joined by a bar between the rows
-    n_top = n_y + max(NAND_W, drive_n)
+    n_top = n_y + max(NAND_N_W, drive_n)
     for x1, x2 in (gate_b, gate_a):
-        c.box("poly", x1, n_y - 0.15, x2, p_y + NAND_W + 0.15)
+        c.box("poly", x1, n_y - 0.15, x2, p_y + NAND_P_W + 0.15)
     for x1, x2 in drive_g:
         c.box("poly", x1, n_y - 0.15, x2, p_top + 0.15)
     pad_y = (n_top + p_y) / 2
@@ -191,17 +184,17 @@ def logic(c, dummy):
         c.box("met1", a_x - 0.145, a_y - 0.22, a_x + 0.145, a_y + 0.22)
 
     # n row: vss | B | mid | A | nand and gate | D1 | vss | D2 | gate
-    for x in nand_c if dummy else (nand_c[0], nand_c[2]):   # the dummy ties its middle node too
-        c.column(x, n_y + 0.1, n_y + NAND_W - 0.1, metal=False)
+    for x in (nand_c[0], nand_c[2]):
+        c.column(x, n_y + 0.1, n_y + NAND_N_W - 0.1, metal=False, licon=not dummy)
     for x in drive_c:
-        c.column(x, n_y + 0.1, n_y + drive_n - 0.1, metal=x != drive_c[1])
+        c.column(x, n_y + 0.1, n_y + drive_n - 0.1, metal=x != drive_c[1], licon=not dummy)
     for x in (nand_c[0], drive_c[1]):          # sources down to the p-tap row
         c.box("li", x - 0.085, 0.83, x + 0.085, n_y + 0.5)
     # p row: nand | B | vdd | A | nand and gate | D1 | vdd | D2 | gate
     for x in nand_c:
-        c.column(x, p_y + 0.1, p_y + NAND_W - 0.1, metal=x != nand_c[1])
+        c.column(x, p_y + 0.1, p_y + NAND_P_W - 0.1, metal=x != nand_c[1], licon=not dummy)
     for x in drive_c:
-        c.column(x, p_y + 0.1, p_y + drive_p - 0.1, metal=x != drive_c[1])
+        c.column(x, p_y + 0.1, p_y + drive_p - 0.1, metal=x != drive_c[1], licon=not dummy)
     for x in (nand_c[1], drive_c[1]):          # vdd up to the n-tap
         c.box("li", x - 0.085, p_y + 0.5, x + 0.085, tap_y[1])
     # nand: n drain straight up to the p drain on li, across to the D bar on li, p drains joined on met1
@@ -222,7 +215,8 @@ def switch(c, dummy):
     centres, gates = fingers(x0, 4, sd, SWITCH_L)
     top = y0 + w
     assert top + 1.23 <= VDD_Y[0] - 0.3, "the switch's drain bar reaches the vdd rail"
-    c.box("diff", x0, y0, centres[-1] + sd / 2, top)
+    if not dummy:
+        c.box("diff", x0, y0, centres[-1] + sd / 2, top)
     c.box("nsdm", x0 - 0.125, y0 - 0.125, centres[-1] + sd / 2 + 0.125, top + 0.125)
     bar_y = top + 0.3
     for x1, x2 in gates:
@@ -231,7 +225,7 @@ def switch(c, dummy):
     c.poly_contact(18.3, GATE_Y)
     c.box("li", 18.15, bar_y + 0.01, 18.45, bar_y + 0.34)
     for i, x in enumerate(centres):
-        c.column(x, y0 + 0.1, top - 0.1)
+        c.column(x, y0 + 0.1, top - 0.1, licon=not dummy)
         if i % 2 == 0:
             c.box("met1", x - 0.145, 0.5, x + 0.145, top)
         else:
@@ -250,7 +244,8 @@ def cascode(c, dummy):
     assert left - 0.95 == CASCODE_X
     ys, gates = fingers(y0, 4, sd, CASCODE_L)
     top = ys[-1] + sd / 2
-    c.box("diff", left, y0, right, top)
+    if not dummy:
+        c.box("diff", left, y0, right, top)
     c.box("nsdm", left - 0.125, y0 - 0.125, right + 0.125, top + 0.125)
     for y1, y2 in gates:
         c.box("poly", left - 1.2, y1, right + 0.2, y2)
@@ -266,7 +261,7 @@ def cascode(c, dummy):
         c.box("met2", gx - 0.4, gates[0][0], gx + 0.4, CAPM[3] + 1.0)
         c.cuts("via2", gx - 0.4, CAPM[3] + 0.2, gx + 0.4, CAPM[3] + 1.0)
     for i, y in enumerate(ys):
-        c.row(y, left + 0.1, right - 0.1, metal=False)
+        c.row(y, left + 0.1, right - 0.1, metal=False, licon=not dummy)
         c.cuts("mcon", left + 0.1, y - 0.085, right - 0.1, y + 0.085, inset=0)
         if i % 2 == 0:   # source
             c.box("met1", left + 0.04, y - 0.145, 20.3, y + 0.145)
@@ -295,8 +290,9 @@ def ballast(c, dummy):
     x1, x2 = (STRIP[0] + STRIP[1] - BALLAST_W) / 2, (STRIP[0] + STRIP[1] + BALLAST_W) / 2
     y1, y2 = BALLAST_Y - HEAD, BALLAST_Y + BALLAST_L + HEAD
     c.box("poly", x1, y1, x2, y2)
-    c.box("polyres", x1, BALLAST_Y, x2, BALLAST_Y + BALLAST_L)
-    c.box("rpm", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
+    if not dummy:
+        c.box("polyres", x1, BALLAST_Y, x2, BALLAST_Y + BALLAST_L)
+        c.box("rpm", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
     c.box("psdm", x1 - 0.11, y1 - 0.11, x2 + 0.11, y2 + 0.11)
     c.box("npc", x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
     slots = int((BALLAST_W - 0.16 + 0.52) / 0.71)
@@ -327,6 +323,8 @@ def unit(layout, name, dummy):
     c.row(1.0, 0.2, PITCH_X - 0.2, metal=False)
     c.cuts("mcon", 0.2, 0.915, PITCH_X - 0.2, 1.085, inset=0)
     c.box("met1", 0, 0.5, PITCH_X, 1.5)
+    # a dummy keeps the site's poly, metal and taps for the edge sites to see, but draws no diffusion
+    # and no resistor marker, so that its MIM is the only device it extracts
     logic(c, dummy)
     switch(c, dummy)
     cascode(c, dummy)
@@ -498,6 +496,8 @@ def resistances(centre, trunk):
 
 
 def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: unit_array.py OUT.gds")
     layout = db.Layout()
     layout.dbu = 0.001
     top, centre, trunk = array(layout)
