@@ -11,7 +11,7 @@ The first array run left the drain at vpa with no current. The cascode was writt
 Drain load of 55 ohm gave too much power and no trim leverage
 -------------------------------------------------------------
 
-The first cell (switch 16 um, cascode 60 um, ballast 5.73 um by 3 um) into the planned 55 ohm drain load gave 18.8 dBm at vg2 of 2.4 V with an ideal carrier. Halving the cell and raising the drain load to about 100 ohm (13.8 nH shunt, 3.5 pF series, a loaded Q near 1) brought it to 16.1 dBm at the same efficiency near 41%, and also filters the harmonics better. With the ballast then carrying most of the cell's resistance, moving vg2 from 2.0 to 3.2 V moved power by only 0.4 dB, far less than the process spread that the trim must cover.
+The first cell (switch 16 um, cascode 60 um, ballast 5.73 um by 3 um) into the planned 55 ohm drain load gave 18.8 dBm at vg2 of 2.4 V with an ideal carrier. Halving the cell and raising the drain load to about 100 ohm (13.8 nH shunt, 3.5 pF series, a loaded Q near 1) brought it to 16.1 dBm at the same efficiency near 41%. Note that this match (shunt inductor, series capacitor) is a high-pass and does not filter the harmonics, which the board must do. With the ballast then carrying most of the cell's resistance, moving vg2 from 2.0 to 3.2 V moved power by only 0.4 dB, far less than the process spread that the trim must cover.
 
 Trim could not reach 16 dBm at typical
 --------------------------------------
@@ -42,7 +42,7 @@ With the carrier stopped for 20 ns at code 31 and trim 15 at fast_cold and 3.6 V
 
 The first gain inverter's nfet was widened from 1 um to 1.5 um, which puts its trip about 0.3 V below the self-bias point, so the carrier now rests low at every corner and no dc flows in a gap. An nfet of 3 um parked just as well but cut the duty at the switch gates to 24% at slow_hot, because the first stage's output swings far less than the rails at 900 MHz. The remaining duty loss of about 4% is given back by the NAND's 1 um pull-ups, and the duty at the switch gates is now 47.4 to 50.9% over the corners.
 
-The gap still overstresses the cascodes. As the carrier stops, the limiter's input drifts back to its bias over the 40 ns of its coupling and feedback, and the carrier stays high for about a nanosecond on the way. The inductor current built up in that time rings the drain to 10.8 V, and a cascode's gate to drain reaches 8.7 V. The requirement on the user (code 0 or rst_n low before the carrier stops, and until the limiter toggles again) stands, and the project row ``stress_carrier_gap`` stays open until a circuit holds the cells off by itself.
+The gap still overstresses the cascodes. As the carrier stops, the limiter's input drifts back to its bias over the 40 ns of its coupling and feedback, and the carrier stays high for about 3.5 ns on the way (20.67 to 24.09 ns at fast_cold in the run of the review of the first whole circuit). The inductor current built up in that time rings the drain to 10.8 V, and a cascode's gate to drain reaches 8.7 V. The requirement on the user (code 0 or rst_n low before the carrier stops, and until the limiter toggles again) stands, and the project row ``stress_carrier_gap`` stays open until a circuit holds the cells off by itself.
 
 Power at slow_hot
 -----------------
