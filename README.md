@@ -42,14 +42,14 @@ Every figure below is from the schematic with estimated wire loads, run by `sign
 | Row | Limit | Figure | Worst corner | Bench | Source |
 |---|---|---|---|---|---|
 | Whole macro at typical, least full-code symbol power | at least 13 dBm | 16.25 dBm | typical | function | schematic |
-| Whole macro, least full-code symbol power | at least 13 dBm | 13.22 dBm | slow_hot | function | schematic |
+| Whole macro, least full-code symbol power | at least 13 dBm | 13.18 dBm | slow_hot | function | schematic |
 | Full-code power at the corner's trim code | at least 13 dBm | 13.23 dBm | slow_hot | fullcode | schematic |
 | Full-code drain efficiency | at least 30% | 39.0% | slow_hot | fullcode | schematic |
 | Current from the 1.8 V supply at full code | at most 6 mA | 2.61 mA | typical | fullcode | schematic |
 | Smallest step over mean step, 32-code staircase | at least 0.25 | 0.315 | fast_cold | codes | schematic |
 | Phase spread over codes 4 to 31 | at most 25 deg | 1.0 deg | slow_hot | codes | schematic |
 | Power after trim, each process at 25 C and 3.3 V | 15.5 to 16.5 dBm | 16.10 to 16.26 dBm | typical | trim | schematic |
-| Power after trim, 20 mismatch samples | 15.5 to 16.5 dBm | 16.10 to 16.27 dBm | sample 7 | trim | schematic |
+| Power after trim, 20 mismatch samples | 15.5 to 16.5 dBm | 16.17 to 16.28 dBm | sample 19 | trim | schematic |
 | Power at trim 8 before trim, printed | 15.5 to 16.5 dBm | 16.24 to 16.50 dBm | fast_cold | trim | schematic |
 | Power at trim 8 before trim, 20 samples, printed | 15.5 to 16.5 dBm | 16.29 to 16.45 dBm | sample 4 | trim | schematic |
 | Peak terminal voltage over rating, every device, 3.6 V, trim 15 | at most 1.0 | 1.016 (unmet, vdd 1.98 V alone) | fast_cold | stress | schematic |
@@ -71,7 +71,7 @@ Every figure below is from the schematic with estimated wire loads, run by `sign
 
 At typical the pick is trim 8, ss picks 9 and ff picks 7. Duty at the switch gates is 47.5 to 51.6% and the dc drop in the shunt inductor 0.08 to 0.14 V over the corners.
 
-The rows of the fullcode, stress, stress_steps, loop and startup benches come from `signoff sim` runs of each bench at each corner after the core rail went in (design notes). The function, codes and trim rows are from the whole run before it and were not run again.
+The rows of the fullcode, stress, stress_steps, loop and startup benches come from `signoff sim` runs of each bench at each corner after the core rail went in (design notes), and so do the function row at slow_hot and the trim rows at typical. The other function, codes and trim figures are from the whole run before it and were not run again. A codes run at fast_cold after the core rail hit signoff's 30 minute time-out on the shared machine and gave no figure.
 
 ## Commands
 
