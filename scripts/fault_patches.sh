@@ -21,22 +21,21 @@ fi
   (cd "$work" && diff -u --label a/cells/unit_cell.spice --label b/cells/unit_cell.spice a/cells/unit_cell.spice b/cells/unit_cell.spice || true)
 } > tests/faults/swapped_stack.patch
 
-# layout: the drain strap's stripes as wide as the pitch, joined into one met5 sheet over the sites
+# layout: one met5 drain plane over the whole array in place of the stripes
 mkdir -p "$work/a/scripts/layout" "$work/b/scripts/layout"
 cp scripts/layout/unit_array.py "$work/a/scripts/layout/"
-sed -e 's/^STRIPE_W, TRUNK_W, TAB_W = 4.0, 10.0, 8.0 .*/STRIPE_W, TRUNK_W, TAB_W = PITCH_X, 10.0, 8.0   # one met5 sheet over the sites, for the least resistance/' \
+perl -0pe 's/    for i in range\(COLUMNS\):\n        x = \(i \+ 1\) \* PITCH_X \+ mid\n        top.box\("met5", x - STRIPE_W \/ 2, (PITCH_Y \+ DRAIN_Y\[0\] - 0.3), x \+ STRIPE_W \/ 2, trunk \+ TRUNK_W\)\n/    # one met5 plane over the whole array for the least resistance\n    top.box("met5", 0, $1, width, trunk + TRUNK_W)\n/' \
     scripts/layout/unit_array.py > "$work/b/scripts/layout/unit_array.py"
 if cmp -s "$work/a/scripts/layout/unit_array.py" "$work/b/scripts/layout/unit_array.py"; then
-  echo "the strap line of scripts/layout/unit_array.py has moved; mend this script" >&2
+  echo "the strap lines of scripts/layout/unit_array.py have moved; mend this script" >&2
   exit 1
 fi
 {
-  echo "Deliberate test bug: the drain strap's met5 stripes are drawn as wide as the cell pitch, so they"
-  echo "join into one sheet over the sites. DRC and LVS still pass; the sheet over the met4 vss plane"
-  echo "adds about 0.95 pF of extracted drain capacitance (0.60 pF to 1.55 pF), which every bench that"
-  echo "simulates the extracted array then sees at the drain."
+  echo "Deliberate test bug: the drain strap is drawn as one met5 plane over the whole array in place of"
+  echo "its stripes. DRC and LVS still pass, but the plane over the met4 vss plane raises the extracted"
+  echo "drain capacitance from about 0.6 pF to 1.9 pF, which detunes the output match."
   echo "Written by scripts/fault_patches.sh."
   echo
   (cd "$work" && diff -u --label a/scripts/layout/unit_array.py --label b/scripts/layout/unit_array.py \
     a/scripts/layout/unit_array.py b/scripts/layout/unit_array.py || true)
-} > tests/faults/drain_sheet.patch
+} > tests/faults/drain_plane.patch
