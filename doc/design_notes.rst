@@ -88,7 +88,25 @@ Code steps overstress an off cascode
 
 The stress bench holds code 31 and rates only settled cycles. The stress_steps bench steps every thermometer input between codes 0 and 31 through 1 kohm with 100 ps edges while the carrier runs, twice, the second pair half a carrier cycle later in phase, at trim 0, at the corner's own pick and at trim 15, and rates every cycle of the run. At code 0 the shunt inductor carries no current, so the first cycles after a step to 31 swing the drain further than the settled ones, and how far depends on where in the carrier cycle the cells turn on. At fast_cold and 3.6 V with the pick (trim 7), the drain reached 7.79 V after the first step and 7.57 V after the second, against 7.1 V settled. The spare site's cascode, which never conducts, then saw 6.05 V from gate to drain against 5.5 V (1.100). Trim 15 gives a higher drain but also a higher vg2 and reads 1.079, and trim 0 reads 1.019, so a low vg2 with a step is the worst case and not the top tap. The first version of the bench, with a single pair of steps, read 1.041 at fast_cold on the circuit before the core rail (next entry), where the present bench reads 1.084. The step's phase accounts for most of the difference, and the core rail's higher duty adds 0.016.
 
-No fix is made in the cells. The cascode bias must hold the gate to drain within 5.5 V through steps at its low taps, and the rows ``stress_steps_thick`` and ``stress_steps_switch`` stay in ``signoff/pending`` while they fail. The bench finds the switches and the thick-oxide devices by model and nets (a thin-oxide nfet in series with a thick nfet's channel), so that it also rates an extracted array whose devices are renamed.
+The gate to drain is the drain's peak less vg2, and the drain's peak after a step barely falls as vg2 rises. Three runs of a scratch deck of the core at fast_cold and 3.6 V, with vg2 held by a source in place of the bias and a step from 0 to 31, show it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - vg2 held at
+     - Cascode gate to drain
+     - Switch drain
+   * - 1.64 V (near the ff pick of the first bias)
+     - 6.05 V (1.10)
+     - not recorded
+   * - 2.08 V
+     - 5.93 V (1.08)
+     - not recorded
+   * - 2.40 V
+     - 5.71 V (1.04)
+     - 1.953 V (1.002)
+
+A higher vg2 alone cannot meet the row, because the switch's drain reaches its own 1.95 V first. The step's overshoot comes from the shunt inductor, which holds no current at code 0 and must build the cells' dc current in the first cycles after the step. The levers left are a narrower cascode at a higher vg2 with a compressed trim range, which costs power at slow_hot, or a match that damps the envelope's transient, and neither was run. The beta-multiplier feed (below) lowered the ff pick's vg2, which moves this figure the wrong way. The rows ``stress_steps_thick`` and ``stress_steps_switch`` stay in ``signoff/pending`` while they fail, with their figures. The bench finds the switches and the thick-oxide devices by model and nets (a thin-oxide nfet in series with a thick nfet's channel), so that it also rates an extracted array whose devices are renamed.
 
 Thin-oxide nodes overshoot vdd at fast_cold
 -------------------------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading and hand calculation, and fixed where a case failed. A second review of the plan added three cases (R1 to R3). Each case below keeps the run or test that covers it and its state in the current design. Figures are from the schematic runs named in the README.
+The plan was reviewed before any design work, by reading and hand calculation, and fixed where a case failed. A second review of the plan added three cases (R1 to R3), and a review of the first whole circuit, which reran its decks with one change at a time, added DR13 to DR19. Each case below keeps the run or test that covers it and its state in the current design. Figures name their run, and say whether they come from the schematic or the extracted array.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,38 @@ The plan was reviewed before any design work, by reading and hand calculation, a
      - medium
      - The README's operating requirements ask for code 0 or rst_n low before the carrier stops and until the limiter toggles again; the datasheet, not written yet, is to repeat them. No circuit holds the cells off by itself yet. The stress bench runs a 20 ns carrier gap at code 31.
      - Project row ``stress_carrier_gap`` at every corner: unmet at fast_cold (1.58), listed in ``signoff/pending``.
+   * - DR13
+     - Drain and vss straps of about 1 ohm a site meeting at ideal nodes hid their common resistance, about 0.2 dB an ohm at slow_hot, and the drain capacitance that detunes the match.
+     - high
+     - The drawn array's met5 drain strap has 0.140 ohm and its met4 vss plane 0.012 ohm of common resistance at the high corner, computed by the layout script from sheet resistance and squares. The extraction is capacitance only, so these resistances are not in any simulation. The shunt inductor was tried at 12.6 nH against the extracted drain (0.60 pF of wiring): 13.80 dBm at slow_hot against 13.82 dBm at 13.8 nH, so 13.8 nH was kept.
+     - ``pout_extracted`` (signoff/unit_array.toml) and every row of the whole macro on the extracted array. The recorded run bond_wires_slow_hot (``make sweeps``) and the return impedance in the README.
+   * - DR14
+     - vg2 reached the cascodes with no route resistance, and the local MIM had vg2 on its top plate under the drain strap, so the drain coupled to vg2.
+     - high
+     - Each site and each dummy carries a 20 by 20 um MIM with vss on its top plate, about 48 pF in the array against 13 pF in the bias. vg2 is a met3 plane with 0.094 ohm of common resistance, and the extracted drain-to-vg2 capacitance is 17.8 fF.
+     - ``pout_extracted``, and ``vg2_ripple_mv`` printed by fullcode at every corner.
+   * - DR15
+     - The H-tree was a lumped estimate, and doubling its capacitance cut the duty to 45.1% and the power to 13.02 dBm at slow_hot.
+     - medium
+     - The drawn tree is 0.3 um wide with an equal path to every site, and extracts to 249 fF of wiring before the 32 NAND inputs, within the limiter's sizing. No repeater was needed.
+     - ``duty_pct`` printed by fullcode and ``pout_extracted`` at slow_hot and slow_cold.
+   * - DR16
+     - The crossing of ff, 85 C, vdd 1.62 V and vpa 2.7 V gave 13.15 dBm at the ff pick, below slow_hot.
+     - medium
+     - The beta-multiplier feed of DR17 raised it to 13.89 dBm (schematic with wire estimates, before the array was drawn).
+     - Project row ``pout_fast_hot_low`` (fullcode at fast_cold with 85 C, 1.62 V and 2.7 V), at least 13 dBm.
+   * - DR17
+     - vg2 fell 108 mV from 3.3 to 2.7 V of vpa because the reference's feed resistor followed vpa, and the cells lost 15.5% of their current to mobility from 25 to 85 C.
+     - medium
+     - A beta multiplier from vpa feeds the two-diode reference, so its current does not follow vpa and rises with temperature (design notes). vg2 now moves about 20 mV from 2.7 to 3.6 V. Full-code power at slow_hot went from 13.22 to 13.95 dBm at the ss pick and from 12.96 to 13.85 dBm one code below (schematic with wire estimates, before the array was drawn).
+     - fullcode at slow_hot, and the recorded run slow_pick_minus_one.
+   * - DR18
+     - A code step from 0 to 31 with the carrier running took a cascode's gate to drain to 1.10 of its rating at fast_cold and the ff pick, which the stress rows at code 31 and trim 15 never showed.
+     - high
+     - Not fixed. The overshoot comes from the shunt inductor building its current after the step, and holding vg2 higher meets the switch's own rating first (design notes, three runs). The thin-oxide overshoot above vdd was fixed with a core rail below vdd.
+     - Project rows ``stress_steps_thick`` and ``stress_steps_switch`` at every corner at 3.6 V, trims 0, the pick and 15, every cycle counted. The thick-oxide row is open at fast_cold in ``signoff/pending``.
+   * - DR19
+     - The shunt-inductor, series-capacitor match is a high-pass, so H3 at the load is higher relative to the carrier than at the drain, while the design notes said that the match filtered harmonics.
+     - medium
+     - The claim was removed. fullcode prints H2 and H3 at the load, and the README states the filtering that the board must add.
+     - ``h2_dbc`` and ``h3_dbc`` printed by fullcode at every corner.
