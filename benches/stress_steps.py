@@ -16,8 +16,10 @@ def stacked():
     text = macro.core_text()
     found = measure.flatten(measure.first_definitions(text), "\n".join(line for line in macro.core(0) if line.startswith("x")))
     thick, switches = measure.stack_devices(found)
-    if len(switches) != SITES:
-        raise macro.BenchError(f"found {len(switches)} switches under cascodes, the array has {SITES} sites")
+    # an extracted switch is four fingers on the same pair of nets
+    sites = {frozenset((device.nodes["d"], device.nodes["s"])) for device in switches}
+    if len(sites) != SITES:
+        raise macro.BenchError(f"found switches under cascodes at {len(sites)} sites, the array has {SITES}")
     return thick, switches
 
 
