@@ -1,8 +1,4 @@
 #!/usr/bin/env python3
-"""Renders a GDS to a PNG with the kit's layer colours.
-
-Usage: png.py IN.gds OUT.png [WIDTH HEIGHT]
-"""
 import os
 import sys
 
@@ -10,6 +6,8 @@ import klayout.lay as lay
 
 
 def main():
+    if len(sys.argv) < 3:
+        sys.exit("usage: png.py IN.gds OUT.png [WIDTH HEIGHT]")
     gds, png = sys.argv[1], sys.argv[2]
     width, height = (int(sys.argv[3]), int(sys.argv[4])) if len(sys.argv) > 4 else (1400, 800)
     view = lay.LayoutView()

@@ -1,6 +1,6 @@
 # gaydpa
 
-gaydpa is a digitally modulated polar power amplifier macro for the transmitter of a sub-GHz radio on SKY130. A constant-envelope 900 MHz carrier carries the phase, and a 5-bit amplitude code clocked at 45 MHz selects how many of 31 equal unit cells switch that carrier onto a common drain. Each unit cell is an nfet_01v8 switch under an nfet_g5v0d10v5 cascode with a res_high_po ballast in its drain leg. The cascode gates hang from a trimmed tap of a two-diode thick-oxide reference fed from the drain supply, so full-code power is set to 16 dBm at 25 C and 3.3 V on every die by a 4-bit trim, and no longer by the board.
+gaydpa is a digitally modulated polar power amplifier macro for the transmitter of a sub-GHz radio on SKY130. A constant-envelope 900 MHz carrier carries the phase, and a 5-bit amplitude code clocked at 45 MHz selects how many of 31 equal unit cells switch that carrier onto a common drain. Each unit cell is an nfet_01v8 switch under an nfet_g5v0d10v5 cascode with a res_high_po ballast in its drain leg. The cascode gates hang from a trimmed tap of a two-diode thick-oxide reference, fed by a beta multiplier from the drain supply, so full-code power is set to 16 dBm at 25 C and 3.3 V on every die by a 4-bit trim, and no longer by the board. The limiter's gain stages, the unit cells and the bit buffers run from a core rail a few tens of millivolts below vdd. The unit array is drawn by a klayout.db script, and every bench simulates it extracted from its layout.
 
 ```
           vdd 1.62-1.98 V                                    vpa 2.7-3.6 V
@@ -10,7 +10,7 @@ gaydpa is a digitally modulated polar power amplifier macro for the transmitter 
                                                     31 cells + spare) --drain--[3.5 pF]-- 50 ohm
  code[4:0] --[code_register]--[thermometer_decoder]--therm[30:0]--buf_2--^   ^
  clk 45 MHz, rst_n      (SystemVerilog, 2 clock edges)                       | vg2
- trim[3:0] --[level shifters]--[cascode_bias: two-diode reference, 16-tap ladder, TG tree, 47 pF]
+ trim[3:0] --[level shifters]--[cascode_bias: beta multiplier, two-diode reference, 16-tap ladder, TG tree, 13 pF + 48 pF in the array]
 ```
 
 ## Ports
@@ -33,7 +33,25 @@ The output match (13.8 nH shunt inductor from vpa to drain with Q 20, 3.5 pF ser
 
 - The cells must be off (code 0 taken effect, or rst_n low) before the carrier stops, and stay off until the limiter toggles again. Without a carrier the limiter rests low, but as the carrier stops it passes one long pulse, and at 3.6 V the drain then rings far above the cascodes' rating (see the design notes).
 - The specification's logic supply reaches 1.98 V, which is above the 1.95 V rating of every thin-oxide device of the kit. At vdd above 1.95 V the thin-oxide devices run outside their rating.
+- The match is a high-pass, so it passes the drain's harmonics. At the 50 ohm load H2 is -15 to -25 dBc and H3 -13 to -16 dBc over the corners and crossings (fullcode), so the board must place a low-pass filter between the match and the antenna. At 16 dBm H3 is near +3 dBm, and the filter's rejection at 2.7 GHz must cover the gap from there to the radio's spurious limit.
+- The vss return and the drain each need a low inductance to the board. Four bond wires of 0.5 nH on vss and two on the drain (0.125 nH and 0.25 nH) cost no power at slow_hot (recorded run bond_wires_slow_hot), but they raise the vg2 ripple against the board's ground from 41 to 100 mV peak to peak, so vss must not have more than about 0.125 nH.
 - Trim: with code 31 held at 25 C, 1.8 V and 3.3 V, measure the carrier power at trim codes 4 and 11, and set the code that `python3 -m gaydpa.trim 4 P4 11 P11` prints (a straight line in dBm over the code, nearest to 16 dBm, clamped to 0 to 15).
+
+## Layout
+
+The unit array is drawn by `scripts/layout/unit_array.py` (klayout.db) as 4 by 8 sites in a ring of 28 dummy cells, every cell in the same orientation on a pitch of 26 by 24 um, 260 by 144 um in all. Site k sits at column k mod 8 and row k div 8, and the spare site 31, its bit on vss, at the top right. The carrier reaches every NAND input through an H-tree of 0.3 um wire with the same path length to every site. vg2 is one met3 plane holding the bottom plates of the 60 MIMs (one a cell, dummies included), vss is one met4 plane holding their top plates, and the drain runs on met5 above it, a 4 um stripe over each column into a trunk and a tab to the pin. The dummies keep the cell's poly, metal, taps and MIM but draw no diffusion and no resistor marker, so they hold no transistor.
+
+![unit array](doc/unit_array.png)
+
+| Figure | Value | Source |
+|---|---|---|
+| Wiring capacitance of the carrier (before the 32 NAND inputs) | 249 fF | extracted, `signoff extract signoff/unit_array.toml` |
+| Wiring capacitance of the drain | 598 fF, of which 568 fF to vss and 18 fF to vg2 | extracted |
+| Wiring capacitance of vg2 | 4616 fF, of which 4024 fF to vss | extracted |
+| Common resistance from the pin, drain, vss and vg2 | 0.140, 0.012 and 0.094 ohm | computed by the script from the kit's high-corner sheet resistances |
+| met5 drain width for 60 mA peak | tab 8 um against 5.9 um, stripe 4 um against 0.8 um | the kit's met5 rating of 10.17 mA/um at 90 C, asserted by the script |
+
+The extraction is capacitance only, so the straps' resistance above stays out of every simulation. `make layout` writes `build/layout/unit_array.gds`, and `make png` renders the picture.
 
 ## Results
 
