@@ -130,14 +130,25 @@ The unit of the plan, 40 ns of the whole core at full code at typical, took 18 s
 
 ## Recorded runs
 
-Runs too long for CI, made by `make sweeps` (`scripts/sweeps.py`, which leaves each run's figures in `build/sweeps/NAME.summary`), all from the schematic with estimated wire loads, on 2026-12-21. Failures are recorded as they came.
+Runs too long for CI are made by `make sweeps` (`scripts/sweeps.py`, which leaves each run's figures in `build/sweeps/NAME.summary`). The runs below were made on 2026-12-22 with the unit array extracted from its layout, unless the row says otherwise. Failures are recorded as they came.
 
 | Run | Bench and condition | Result |
 |---|---|---|
-| vdd_sweep | fullcode at typical, 25 C, vpa 3.3 V, vdd 1.62, 1.8 and 1.98 V, trim 7 | pout 16.03, 16.26 and 16.39 dBm: 0.36 dB over the vdd range. Efficiency 48.3 to 47.4%, vdd current 2.21 to 2.82 mA |
-| vg2_settling | fullcode at typical to 4 us (four time constants of vg2) against the 40 ns of CI | Within 0.1 dB: pout 16.31 dBm at 4 us against 16.26 dBm at 40 ns. A 2 us run gave 16.31 dBm too |
-| vg2_settling_slow_cold | fullcode at slow_cold to 6 us (about four time constants) against the 40 ns of CI | Within 0.1 dB: pout 14.68 dBm at 6 us against 14.73 dBm at 40 ns (`signoff sim signoff/gaydpa.toml fullcode --corner slow_cold`), trim 8 |
-| slow_pick_minus_one | fullcode at slow_cold and slow_hot at trim 7, one below the ss pick of 8 | Missed: 12.96 dBm at slow_hot against 13 (14.64 dBm at slow_cold). Efficiency 40.6% and 49.7% |
-| fast_pick_plus_one | codes at fast_cold at trim 6, one above the ff pick of 5 | Met: smallest step over mean step 0.299 against 0.25, phase spread 0.88 deg, full-code power 17.88 dBm |
+| slow_pick_minus_one | fullcode at slow_cold and slow_hot at trim 6, one below the ss pick of 7 | Met: 13.80 dBm at slow_hot and 14.77 dBm at slow_cold, efficiency 38.9% and 43.7% |
+| bond_wires_slow_hot | fullcode at slow_hot with four 0.5 nH bond wires on vss and two on the drain | 13.95 dBm at trim 7, efficiency 39.8%. vg2 against the board's ground moves 100 mV peak to peak, against about 41 mV without the wires |
+| trim_mismatch_100 | trim at typical over 100 mismatch samples, on the schematic of the array (no wiring) | Missed, and not valid for the design: without the array's 0.6 pF of drain wiring every sample picks trim 0 to 2, and the line through the probes at codes 4 and 11 overestimates code 0 by about 0.6 dB. Untrimmed 16.78 to 16.98 dBm (sigma 0.041 dB), trimmed 15.30 to 15.78 dBm (sigma 0.129 dB). Not yet run on the extracted array |
+| cross_ss_cold_high_supply | ss, -40 C, vdd 1.98 V, vpa 3.6 V, res and cap high: fullcode, startup, loop, stress | 17.53 dBm, efficiency 41.3%, duty 55.5% (above the 53% of the plan), start-up 7.60 us, phase margin 87.2 deg. The stress bench reads 1.0165 for the thin-oxide devices at 1.98 V (the conflict of the locked stress row) and 1.0165 in the carrier gap (the open carrier-gap row); thick-oxide 0.845 and switch 0.720 at code 31 |
+| cross_ff_hot_low_supply | ff, 85 C, vdd 1.62 V, vpa 2.7 V, res and cap low: fullcode, startup, loop | 14.06 dBm at trim 3, efficiency 42.4%, start-up 5.15 us, phase margin 93.1 deg |
+| cross_ss_passives_low | ss, 85 C, vdd 1.62 V, vpa 2.7 V, res and cap low: fullcode, startup, loop | 13.87 dBm at trim 3, efficiency 41.1%, start-up 5.28 us, phase margin 79.6 deg |
+| cross_ff_passives_high | ff, -40 C, vdd 1.98 V, vpa 3.6 V, res and cap high: fullcode, startup, loop | 17.60 dBm, efficiency 43.2%, start-up 6.53 us, phase margin 95.3 deg |
 
-The time constants of vg2 come from the start-up bench's bias transient at typical and slow_cold (`signoff sim signoff/gaydpa.toml startup`, an exponential fitted to the tail of vg2): 0.94 us at typical and 1.3 to 1.7 us at slow_cold, where the thick-oxide gates near their threshold make it grow as vg2 settles.
+Every block works at every crossing, and no row is missed there but the two that are open at the corners. The duty at ss, -40 C and 1.98 V is the one figure outside the plan's budget, with no row missed.
+
+Before the array was drawn, the cascode bias was changed on the schematic with wire estimates that followed the array about to be drawn (`signoff sim signoff/gaydpa.toml fullcode`, commit c5059f7): 13.95 dBm at slow_hot at the ss pick, 13.85 dBm one code below, and 13.89 dBm at ff, 85 C, 1.62 V and 2.7 V. The earlier records of the schematic (vdd_sweep, vg2_settling, vg2_settling_slow_cold, fast_pick_plus_one) were made on 2026-12-21 before the bias, the core rail and the layout changed, and were not run again:
+
+| Run | Bench and condition | Result (schematic with the first wire estimates, first bias, before the core rail) |
+|---|---|---|
+| vdd_sweep | fullcode at typical, 25 C, vpa 3.3 V, vdd 1.62, 1.8 and 1.98 V, trim 7 | pout 16.03, 16.26 and 16.39 dBm: 0.36 dB over the vdd range |
+| vg2_settling | fullcode at typical to 4 us against the 40 ns of CI | Within 0.1 dB: 16.31 dBm at 4 us against 16.26 dBm at 40 ns |
+| vg2_settling_slow_cold | fullcode at slow_cold to 6 us against the 40 ns of CI | Within 0.1 dB: 14.68 dBm at 6 us against 14.73 dBm at 40 ns |
+| fast_pick_plus_one | codes at fast_cold at trim 6, one above the ff pick of 5 | Met: smallest step over mean step 0.299, phase spread 0.88 deg |
