@@ -24,8 +24,8 @@ RUNS = [
     ("fast_pick_plus_one", "codes", ["--corner", "fast_cold"], {"GAYDPA_TRIM_OFFSET": "1"}),
     # bond wires of 0.5 nH, four on vss and two on the drain
     ("bond_wires_slow_hot", "fullcode", ["--corner", "slow_hot"], {"GAYDPA_BOND": "0.5e-9 4 2"}),
-    # mismatch on the schematic, since the trim search of a sample costs four runs of the core
-    ("trim_mismatch_100", "trim", ["--corner", "typical", "--samples", "100", "--schematic", "-j", "4"], {}),
+    # the array's drain wiring moves the picks, so the samples need the extracted array, about 330 minutes of one core
+    ("trim_mismatch_100", "trim", ["--corner", "typical", "--samples", "100", "-j", "8"], {}),
 ]
 
 # crossings that the specification's ranges allow, each block's shortest benches once
