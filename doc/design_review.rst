@@ -21,7 +21,7 @@ The plan was reviewed before any design work, by reading and hand calculation, a
      - With the cell's resistance all in MOS devices, k moved by about 2 over the corners, and the power and step rows could not both hold.
      - high
      - A res_high_po ballast in each cell's drain leg. The stack now carries most of the resistance at the trimmed code, because the trim needs the cascode's leverage (design notes). The step row holds with a wide margin, since the cells saturate near their current peak.
-     - ``make sweeps`` (runs slow_pick_minus_one and fast_pick_plus_one), recorded in the README. Open: at one code below the ss pick, slow_hot gives 12.96 dBm against 13; at one code above the ff pick the step ratio holds (0.299).
+     - ``make sweeps`` (runs slow_pick_minus_one and fast_pick_plus_one), recorded in the README. Closed for power: with the beta-multiplier feed, one code below the ss pick gives 13.80 dBm at slow_hot on the extracted array (12.96 dBm before). fast_pick_plus_one (0.299) is from the first bias and was not run again.
    * - DR3
      - The staircase ended before codes 30 and 31 reached the drain.
      - medium
@@ -46,7 +46,7 @@ The plan was reviewed before any design work, by reading and hand calculation, a
      - At trim 15 the cascode's gate to drain reached 0.93 to 0.99 of its rating.
      - medium
      - Trim range from the measured spread, top tap set so the switch's drain stays under 1.95 V.
-     - stress at trim 15 and 3.6 V, with the project's own ``stress_thick`` and ``stress_switch`` rows.
+     - stress at trim 15 and 3.6 V, with the project's own ``stress_thick`` and ``stress_switch`` rows. Open on the range: the beta-multiplier reference sits about 70 mV higher, so the picks moved down (ff picks 3 on the extracted array), and the 100-sample run (``make sweeps``, trim_mismatch_100) was made only on the schematic without wiring, where every sample picks 0 to 2 and misses. It is not yet run on the extracted array.
    * - DR8
      - A large choke resonating only the array dropped up to 0.7 V of vpa in its series resistance.
      - medium
