@@ -33,7 +33,7 @@ The output match (13.8 nH shunt inductor from vpa to drain with Q 20, 3.5 pF ser
 
 - The cells must be off (code 0 taken effect, or rst_n low) before the carrier stops, and stay off until the limiter toggles again. Without a carrier the limiter rests low, but as the carrier stops it passes one long pulse, and at 3.6 V the drain then rings far above the cascodes' rating (see the design notes).
 - The specification's logic supply reaches 1.98 V, which is above the 1.95 V rating of every thin-oxide device of the kit. At vdd above 1.95 V the thin-oxide devices run outside their rating.
-- The match is a high-pass, so it passes the drain's harmonics. At the 50 ohm load H2 is -15 to -25 dBc and H3 -13 to -16 dBc over the corners and crossings (fullcode), so the board must place a low-pass filter between the match and the antenna. At 16 dBm H3 is near +3 dBm, and the filter's rejection at 2.7 GHz must cover the gap from there to the radio's spurious limit.
+- The match is a high-pass, so it passes the drain's harmonics. At the 50 ohm load H2 is -15 to -22 dBc and H3 -13 to -14 dBc over the corners and crossings (fullcode), so the board must place a low-pass filter between the match and the antenna. At 16 dBm H3 is near +3 dBm, and the filter's rejection at 2.7 GHz must cover the gap from there to the radio's spurious limit.
 - The vss return and the drain each need a low inductance to the board. Four bond wires of 0.5 nH on vss and two on the drain (0.125 nH and 0.25 nH) cost no power at slow_hot (recorded run bond_wires_slow_hot), but they raise the vg2 ripple against the board's ground from 41 to 100 mV peak to peak, so vss must not have more than about 0.125 nH.
 - Trim: with code 31 held at 25 C, 1.8 V and 3.3 V, measure the carrier power at trim codes 4 and 11, and set the code that `python3 -m gaydpa.trim 4 P4 11 P11` prints (a straight line in dBm over the code, nearest to 16 dBm, clamped to 0 to 15).
 
@@ -55,41 +55,51 @@ The extraction is capacitance only, so the straps' resistance above stays out of
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, run by `signoff run signoff/gaydpa.toml` (the run recorded under CPU time), unless the row says otherwise. No layout exists yet, so no figure comes from an extracted layout, and the model is not written. The worst corner is named. Rows not met stand in `signoff/pending` with their reasons.
+Every figure below comes from the clean-clone run of `.ci/run` recorded under CPU time (`signoff run signoff/gaydpa.toml` and `signoff run signoff/unit_array.toml`), with the unit array extracted from its layout and the limiter, the bias, the level shifters and the match as schematics, unless the row says otherwise. The model is not written yet. The worst corner is named. Rows not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Worst corner | Bench | Source |
 |---|---|---|---|---|---|
-| Whole macro at typical, least full-code symbol power | at least 13 dBm | 16.25 dBm | typical | function | schematic |
-| Whole macro, least full-code symbol power | at least 13 dBm | 13.18 dBm | slow_hot | function | schematic |
-| Full-code power at the corner's trim code | at least 13 dBm | 13.23 dBm | slow_hot | fullcode | schematic |
-| Full-code drain efficiency | at least 30% | 39.0% | slow_hot | fullcode | schematic |
-| Current from the 1.8 V supply at full code | at most 6 mA | 2.61 mA | typical | fullcode | schematic |
-| Smallest step over mean step, 32-code staircase | at least 0.25 | 0.315 | fast_cold | codes | schematic |
-| Phase spread over codes 4 to 31 | at most 25 deg | 1.0 deg | slow_hot | codes | schematic |
-| Power after trim, each process at 25 C and 3.3 V | 15.5 to 16.5 dBm | 16.10 to 16.26 dBm | typical | trim | schematic |
-| Power after trim, 20 mismatch samples | 15.5 to 16.5 dBm | 16.17 to 16.28 dBm | sample 19 | trim | schematic |
-| Power at trim 8 before trim, printed | 15.5 to 16.5 dBm | 16.24 to 16.50 dBm | fast_cold | trim | schematic |
-| Power at trim 8 before trim, 20 samples, printed | 15.5 to 16.5 dBm | 16.29 to 16.45 dBm | sample 4 | trim | schematic |
-| Peak terminal voltage over rating, every device, 3.6 V, trim 15 | at most 1.0 | 1.016 (unmet, vdd 1.98 V alone) | fast_cold | stress | schematic |
-| Thick-oxide peak over rating, 3.6 V, trim 15 (project row) | at most 1.0 | 0.950 | fast_cold | stress | schematic |
-| Switch drain over 1.95 V, 3.6 V, trim 15 (project row) | at most 1.0 | 0.699 | slow_hot | stress | schematic |
-| Thick-oxide peak over rating in a 20 ns carrier gap at code 31 (project row) | at most 1.0 | 1.540 (unmet, and 1.020 at typical) | fast_cold | stress | schematic |
-| Thick-oxide peak over rating, code steps 0 to 31 and back, trims 0, pick and 15 (project row) | at most 1.0 | 1.100 (unmet) | fast_cold | stress_steps | schematic |
-| Switch drain over 1.95 V, code steps 0 to 31 and back, trims 0, pick and 15 (project row) | at most 1.0 | 0.934 | typical | stress_steps | schematic |
-| Limiter loop phase margin | at least 45 deg | 67.2 deg | slow_cold | loop | schematic |
-| Start-up, vg2 within 1% and limiter toggling | at most 10 us | 6.42 us | slow_cold | startup | schematic |
+| Whole macro at typical, least full-code symbol power | at least 13 dBm | 16.06 dBm | typical | function | extracted array |
+| Whole macro, least full-code symbol power | at least 13 dBm | 13.89 dBm | slow_hot | function | extracted array |
+| Full-code power at the corner's trim code | at least 13 dBm | 13.93 dBm | slow_hot | fullcode | extracted array |
+| Full-code power, ff at 85 C, 1.62 V and 2.7 V (project row) | at least 13 dBm | 14.06 dBm | | fullcode | extracted array |
+| Full-code drain efficiency | at least 30% | 39.3% | slow_hot | fullcode | extracted array |
+| Current from the 1.8 V supply at full code | at most 6 mA | 2.80 mA | typical | fullcode | extracted array |
+| Smallest step over mean step, 32-code staircase | at least 0.25 | 0.374 | slow_cold | codes | extracted array |
+| Phase spread over codes 4 to 31 | at most 25 deg | 10.6 deg | slow_cold | codes | extracted array |
+| Power after trim, each process at 25 C and 3.3 V | 15.5 to 16.5 dBm | 15.97 to 16.13 dBm | | trim | extracted array |
+| Power after trim, 20 mismatch samples | 15.5 to 16.5 dBm | 15.95 to 16.14 dBm | | trim | extracted array |
+| Power at trim 8 before trim, printed | 15.5 to 16.5 dBm | 16.27 to 16.51 dBm (unmet, stretch) | fast_cold | trim | extracted array |
+| Power at trim 8 before trim, 20 samples, printed | 15.5 to 16.5 dBm | 16.35 to 16.49 dBm | | trim | extracted array |
+| Peak terminal voltage over rating, every device, 3.6 V, trim 15 | at most 1.0 | 1.016 (unmet, vdd 1.98 V alone) | fast_cold | stress | extracted array |
+| Thick-oxide peak over rating, 3.6 V, trim 15 (project row) | at most 1.0 | 0.951 | fast_cold | stress | extracted array |
+| Switch drain over 1.95 V, 3.6 V, trim 15 (project row) | at most 1.0 | 0.769 | slow_hot | stress | extracted array |
+| Thick-oxide peak over rating in a 20 ns carrier gap at code 31 (project row) | at most 1.0 | 1.440 (unmet, and 1.023 at typical and slow_cold) | fast_cold | stress | extracted array |
+| Thick-oxide peak over rating, code steps 0 to 31 and back, trims 0, pick and 15 (project row) | at most 1.0 | 1.079 (unmet) | fast_cold | stress_steps | extracted array |
+| Switch drain over 1.95 V, code steps 0 to 31 and back, trims 0, pick and 15 (project row) | at most 1.0 | 0.974 | slow_hot | stress_steps | extracted array |
+| Limiter loop phase margin | at least 45 deg | 67.2 deg | slow_cold | loop | extracted array |
+| Start-up, vg2 within 1% and limiter toggling | at most 10 us | 9.50 us | slow_cold | startup | extracted array |
 | Model agreement over codes 8 to 31 | at most 0.3 dB | not measured, no model yet | | codes | model |
 | Model EVM, 16-QAM after predistortion (stretch) | at most 4% | not measured, no model yet | | codes | model |
-| Drain efficiency 6 dB below full code (stretch) | at least 25% | 21.4% (unmet) | slow_hot | codes | schematic |
+| Drain efficiency 6 dB below full code (stretch) | at least 25% | 20.4% (unmet) | slow_hot | codes | extracted array |
 | Logic bench mismatches | 0 | 0 | | logic | RTL |
 | Unknown outputs after reset, clk held still | 0 | 0 | | logic | RTL |
 | Setup slack, slow and fast with 5% derate | at least 0 ns | 11.26 ns | slow | flow | routed logic |
 | Hold slack, slow and fast with 5% derate | at least 0 ns | 0.228 ns | fast | flow | routed logic |
 | Detailed-router violations | 0 | 0 | | flow | routed logic |
 
-At typical the pick is trim 8, ss picks 9 and ff picks 7. Duty at the switch gates is 47.5 to 51.6% and the dc drop in the shunt inductor 0.08 to 0.14 V over the corners.
+At typical the pick is trim 5, ss picks 7 and ff picks 3. The fullcode bench also prints, over the four corners:
 
-The rows of the fullcode, stress, stress_steps, loop and startup benches come from `signoff sim` runs of each bench at each corner after the core rail went in (design notes), and so do the function row at slow_hot and the trim rows at typical. The other function, codes and trim figures are from the whole run before it and were not run again. A codes run at fast_cold after the core rail hit signoff's 30 minute time-out on the shared machine and gave no figure.
+| Figure | typical | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| Trim code | 5 | 7 | 7 | 3 |
+| Duty at the switch gates | 53.3% | 54.0% | 53.9% | 53.0% |
+| dc drop in the shunt inductor | 0.114 V | 0.099 V | 0.090 V | 0.128 V |
+| H2 at the load | -18.7 dBc | -19.4 dBc | -21.5 dBc | -16.2 dBc |
+| H3 at the load | -13.8 dBc | -12.9 dBc | -13.9 dBc | -13.6 dBc |
+| vg2 peak to peak over the last 20 carrier cycles | 55 mV | 45 mV | 42 mV | 69 mV |
+
+The duty is up to 1 point above the 53% of the plan since the core rail went in, and vg2's figure includes its slow settling over the window as well as the ripple.
 
 ## Commands
 
@@ -100,7 +110,7 @@ Two commands cover the project. Both build what they need from source first (the
 | Main job: the whole macro at typical (trim search, then eight phase and amplitude symbols through the logic) | `make typical` |
 | Tests: pytest, then `signoff run` whole on every configuration in `signoff/` | `make check` |
 
-`make sweeps` runs the recorded sweeps that are too long for CI (vdd at 25 C, vg2 settling over four time constants, the slow and fast picks moved by one code). CI runs `.ci/run`, which installs what it uses and runs `make check`.
+`make sweeps` runs the recorded sweeps that are too long for CI (vdd at 25 C, vg2 settling over four time constants, the slow and fast picks moved by one code, bond wires, 100 trim samples, and the crossings of the specification's ranges). `python3 scripts/sweeps.py NAME ...` runs some of them. CI runs `.ci/run`, which installs what it uses and runs `make check`.
 
 ## Sign-off
 
