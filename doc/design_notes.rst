@@ -179,3 +179,25 @@ Three attempts were run on the stress deck cut to 20 ns at code 31, trim 15 and 
      - None, and no gain. A clamp with a lower knee was not run
 
 The row stays unmet at fast_cold with 1.0158 as its best figure, and ``signoff/pending`` gives the reason. The datasheet must state that the thin-oxide devices, the logic's included, run 1.5% above their rating at vdd of 1.98 V.
+
+Start-up run too short to judge
+-------------------------------
+
+With the beta-multiplier feed, vg2 at slow_cold came within 1% at about 9.5 us but still moved by more than a tenth of that in the last microsecond of the 12 us bias transient, so the start-up bench gave no figure. The transient now runs to 20 us, which is long enough for the final value to be known, and the bench reads 9.50 us at slow_cold on the extracted array against the 10 us limit. The margin is small. A lower source resistance at the low taps would widen it.
+
+The staircase outgrew its time-out
+----------------------------------
+
+The extracted array splits every transistor into its fingers, and the first drawing's dummies added 476 tied-off devices, so the codes bench at fast_cold ran past signoff's 30 minute time-out twice. The dummies lost their transistors (above), and the staircase, which still takes 30 to 36 minutes of one core on a loaded machine, has a time-out of 60 minutes. The time-out is not a limit of the specification. The staircase itself was not shortened.
+
+Faults that the extracted array hid
+-----------------------------------
+
+The swapped-stack fault patches the unit cell's schematic, and the stress rows caught it while the benches simulated that schematic. Once every bench simulated the extracted array, the patch changed nothing that a bench saw, and the first clean-clone run failed on the fault. It now belongs to the drawn array's configuration, where LVS catches the schematic that no longer matches the drawing.
+
+The first layout fault drew the drain's met5 stripes as wide as the pitch (0.95 pF more on the drain). At slow_hot the trim moved from code 8 to 12 and made up the power (13.56 dBm), and the efficiency stayed at 31.0%, so no row caught it. A met5 plane over the whole array (1.3 pF more) moved the trim to 13 and gave 13.29 dBm at 27.9% efficiency, which the efficiency row catches. Note that the trim hides a detuned match from every power row, so a layout change near the drain must be judged by its efficiency.
+
+The trim's line misses below its probes
+---------------------------------------
+
+The 100-sample trim run was first made on the array's schematic, which carries no wiring. Without the 0.6 pF of drain wiring every sample landed at trim 0 to 2, below the probe at code 4, and the straight line through the probes put code 0 about 0.6 dB higher than it measured (15.34 dBm against a prediction of 15.98 dBm). On the extracted array the ff pick is 3, one code below the probe, where the same bend costs less (15.97 dBm after trim at ff, 25 C and 3.3 V). The reference's rise with the beta-multiplier feed moved the picks down, and recentring the ladder by about two codes would keep the picks between the probes.

@@ -70,7 +70,7 @@ The plan was reviewed before any design work, by reading and hand calculation, a
    * - DR12
      - CI was counted at 120 CPU minutes without the start-up deck and faults.
      - medium
-     - Budget recounted, and the one planted circuit fault aims at the short stress bench.
+     - Budget recounted. The planted faults aim at short checks: the swapped stack at the drawn array's LVS, and the drain plane of the layout at the fullcode bench's efficiency.
      - The unit's time and the whole run's wall time on 8 cores are in the README.
    * - R1
      - The stress row, unmet at fast_cold for vdd alone, would hide real overstress of a switch or a cascode.

@@ -62,6 +62,7 @@ Every figure below comes from the clean-clone run of `.ci/run` recorded under CP
 | Whole macro at typical, least full-code symbol power | at least 13 dBm | 16.06 dBm | typical | function | extracted array |
 | Whole macro, least full-code symbol power | at least 13 dBm | 13.89 dBm | slow_hot | function | extracted array |
 | Full-code power at the corner's trim code | at least 13 dBm | 13.93 dBm | slow_hot | fullcode | extracted array |
+| Full-code power, the drawn array's own configuration | at least 13 dBm | 13.93 dBm (16.06, 14.85 and 17.10 dBm at typical, slow_cold and fast_cold) | slow_hot | fullcode | extracted array |
 | Full-code power, ff at 85 C, 1.62 V and 2.7 V (project row) | at least 13 dBm | 14.06 dBm | | fullcode | extracted array |
 | Full-code drain efficiency | at least 30% | 39.3% | slow_hot | fullcode | extracted array |
 | Current from the 1.8 V supply at full code | at most 6 mA | 2.80 mA | typical | fullcode | extracted array |
@@ -87,6 +88,7 @@ Every figure below comes from the clean-clone run of `.ci/run` recorded under CP
 | Setup slack, slow and fast with 5% derate | at least 0 ns | 11.26 ns | slow | flow | routed logic |
 | Hold slack, slow and fast with 5% derate | at least 0 ns | 0.228 ns | fast | flow | routed logic |
 | Detailed-router violations | 0 | 0 | | flow | routed logic |
+| Unit array DRC (the kit's KLayout deck and Magic), LVS | no error, a match | no error, 348 devices and 36 ports match | | drc, lvs | layout |
 
 At typical the pick is trim 5, ss picks 7 and ff picks 3. The fullcode bench also prints, over the four corners:
 
@@ -132,7 +134,7 @@ ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-script
 | `signoff/` | Configuration, the locked limits and the list of open items |
 | `scripts/layout/` | The klayout.db script that draws the unit array (`make layout`, into `build/layout/`) and the one that renders it (`make png`) |
 | `doc/` | Design review, design notes and a picture of the drawn unit array |
-| `tests/` | pytest, cases written here and the planted fault |
+| `tests/` | pytest, cases written here and the planted faults (`tests/faults/`, written by `scripts/fault_patches.sh`) |
 
 ## CPU time
 
