@@ -59,7 +59,7 @@ The first LVS of the drawn array found 28 more nfet_01v8 in the layout than in t
 Dummy devices slowed the benches
 --------------------------------
 
-Each dummy held the site's transistors and ballast with every terminal at vss. They made up 476 of the 1080 devices of the extracted array and roughly doubled the run time of every bench that simulated it. The dummies now keep the site's poly, metal, taps and MIM but draw no diffusion and no resistor marker, so the extracted array holds 604 devices, and its wiring capacitance moved by less than 10 fF.
+Each dummy held the site's transistors and ballast with every terminal at vss. They made up 476 of the 1080 devices of the extracted array, and the fullcode bench at slow_hot took 5.4 minutes of one core on it against 2.5 minutes on the schematic with wire estimates, on a shared machine. The dummies now keep the site's poly, metal, taps and MIM but draw no diffusion and no resistor marker, so the extracted array holds 604 devices, and its wiring capacitance moved by less than 10 fF.
 
 Drain coupling to vg2 through the plane's openings
 --------------------------------------------------
