@@ -138,7 +138,7 @@ ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-script
 
 ## CPU time
 
-`.ci/run` on a clean clone of commit 6abeaa5 with an empty HOME took 47 min 9 s of wall time on this 8-core machine, installs and builds included, which is well above the 30 minutes that CI aims at. Of that, the spec check of `signoff/gaydpa.toml` took 2272 s and its drain-plane fault 268 s, and `signoff/unit_array.toml` (drc, lvs, pex, its row at four corners and the swapped-stack fault) about 5 minutes. The critical path is the 32-code staircase of the codes bench on the extracted array, 30 to 36 minutes a corner with the machine loaded, with the four corners in parallel. Its time-out is 60 minutes. The extracted array splits every transistor into its fingers (604 devices against 288 in the schematic), and the fullcode bench at slow_hot took 5.4 minutes of one core with the first drawing's dummy devices against 2.5 minutes on the schematic. The stress_steps bench took 5 min 41 s of one core at slow_hot on the schematic, with the machine shared.
+`.ci/run` on a clean clone of commit 6abeaa5 with an empty HOME took 47 min 9 s of wall time on this 8-core machine, installs and builds included, which is well above the 30 minutes that CI aims at. Of that, the spec check of `signoff/gaydpa.toml` took 2272 s and its drain-plane fault 268 s, and `signoff/unit_array.toml` (drc, lvs, pex, its row at four corners and the swapped-stack fault) about 5 minutes. The critical path is the 32-code staircase of the codes bench on the extracted array, 30 to 36 minutes a corner with the machine loaded, with the four corners in parallel. Its time-out is 60 minutes. The extracted array splits every transistor into its fingers (604 devices, MIMs included, where LVS counts 348 after merging), and the fullcode bench at slow_hot took 5.4 minutes of one core with the first drawing's dummy devices against 2.5 minutes on the schematic. The stress_steps bench took 5 min 41 s of one core at slow_hot on the schematic, with the machine shared.
 
 ## Recorded runs
 
