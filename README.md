@@ -34,7 +34,7 @@ The output match (13.8 nH shunt inductor from vpa to drain with Q 20, 3.5 pF ser
 - The cells must be off (code 0 taken effect, or rst_n low) before the carrier stops, and stay off until the limiter toggles again. Without a carrier the limiter rests low, but as the carrier stops it passes one long pulse, and at 3.6 V the drain then rings far above the cascodes' rating (see the design notes).
 - The specification's logic supply reaches 1.98 V, which is above the 1.95 V rating of every thin-oxide device of the kit. At vdd above 1.95 V the thin-oxide devices run outside their rating.
 - The match is a high-pass, so it passes the drain's harmonics. At the 50 ohm load H2 is -15 to -22 dBc and H3 -13 to -14 dBc over the corners and crossings (fullcode), so the board must place a low-pass filter between the match and the antenna. At 16 dBm H3 is near +3 dBm, and the filter's rejection at 2.7 GHz must cover the gap from there to the radio's spurious limit.
-- The vss return and the drain each need a low inductance to the board. Four bond wires of 0.5 nH on vss and two on the drain (0.125 nH and 0.25 nH) cost no power at slow_hot (recorded run bond_wires_slow_hot), but they raise the vg2 ripple against the board's ground from 41 to 100 mV peak to peak, so vss must not have more than about 0.125 nH.
+- The vss return and the drain each need a low inductance to the board. Four bond wires of 0.5 nH on vss and two on the drain (0.125 nH and 0.25 nH) cost no power at slow_hot (recorded run bond_wires_slow_hot), but they raise vg2's peak to peak against the board's ground from 42 mV (slow_hot in the CI run) to 100 mV, so vss must not have more than about 0.125 nH.
 - Trim: with code 31 held at 25 C, 1.8 V and 3.3 V, measure the carrier power at trim codes 4 and 11, and set the code that `python3 -m gaydpa.trim 4 P4 11 P11` prints (a straight line in dBm over the code, nearest to 16 dBm, clamped to 0 to 15).
 
 ## Layout
