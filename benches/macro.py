@@ -55,7 +55,8 @@ def preamble(title, nominal=False, core_cells=True):
 # the blocks of the core, from their schematics where the configuration does not hand them over
 SCHEMATICS = {"limiter": ["cells/limiter.spice"], "unit_array": ["cells/unit_array.spice", "cells/unit_cell.spice", "cells/unit_dummy.spice"],
               "cascode_bias": ["cells/cascode_bias.spice"], "level_shifter": ["cells/level_shifter.spice"],
-              "output_match": ["cells/output_match.spice"], "sky130_fd_sc_hd__buf_2": [KIT_CELLS]}
+              "output_match": ["cells/output_match.spice"], "sky130_fd_sc_hd__buf_2": [KIT_CELLS],
+              "bit_delay": ["cells/bit_delay.spice"]}
 
 
 def defined(text, name):
@@ -65,7 +66,9 @@ def defined(text, name):
 def core_files():
     netlist = pathlib.Path(environment()["netlist"])
     text = netlist.read_text()
-    files = [netlist] + [ROOT / path for name, paths in SCHEMATICS.items() if not defined(text, name) for path in paths]
+    files = [netlist]
+    for name, paths in SCHEMATICS.items():
+        files += [ROOT / path for path in paths if not defined(text, name) and ROOT / path not in files]
     return files + [ROOT / "cells" / "gaydpa_core.spice"]
 
 
@@ -147,7 +150,13 @@ def held_code(code):
     return lines
 
 
-def control(stop, saved, name, step="10p"):
+# the power benches take at most 20 ps a step, 55 points a carrier cycle: against 10 ps the typical full-code
+# power moved 0.011 dB at half the points; the stress benches keep 10 ps, since they read peaks
+POWER_STEP = "20p"
+PEAK_STEP = "10p"
+
+
+def control(stop, saved, name, step=POWER_STEP):
     vectors = " ".join(saved)
     return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {vectors}",
             f"tran 2p {stop} 0 {step}", f"wrdata {name}.txt {vectors}", "quit", ".endc", ".end"]

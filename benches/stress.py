@@ -25,7 +25,7 @@ def bench():
     # the carrier stops for 20 ns with code 31 held, as when the radio drops it before the code
     lines = macro.preamble(f"stress at trim {TRIM}") + macro.core(TRIM, carrier_gap=GAP) + macro.held_code(macro.CELLS)
     saved = [f"v({node})" for node in nodes]
-    control = macro.control(f"{STOP:g}", saved, "stress")
+    control = macro.control(f"{STOP:g}", saved, "stress", step=macro.PEAK_STEP)
     control[control.index(f"tran 2p {STOP:g} 0 10p")] = f"tran 2p {STOP:g} {SETTLED[0]:g} 10p"
     vectors = macro.simulate("stress", lines + control)
     time = vectors["time"]

@@ -52,7 +52,7 @@ def bench():
     for trim_code in sorted({0, picked, 15}):
         name = f"steps{trim_code}"
         lines = macro.preamble(f"code steps at trim {trim_code}") + macro.core(trim_code) + stepped_code()
-        vectors = macro.simulate(name, lines + macro.control(f"{STOP:g}", saved, name))
+        vectors = macro.simulate(name, lines + macro.control(f"{STOP:g}", saved, name, step=macro.PEAK_STEP))
         voltages = {node: vectors[f"v({node})"] for node in nodes}
 
         # every cycle from the start counts, the steps' own included

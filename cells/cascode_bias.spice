@@ -38,28 +38,32 @@ xmfeed ref bias_p vpa vpa sky130_fd_pr__pfet_g5v0d10v5 w=256 l=4 ad=74.24 as=74.
 xmref1 ref ref mid vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmref2 mid mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* tap ladder, 0.70 to 1.00 of ref in equal ratios
+* tap ladder, 0.72 to 0.90 of ref in equal ratios of 1.54%, with about 1.2 um of head resistance a piece
+* it stops short of ref because at ss, 85 C and 3.6 V a vg2 near ref lifts the off switches' drains to 1.95 V
+* when a code step swings the drain, and the picks (about 4 at ff, 7 at tt, 10 at ss) sit inside the probes
 * 1.5 times the first cut's resistance, so that the ladder leaves the diodes about 10 uA at ss, -40 C
 * every piece 1.41 um wide so that heads and bodies track
 xrbot0 vss bot1 vss sky130_fd_pr__res_high_po w=1.41 l=61.97
 xrbot1 bot1 bot2 vss sky130_fd_pr__res_high_po w=1.41 l=61.97
 xrbot2 bot2 bot3 vss sky130_fd_pr__res_high_po w=1.41 l=61.97
 xrbot3 bot3 tap0 vss sky130_fd_pr__res_high_po w=1.41 l=61.97
-xrseg0 tap0 tap1 vss sky130_fd_pr__res_high_po w=1.41 l=4.33
-xrseg1 tap1 tap2 vss sky130_fd_pr__res_high_po w=1.41 l=4.49
-xrseg2 tap2 tap3 vss sky130_fd_pr__res_high_po w=1.41 l=4.63
-xrseg3 tap3 tap4 vss sky130_fd_pr__res_high_po w=1.41 l=4.79
-xrseg4 tap4 tap5 vss sky130_fd_pr__res_high_po w=1.41 l=4.95
-xrseg5 tap5 tap6 vss sky130_fd_pr__res_high_po w=1.41 l=5.10
-xrseg6 tap6 tap7 vss sky130_fd_pr__res_high_po w=1.41 l=5.26
-xrseg7 tap7 tap8 vss sky130_fd_pr__res_high_po w=1.41 l=5.45
-xrseg8 tap8 tap9 vss sky130_fd_pr__res_high_po w=1.41 l=5.61
-xrseg9 tap9 tap10 vss sky130_fd_pr__res_high_po w=1.41 l=5.79
-xrseg10 tap10 tap11 vss sky130_fd_pr__res_high_po w=1.41 l=5.99
-xrseg11 tap11 tap12 vss sky130_fd_pr__res_high_po w=1.41 l=6.17
-xrseg12 tap12 tap13 vss sky130_fd_pr__res_high_po w=1.41 l=6.36
-xrseg13 tap13 tap14 vss sky130_fd_pr__res_high_po w=1.41 l=6.55
-xrseg14 tap14 ref vss sky130_fd_pr__res_high_po w=1.41 l=6.75
+xrseg0 tap0 tap1 vss sky130_fd_pr__res_high_po w=1.41 l=2.68
+xrseg1 tap1 tap2 vss sky130_fd_pr__res_high_po w=1.41 l=2.74
+xrseg2 tap2 tap3 vss sky130_fd_pr__res_high_po w=1.41 l=2.8
+xrseg3 tap3 tap4 vss sky130_fd_pr__res_high_po w=1.41 l=2.86
+xrseg4 tap4 tap5 vss sky130_fd_pr__res_high_po w=1.41 l=2.92
+xrseg5 tap5 tap6 vss sky130_fd_pr__res_high_po w=1.41 l=2.99
+xrseg6 tap6 tap7 vss sky130_fd_pr__res_high_po w=1.41 l=3.05
+xrseg7 tap7 tap8 vss sky130_fd_pr__res_high_po w=1.41 l=3.12
+xrseg8 tap8 tap9 vss sky130_fd_pr__res_high_po w=1.41 l=3.18
+xrseg9 tap9 tap10 vss sky130_fd_pr__res_high_po w=1.41 l=3.25
+xrseg10 tap10 tap11 vss sky130_fd_pr__res_high_po w=1.41 l=3.32
+xrseg11 tap11 tap12 vss sky130_fd_pr__res_high_po w=1.41 l=3.39
+xrseg12 tap12 tap13 vss sky130_fd_pr__res_high_po w=1.41 l=3.46
+xrseg13 tap13 tap14 vss sky130_fd_pr__res_high_po w=1.41 l=3.53
+xrseg14 tap14 tap15 vss sky130_fd_pr__res_high_po w=1.41 l=3.61
+* top piece, so that trim 15 stops at 0.90 of ref
+xrtop tap15 ref vss sky130_fd_pr__res_high_po w=1.41 l=34.1
 
 * tap select tree, trim0 first
 xtg0_0 tap0 pick0_0 selb0 sel0 vpa vss thick_tg
@@ -77,7 +81,7 @@ xtg0_11 tap11 pick0_5 sel0 selb0 vpa vss thick_tg
 xtg0_12 tap12 pick0_6 selb0 sel0 vpa vss thick_tg
 xtg0_13 tap13 pick0_6 sel0 selb0 vpa vss thick_tg
 xtg0_14 tap14 pick0_7 selb0 sel0 vpa vss thick_tg
-xtg0_15 ref pick0_7 sel0 selb0 vpa vss thick_tg
+xtg0_15 tap15 pick0_7 sel0 selb0 vpa vss thick_tg
 xtg1_0 pick0_0 pick1_0 selb1 sel1 vpa vss thick_tg
 xtg1_1 pick0_1 pick1_0 sel1 selb1 vpa vss thick_tg
 xtg1_2 pick0_2 pick1_1 selb1 sel1 vpa vss thick_tg

@@ -31,7 +31,7 @@ The gate-level logic run is slow
 The synthesised logic (83 cells, 36 flops) took 150 s for 111 ns at 20 ps steps. The fullcode bench now runs it for four periods at 50 ps steps and takes the current over the last two.
 
 The vg2 settling runs outlast the time-out
------------------------------------------
+------------------------------------------
 
 The first settling run stopped at 2 us, which the start-up bench's bias transient later showed to be only about two time constants of vg2 (0.94 us at typical, about 1.5 us at slow_cold). Runs to 4 us at typical and 6 us at slow_cold then hit signoff's 30 minute time-out and gave no figure. ``scripts/sweeps.py`` now runs them on a copy of the configuration in ``build/`` with patience 4, and they took 30 and 45 minutes of one core.
 
@@ -106,7 +106,39 @@ The gate to drain is the drain's peak less vg2, and the drain's peak after a ste
      - 5.71 V (1.04)
      - 1.953 V (1.002)
 
-A higher vg2 alone cannot meet the row, because the switch's drain reaches its own 1.95 V first. The step's overshoot comes from the shunt inductor, which holds no current at code 0 and must build the cells' dc current in the first cycles after the step. The levers left are a narrower cascode at a higher vg2 with a compressed trim range, which costs power at slow_hot, or a match that damps the envelope's transient, and neither was run. The beta-multiplier feed (below) lowered the ff pick's vg2, which moves this figure the wrong way. The rows ``stress_steps_thick`` and ``stress_steps_switch`` stay in ``signoff/pending`` while they fail, with their figures. The bench finds the switches and the thick-oxide devices by model and nets (a thin-oxide nfet in series with a thick nfet's channel), so that it also rates an extracted array whose devices are renamed.
+A higher vg2 alone cannot meet the row, because the switch's drain reaches its own 1.95 V first. The step's overshoot comes from the shunt inductor, which holds no current at code 0 and must build the cells' dc current in the first cycles after the step. The beta-multiplier feed (below) lowered the ff pick's vg2, which moved this figure the wrong way. The fix that holds, a turn-on spread over two carrier cycles, is the next entry. The bench finds the switches and the thick-oxide devices by model and nets (a thin-oxide nfet in series with a thick nfet's channel), so that it also rates an extracted array whose devices are renamed.
+
+Sites turned on over two carrier cycles
+---------------------------------------
+
+The overshoot after a step to 31 is the shunt inductor catching up: in the first carrier cycle the 31 sites pull the drain's mean down to 2.3 V, since the inductor holds no current at code 0, the inductor's current then overshoots, and the second cycle's peak reaches 8.02 V against 7.30 V settled (fast_cold, 3.6 V, trim 15, the stress_steps deck on the extracted array). A scratch deck of that run, with each thermometer input stepped at its own time, showed that the overshoot goes when the sites turn on over two carrier cycles, because the inductor then carries half the current before the second half starts. The drain's peak after the step, over up to four phases of the step against the carrier:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Late group behind the early one
+     - Drain peak after the step
+   * - none (the circuit before)
+     - 7.99 to 8.03 V
+   * - every fourth site 0.35 ns more (0, 0.35, 0.7 and 1.05 ns)
+     - 7.30 to 7.52 V
+   * - odd sites 0.8 ns
+     - 7.30 to 7.71 V
+   * - odd sites 1.0 ns
+     - 7.30 to 7.32 V
+   * - odd sites one carrier period (1.11 ns), one phase
+     - 7.30 V
+
+The cells gate the bit with the carrier, so a site whose bit arrives less than a period after another's can still start in the same cycle, and the delay must be at least a period at the fastest corner. Five kit delay buffers (clkdlybuf4s50_1) on each odd bit gave 1.29 ns at fast_cold and 3.17 ns at slow_cold, but their 600 transistors slowed every deck of the whole macro (a typical fullcode deck of 40 ns took 105 s of one core with them on a busy machine); the kit's dlygate4sd3_1, tried before them, stops ngspice at ss and 85 C, where the bin of its 0.42 by 0.5 um pfet_01v8_hvt has a negative Dsub. The odd bits now charge a 0.14 pF MIM capacitor through about 18 kOhm of high-resistance poly ahead of their bit buffer (``cells/bit_delay.spice``). A scratch deck of the delay and the buffer at each corner's supply, against a buffer alone, gave on the rising bit 1.40 ns at fast_cold (res and cap low), 2.07 ns at typical, 3.11 ns at slow_hot and 3.26 ns at slow_cold, and on the falling bit 1.96 to 4.51 ns, since the buffer's threshold sits below half the supply. The same typical fullcode deck took 28 s with the RC delay on an idle machine and gave the power of the buffer chain to 0.001 dB. The code's latency to the odd sites grows by that much, a fifth of a clock period at most.
+
+The spread moved the stress to the switches at slow_hot. The late sites' switch drains rest at vg2 less a threshold at code 0 and follow the drain's swings upward, and with only the early half on, the drain's first trough (1.8 V) is too shallow to pull them down as the first trough of all 31 sites does. At slow_hot, 3.6 V and trim 15, with vg2 at 2.2 V, a late switch's drain reached 2.023 V (1.037), against 1.90 V (0.974) before. Early groups of 21 and 24 sites gave 1.054 to 1.072 in the scratch deck, since their larger first swing pumps the late nodes further. The ladder now stops short of ref: trim 15 is 0.90 of ref and the steps are 1.54% instead of 2.26%, so trim 15 at ss gives about what trim 11 gave, and the picks (5 at ff, 10 at ss) moved inside the probes at 4 and 11, which also answers the line's miss below its probes (below).
+
+With both changes and the RC delay (``signoff sim`` of each bench on the extracted array): stress_steps at fast_cold 0.988 thick and 0.852 switch, at slow_hot 0.768 thick and 0.962 switch. With the buffer chain in place of the RC delay: fullcode at slow_hot 13.91 dBm at trim 10; startup at slow_cold 9.54 us; the whole corners of the last clean-clone CI run are in the README.
+
+The stress_steps bench counted 128 switches
+-------------------------------------------
+
+The bench finds the switches as thin-oxide nfets in series with a thick nfet's channel, and it first checked that it had found one for each of the 32 sites. On the extracted array it found 128 and failed, because the extraction splits each switch into its four drawn fingers, every one on the same pair of nets. It now counts the distinct pairs of drain and source nets, one a site, and still fails unless that count is 32.
 
 Thin-oxide nodes overshoot vdd at fast_cold
 -------------------------------------------
@@ -200,4 +232,4 @@ The first layout fault drew the drain's met5 stripes as wide as the pitch (0.95 
 The trim's line misses below its probes
 ---------------------------------------
 
-The 100-sample trim run was first made on the array's schematic, which carries no wiring. Without the 0.6 pF of drain wiring every sample landed at trim 0 to 2, below the probe at code 4, and the straight line through the probes put code 0 about 0.6 dB higher than it measured (15.34 dBm against a prediction of 15.98 dBm). On the extracted array the ff pick is 3, one code below the probe, where the same bend costs less (15.97 dBm after trim at ff, 25 C and 3.3 V). The reference's rise with the beta-multiplier feed moved the picks down, and recentring the ladder by about two codes would keep the picks between the probes.
+The 100-sample trim run was first made on the array's schematic, which carries no wiring. Without the 0.6 pF of drain wiring every sample landed at trim 0 to 2, below the probe at code 4, and the straight line through the probes put code 0 about 0.6 dB higher than it measured (15.34 dBm against a prediction of 15.98 dBm). On the extracted array the ff pick is 3, one code below the probe, where the same bend costs less (15.97 dBm after trim at ff, 25 C and 3.3 V). The reference's rise with the beta-multiplier feed moved the picks down. The ladder that now stops at 0.90 of ref (above) puts the picks at 5 (ff), 10 (ss) and 6 to 9 over 20 mismatch samples at typical, between the probes.

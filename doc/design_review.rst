@@ -46,7 +46,7 @@ The plan was reviewed before any design work, by reading and hand calculation, a
      - At trim 15 the cascode's gate to drain reached 0.93 to 0.99 of its rating.
      - medium
      - Trim range from the measured spread, top tap set so the switch's drain stays under 1.95 V.
-     - stress at trim 15 and 3.6 V, with the project's own ``stress_thick`` and ``stress_switch`` rows. Open on the range: the beta-multiplier reference sits about 70 mV higher, so the picks moved down (ff picks 3 on the extracted array), and the 100-sample run (``make sweeps``, trim_mismatch_100) was made only on the schematic without wiring, where every sample picks 0 to 2 and misses. It is not yet run on the extracted array.
+     - stress at trim 15 and 3.6 V, with the project's own ``stress_thick`` and ``stress_switch`` rows. The ladder now ends at 0.90 of ref in 1.54% steps, which put the picks at 5 (ff) and 10 (ss). The 100-sample run on the extracted array (``make sweeps``, trim_mismatch_100, with the odd bits behind kit delay buffers before the RC delay replaced them) picks 5 to 9 at typical (sigma 0.81 codes) and gives 15.97 to 16.32 dBm untrimmed (sigma 0.068 dB) and 15.998 to 16.143 dBm trimmed (sigma 0.034 dB); the picks at the process corners plus 3 sigma, 2.4 codes, stay inside 0 to 15.
    * - DR8
      - A large choke resonating only the array dropped up to 0.7 V of vpa in its series resistance.
      - medium
@@ -115,8 +115,8 @@ The plan was reviewed before any design work, by reading and hand calculation, a
    * - DR18
      - A code step from 0 to 31 with the carrier running took a cascode's gate to drain to 1.10 of its rating at fast_cold and the ff pick, which the stress rows at code 31 and trim 15 never showed.
      - high
-     - Not fixed. The overshoot comes from the shunt inductor building its current after the step, and holding vg2 higher meets the switch's own rating first (design notes, three runs). The thin-oxide overshoot above vdd was fixed with a core rail below vdd.
-     - Project rows ``stress_steps_thick`` and ``stress_steps_switch`` at every corner at 3.6 V, trims 0, the pick and 15, every cycle counted. The thick-oxide row is open at fast_cold in ``signoff/pending``.
+     - Fixed. The overshoot comes from the shunt inductor building its current after the step; the odd sites now turn on at least one carrier period after the even ones (an RC delay on the odd bits), and the ladder stops at 0.90 of ref, which keeps the late switches' drains under 1.95 V at slow_hot (design notes). The thin-oxide overshoot above vdd was fixed with a core rail below vdd.
+     - Project rows ``stress_steps_thick`` and ``stress_steps_switch`` at every corner at 3.6 V, trims 0, the pick and 15, every cycle counted. ``signoff sim`` on the extracted array: 0.988 thick at fast_cold, 0.962 switch at slow_hot.
    * - DR19
      - The shunt-inductor, series-capacitor match is a high-pass, so H3 at the load is higher relative to the carrier than at the drain, while the design notes said that the match filtered harmonics.
      - medium

@@ -9,6 +9,10 @@ CORE_RAIL = ("10", "5.2")
 CORE_DECOUPLING = 20
 BITS_RAIL = ("1", "2")
 
+# the odd bits reach their sites through an RC delay, 1.4 ns at ff and -40 C to 3.3 ns at ss, so that a large code
+# step turns the sites on over two carrier cycles: turned on in one cycle, the shunt inductor, which holds no current
+# at code 0, overshoots and lifts the drain 0.7 V above its settled peak
+
 
 def unit_array():
     """The array as drawn: every site straight on the shared nets, with no wire elements, since its
@@ -38,10 +42,15 @@ def gaydpa_core():
 
     # the drivers take a filtered copy of the core rail, so that its ripple stays off the buffer's inner node,
     # which the logic's input at vdd faces
-    lines += ["* register output drivers, one kit buffer a bit", "* on about 100 ohm and 10 pF, which keeps the core rail's ripple off the buffers", f"xrbits vdd_core vdd_bits sky130_fd_pr__res_generic_po w={BITS_RAIL[0]} l={BITS_RAIL[1]}",
+    lines += ["* register output drivers, one kit buffer a bit, the odd bits behind an RC delay (1.4 ns at ff and -40 C)",
+              "* so that a large code step turns the sites on over two carrier cycles and the drain does not overshoot", "* on about 100 ohm and 10 pF, which keeps the core rail's ripple off the buffers", f"xrbits vdd_core vdd_bits sky130_fd_pr__res_generic_po w={BITS_RAIL[0]} l={BITS_RAIL[1]}",
               "xcbits vdd_bits vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70"]
     for index in range(CELLS):
-        lines.append(f"xdrive{index} therm{index} vss vss vdd_bits vdd_bits bit{index} sky130_fd_sc_hd__buf_2")
+        if index % 2:
+            lines.append(f"xdelay{index} therm{index} therm{index}_late vss bit_delay")
+            lines.append(f"xdrive{index} therm{index}_late vss vss vdd_bits vdd_bits bit{index} sky130_fd_sc_hd__buf_2")
+        else:
+            lines.append(f"xdrive{index} therm{index} vss vss vdd_bits vdd_bits bit{index} sky130_fd_sc_hd__buf_2")
 
     lines += ["", "xlimiter rf_in carrier vdd vdd_core vss limiter", f"xarray carrier {bits} drain vg2 vdd_core vss unit_array",
               "xbias trim0 trim1 trim2 trim3 vg2 vpa vdd vss cascode_bias", ".ends gaydpa_core"]

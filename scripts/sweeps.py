@@ -24,7 +24,7 @@ RUNS = [
     ("fast_pick_plus_one", "codes", ["--corner", "fast_cold"], {"GAYDPA_TRIM_OFFSET": "1"}),
     # bond wires of 0.5 nH, four on vss and two on the drain
     ("bond_wires_slow_hot", "fullcode", ["--corner", "slow_hot"], {"GAYDPA_BOND": "0.5e-9 4 2"}),
-    # the array's drain wiring moves the picks, so the samples need the extracted array, about 330 minutes of one core
+    # the array's drain wiring moves the picks, so the samples need the extracted array; 41 minutes at 8 jobs with the kit delay buffers
     ("trim_mismatch_100", "trim", ["--corner", "typical", "--samples", "100", "-j", "8"], {}),
 ]
 

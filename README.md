@@ -1,6 +1,6 @@
 # gaydpa
 
-gaydpa is a digitally modulated polar power amplifier macro for the transmitter of a sub-GHz radio on SKY130. A constant-envelope 900 MHz carrier carries the phase, and a 5-bit amplitude code clocked at 45 MHz selects how many of 31 equal unit cells switch that carrier onto a common drain. Each unit cell is an nfet_01v8 switch under an nfet_g5v0d10v5 cascode with a res_high_po ballast in its drain leg. The cascode gates hang from a trimmed tap of a two-diode thick-oxide reference, fed by a beta multiplier from the drain supply, so full-code power is set to 16 dBm at 25 C and 3.3 V on every die by a 4-bit trim, and no longer by the board. The limiter's gain stages, the unit cells and the bit buffers run from a core rail a few tens of millivolts below vdd. The unit array is drawn by a klayout.db script, and every bench simulates it extracted from its layout.
+gaydpa is a digitally modulated polar power amplifier macro for the transmitter of a sub-GHz radio on SKY130. A constant-envelope 900 MHz carrier carries the phase, and a 5-bit amplitude code clocked at 45 MHz selects how many of 31 equal unit cells switch that carrier onto a common drain. Each unit cell is an nfet_01v8 switch under an nfet_g5v0d10v5 cascode with a res_high_po ballast in its drain leg. The cascode gates hang from a trimmed tap of a two-diode thick-oxide reference, fed by a beta multiplier from the drain supply, so full-code power is set to 16 dBm at 25 C and 3.3 V on every die by a 4-bit trim, and no longer by the board. The limiter's gain stages, the unit cells and the bit buffers run from a core rail a few tens of millivolts below vdd. The odd bits reach their cells 1.4 to 3.3 ns after the even ones, so that a large code step turns the cells on over two carrier cycles and the drain does not overshoot. The unit array is drawn by a klayout.db script, and every bench simulates it extracted from its layout.
 
 ```
           vdd 1.62-1.98 V                                    vpa 2.7-3.6 V
@@ -9,6 +9,7 @@ gaydpa is a digitally modulated polar power amplifier macro for the transmitter 
   0 dBm, 900 MHz                                   (4 x 8 sites,        |
                                                     31 cells + spare) --drain--[3.5 pF]-- 50 ohm
  code[4:0] --[code_register]--[thermometer_decoder]--therm[30:0]--buf_2--^   ^
+                              (odd bits: RC delay first)                    |
  clk 45 MHz, rst_n      (SystemVerilog, 2 clock edges)                       | vg2
  trim[3:0] --[level shifters]--[cascode_bias: beta multiplier, two-diode reference, 16-tap ladder, TG tree, 13 pF + 48 pF in the array]
 ```
@@ -20,7 +21,7 @@ gaydpa is a digitally modulated polar power amplifier macro for the transmitter 
 | rf_in | input | analog | Phase-modulated carrier, 0 dBm from a 50 ohm source, 900 MHz, terminated on chip in 50 ohm |
 | clk | input | vdd | Amplitude clock, 45 MHz |
 | rst_n | input | vdd | Reset, active low. Asserted, it turns every cell off at once, without a clock edge |
-| code[4:0] | input | vdd | Amplitude code. 0 turns every cell off, 31 turns 31 cells on. The cells follow a code two rising clk edges after it is sampled |
+| code[4:0] | input | vdd | Amplitude code. 0 turns every cell off, 31 turns 31 cells on. The cells follow a code two rising clk edges after it is sampled, the odd-numbered cells 1.4 to 3.3 ns later than the even ones (4.5 ns when turning off) |
 | trim[3:0] | input | vdd | Cascode gate bias trim, static, 15 gives the highest bias |
 | drain | output | vpa | Common drain of the array, to the output match |
 | vpa | supply | 2.7 to 3.6 V | Drain supply, through the match's shunt inductor, and the bias reference |
@@ -76,8 +77,8 @@ Every figure below comes from the clean-clone run of `.ci/run` recorded under CP
 | Thick-oxide peak over rating, 3.6 V, trim 15 (project row) | at most 1.0 | 0.951 | fast_cold | stress | extracted array |
 | Switch drain over 1.95 V, 3.6 V, trim 15 (project row) | at most 1.0 | 0.769 | slow_hot | stress | extracted array |
 | Thick-oxide peak over rating in a 20 ns carrier gap at code 31 (project row) | at most 1.0 | 1.440 (unmet, and 1.023 at typical and slow_cold) | fast_cold | stress | extracted array |
-| Thick-oxide peak over rating, code steps 0 to 31 and back, trims 0, pick and 15 (project row) | at most 1.0 | 1.079 (unmet) | fast_cold | stress_steps | extracted array |
-| Switch drain over 1.95 V, code steps 0 to 31 and back, trims 0, pick and 15 (project row) | at most 1.0 | 0.974 | slow_hot | stress_steps | extracted array |
+| Thick-oxide peak over rating, code steps 0 to 31 and back, trims 0, pick and 15 (project row) | at most 1.0 | 0.988 | fast_cold | stress_steps | extracted array |
+| Switch drain over 1.95 V, code steps 0 to 31 and back, trims 0, pick and 15 (project row) | at most 1.0 | 0.962 | slow_hot | stress_steps | extracted array |
 | Limiter loop phase margin | at least 45 deg | 67.2 deg | slow_cold | loop | extracted array |
 | Start-up, vg2 within 1% and limiter toggling | at most 10 us | 9.50 us | slow_cold | startup | extracted array |
 | Model agreement over codes 8 to 31 | at most 0.3 dB | not measured, no model yet | | codes | model |
@@ -90,7 +91,7 @@ Every figure below comes from the clean-clone run of `.ci/run` recorded under CP
 | Detailed-router violations | 0 | 0 | | flow | routed logic |
 | Unit array DRC (the kit's KLayout deck and Magic), LVS | no error, a match | no error, 348 devices and 36 ports match | | drc, lvs | layout |
 
-At typical the pick is trim 5, ss picks 7 and ff picks 3. The fullcode bench also prints, over the four corners:
+The ladder moved since the last CI run: with it, ``signoff sim`` picks trim 5 at fast_cold and 10 at slow_hot, and 5 to 9 over 100 mismatch samples at typical. The fullcode bench also prints, over the four corners:
 
 | Figure | typical | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
@@ -148,7 +149,7 @@ Runs too long for CI are made by `make sweeps` (`scripts/sweeps.py`, which leave
 |---|---|---|
 | slow_pick_minus_one | fullcode at slow_cold and slow_hot at trim 6, one below the ss pick of 7 | Met: 13.80 dBm at slow_hot and 14.77 dBm at slow_cold, efficiency 38.9% and 43.7% |
 | bond_wires_slow_hot | fullcode at slow_hot with four 0.5 nH bond wires on vss and two on the drain | 13.95 dBm at trim 7, efficiency 39.8%. vg2 against the board's ground moves 100 mV peak to peak, against about 41 mV without the wires |
-| trim_mismatch_100 | trim at typical over 100 mismatch samples, on the schematic of the array (no wiring) | Missed, and not valid for the design: without the array's 0.6 pF of drain wiring every sample picks trim 0 to 2, and the line through the probes at codes 4 and 11 overestimates code 0 by about 0.6 dB. Untrimmed 16.78 to 16.98 dBm (sigma 0.041 dB), trimmed 15.30 to 15.78 dBm (sigma 0.129 dB). Not yet run on the extracted array |
+| trim_mismatch_100 | trim at typical over 100 mismatch samples on the extracted array, with the odd bits behind kit delay buffers (the RC delay replaced them afterwards) | Met, 41 min wall at 8 jobs: picks 5 to 9 (sigma 0.81 codes), untrimmed 15.97 to 16.32 dBm (sigma 0.068 dB), trimmed 15.998 to 16.143 dBm (sigma 0.034 dB) |
 | cross_ss_cold_high_supply | ss, -40 C, vdd 1.98 V, vpa 3.6 V, res and cap high: fullcode, startup, loop, stress | 17.53 dBm, efficiency 41.3%, duty 55.5% (above the 53% of the plan), start-up 7.60 us, phase margin 87.2 deg. The stress bench reads 1.0165 for the thin-oxide devices at 1.98 V (the conflict of the locked stress row) and 1.0165 in the carrier gap (the open carrier-gap row); thick-oxide 0.845 and switch 0.720 at code 31 |
 | cross_ff_hot_low_supply | ff, 85 C, vdd 1.62 V, vpa 2.7 V, res and cap low: fullcode, startup, loop | 14.06 dBm at trim 3, efficiency 42.4%, start-up 5.15 us, phase margin 93.1 deg |
 | cross_ss_passives_low | ss, 85 C, vdd 1.62 V, vpa 2.7 V, res and cap low: fullcode, startup, loop | 13.87 dBm at trim 3, efficiency 41.1%, start-up 5.28 us, phase margin 79.6 deg |
