@@ -21,7 +21,7 @@ The plan was reviewed before any design work, by reading and hand calculation, a
      - With the cell's resistance all in MOS devices, k moved by about 2 over the corners, and the power and step rows could not both hold.
      - high
      - A res_high_po ballast in each cell's drain leg. The stack now carries most of the resistance at the trimmed code, because the trim needs the cascode's leverage (design notes). The step row holds with a wide margin, since the cells saturate near their current peak.
-     - ``make sweeps`` (runs slow_pick_minus_one and fast_pick_plus_one), recorded in the README. Closed for power: with the beta-multiplier feed, one code below the ss pick gives 13.80 dBm at slow_hot on the extracted array (12.96 dBm before). fast_pick_plus_one (0.299) is from the first bias and was not run again.
+     - ``make sweeps`` (runs slow_pick_minus_one and fast_pick_plus_one), recorded in the README. Closed for power: with the beta-multiplier feed, one code below the ss pick gives 13.80 dBm at slow_hot on the extracted array (12.96 dBm before), and with the ladder that ends at 0.90 of ref, trim 9 below the pick of 10 gives 13.82 dBm. fast_pick_plus_one (0.299) is from the first bias and was not run again.
    * - DR3
      - The staircase ended before codes 30 and 31 reached the drain.
      - medium

@@ -56,34 +56,34 @@ The extraction is capacitance only, so the straps' resistance above stays out of
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` recorded under CPU time (`signoff run signoff/gaydpa.toml` and `signoff run signoff/unit_array.toml`), with the unit array extracted from its layout and the limiter, the bias, the level shifters and the match as schematics, unless the row says otherwise. The model is not written yet. The worst corner is named. Rows not met stand in `signoff/pending` with their reasons.
+Every figure below comes from the clean-clone run of `.ci/run` recorded under CPU time (`signoff run signoff/gaydpa.toml` and `signoff run signoff/unit_array.toml`), with the unit array extracted from its layout and the limiter, the bias, the level shifters, the odd bits' RC delay and the match as schematics, unless the row says otherwise. The model is not written yet. The worst corner is named. Rows not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Worst corner | Bench | Source |
 |---|---|---|---|---|---|
-| Whole macro at typical, least full-code symbol power | at least 13 dBm | 16.06 dBm | typical | function | extracted array |
-| Whole macro, least full-code symbol power | at least 13 dBm | 13.89 dBm | slow_hot | function | extracted array |
-| Full-code power at the corner's trim code | at least 13 dBm | 13.93 dBm | slow_hot | fullcode | extracted array |
-| Full-code power, the drawn array's own configuration | at least 13 dBm | 13.93 dBm (16.06, 14.85 and 17.10 dBm at typical, slow_cold and fast_cold) | slow_hot | fullcode | extracted array |
-| Full-code power, ff at 85 C, 1.62 V and 2.7 V (project row) | at least 13 dBm | 14.06 dBm | | fullcode | extracted array |
-| Full-code drain efficiency | at least 30% | 39.3% | slow_hot | fullcode | extracted array |
+| Whole macro at typical, least full-code symbol power | at least 13 dBm | 16.14 dBm | typical | function | extracted array |
+| Whole macro, least full-code symbol power | at least 13 dBm | 13.88 dBm | slow_hot | function | extracted array |
+| Full-code power at the corner's trim code | at least 13 dBm | 13.91 dBm | slow_hot | fullcode | extracted array |
+| Full-code power, the drawn array's own configuration | at least 13 dBm | 13.91 dBm (16.14, 14.84 and 17.18 dBm at typical, slow_cold and fast_cold) | slow_hot | fullcode | extracted array |
+| Full-code power, ff at 85 C, 1.62 V and 2.7 V (project row) | at least 13 dBm | 14.11 dBm | | fullcode | extracted array |
+| Full-code drain efficiency | at least 30% | 39.2% | slow_hot | fullcode | extracted array |
 | Current from the 1.8 V supply at full code | at most 6 mA | 2.80 mA | typical | fullcode | extracted array |
-| Smallest step over mean step, 32-code staircase | at least 0.25 | 0.374 | slow_cold | codes | extracted array |
-| Phase spread over codes 4 to 31 | at most 25 deg | 10.6 deg | slow_cold | codes | extracted array |
-| Power after trim, each process at 25 C and 3.3 V | 15.5 to 16.5 dBm | 15.97 to 16.13 dBm | | trim | extracted array |
-| Power after trim, 20 mismatch samples | 15.5 to 16.5 dBm | 15.95 to 16.14 dBm | | trim | extracted array |
-| Power at trim 8 before trim, printed | 15.5 to 16.5 dBm | 16.27 to 16.51 dBm (unmet, stretch) | fast_cold | trim | extracted array |
-| Power at trim 8 before trim, 20 samples, printed | 15.5 to 16.5 dBm | 16.35 to 16.49 dBm | | trim | extracted array |
+| Smallest step over mean step, 32-code staircase | at least 0.25 | 0.377 | slow_cold | codes | extracted array |
+| Phase spread over codes 4 to 31 | at most 25 deg | 10.7 deg | slow_cold | codes | extracted array |
+| Power after trim, each process at 25 C and 3.3 V | 15.5 to 16.5 dBm | 16.03 to 16.14 dBm | | trim | extracted array |
+| Power after trim, 20 mismatch samples | 15.5 to 16.5 dBm | 16.05 to 16.13 dBm | | trim | extracted array |
+| Power at trim 8 before trim, printed | 15.5 to 16.5 dBm | 15.88 to 16.29 dBm (stretch) | | trim | extracted array |
+| Power at trim 8 before trim, 20 samples, printed | 15.5 to 16.5 dBm | 15.97 to 16.17 dBm | | trim | extracted array |
 | Peak terminal voltage over rating, every device, 3.6 V, trim 15 | at most 1.0 | 1.016 (unmet, vdd 1.98 V alone) | fast_cold | stress | extracted array |
-| Thick-oxide peak over rating, 3.6 V, trim 15 (project row) | at most 1.0 | 0.951 | fast_cold | stress | extracted array |
-| Switch drain over 1.95 V, 3.6 V, trim 15 (project row) | at most 1.0 | 0.769 | slow_hot | stress | extracted array |
-| Thick-oxide peak over rating in a 20 ns carrier gap at code 31 (project row) | at most 1.0 | 1.440 (unmet, and 1.023 at typical and slow_cold) | fast_cold | stress | extracted array |
+| Thick-oxide peak over rating, 3.6 V, trim 15 (project row) | at most 1.0 | 0.964 | fast_cold | stress | extracted array |
+| Switch drain over 1.95 V, 3.6 V, trim 15 (project row) | at most 1.0 | 0.934 | slow_hot | stress | extracted array |
+| Thick-oxide peak over rating in a 20 ns carrier gap at code 31 (project row) | at most 1.0 | 1.279 (unmet, and 1.027 and 1.028 at typical and slow_cold) | fast_cold | stress | extracted array |
 | Thick-oxide peak over rating, code steps 0 to 31 and back, trims 0, pick and 15 (project row) | at most 1.0 | 0.988 | fast_cold | stress_steps | extracted array |
 | Switch drain over 1.95 V, code steps 0 to 31 and back, trims 0, pick and 15 (project row) | at most 1.0 | 0.962 | slow_hot | stress_steps | extracted array |
 | Limiter loop phase margin | at least 45 deg | 67.2 deg | slow_cold | loop | extracted array |
-| Start-up, vg2 within 1% and limiter toggling | at most 10 us | 9.50 us | slow_cold | startup | extracted array |
+| Start-up, vg2 within 1% and limiter toggling | at most 10 us | 9.53 us | slow_cold | startup | extracted array |
 | Model agreement over codes 8 to 31 | at most 0.3 dB | not measured, no model yet | | codes | model |
 | Model EVM, 16-QAM after predistortion (stretch) | at most 4% | not measured, no model yet | | codes | model |
-| Drain efficiency 6 dB below full code (stretch) | at least 25% | 20.4% (unmet) | slow_hot | codes | extracted array |
+| Drain efficiency 6 dB below full code (stretch) | at least 25% | 20.3% (unmet) | slow_hot | codes | extracted array |
 | Logic bench mismatches | 0 | 0 | | logic | RTL |
 | Unknown outputs after reset, clk held still | 0 | 0 | | logic | RTL |
 | Setup slack, slow and fast with 5% derate | at least 0 ns | 11.26 ns | slow | flow | routed logic |
@@ -91,16 +91,16 @@ Every figure below comes from the clean-clone run of `.ci/run` recorded under CP
 | Detailed-router violations | 0 | 0 | | flow | routed logic |
 | Unit array DRC (the kit's KLayout deck and Magic), LVS | no error, a match | no error, 348 devices and 36 ports match | | drc, lvs | layout |
 
-The ladder moved since the last CI run: with it, ``signoff sim`` picks trim 5 at fast_cold and 10 at slow_hot, and 5 to 9 over 100 mismatch samples at typical. The fullcode bench also prints, over the four corners:
+The picks are trim 8 at typical, 10 at ss and 5 at ff, and 5 to 9 over 100 mismatch samples at typical (trim_mismatch_100 below). The fullcode bench also prints, over the four corners:
 
 | Figure | typical | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| Trim code | 5 | 7 | 7 | 3 |
-| Duty at the switch gates | 53.3% | 54.0% | 53.9% | 53.0% |
-| dc drop in the shunt inductor | 0.114 V | 0.099 V | 0.090 V | 0.128 V |
-| H2 at the load | -18.7 dBc | -19.4 dBc | -21.5 dBc | -16.2 dBc |
-| H3 at the load | -13.8 dBc | -12.9 dBc | -13.9 dBc | -13.6 dBc |
-| vg2 peak to peak over the last 20 carrier cycles | 55 mV | 45 mV | 42 mV | 69 mV |
+| Trim code | 8 | 10 | 10 | 5 |
+| Duty at the switch gates | 53.3% | 53.9% | 53.9% | 52.9% |
+| dc drop in the shunt inductor | 0.116 V | 0.099 V | 0.090 V | 0.130 V |
+| H2 at the load | -18.4 dBc | -19.5 dBc | -21.6 dBc | -15.9 dBc |
+| H3 at the load | -13.7 dBc | -13.0 dBc | -14.0 dBc | -13.5 dBc |
+| vg2 peak to peak over the last 20 carrier cycles | 56 mV | 45 mV | 42 mV | 71 mV |
 
 The duty is up to 1 point above the 53% of the plan since the core rail went in, and vg2's figure includes its slow settling over the window as well as the ripple.
 
@@ -139,15 +139,15 @@ ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-script
 
 ## CPU time
 
-`.ci/run` on a clean clone of commit 6abeaa5 with an empty HOME took 47 min 9 s of wall time on this 8-core machine, installs and builds included, which is well above the 30 minutes that CI aims at. Of that, the spec check of `signoff/gaydpa.toml` took 2272 s and its drain-plane fault 268 s, and `signoff/unit_array.toml` (drc, lvs, pex, its row at four corners and the swapped-stack fault) about 5 minutes. The critical path is the 32-code staircase of the codes bench on the extracted array, 30 to 36 minutes a corner with the machine loaded, with the four corners in parallel. Its time-out is 60 minutes. The extracted array splits every transistor into its fingers (604 devices, MIMs included, where LVS counts 348 after merging), and the fullcode bench at slow_hot took 5.4 minutes of one core with the first drawing's dummy devices against 2.5 minutes on the schematic. The stress_steps bench took 5 min 41 s of one core at slow_hot on the schematic, with the machine shared.
+`.ci/run` on a clean clone with an empty HOME took 26 min 39 s of wall time on this 8-core machine, installs and builds included, inside the 30 minutes that CI aims at (the run of the commit that moved the odd bits behind their RC delay). Of that, the spec check of `signoff/gaydpa.toml` took 1337 s and its drain-plane fault 118 s, and `signoff/unit_array.toml` (drc, lvs, pex, its row at four corners and the swapped-stack fault) about 2 minutes. The critical path is the 32-code staircase of the codes bench on the extracted array, 14 to 20 minutes a corner with the machine loaded (read from the times of its run folders), with the four corners in parallel; its time-out is 60 minutes. Two changes brought the run down from 47 minutes: the power benches step at most 20 ps instead of 10 ps (0.011 dB at typical, design notes), and the odd bits' delay is an RC of two devices instead of five kit delay buffers, whose 600 transistors had slowed every deck of the whole macro. The extracted array splits every transistor into its fingers (604 devices, MIMs included, where LVS counts 348 after merging).
 
 ## Recorded runs
 
-Runs too long for CI are made by `make sweeps` (`scripts/sweeps.py`, which leaves each run's figures in `build/sweeps/NAME.summary`). The runs below were made on 2026-12-22 with the unit array extracted from its layout, unless the row says otherwise. Failures are recorded as they came.
+Runs too long for CI are made by `make sweeps` (`scripts/sweeps.py`, which leaves each run's figures in `build/sweeps/NAME.summary`). The runs below were made on 2026-12-22 with the unit array extracted from its layout, unless the row says otherwise. The bond-wire run, the crossings and the runs of the second table were made before the odd bits were delayed and the ladder was moved to end at 0.90 of ref, with the picks of then (7 at ss, 3 at ff), and are not yet repeated. Failures are recorded as they came.
 
 | Run | Bench and condition | Result |
 |---|---|---|
-| slow_pick_minus_one | fullcode at slow_cold and slow_hot at trim 6, one below the ss pick of 7 | Met: 13.80 dBm at slow_hot and 14.77 dBm at slow_cold, efficiency 38.9% and 43.7% |
+| slow_pick_minus_one | fullcode at slow_cold and slow_hot at trim 9, one below the ss pick of 10 | Met: 13.82 dBm at slow_hot and 14.78 dBm at slow_cold, efficiency 39.0% and 43.6% |
 | bond_wires_slow_hot | fullcode at slow_hot with four 0.5 nH bond wires on vss and two on the drain | 13.95 dBm at trim 7, efficiency 39.8%. vg2 against the board's ground moves 100 mV peak to peak, against about 41 mV without the wires |
 | trim_mismatch_100 | trim at typical over 100 mismatch samples on the extracted array, with the odd bits behind kit delay buffers (the RC delay replaced them afterwards) | Met, 41 min wall at 8 jobs: picks 5 to 9 (sigma 0.81 codes), untrimmed 15.97 to 16.32 dBm (sigma 0.068 dB), trimmed 15.998 to 16.143 dBm (sigma 0.034 dB) |
 | cross_ss_cold_high_supply | ss, -40 C, vdd 1.98 V, vpa 3.6 V, res and cap high: fullcode, startup, loop, stress | 17.53 dBm, efficiency 41.3%, duty 55.5% (above the 53% of the plan), start-up 7.60 us, phase margin 87.2 deg. The stress bench reads 1.0165 for the thin-oxide devices at 1.98 V (the conflict of the locked stress row) and 1.0165 in the carrier gap (the open carrier-gap row); thick-oxide 0.845 and switch 0.720 at code 31 |
