@@ -40,7 +40,7 @@ xmref2 mid mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd
 
 * tap ladder, 0.72 to 0.90 of ref in equal ratios of 1.54%, with about 1.2 um of head resistance a piece
 * it stops short of ref because at ss, 85 C and 3.6 V a vg2 near ref lifts the off switches' drains to 1.95 V
-* when a code step swings the drain, and the picks (about 4 at ff, 7 at tt, 10 at ss) sit inside the probes
+* when a code step swings the drain, and the picks (5 at ff, 8 at tt, 10 at ss in the clean-clone CI run) sit inside the probes
 * 1.5 times the first cut's resistance, so that the ladder leaves the diodes about 10 uA at ss, -40 C
 * every piece 1.41 um wide so that heads and bodies track
 xrbot0 vss bot1 vss sky130_fd_pr__res_high_po w=1.41 l=61.97
@@ -98,7 +98,13 @@ xtg3_0 pick2_0 vg2 selb3 sel3 vpa vss thick_tg
 xtg3_1 pick2_1 vg2 sel3 selb3 vpa vss thick_tg
 
 * vg2 decoupling, 13 pF here beside about 50 pF in the array and its dummy ring
-* the 7 copies share one mismatch draw, which does not matter for decoupling
-xcdec vg2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=7
+* seven 30 by 30 um MIMs, each with its own mismatch draw
+xcdec0 vg2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec1 vg2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec2 vg2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec3 vg2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec4 vg2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec5 vg2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec6 vg2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends cascode_bias

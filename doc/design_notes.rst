@@ -232,4 +232,9 @@ The first layout fault drew the drain's met5 stripes as wide as the pitch (0.95 
 The trim's line misses below its probes
 ---------------------------------------
 
-The 100-sample trim run was first made on the array's schematic, which carries no wiring. Without the 0.6 pF of drain wiring every sample landed at trim 0 to 2, below the probe at code 4, and the straight line through the probes put code 0 about 0.6 dB higher than it measured (15.34 dBm against a prediction of 15.98 dBm). On the extracted array the ff pick is 3, one code below the probe, where the same bend costs less (15.97 dBm after trim at ff, 25 C and 3.3 V). The reference's rise with the beta-multiplier feed moved the picks down. The ladder that now stops at 0.90 of ref (above) puts the picks at 5 (ff), 10 (ss) and 6 to 9 over 20 mismatch samples at typical, between the probes.
+The 100-sample trim run was first made on the array's schematic, which carries no wiring. Without the 0.6 pF of drain wiring every sample landed at trim 0 to 2, below the probe at code 4, and the straight line through the probes put code 0 about 0.6 dB higher than it measured (15.34 dBm against a prediction of 15.98 dBm). On the extracted array the ff pick is 3, one code below the probe, where the same bend costs less (15.97 dBm after trim at ff, 25 C and 3.3 V). The reference's rise with the beta-multiplier feed moved the picks down. The ladder that now stops at 0.90 of ref (above) puts the picks at 5 (ff), 10 (ss) and 8 (typical) in the clean-clone CI run, and at 5 to 9 over 100 mismatch samples at typical (trim_mismatch_100, with the buffer chain that the RC delay later replaced), between the probes.
+
+CI ran 47 minutes against its 30
+--------------------------------
+
+The clean-clone ``.ci/run`` with the extracted array took 47 min 9 s, and the codes bench's 32-code staircase, 30 to 36 minutes a corner on a loaded machine, was its critical path. Two causes: the power benches stepped at most 10 ps, and the five kit delay buffers on each odd bit (above) added 600 transistors to every deck of the whole macro. The power benches now step at most 20 ps (``benches/macro.py``; a typical fullcode deck moved 0.011 dB against 10 ps), the stress benches keep 10 ps since they read peaks, and the RC delay replaced the buffers. The next clean-clone run took 26 min 39 s, the staircase 14 to 20 minutes a corner, with the same staircase of 32 codes held one clock period each.

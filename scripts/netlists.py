@@ -37,8 +37,9 @@ def gaydpa_core():
 
     # the switching stages run about 60 mV below vdd, so that their overshoot stays under vdd at 1.98 V
     lines += ["* core rail, about 25 ohm so the switching stages sit about 60 mV below vdd",
-              "* 36 pF of decoupling, its copies sharing one mismatch draw, which does not matter here", f"xrcore vdd vdd_core sky130_fd_pr__res_generic_po w={CORE_RAIL[0]} l={CORE_RAIL[1]}",
-              f"xccore vdd_core vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m={CORE_DECOUPLING}", ""]
+              "* 36 pF of decoupling in twenty 30 by 30 um MIMs, each with its own mismatch draw",
+              f"xrcore vdd vdd_core sky130_fd_pr__res_generic_po w={CORE_RAIL[0]} l={CORE_RAIL[1]}"]
+    lines += [f"xccore{copy} vdd_core vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30" for copy in range(CORE_DECOUPLING)] + [""]
 
     # the drivers take a filtered copy of the core rail, so that its ripple stays off the buffer's inner node,
     # which the logic's input at vdd faces
