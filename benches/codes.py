@@ -31,8 +31,12 @@ def bench():
                "phase_spread_deg": measure.phase_spread_deg(phases), "backoff_eff_pct": backoff, "backoff_code": code,
                "pout31_dbm": powers[-1]}
     macro.report(figures)
-    for index in range(len(CODES)):
-        print(f"code {index}: {powers[index]:.3f} dBm {phases[index]:.2f} deg")
+    for index, (_, _, window_stop) in enumerate(windows):
+        line = f"code {index}: {powers[index]:.3f} dBm {phases[index]:.2f} deg"
+        if index > 0:
+            current = measure.mean_over(time, vectors["i(vvpa)"], window_stop, CYCLES / macro.CARRIER_HZ)
+            line += f" {measure.drain_efficiency_pct(10 ** (powers[index] / 10) * 1e-3, supplies['vpa'], current):.1f} %"
+        print(line)
 
 
 if __name__ == "__main__":
