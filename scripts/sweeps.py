@@ -26,7 +26,17 @@ RUNS = [
     ("bond_wires_slow_hot", "fullcode", ["--corner", "slow_hot"], {"GAYDPA_BOND": "0.5e-9 4 2"}),
     # the array's drain wiring moves the picks, so the samples need the extracted array; 41 minutes at 8 jobs with the kit delay buffers
     ("trim_mismatch_100", "trim", ["--corner", "typical", "--samples", "100", "-j", "8"], {}),
+    # full-code power at every trim code, each process at 25 C, 1.8 V and 3.3 V as the trim's probes
+    ("trim_curve", "trim_curve", ["--corner", "typical,slow_cold,fast_cold"], {}),
 ]
+
+# recorded runs only, so this bench is registered in the sweeps' copy of the configuration and not in CI's
+SWEEP_BENCHES = '''
+[[bench]]
+name = "trim_curve"
+command = "cd benches && python3 trim_curve.py"
+cell = ["limiter", "unit_array", "cascode_bias", "level_shifter", "output_match", "sky130_fd_sc_hd__buf_2", "bit_delay"]
+'''
 
 # crossings that the specification's ranges allow, each block's shortest benches once
 CROSSINGS = {
@@ -57,7 +67,7 @@ def run(name, bench, arguments, environment):
 def main(names):
     OUT.mkdir(parents=True, exist_ok=True)
     corners = "".join(f'\n[[corner]]\nname = "{name}"\n{values}\n' for name, values in CROSSINGS.items())
-    SWEEP_CONFIG.write_text(f"# written by scripts/sweeps.py from {CONFIG.relative_to(ROOT)}\npatience = {PATIENCE}\n" + CONFIG.read_text() + corners)
+    SWEEP_CONFIG.write_text(f"# written by scripts/sweeps.py from {CONFIG.relative_to(ROOT)}\npatience = {PATIENCE}\n" + CONFIG.read_text() + corners + SWEEP_BENCHES)
     chosen = [entry for entry in RUNS if not names or entry[0] in names]
     if names and len(chosen) != len(names):
         print(f"unknown run among {names}; known: {[entry[0] for entry in RUNS]}", file=sys.stderr)
