@@ -5,7 +5,7 @@ CONFIG := signoff/gaydpa.toml
 
 include mk/logic.mk
 
-.PHONY: all netlists layout png test signoff check typical sweeps clean
+.PHONY: all netlists layout png test signoff check typical sweeps datasheet clean
 
 all: netlists layout cosim synth
 
@@ -40,6 +40,21 @@ typical: all
 # recorded sweeps, too long for ci
 sweeps: all
 	$(PYTHON) scripts/sweeps.py
+
+# the datasheet's plots, from the codes runs at four corners and the trim_curve sweep
+PLOTENV := build/plotenv
+DATASHEET_CORNERS := typical slow_cold slow_hot fast_cold
+CODES_RUNS ?= build/datasheet
+TRIM_CURVE_RUN ?= build/sweeps/trim_curve
+
+datasheet: $(PLOTENV)/bin/python
+	$(PLOTENV)/bin/python scripts/datasheet_plots.py --out doc \
+		$(foreach corner,$(DATASHEET_CORNERS),--codes $(corner)=$(CODES_RUNS)/codes_$(corner).bench.log) \
+		$(foreach corner,typical slow_cold fast_cold,--trim $(corner)=$(TRIM_CURVE_RUN))
+
+$(PLOTENV)/bin/python:
+	python3 -m venv $(PLOTENV)
+	$(PLOTENV)/bin/python -m pip install -q --disable-pip-version-check numpy matplotlib
 
 clean:
 	rm -rf build
