@@ -23,7 +23,7 @@ TRIM_LINE = re.compile(r"pout_trim(\d+)_dbm = (\S+)")
 # 640 by 400 pixels
 SIZE = (6.4, 4.0)
 DPI = 100
-COLORS = {"typical": "tab:blue", "slow_cold": "tab:cyan", "slow_hot": "tab:red", "fast_cold": "tab:green"}
+COLORS = {"typical": "tab:blue", "slow_cold": "tab:purple", "slow_hot": "tab:red", "fast_cold": "tab:green"}
 
 
 class PlotInputError(RuntimeError):

@@ -1,0 +1,616 @@
+gaydpa datasheet
+================
+
+gaydpa is a digitally modulated polar power amplifier macro for the transmitter of a sub-GHz radio on SKY130. A constant-envelope 900 MHz carrier at rf_in carries the phase, and a 5-bit amplitude code clocked at 45 MHz selects how many of 31 equal unit cells switch that carrier onto a common drain. The drain drives a 50 ohm load through an output match that lies outside the drawn core. Full-code output power is at least 13 dBm at every corner, and a 4-bit trim of the cascode bias sets it to 16 dBm at 25 C and 3.3 V on every die.
+
+Each unit cell gates the carrier with its bit in a NAND and drives an nfet_01v8 switch under an nfet_g5v0d10v5 cascode, with a res_high_po ballast in the drain leg. The cascode gates (vg2) are driven from one tap of a 16-tap ladder on a two-diode thick-oxide reference, which a beta multiplier feeds from vpa. The limiter's gain stages, the unit cells and the bit buffers run from a core rail (vdd_core) about 60 mV below vdd. The odd bits pass an RC delay ahead of their buffers, so a large code step turns the cells on over two carrier cycles and the drain does not overshoot.
+
+Block diagram
+-------------
+
+::
+
+            vdd 1.62 to 1.98 V                                   vpa 2.7 to 3.6 V
+                 |                                                    |
+   rf_in --[50 ohm]--[limiter]--carrier--> H-tree --> unit_array     13.8 nH shunt (Q 20)
+    0 dBm, 900 MHz                                    (4 x 8 sites,        |
+                                                       31 cells + spare) --drain--[3.5 pF]-- 50 ohm
+   code[4:0] --[code_register]--[thermometer_decoder]--therm[30:0]--buf_2--^   ^
+                                (odd bits: RC delay first)                     |
+   clk 45 MHz, rst_n                                                           | vg2
+   trim[3:0] --[level shifters]--[cascode_bias: beta multiplier, two-diode reference,
+                                  16-tap ladder, tap select tree, 13 pF + 48 pF in the array]
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 10 68
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - rf_in
+     - input
+     - analog
+     - Phase-modulated carrier, 0 dBm at 900 MHz from a 50 ohm source. It is terminated on chip in 50 ohm and ac-coupled into the limiter.
+   * - clk
+     - input
+     - vdd
+     - Amplitude clock, 45 MHz.
+   * - rst_n
+     - input
+     - vdd
+     - Reset, active low. Asserted, it clears the code register and the decoder at once, without a clock edge, and every cell turns off. Its release must be synchronous to clk (see Timing).
+   * - code[4:0]
+     - input
+     - vdd
+     - Amplitude code. Code k turns k cells on, so 0 turns every cell off and 31 turns all 31 cells on.
+   * - trim[3:0]
+     - input
+     - vdd
+     - Cascode bias trim, static. Code 15 gives the highest vg2 and the highest power.
+   * - drain
+     - output
+     - vpa
+     - Common drain of the array, to the output match.
+   * - vpa
+     - supply
+     - 2.7 to 3.6 V
+     - Drain supply, through the match's shunt inductor, and the supply of the bias reference and the trim level shifters.
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+     - Limiter, core rail, bit buffers, logic and level shifters.
+   * - vss
+     - ground
+     -
+     - Common ground of the core, the array and the bias.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - vdd
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - vpa
+     - 2.7
+     - 3.3
+     - 3.6
+     - V
+   * - Temperature
+     - -40
+     - 25
+     - 85
+     - C
+   * - Carrier at rf_in, from 50 ohm
+     -
+     - 0
+     -
+     - dBm
+   * - Carrier frequency
+     -
+     - 900
+     -
+     - MHz
+   * - clk frequency
+     -
+     - 45
+     -
+     - MHz
+   * - Load, behind the output match
+     -
+     - 50
+     -
+     - ohm
+
+Every bench drives rf_in with exactly 0 dBm at 900 MHz, and no other carrier level or frequency was simulated. Note that vdd above 1.95 V is outside the rating of the thin-oxide devices (see Device ratings).
+
+The output match is a 13.8 nH shunt inductor from vpa to drain with a Q of 20 (3.9 ohm in series) and a 3.5 pF series capacitor from drain to the 50 ohm load. Every figure of this datasheet includes it.
+
+The benches judge the macro at four corners, which combine the process with the ends of the supply and temperature ranges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Temperature
+     - vdd
+     - vpa
+     - Resistors and capacitors
+   * - typical
+     - tt
+     - 25 C
+     - 1.8 V
+     - 3.3 V
+     - typical
+   * - slow_cold
+     - ss
+     - -40 C
+     - 1.62 V
+     - 2.7 V
+     - high
+   * - slow_hot
+     - ss
+     - 85 C
+     - 1.62 V
+     - 2.7 V
+     - high
+   * - fast_cold
+     - ff
+     - -40 C
+     - 1.98 V
+     - 3.6 V
+     - low
+
+Output power
+------------
+
+Output power is the power of the 900 MHz component of the voltage across the 50 ohm load, taken over a whole number of carrier cycles. Every bench, the drain efficiency and the trim at the tester use this definition. The switched drain carries strong harmonics, and the match passes them, so a broadband power meter would read about 0.9 dB high at full code (design review, case R2). The benches take a single-frequency DFT over the last 10 carrier cycles of a window (20 in the fullcode bench). Drain efficiency is that power over the mean power drawn from vpa over the same cycles, which includes the bias reference.
+
+Electrical characteristics
+--------------------------
+
+The figures come from the runs below. In every run the unit array is simulated extracted from its layout (capacitance only), and the limiter, the bias, the level shifters, the odd bits' RC delay and the match from their schematics. The macro's real-number model is not written yet, so no figure comes from the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - Commit
+   * - CI
+     - Clean-clone run of ``.ci/run`` (``signoff run`` of ``signoff/gaydpa.toml`` and ``signoff/unit_array.toml``)
+     - 8c4bfc1
+   * - codes
+     - ``signoff sim signoff/gaydpa.toml codes --corner CORNER`` at each of the four corners
+     - 708a67d, whose circuits and configuration are those of 8c4bfc1
+   * - trim_curve
+     - Recorded run ``python3 scripts/sweeps.py trim_curve`` (the trim_curve bench at typical, slow_cold and fast_cold, each at 25 C, 1.8 V and 3.3 V)
+     - 3c496ed
+
+Typ is the typical corner. Min and Max are the least and greatest figures over the four corners, with the corner in parentheses, unless the condition says otherwise. An empty cell has no figure in these runs. The codes runs repeat the codes bench of the CI run on the same circuits and give its worst figures again (0.377 and 10.7 deg at slow_cold, 20.3% at slow_hot).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 10 7 10 5 10 14
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Run, source
+   * - Full-code output power
+     - code 31 held, the corner's trim pick
+     - 13.91 (slow_hot)
+     - 16.14
+     - 17.18 (fast_cold)
+     - dBm
+     - at least 13
+     - CI, fullcode, extracted array
+   * - Full-code output power, ff at 85 C, vdd 1.62 V, vpa 2.7 V
+     - code 31 held, the ff pick
+     - 14.11
+     -
+     -
+     - dBm
+     - at least 13
+     - CI, fullcode, extracted array
+   * - Least full-code symbol power, whole macro
+     - eight phase and amplitude symbols through the logic, phase-modulated carrier
+     - 13.88 (slow_hot)
+     - 16.14
+     -
+     - dBm
+     - at least 13
+     - CI, function, extracted array
+   * - Output power at code 31
+     - staircase, each code held one clock period
+     - 13.90 (slow_hot)
+     - 16.16
+     - 17.22 (fast_cold)
+     - dBm
+     -
+     - codes, extracted array
+   * - Output power at code 1
+     - staircase
+     - -13.06 (slow_hot)
+     - -10.82
+     - -9.38 (fast_cold)
+     - dBm
+     -
+     - codes, extracted array
+   * - Output power at code 0
+     - staircase
+     - -46.23 (slow_cold)
+     - -44.34
+     - -42.87 (fast_cold)
+     - dBm
+     -
+     - codes, extracted array
+   * - Full-code drain efficiency
+     - code 31 held, the corner's trim pick
+     - 39.2 (slow_hot)
+     -
+     -
+     - %
+     - at least 30
+     - CI, fullcode, extracted array
+   * - Drain efficiency at code 31
+     - staircase
+     - 39.5 (slow_hot)
+     - 42.0
+     - 44.6 (slow_cold)
+     - %
+     -
+     - codes, extracted array
+   * - Drain efficiency 6 dB below full code (stretch)
+     - staircase, the code nearest 6 dB below code 31 (11 or 12)
+     - 20.3 (slow_hot)
+     - 21.6
+     - 24.0 (slow_cold)
+     - %
+     - at least 25, unmet
+     - codes, extracted array
+   * - Current from vdd at full code
+     - limiter, drivers, bias and logic
+     -
+     - 2.80
+     -
+     - mA
+     - at most 6
+     - CI, fullcode, extracted array
+   * - Smallest step over mean step
+     - 32-code staircase
+     - 0.377 (slow_cold)
+     - 0.481
+     - 0.512 (slow_hot)
+     -
+     - at least 0.25
+     - codes, extracted array
+   * - Phase spread over codes 4 to 31
+     - staircase
+     - 1.37 (typical)
+     - 1.37
+     - 10.67 (slow_cold)
+     - deg
+     - at most 25
+     - codes, extracted array
+   * - Model agreement over codes 8 to 31
+     - largest difference between the model's amplitude and the transistors'
+     -
+     -
+     - not yet measured
+     - dB
+     - at most 0.3
+     - codes, model
+   * - Model EVM, 16-QAM after predistortion (stretch)
+     - 5 MHz 16-QAM, memoryless amplitude and phase lookup-table predistortion
+     -
+     -
+     - not yet measured
+     - %
+     - at most 4
+     - codes, model
+   * - Trim code picked
+     - 25 C, 1.8 V, 3.3 V, each process
+     - 5 (ff)
+     - 8
+     - 10 (ss)
+     -
+     - 0 to 15
+     - CI, trim, extracted array
+   * - Full-code power after trim
+     - 25 C, 1.8 V, 3.3 V, each process
+     - 16.03 (ff)
+     - 16.14
+     - 16.14 (tt)
+     - dBm
+     - 15.5 to 16.5
+     - CI, trim, extracted array
+   * - Full-code power after trim, 20 mismatch samples
+     - 25 C, 1.8 V, 3.3 V, typical process
+     - 16.05
+     -
+     - 16.13
+     - dBm
+     - 15.5 to 16.5
+     - CI, trim, extracted array
+   * - Full-code power at trim 8, untrimmed (stretch)
+     - 25 C, 1.8 V, 3.3 V, each process
+     - 15.88 (ss)
+     - 16.14
+     - 16.29 (ff)
+     - dBm
+     - 15.5 to 16.5, printed
+     - CI, trim, extracted array
+   * - Full-code power at trim 8, untrimmed, 20 mismatch samples (stretch)
+     - 25 C, 1.8 V, 3.3 V, typical process
+     - 15.97
+     -
+     - 16.17
+     - dBm
+     - 15.5 to 16.5, printed
+     - CI, trim, extracted array
+   * - Duty at the switch gates
+     - code 31 held
+     - 52.9 (fast_cold)
+     - 53.3
+     - 53.9 (slow_cold, slow_hot)
+     - %
+     -
+     - CI, fullcode, extracted array
+   * - dc drop in the shunt inductor
+     - code 31 held
+     - 0.090 (slow_hot)
+     - 0.116
+     - 0.130 (fast_cold)
+     - V
+     -
+     - CI, fullcode, extracted array
+   * - vg2 peak to peak over the last 20 carrier cycles
+     - code 31 held, includes vg2's slow settling
+     - 42 (slow_hot)
+     - 56
+     - 71 (fast_cold)
+     - mV
+     -
+     - CI, fullcode, extracted array
+   * - Phase margin of the limiter's self-bias loop
+     -
+     - 67.2 (slow_cold)
+     -
+     -
+     - deg
+     - at least 45
+     - CI, loop, extracted array
+   * - Start-up, vg2 within 1% at code 0 and the limiter toggling
+     - from the end of the supply ramp
+     -
+     -
+     - 9.53 (slow_cold)
+     - us
+     - at most 10
+     - CI, startup, extracted array
+
+The figures below were made by ``scripts/datasheet_plots.py`` (``make datasheet``) from the codes runs at the four corners, on the extracted array. The staircase holds each code for one clock period at the corner's own temperature and supplies and at the trim code that the corner's probes pick, and each point is taken over the last 10 carrier cycles of its code's window.
+
+.. figure:: power_vs_code.png
+
+   Output power against the amplitude code, codes 1 to 31 (codes runs, commit 708a67d, extracted array).
+
+.. figure:: phase_vs_code.png
+
+   Output phase against the amplitude code, from code 31's phase at each corner (codes runs, commit 708a67d, extracted array). The phase-spread row counts codes 4 to 31, and codes 1 to 3 are shaded.
+
+.. figure:: efficiency_vs_power.png
+
+   Drain efficiency against output power over codes 1 to 31 (codes runs, commit 708a67d, extracted array).
+
+Trim at the tester
+------------------
+
+The trim sets vg2, and with it the full-code power, to make up for the spread of the process. Power rises with the trim code by about 0.25 dB a code at the low end and 0.05 dB a code at the top, where the cells flatten. The procedure, at 25 C, vdd 1.8 V and vpa 3.3 V with 0 dBm at 900 MHz into rf_in:
+
+1. Hold code 31 (rst_n high, code[4:0] at 31 for at least two rising clk edges).
+2. Set trim[3:0] to 4 and measure the output power, P4.
+3. Set trim[3:0] to 11 and measure the output power, P11.
+4. Run ``python3 -m gaydpa.trim 4 P4 11 P11``. It fits a straight line in dBm through the two probes, picks the code whose predicted power is nearest 16 dBm, clamps it to 0 to 15 and prints it as ``trim_code``. It refuses probes whose power does not rise with the code.
+5. Hold that code on trim[3:0] in operation. The trim pins are static, and the macro does not store the code.
+
+Output power is measured as defined above. After a change of trim code, vg2 settles with the time constant of the tap's source resistance and its decoupling, about 1.9 us at ss and -40 C (design notes, section Reference feed that followed vpa) and less at 25 C, so each reading should follow the change by 10 us or more. The settling after a change of code was not simulated, because the benches start each trim code from its own operating point.
+
+The recorded trim_curve run gives the full-code power at every trim code for each process at the tester's conditions, and the two probes and the pick that the procedure above takes from it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process (corner)
+     - Trim 0
+     - Probe at 4
+     - Probe at 11
+     - Trim 15
+     - Pick
+     - Line at the pick
+     - Power at the pick
+   * - tt (typical)
+     - 14.725
+     - 15.603
+     - 16.388
+     - 16.617
+     - 8
+     - 16.052
+     - 16.136
+   * - ss (slow_cold)
+     - 14.113
+     - 15.169
+     - 16.210
+     - 16.492
+     - 10
+     - 16.061
+     - 16.115
+   * - ff (fast_cold)
+     - 15.328
+     - 15.926
+     - 16.470
+     - 16.647
+     - 5
+     - 16.003
+     - 16.032
+
+Powers are in dBm (trim_curve run, commit 3c496ed, extracted array). The picks and the powers at the picks are those of the CI run's trim bench (8, 10 and 5, and 16.03 to 16.14 dBm).
+
+.. figure:: power_vs_trim.png
+
+   Full-code power against the trim code for each process at 25 C, 1.8 V and 3.3 V, with the straight line through the probes at codes 4 and 11 (dashed) and the picked code (circle). The band is 15.5 to 16.5 dBm (trim_curve run, commit 3c496ed, extracted array).
+
+The curve bends down as the code rises, so the line through the probes reads up to 0.08 dB low between them and too high outside them (15.155 dBm predicted against 14.725 dBm at trim 0 at tt). Every pick lies between the probes, where the error is small, both at the three processes and over the 100 mismatch samples of the recorded run trim_mismatch_100 (picks 5 to 9 at typical). At ss, trim 15 gives 16.49 dBm, 0.38 dB above the power at the pick. The run takes the ss process at the slow_cold corner, which at 25 C, 1.8 V and 3.3 V is the same as slow_hot, where the CI run's trim bench takes it.
+
+Timing
+------
+
+The logic is two registers. The code register samples code[4:0] at a rising edge of clk, and the thermometer decoder registers the 31 bits at the next rising edge, so a code reaches the cells one clock period (22.2 ns) after the edge that sampled it, two rising edges after it is presented. Every bit leaves a flop, so all bits change on the same edge. The even bits then pass a kit buffer, and the odd bits an RC delay and a kit buffer, which brings them to their cells 1.4 ns (fast_cold) to 3.3 ns (slow_cold) after the even bits when they turn on, and 2.0 to 4.5 ns after when they turn off. The logic bench checks the latency, and the function bench runs eight phase and amplitude symbols through it.
+
+The logic is constrained with the edge at the clk pin as reference, because the parent's registers and the macro hang from the same clock tree. code[4:0] and the release of rst_n must arrive between 0 and 0.4 of the clock period (8.9 ns) after the edge. The bits are given 0.4 of the period to reach the cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Figure
+     - Limit
+     - Run, source
+   * - Latency from the sampling edge to the thermometer outputs
+     - one clock period, 0 mismatches
+     - 0 mismatches
+     - CI, logic bench, RTL
+   * - Setup slack, slow and fast with 5% derate
+     - 11.26 ns (slow)
+     - at least 0 ns
+     - CI, flow, routed logic
+   * - Hold slack, slow and fast with 5% derate
+     - 0.228 ns (fast)
+     - at least 0 ns
+     - CI, flow, routed logic
+   * - Outputs unknown after reset with clk held still
+     - 0
+     - 0
+     - CI, Icarus reset test, RTL
+
+Reset
+~~~~~
+
+Asserting rst_n clears both registers asynchronously, with or without a clock, and every cell turns off after its bit's buffer delay. The release of rst_n must be synchronous to clk (a synchronizer in the parent), since it is timed like code. After release the code register holds 0, and the first code reaches the cells as above.
+
+Start-up
+~~~~~~~~
+
+From the end of the supply ramp, vg2 comes within 1% of its final value and the limiter toggles rail to rail within the start-up time of the electrical characteristics (at most 10 us). The start-up bench runs at code 0, and the cells must stay off until the limiter toggles (next section), so code 0 or rst_n low must be held for 10 us after the supplies are up.
+
+Carrier stop
+------------
+
+The cells must be off (code 0 taken effect at the cells, or rst_n low) before the carrier stops, and must stay off until the limiter toggles again. Without a carrier the limiter rests low, which holds every switch off. As the carrier stops, however, the limiter's input drifts back to its bias and the limiter passes one long pulse (design notes, section Carrier gap at code 31). The cells that are on build up current in the shunt inductor during that pulse, and the drain rings far above the cascodes' rating when they open. With the carrier stopped for 20 ns at code 31, trim 15 and vpa 3.6 V, a thick-oxide device of the array sees 7.03 V from gate to source at fast_cold (Device ratings, last row), and the worst thick-oxide device reaches 1.027 of its rating at typical and 1.028 at slow_cold, while slow_hot holds at 0.893 (CI, stress bench, extracted array). No circuit inside the macro holds the cells off by itself, and the row stays open.
+
+Code 0 takes effect one clock period after the edge that samples it, plus up to 4.5 ns for the odd bits to turn off, so it must be sampled at least two rising edges before the carrier stops. Asserting rst_n turns the cells off without a clock edge.
+
+Harmonics and board filtering
+-----------------------------
+
+The output match (a shunt inductor and a series capacitor) is a high-pass, so it passes the drain's harmonics to the load. The board must place a low-pass filter between the match and the antenna.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, at the 50 ohm load at full code
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - H2 (1.8 GHz)
+     - -21.6 (slow_hot)
+     - -18.4
+     - -15.9 (fast_cold)
+     - dBc
+   * - H3 (2.7 GHz)
+     - -14.0 (slow_hot)
+     - -13.7
+     - -13.0 (slow_cold)
+     - dBc
+
+The figures come from the CI run (fullcode bench, extracted array). The crossings of the specification's ranges (the README's recorded runs) gave H2 of -15 to -22 dBc and H3 of -13 to -14 dBc. At 16 dBm H3 is near +3 dBm, and at fast_cold (17.18 dBm, -13.5 dBc) it reaches +3.7 dBm. The filter's rejection at 2.7 GHz must cover the gap from there to the radio's spurious limit, and at 1.8 GHz the gap from H2 (up to +1.3 dBm at fast_cold). Every output power figure of this datasheet is taken at the load without the filter, so the filter's loss at 900 MHz comes off them.
+
+Return impedance
+----------------
+
+The vss return and the drain each need a low inductance to the board. The recorded run bond_wires_slow_hot placed four bond wires of 0.5 nH on vss (0.125 nH) and two on the drain (0.25 nH). It gave 13.95 dBm and 39.8% drain efficiency at slow_hot, so the wires cost no power, but vg2 then moved 100 mV peak to peak against the board's ground, against about 41 mV without the wires. vss must therefore not have more than about 0.125 nH to the board. The drain's 0.25 nH cost no power, and more was not simulated. That run was made before the odd bits were delayed and the ladder was moved, with the picks of that time, and was not repeated.
+
+Inside the array, the common resistance from the pin to the cells is 0.140 ohm on the drain, 0.012 ohm on vss and 0.094 ohm on vg2, computed by the layout script from the PDK's high-corner sheet resistances. The extraction is capacitance only, so these resistances are not in any simulation.
+
+Device ratings
+--------------
+
+The stress benches rate every device's peak terminal voltages against the PDK's ratings: 1.95 V between any two terminals of a thin-oxide device (nfet_01v8, pfet_01v8 and the standard cells), and for the thick-oxide nfet_g5v0d10v5 and pfet_g5v0d10v5 5.5 V from the gate to the source or the drain and 10.5 V between drain, source and bulk. The stress rows run at vpa 3.6 V, trim 15 and the corner's own vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, peak over rating
+     - Worst figure
+     - Limit
+     - Run, source
+   * - Every device, code 31 held
+     - 1.016 at fast_cold, unmet for vdd 1.98 V alone
+     - at most 1.0
+     - CI, stress, extracted array
+   * - Thick-oxide devices, code 31 held
+     - 0.964 at fast_cold
+     - at most 1.0
+     - CI, stress, extracted array
+   * - Switch drain over 1.95 V, code 31 held
+     - 0.934 at slow_hot
+     - at most 1.0
+     - CI, stress, extracted array
+   * - Thick-oxide devices, code steps 0 to 31 and back with the carrier running, trims 0, the pick and 15
+     - 0.988 at fast_cold
+     - at most 1.0
+     - CI, stress_steps, extracted array
+   * - Switch drain over 1.95 V, the same code steps
+     - 0.962 at slow_hot
+     - at most 1.0
+     - CI, stress_steps, extracted array
+   * - Thick-oxide devices, 20 ns carrier gap at code 31
+     - 1.279 at fast_cold, unmet (see Carrier stop)
+     - at most 1.0
+     - CI, stress, extracted array
+
+The specification's vdd range reaches 1.98 V, which is above the 1.95 V rating of every thin-oxide device in the PDK. At vdd above 1.95 V the thin-oxide devices run outside their rating by up to 1.5%. The worst are devices whose terminals span vdd and vss at once: the kit buffers that carry the bits, whose inputs the logic holds at vdd (1.982 V from drain to gate at fast_cold), the input inverters of the trim level shifters, and the logic itself, which runs from vdd. No circuit inside the macro can take these devices below 1.98 V, because their inputs come from outside at vdd. The switching stages of the core run from the core rail and peak at 1.970 V in a shortened stress deck (design notes, section Thin-oxide rating against the 1.98 V supply). The locked stress row therefore stays unmet at fast_cold, and the other corners hold at 0.924 or less. A chip that keeps vdd at or below 1.95 V keeps every thin-oxide device within its rating.
+
+Layout
+------
+
+Only the unit array is drawn. It is drawn by ``scripts/layout/unit_array.py`` (klayout.db) as 4 by 8 sites in a ring of 28 dummy cells, every cell in the same orientation on a pitch of 26 by 24 um, 260 by 144 um in all. Site k sits at column k mod 8 and row k div 8, and the spare site 31, its bit on vss, at the top right. The carrier reaches every NAND input through an H-tree of 0.3 um wire with the same path length to every site. vg2 is one met3 plane holding the bottom plates of the 60 MIM capacitors (one a cell, dummies included), vss is one met4 plane holding their top plates, and the drain runs on met5 above it, a 4 um stripe over each column into a trunk and a tab to the pin. The dummies keep the cell's poly, metal, taps and MIM but hold no transistor. The limiter, the bias, the level shifters, the bit buffers and delays, the core rail and the match are not drawn yet.
+
+.. figure:: unit_array.png
+
+   The drawn unit array, rendered from ``build/layout/unit_array.gds`` by ``make png``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source
+   * - Wiring capacitance of the carrier, before the 32 NAND inputs
+     - 249 fF
+     - extracted, ``signoff extract signoff/unit_array.toml``
+   * - Wiring capacitance of the drain
+     - 598 fF, of which 568 fF to vss and 18 fF to vg2
+     - extracted
+   * - Wiring capacitance of vg2
+     - 4616 fF, of which 4024 fF to vss
+     - extracted
+   * - met5 drain width for 60 mA peak
+     - tab 8 um against 5.9 um needed, stripe 4 um against 0.8 um
+     - the PDK's met5 rating of 10.17 mA/um at 90 C, asserted by the layout script
+   * - DRC (the PDK's KLayout deck and Magic) and LVS
+     - no error, 348 devices and 36 ports match
+     - CI, drc and lvs
+
+The extracted array holds 604 devices, because the extraction splits every transistor into its fingers and counts the MIMs, where LVS counts 348 after merging.

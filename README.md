@@ -2,6 +2,8 @@
 
 gaydpa is a digitally modulated polar power amplifier macro for the transmitter of a sub-GHz radio on SKY130. A constant-envelope 900 MHz carrier carries the phase, and a 5-bit amplitude code clocked at 45 MHz selects how many of 31 equal unit cells switch that carrier onto a common drain. Each unit cell is an nfet_01v8 switch under an nfet_g5v0d10v5 cascode with a res_high_po ballast in its drain leg. The cascode gates hang from a trimmed tap of a two-diode thick-oxide reference, fed by a beta multiplier from the drain supply, so full-code power is set to 16 dBm at 25 C and 3.3 V on every die by a 4-bit trim, and no longer by the board. The limiter's gain stages, the unit cells and the bit buffers run from a core rail a few tens of millivolts below vdd. The odd bits reach their cells 1.4 to 3.3 ns after the even ones, so that a large code step turns the cells on over two carrier cycles and the drain does not overshoot. The unit array is drawn by a klayout.db script, and every bench simulates it extracted from its layout.
 
+The datasheet in `doc/` is the reference manual for integrating the macro and trimming it at the tester, and `make datasheet` redraws its plots from the benches' runs.
+
 ```
           vdd 1.62-1.98 V                                    vpa 2.7-3.6 V
                |                                                  |
@@ -113,7 +115,7 @@ Two commands cover the project. Both build what they need from source first (the
 | Main job: the whole macro at typical (trim search, then eight phase and amplitude symbols through the logic) | `make typical` |
 | Tests: pytest, then `signoff run` whole on every configuration in `signoff/` | `make check` |
 
-`make sweeps` runs the recorded sweeps that are too long for CI (vdd at 25 C, vg2 settling over four time constants, the slow and fast picks moved by one code, bond wires, 100 trim samples, and the crossings of the specification's ranges). `python3 scripts/sweeps.py NAME ...` runs some of them. CI runs `.ci/run`, which installs what it uses and runs `make check`.
+`make sweeps` runs the recorded sweeps that are too long for CI (vdd at 25 C, vg2 settling over four time constants, the slow and fast picks moved by one code, bond wires, 100 trim samples, full-code power at every trim code, and the crossings of the specification's ranges). `python3 scripts/sweeps.py NAME ...` runs some of them. CI runs `.ci/run`, which installs what it uses and runs `make check`.
 
 ## Sign-off
 
@@ -149,6 +151,7 @@ Runs too long for CI are made by `make sweeps` (`scripts/sweeps.py`, which leave
 |---|---|---|
 | slow_pick_minus_one | fullcode at slow_cold and slow_hot at trim 9, one below the ss pick of 10 | Met: 13.82 dBm at slow_hot and 14.78 dBm at slow_cold, efficiency 39.0% and 43.6% |
 | bond_wires_slow_hot | fullcode at slow_hot with four 0.5 nH bond wires on vss and two on the drain | 13.95 dBm at trim 7, efficiency 39.8%. vg2 against the board's ground moves 100 mV peak to peak, against about 41 mV without the wires |
+| trim_curve | trim_curve at typical, slow_cold and fast_cold (tt, ss and ff), each at 25 C, 1.8 V and 3.3 V, code 31, trim 0 to 15 (commit 3c496ed) | 12.4 min wall at one job. Trim 0 to 15 spans 14.72 to 16.62 dBm at tt, 14.11 to 16.49 dBm at ss and 15.33 to 16.65 dBm at ff. The probes at 4 and 11 pick 8, 10 and 5, which give 16.136, 16.115 and 16.032 dBm, as in the CI run's trim bench |
 | trim_mismatch_100 | trim at typical over 100 mismatch samples on the extracted array, with the odd bits behind kit delay buffers (the RC delay replaced them afterwards) | Met, 41 min wall at 8 jobs: picks 5 to 9 (sigma 0.81 codes), untrimmed 15.97 to 16.32 dBm (sigma 0.068 dB), trimmed 15.998 to 16.143 dBm (sigma 0.034 dB) |
 | cross_ss_cold_high_supply | ss, -40 C, vdd 1.98 V, vpa 3.6 V, res and cap high: fullcode, startup, loop, stress | 17.53 dBm, efficiency 41.3%, duty 55.5% (above the 53% of the plan), start-up 7.60 us, phase margin 87.2 deg. The stress bench reads 1.0165 for the thin-oxide devices at 1.98 V (the conflict of the locked stress row) and 1.0165 in the carrier gap (the open carrier-gap row); thick-oxide 0.845 and switch 0.720 at code 31 |
 | cross_ff_hot_low_supply | ff, 85 C, vdd 1.62 V, vpa 2.7 V, res and cap low: fullcode, startup, loop | 14.06 dBm at trim 3, efficiency 42.4%, start-up 5.15 us, phase margin 93.1 deg |
