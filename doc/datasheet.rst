@@ -159,12 +159,12 @@ The benches judge the macro at four corners, which combine the process with the 
 Output power
 ------------
 
-Output power is the power of the 900 MHz component of the voltage across the 50 ohm load, taken over a whole number of carrier cycles. Every bench, the drain efficiency and the trim at the tester use this definition. The switched drain carries strong harmonics, and the match passes them, so a broadband power meter would read about 0.9 dB high at full code (design review, case R2). The benches take a single-frequency DFT over the last 10 carrier cycles of a window (20 in the fullcode bench). Drain efficiency is that power over the mean power drawn from vpa over the same cycles, which includes the bias reference.
+Output power is the power of the 900 MHz component of the voltage across the 50 ohm load, taken over a whole number of carrier cycles. Every bench, the drain efficiency and the trim at the tester use this definition. The switched drain carries strong harmonics, and the match passes them, so a broadband power meter would read high by their power. H2 and H3 alone add 0.24 dB at typical, computed from their levels under Harmonics and board filtering, and the higher harmonics were not measured. The benches take a single-frequency DFT over the last 10 carrier cycles of a window (20 in the fullcode bench). Drain efficiency is that power over the mean power drawn from vpa over the same cycles, which includes the bias reference.
 
 Electrical characteristics
 --------------------------
 
-The figures come from the runs below. In every run the unit array is simulated extracted from its layout (capacitance only), and the limiter, the bias, the level shifters, the odd bits' RC delay and the match from their schematics. The macro's real-number model is not written yet, so no figure comes from the model.
+The figures come from the runs below. In every run the unit array is simulated extracted from its layout (capacitance only), and the rest of the core (the limiter, the bias, the level shifters, the core rail, the odd bits' RC delay and the kit buffers) and the match from their schematics. The macro's real-number model is not written yet, so no figure comes from the model.
 
 .. list-table::
    :header-rows: 1
@@ -406,7 +406,7 @@ The figures below were made by ``scripts/datasheet_plots.py`` (``make datasheet`
 Trim at the tester
 ------------------
 
-The trim sets vg2, and with it the full-code power, to make up for the spread of the process. Power rises with the trim code by about 0.25 dB a code at the low end and 0.05 dB a code at the top, where the cells flatten. The procedure, at 25 C, vdd 1.8 V and vpa 3.3 V with 0 dBm at 900 MHz into rf_in:
+The trim sets vg2, and with it the full-code power, to make up for the spread of the process. Power rises with the trim code by 0.18 to 0.29 dB a code at trim 0 and by 0.04 to 0.06 dB a code at trim 15 over the three processes, since the cells flatten at the top taps. The procedure, at 25 C, vdd 1.8 V and vpa 3.3 V with 0 dBm at 900 MHz into rf_in:
 
 1. Hold code 31 (rst_n high, code[4:0] at 31 for at least two rising clk edges).
 2. Set trim[3:0] to 4 and measure the output power, P4.
@@ -465,7 +465,7 @@ The curve bends down as the code rises, so the line through the probes reads up 
 Timing
 ------
 
-The logic is two registers. The code register samples code[4:0] at a rising edge of clk, and the thermometer decoder registers the 31 bits at the next rising edge, so a code reaches the cells one clock period (22.2 ns) after the edge that sampled it, two rising edges after it is presented. Every bit leaves a flop, so all bits change on the same edge. The even bits then pass a kit buffer, and the odd bits an RC delay and a kit buffer, which brings them to their cells 1.4 ns (fast_cold) to 3.3 ns (slow_cold) after the even bits when they turn on, and 2.0 to 4.5 ns after when they turn off. The logic bench checks the latency, and the function bench runs eight phase and amplitude symbols through it.
+The logic is two registers. The code register samples code[4:0] at a rising edge of clk, and the thermometer decoder registers the 31 bits at the next rising edge, so a code reaches the cells at the second rising edge that sees it, one clock period (22.2 ns) after the edge that sampled it. Every bit leaves a flop, so all bits change on the same edge. The even bits then pass a kit buffer, and the odd bits an RC delay and a kit buffer, which brings them to their cells 1.4 ns (fast_cold) to 3.3 ns (slow_cold) after the even bits when they turn on, and 2.0 to 4.5 ns after when they turn off. The logic bench checks the latency, and the function bench runs eight phase and amplitude symbols through it.
 
 The logic is constrained with the edge at the clk pin as reference, because the parent's registers and the macro hang from the same clock tree. code[4:0] and the release of rst_n must arrive between 0 and 0.4 of the clock period (8.9 ns) after the edge. The bits are given 0.4 of the period to reach the cells.
 
@@ -496,7 +496,7 @@ The logic is constrained with the edge at the clk pin as reference, because the 
 Reset
 ~~~~~
 
-Asserting rst_n clears both registers asynchronously, with or without a clock, and every cell turns off after its bit's buffer delay. The release of rst_n must be synchronous to clk (a synchronizer in the parent), since it is timed like code. After release the code register holds 0, and the first code reaches the cells as above.
+Asserting rst_n clears both registers asynchronously, with or without a clock, and every cell turns off after its bit's buffer, and on the odd bits the RC delay. The release of rst_n must be synchronous to clk (a synchronizer in the parent), since it is timed like code. After release the code register holds 0, and the first code reaches the cells as above.
 
 Start-up
 ~~~~~~~~
@@ -534,12 +534,12 @@ The output match (a shunt inductor and a series capacitor) is a high-pass, so it
      - -13.0 (slow_cold)
      - dBc
 
-The figures come from the CI run (fullcode bench, extracted array). The crossings of the specification's ranges (the README's recorded runs) gave H2 of -15 to -22 dBc and H3 of -13 to -14 dBc. At 16 dBm H3 is near +3 dBm, and at fast_cold (17.18 dBm, -13.5 dBc) it reaches +3.7 dBm. The filter's rejection at 2.7 GHz must cover the gap from there to the radio's spurious limit, and at 1.8 GHz the gap from H2 (up to +1.3 dBm at fast_cold). Every output power figure of this datasheet is taken at the load without the filter, so the filter's loss at 900 MHz comes off them.
+The figures come from the CI run (fullcode bench, extracted array). Over the corners and the crossings of the specification's ranges together, H2 is -15 to -22 dBc and H3 -13 to -14 dBc (README, section Operating requirements). H3 is +2.4 dBm at typical (16.14 dBm, -13.7 dBc) and +3.7 dBm at fast_cold (17.18 dBm, -13.5 dBc). The filter's rejection at 2.7 GHz must cover the gap from there to the radio's spurious limit, and at 1.8 GHz the gap from H2 (up to +1.3 dBm at fast_cold). Every output power figure of this datasheet is taken at the load without the filter, so the filter's loss at 900 MHz comes off them.
 
 Return impedance
 ----------------
 
-The vss return and the drain each need a low inductance to the board. The recorded run bond_wires_slow_hot placed four bond wires of 0.5 nH on vss (0.125 nH) and two on the drain (0.25 nH). It gave 13.95 dBm and 39.8% drain efficiency at slow_hot, so the wires cost no power, but vg2 then moved 100 mV peak to peak against the board's ground, against about 41 mV without the wires. vss must therefore not have more than about 0.125 nH to the board. The drain's 0.25 nH cost no power, and more was not simulated. That run was made before the odd bits were delayed and the ladder was moved, with the picks of that time, and was not repeated.
+The vss return and the drain each need a low inductance to the board. The recorded run bond_wires_slow_hot placed four bond wires of 0.5 nH on vss (0.125 nH) and two on the drain (0.25 nH). It gave 13.95 dBm and 39.8% drain efficiency at slow_hot, so the wires cost no power, but vg2 then moved 100 mV peak to peak against the board's ground, against about 41 mV without the wires. vss must therefore not have more than about 0.125 nH to the board. More than 0.25 nH on the drain was not simulated. That run was made before the odd bits were delayed and the ladder was moved, with the picks of that time, and was not repeated.
 
 Inside the array, the common resistance from the pin to the cells is 0.140 ohm on the drain, 0.012 ohm on vss and 0.094 ohm on vg2, computed by the layout script from the PDK's high-corner sheet resistances. The extraction is capacitance only, so these resistances are not in any simulation.
 
@@ -580,12 +580,12 @@ The stress benches rate every device's peak terminal voltages against the PDK's 
      - at most 1.0
      - CI, stress, extracted array
 
-The specification's vdd range reaches 1.98 V, which is above the 1.95 V rating of every thin-oxide device in the PDK. At vdd above 1.95 V the thin-oxide devices run outside their rating by up to 1.5%. The worst are devices whose terminals span vdd and vss at once: the kit buffers that carry the bits, whose inputs the logic holds at vdd (1.982 V from drain to gate at fast_cold), the input inverters of the trim level shifters, and the logic itself, which runs from vdd. No circuit inside the macro can take these devices below 1.98 V, because their inputs come from outside at vdd. The switching stages of the core run from the core rail and peak at 1.970 V in a shortened stress deck (design notes, section Thin-oxide rating against the 1.98 V supply). The locked stress row therefore stays unmet at fast_cold, and the other corners hold at 0.924 or less. A chip that keeps vdd at or below 1.95 V keeps every thin-oxide device within its rating.
+The specification's vdd range reaches 1.98 V, which is above the 1.95 V rating of every thin-oxide device in the PDK. At vdd above 1.95 V the thin-oxide devices run outside their rating by up to 1.5%. The worst are devices whose terminals span vdd and vss at once: the kit buffers that carry the bits, whose inputs the logic holds at vdd (1.982 V from drain to gate at fast_cold), the input inverters of the trim level shifters, and the logic itself, which runs from vdd. No circuit inside the macro can take these devices below 1.98 V, because their inputs come from outside at vdd. The switching stages of the core run from the core rail and peak at 1.970 V in a shortened stress deck (design notes, section Thin-oxide rating against the 1.98 V supply). The locked stress row therefore stays unmet at fast_cold, and the other corners hold at 0.924 or less. By the same reasoning, a chip that holds vdd at or below 1.95 V would meet the row, but no run at that supply was made.
 
 Layout
 ------
 
-Only the unit array is drawn. It is drawn by ``scripts/layout/unit_array.py`` (klayout.db) as 4 by 8 sites in a ring of 28 dummy cells, every cell in the same orientation on a pitch of 26 by 24 um, 260 by 144 um in all. Site k sits at column k mod 8 and row k div 8, and the spare site 31, its bit on vss, at the top right. The carrier reaches every NAND input through an H-tree of 0.3 um wire with the same path length to every site. vg2 is one met3 plane holding the bottom plates of the 60 MIM capacitors (one a cell, dummies included), vss is one met4 plane holding their top plates, and the drain runs on met5 above it, a 4 um stripe over each column into a trunk and a tab to the pin. The dummies keep the cell's poly, metal, taps and MIM but hold no transistor. The limiter, the bias, the level shifters, the bit buffers and delays, the core rail and the match are not drawn yet.
+Only the unit array is drawn, by ``scripts/layout/unit_array.py`` (klayout.db), as 4 by 8 sites in a ring of 28 dummy cells, every cell in the same orientation on a pitch of 26 by 24 um, 260 by 144 um in all. Site k sits at column k mod 8 and row k div 8, and the spare site 31, its bit on vss, at the top right. The carrier reaches every NAND input through an H-tree of 0.3 um wire with the same path length to every site. vg2 is one met3 plane holding the bottom plates of the 60 MIM capacitors (one a cell, dummies included), vss is one met4 plane holding their top plates, and the drain runs on met5 above it, a 4 um stripe over each column into a trunk and a tab to the pin. The dummies keep the cell's poly, metal, taps and MIM but hold no transistor. The limiter, the bias, the level shifters, the bit buffers and delays, the core rail and the match are not drawn, and every bench simulates them from their schematics.
 
 .. figure:: unit_array.png
 
