@@ -323,7 +323,7 @@ Typ is the typical corner. Min and Max are the least and greatest figures over t
      - 16.14 (tt)
      - dBm
      - 15.5 to 16.5
-     - CI, trim, extracted array
+     - CI, trim, and trim_curve for Typ, extracted array
    * - Full-code power after trim, 20 mismatch samples
      - 25 C, 1.8 V, 3.3 V, typical process
      - 16.05
@@ -339,7 +339,7 @@ Typ is the typical corner. Min and Max are the least and greatest figures over t
      - 16.29 (ff)
      - dBm
      - 15.5 to 16.5, printed
-     - CI, trim, extracted array
+     - CI, trim, and trim_curve for Typ, extracted array
    * - Full-code power at trim 8, untrimmed, 20 mismatch samples (stretch)
      - 25 C, 1.8 V, 3.3 V, typical process
      - 15.97
