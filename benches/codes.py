@@ -1,4 +1,5 @@
 import macro
+import model_blocks
 from gaydpa import measure
 
 CODES = list(range(32))
@@ -30,6 +31,10 @@ def bench():
     figures = {"trim_code": picked, "min_step_ratio": measure.min_step_ratio(amplitudes),
                "phase_spread_deg": measure.phase_spread_deg(phases), "backoff_eff_pct": backoff, "backoff_code": code,
                "pout31_dbm": powers[-1]}
+
+    # the real-number model from this corner's block benches
+    modelled, model_amplitudes, model_phases = model_blocks.staircase_and_evm(picked, supplies, amplitudes)
+    figures.update(modelled)
     macro.report(figures)
     for index, (_, _, window_stop) in enumerate(windows):
         line = f"code {index}: {powers[index]:.3f} dBm {phases[index]:.2f} deg"
@@ -37,6 +42,8 @@ def bench():
             current = measure.mean_over(time, vectors["i(vvpa)"], window_stop, CYCLES / macro.CARRIER_HZ)
             line += f" {measure.drain_efficiency_pct(10 ** (powers[index] / 10) * 1e-3, supplies['vpa'], current):.1f} %"
         print(line)
+    for index in range(1, len(CODES)):
+        print(f"model code {index}: {measure.power_dbm(model_amplitudes[index]):.3f} dBm {model_phases[index]:.2f} deg")
 
 
 if __name__ == "__main__":

@@ -39,3 +39,37 @@ fi
   (cd "$work" && diff -u --label a/scripts/layout/unit_array.py --label b/scripts/layout/unit_array.py \
     a/scripts/layout/unit_array.py b/scripts/layout/unit_array.py || true)
 } > tests/faults/drain_plane.patch
+
+# circuit: trim bits 1 and 2 wired to each other's level shifter
+mkdir -p "$work/a/cells" "$work/b/cells"
+cp cells/cascode_bias.spice "$work/a/cells/"
+sed -e 's/^xshift1 trim1 sel1 /xshift1 trim2 sel1 /' -e 's/^xshift2 trim2 sel2 /xshift2 trim1 sel2 /' cells/cascode_bias.spice > "$work/b/cells/cascode_bias.spice"
+if [ "$(diff "$work/a/cells/cascode_bias.spice" "$work/b/cells/cascode_bias.spice" | grep -c '^>')" != 2 ]; then
+  echo "the level shifter lines of cells/cascode_bias.spice have moved; mend this script" >&2
+  exit 1
+fi
+{
+  echo "Deliberate test bug: trim bits 1 and 2 reach each other's level shifter, so the ladder's taps"
+  echo "come in the order 0, 1, 4, 5, 2, 3, 6, 7 within each half and vg2 falls at some trim steps."
+  echo "Written by scripts/fault_patches.sh."
+  echo
+  (cd "$work" && diff -u --label a/cells/cascode_bias.spice --label b/cells/cascode_bias.spice \
+    a/cells/cascode_bias.spice b/cells/cascode_bias.spice || true)
+} > tests/faults/trim_bits_swapped.patch
+
+# logic: the decoder compares one code too low
+mkdir -p "$work/a/rtl" "$work/b/rtl"
+cp rtl/thermometer_decoder.sv "$work/a/rtl/"
+sed -e 's/therm_next\[i\] = (code > 5'"'"'(i));/therm_next[i] = (code >= 5'"'"'(i));/' rtl/thermometer_decoder.sv > "$work/b/rtl/thermometer_decoder.sv"
+if cmp -s "$work/a/rtl/thermometer_decoder.sv" "$work/b/rtl/thermometer_decoder.sv"; then
+  echo "the comparison of rtl/thermometer_decoder.sv has moved; mend this script" >&2
+  exit 1
+fi
+{
+  echo "Deliberate test bug: the thermometer decoder compares with >= in place of >, so code 0 turns"
+  echo "one cell on and every code one cell more than it should."
+  echo "Written by scripts/fault_patches.sh."
+  echo
+  (cd "$work" && diff -u --label a/rtl/thermometer_decoder.sv --label b/rtl/thermometer_decoder.sv \
+    a/rtl/thermometer_decoder.sv b/rtl/thermometer_decoder.sv || true)
+} > tests/faults/decoder_off_by_one.patch
