@@ -13,8 +13,7 @@ def bench():
     # two more periods so that code 31 reaches the cells and holds a whole window
     held = CODES + [CODES[-1]] * 2
     stop = macro.edge_time(len(held)) + 1e-9
-    lines = macro.preamble(f"codes at trim {picked}") + macro.core(picked) + macro.logic(held)
-    vectors = macro.simulate("codes", lines + macro.control(f"{stop:g}", ["v(out)", "i(vvpa)", *macro.bits_saved()], "codes"))
+    vectors = macro.simulate("codes", macro.deck("codes.sp", picked, macro.logic_sources(held), {"stop": f"{stop:g}"}))
     time = vectors["time"]
 
     windows = measure.code_windows(time, macro.therm_count(vectors, supplies["vdd"]), expected=len(CODES))

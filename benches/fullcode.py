@@ -14,21 +14,7 @@ def logic_current(vdd_volts):
     period = 1 / macro.CLOCK_HZ
     if not LOGIC_GATES.exists():
         raise macro.BenchError(f"{LOGIC_GATES} is missing: run make synth")
-    therm = " ".join(f"therm{index}" for index in range(macro.CELLS))
-    lines = macro.preamble("logic at code 31", core_cells=False) + [f'.include "{macro.KIT_CELLS}"', f'.include "{macro.ROOT / "cells" / "bit_delay.spice"}"', f'.include "{LOGIC_GATES}"', "vvdd vdd 0 {vdd}", "",
-             "* clock and reset through 50 ohm with 100 ps edges",
-             f"vclock clock_source 0 pulse(0 {{vdd}} 8n 100p 100p {period / 2 - 100e-12:g} {period:g})",
-             "rclock clock_source clk 50", "vreset reset_source 0 pwl(0 0 5n 0 5.1n {vdd})", "rreset reset_source rst_n 50"]
-    for bit in range(5):
-        lines += [f"vcode{bit} code_source{bit} 0 {{vdd}}", f"rcode{bit} code_source{bit} code{bit} 50"]
-    lines += ["", f"xlogic clk rst_n code0 code1 code2 code3 code4 {therm} vdd 0 gaydpa_logic_gates", "", "* next stage"]
-    for index in range(macro.CELLS):
-        # the core's first stage on each bit: a buffer, on the odd bits behind the RC delay
-        if index % 2:
-            lines += [f"xdelay{index} therm{index} late{index} 0 bit_delay", f"xload{index} late{index} 0 0 vdd vdd bit{index} sky130_fd_sc_hd__buf_2"]
-        else:
-            lines.append(f"xload{index} therm{index} 0 0 vdd vdd bit{index} sky130_fd_sc_hd__buf_2")
-    vectors = macro.simulate("logic", lines + macro.control(f"{4 * period:g}", ["i(vvdd)", "v(therm30)"], "logic", step="50p"))
+    vectors = macro.simulate("logic", macro.deck("fullcode_logic.sp"))
     if vectors["v(therm30)"][-1] < 0.9 * vdd_volts:
         raise macro.BenchError("the logic did not reach code 31 in two periods")
     return -measure.mean_over(vectors["time"], vectors["i(vvdd)"], vectors["time"][-1], 2 * period)
@@ -38,8 +24,8 @@ def bench():
     picked, predicted, probes = macro.trim_search()
     supplies = macro.conditions(nominal=False)
     gate, vg2 = macro.array_node(0, "gate"), macro.array_vg2()
-    vectors = macro.full_code_run("fullcode", picked, f"{STOP:g}", nominal=False,
-                                  extra_saved=["v(drain)", "i(vvpa)", "i(vvdd)", gate, vg2])
+    saved = ["v(out)", "v(drain)", "i(vvpa)", "i(vvdd)", gate, vg2]
+    vectors = macro.simulate("fullcode", macro.deck("fullcode.sp", picked, settings={"stop": f"{STOP:g}", "saved": saved}))
     time = vectors["time"]
     window = CYCLES / macro.CARRIER_HZ
 

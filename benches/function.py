@@ -24,8 +24,8 @@ def bench():
     reset_at = macro.edge_time(clock_stop) + period / 4
     stop = reset_at + RESET_SETTLE + CYCLES / macro.CARRIER_HZ
 
-    lines = macro.preamble(f"function at trim {picked}") + macro.core(picked, phase_steps=phases) + macro.logic(held, clock_stop, reset_at)
-    vectors = macro.simulate("function", lines + macro.control(f"{stop:g}", ["v(out)", *macro.bits_saved()], "function"))
+    sources = [macro.phase_source(phases), *macro.logic_sources(held, clock_stop, reset_at)]
+    vectors = macro.simulate("function", macro.deck("function.sp", picked, sources, {"stop": f"{stop:g}"}))
     time, out = vectors["time"], vectors["v(out)"]
 
     # check the cells saw each code in its symbol

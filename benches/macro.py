@@ -9,16 +9,18 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from gaydpa import MeasurementError, measure, trim, waveform  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
 CARRIER_HZ = 900e6
 CLOCK_HZ = 45e6
 CELLS = 31
 PROBE_CODES = (4, 11)
-KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+PROBE_STOP = 20e-9
+# decks name the kit under /opt/pdk, the machine's PDK_ROOT
+KIT_ROOT = pathlib.Path("/opt/pdk")
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", KIT_ROOT))
+KIT_CELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 MIDDLE_TRIM = 8
 NOMINAL = {"temp": 25, "vdd": 1.8, "vpa": 3.3}
-
-# 0 dBm into a matched 50 ohm input is 0.316 V peak, so 0.632 V behind 50 ohm
-SOURCE_PEAK = 0.632
 
 
 class BenchError(RuntimeError):
@@ -40,18 +42,6 @@ def conditions(nominal):
     return {"temp": float(env["temp"]), "vdd": float(env["vdd"]), "vpa": float(env["vpa"])}
 
 
-def preamble(title, nominal=False, core_cells=True):
-    env = environment()
-    lines = [title, f'.include "{env["header"]}"']
-
-    # the header ends with the corner's .temp and supplies, and the later lines win
-    if nominal:
-        lines += [f".temp {NOMINAL['temp']}", f".param vdd={NOMINAL['vdd']}", f".param vpa={NOMINAL['vpa']}"]
-    if core_cells:
-        lines += [f'.include "{path}"' for path in core_files()]
-    return lines
-
-
 # the blocks of the core, from their schematics where the configuration does not hand them over
 SCHEMATICS = {"limiter": ["cells/limiter.spice"], "unit_array": ["cells/unit_array.spice", "cells/unit_cell.spice", "cells/unit_dummy.spice"],
               "cascode_bias": ["cells/cascode_bias.spice"], "level_shifter": ["cells/level_shifter.spice"],
@@ -63,13 +53,17 @@ def defined(text, name):
     return re.search(rf"^\s*\.subckt\s+{name}\s", text, re.I | re.M) is not None
 
 
-def core_files():
+def netlist_files():
     netlist = pathlib.Path(environment()["netlist"])
     text = netlist.read_text()
     files = [netlist]
     for name, paths in SCHEMATICS.items():
         files += [ROOT / path for path in paths if not defined(text, name) and ROOT / path not in files]
-    return files + [ROOT / "cells" / "gaydpa_core.spice"]
+    return files
+
+
+def core_files():
+    return netlist_files() + [ROOT / "cells" / "gaydpa_core.spice"]
 
 
 def core_text():
@@ -97,39 +91,86 @@ def array_vg2():
     return "v(xcore.vg2)"
 
 
-def core(trim_code, phase_steps=None, carrier_gap=None):
-    """The core with supplies, 0 dBm carrier from 50 ohm, trim pins, match and 50 ohm load.
+# decks of benches/
 
-    phase_steps lists (time, degrees) for a phase-modulated carrier, carrier_gap a (start, stop) with no carrier.
+def expand(path):
+    """A deck's lines with signoff's header and netlist in place of the by-hand ones, and whole paths.
+
+    header.spice and cells.spice stand for $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Files under benches/ are
+    inlined, so that a run can set their lines too. Other paths are taken from benches/, the working folder
+    of a deck run by hand.
     """
-    if not 0 <= trim_code <= 15:
-        raise BenchError(f"trim code {trim_code} is outside 0 to 15")
-    therm = [f"therm{index}" for index in range(CELLS)]
-    lines = ["vvdd vdd 0 {vdd}", "vvpa vpa 0 {vpa}", "", "* carrier"]
-    if phase_steps:
-        points = stepped([f"{degrees * 3.141592653589793 / 180:.6f}" for _, degrees in phase_steps], [time for time, _ in phase_steps])
-        lines += [f"vphase phase 0 {pwl(points)}", f"brf rf_source 0 v = {SOURCE_PEAK} * sin(2 * pi * {CARRIER_HZ:g} * time + v(phase))"]
-    elif carrier_gap:
-        start, stop = carrier_gap
-        envelope = [(0.0, "1"), (start, "1"), (start + EDGE, "0"), (stop, "0"), (stop + EDGE, "1")]
-        lines += [f"venvelope envelope 0 {pwl(envelope)}", f"brf rf_source 0 v = {SOURCE_PEAK} * v(envelope) * sin(2 * pi * {CARRIER_HZ:g} * time)"]
-    else:
-        lines.append(f"vrf rf_source 0 sin(0 {SOURCE_PEAK} {CARRIER_HZ:g})")
-    lines += ["rrf rf_source rf_in 50", "", "* trim pins"]
-    for bit in range(4):
-        level = "{vdd}" if trim_code >> bit & 1 else "0"
-        lines += [f"vtrim{bit} trim_source{bit} 0 {level}", f"rtrim{bit} trim_source{bit} trim{bit} 1k"]
-    lines += ["", f"xcore rf_in {' '.join(therm)} trim0 trim1 trim2 trim3 {bond_wires()} gaydpa_core",
-              "xmatch drain vpa out 0 output_match", "rload out 0 50"]
-    return lines + bond_wires(lines=True)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read deck {path}: {error}") from None
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].lower() != ".include":
+            lines.append(re.sub(r'(simulation=")([^"/][^"]*)"', lambda match: f'{match[1]}{whole(match[2])}"', line))
+            continue
+        if len(words) != 2:
+            raise BenchError(f"{path.name}: cannot read {line!r}")
+        name = words[1].strip("\"'")
+        if pathlib.PurePath(name).name == "header.spice":
+            lines.append(f'.include "{environment()["header"]}"')
+        elif pathlib.PurePath(name).name == "cells.spice":
+            lines += [f'.include "{file}"' for file in netlist_files()]
+        elif whole(name).is_relative_to(BENCHES):
+            lines += expand(whole(name))
+        else:
+            lines.append(f'.include "{whole(name)}"')
+    return lines
 
 
-def bond_wires(lines=False):
-    """The core's drain, vpa, vdd and vss pins, or with GAYDPA_BOND (henries a wire, vss wires, drain wires)
-    the inductors of the bond wires between the die and the board for vss and the drain. Recorded runs only."""
+def whole(name):
+    path = pathlib.Path(name)
+    if path.is_relative_to(KIT_ROOT):
+        return PDK_ROOT / path.relative_to(KIT_ROOT)
+    return (BENCHES / path).resolve()
+
+
+def deck(name, trim_code=None, sources=(), settings=None):
+    """The lines of a run of benches/NAME: its trim code, stimulus sources and control variables set.
+
+    Each source replaces the element of its name. Settings set the .control variables of their names,
+    a list as an ngspice list.
+    """
+    lines = expand(BENCHES / name)
+    if trim_code is not None:
+        if not 0 <= trim_code <= 15:
+            raise BenchError(f"trim code {trim_code} is outside 0 to 15")
+        replace(lines, r"\.param\s+trim\s*=.*", f".param trim={trim_code}", name)
+    for source in sources:
+        element = source.split()[0]
+        replace(lines, rf"{re.escape(element)}\s.*", source, name)
+    for variable, value in (settings or {}).items():
+        if isinstance(value, (list, tuple)):
+            value = f"( {' '.join(value)} )"
+        replace(lines, rf"set\s+{variable}\s*=.*", f"set {variable} = {value}", name)
+    if any(re.match(r"xcore\s", line, re.I) for line in lines):
+        bond_wires(lines, name)
+    return lines
+
+
+def replace(lines, pattern, text, name):
+    """Put text in place of the one card that matches, with its continuation lines."""
+    found = [index for index, line in enumerate(lines) if re.fullmatch(pattern, line, re.I | re.S)]
+    if len(found) != 1:
+        raise BenchError(f"{name}: {len(found)} cards match {pattern!r}, not one")
+    start = end = found[0]
+    while end + 1 < len(lines) and lines[end + 1].startswith("+"):
+        end += 1
+    lines[start:end + 1] = text.split("\n")
+
+
+def bond_wires(lines, name):
+    """With GAYDPA_BOND (henries a wire, vss wires, drain wires), inductors of the bond wires between the die and
+    the board on the core's vss and drain. Recorded runs only."""
     setting = os.environ.get("GAYDPA_BOND", "")
     if not setting:
-        return [] if lines else "drain vpa vdd 0"
+        return
     try:
         henries, vss_wires, drain_wires = setting.split()
         henries, vss_wires, drain_wires = float(henries), int(vss_wires), int(drain_wires)
@@ -137,34 +178,17 @@ def bond_wires(lines=False):
         raise BenchError(f"GAYDPA_BOND={setting!r} is not 'henries vss_wires drain_wires'") from None
     if henries <= 0 or vss_wires < 1 or drain_wires < 1:
         raise BenchError(f"GAYDPA_BOND={setting!r} needs a positive inductance and at least one wire each")
-    if not lines:
-        return "drain_die vpa vdd vss_die"
-    return ["", "* bond wires", f"lbond_vss vss_die 0 {henries / vss_wires:g}", f"lbond_drain drain_die drain {henries / drain_wires:g}"]
-
-
-def held_code(code):
-    """Thermometer inputs held at a code through 1 kohm, for runs without the logic."""
-    lines = ["vcode_high code_high 0 {vdd}"]
-    for index in range(CELLS):
-        lines.append(f"rtherm{index} {'code_high' if index < code else '0'} therm{index} 1k")
-    return lines
-
-
-# the power benches take at most 20 ps a step, 55 points a carrier cycle: against 10 ps the typical full-code
-# power moved 0.011 dB at half the points; the stress benches keep 10 ps, since they read peaks
-POWER_STEP = "20p"
-PEAK_STEP = "10p"
-
-
-def control(stop, saved, name, step=POWER_STEP):
-    vectors = " ".join(saved)
-    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {vectors}",
-            f"tran 2p {stop} 0 {step}", f"wrdata {name}.txt {vectors}", "quit", ".endc", ".end"]
+    therm = " ".join(f"therm{index}" for index in range(CELLS))
+    replace(lines, r"xcore\s.*", f"xcore rf_in {therm} trim0 trim1 trim2 trim3 drain_die vpa vdd vss_die gaydpa_core", name)
+    load = next(index for index, line in enumerate(lines) if re.match(r"rload\s", line, re.I))
+    lines[load + 1:load + 1] = ["* bond wires", f"lbond_vss vss_die 0 {henries / vss_wires:g}", f"lbond_drain drain_die drain {henries / drain_wires:g}"]
 
 
 def simulate(name, lines, folder=None):
     """Run one deck in the bench folder and return its waveforms; any ngspice error fails the bench."""
     folder = pathlib.Path(folder or environment()["dir"])
+    lines = list(lines)
+    replace(lines, r"set\s+waveforms\s*=.*", f"set waveforms = {name}.txt", name)
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     (folder / f"{name}.txt").unlink(missing_ok=True)
@@ -178,23 +202,25 @@ def simulate(name, lines, folder=None):
     return waveform.read_wrdata(folder / f"{name}.txt")
 
 
+def devices(lines):
+    """Kit MOSFETs of the core and the match under a run deck's instances."""
+    return measure.flatten(measure.first_definitions(core_text()), lines[1:])
+
+
 def carrier_dbm(vectors, stop, cycles=10):
     amplitude = abs(measure.phasor(vectors["time"], vectors["v(out)"], CARRIER_HZ, stop, cycles))
     return measure.power_dbm(amplitude)
 
 
-def full_code_run(name, trim_code, stop, nominal, extra_saved=()):
-    lines = preamble(f"{name} at trim {trim_code}", nominal) + core(trim_code) + held_code(CELLS)
-    saved = ["v(out)", *extra_saved]
-    return simulate(name, lines + control(stop, saved, name))
+def probe_dbm(name, trim_code, stop=PROBE_STOP):
+    """Carrier power at code 31 as the tester measures it, at 25 C, 1.8 V and 3.3 V of the corner's process."""
+    vectors = simulate(name, deck("trim.sp", trim_code, settings={"stop": f"{stop:g}"}))
+    return carrier_dbm(vectors, stop)
 
 
-def trim_search(stop=20e-9):
+def trim_search(stop=PROBE_STOP):
     """The tester's trim at 25 C, 1.8 V and 3.3 V of this process: two probes at code 31, a line, the nearest code."""
-    powers = {}
-    for code in PROBE_CODES:
-        vectors = full_code_run(f"probe{code}", code, f"{stop:g}", nominal=True)
-        powers[code] = carrier_dbm(vectors, stop)
+    powers = {code: probe_dbm(f"probe{code}", code, stop) for code in PROBE_CODES}
     picked, predicted = trim.pick(PROBE_CODES[0], powers[PROBE_CODES[0]], PROBE_CODES[1], powers[PROBE_CODES[1]])
 
     # recorded sweeps step the pick by a code to show the margin either side, never in CI
@@ -215,22 +241,26 @@ def main(body):
         sys.exit(1)
 
 
-# logic in d_cosim
+# stimulus
 
 FIRST_EDGE = 20e-9
 EDGE = 100e-12
+POINTS_A_LINE = 4
 
 
 def edge_time(index):
     return FIRST_EDGE + index / CLOCK_HZ
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6g} {level}" for time, level in points) + ")"
+def pwl_source(name, nodes, points):
+    """A pwl source, four points a line."""
+    words = [f"{time:.6g} {level}" for time, level in points]
+    rows = [" ".join(words[start:start + POINTS_A_LINE]) for start in range(0, len(words), POINTS_A_LINE)]
+    return "\n+ ".join([f"{name} {nodes} pwl({rows[0]}", *rows[1:]]) + ")"
 
 
 def stepped(levels, times):
-    """A source that moves to each level at its time with a 100 ps edge."""
+    """Points of a source that moves to each level at its time with a 100 ps edge."""
     points = [(0.0, levels[0])]
     for level, time in zip(levels[1:], times[1:]):
         if level != points[-1][1]:
@@ -238,36 +268,37 @@ def stepped(levels, times):
     return points
 
 
-def logic(codes, clock_stop=None, reset_at=None):
-    """Code register and decoder through d_cosim. Code k is presented half a period before rising edge k, which samples it."""
-    period = 1 / CLOCK_HZ
-    cosim = (ROOT / "benches" / "logic" / "cosim.spice").read_text().replace("$ROOT", str(ROOT))
-    lines = cosim.splitlines() + ["", "* clock, reset and code through 50 ohm with 100 ps edges"]
+def phase_source(phase_steps):
+    """The carrier's phase in radians, from (time, degrees) steps."""
+    points = stepped([f"{degrees * 3.141592653589793 / 180:.6f}" for _, degrees in phase_steps], [time for time, _ in phase_steps])
+    return pwl_source("vphase", "phase 0", points)
 
+
+def gap_source(start, stop):
+    """The carrier's envelope, off from start to stop."""
+    return pwl_source("venvelope", "envelope 0", [(0.0, "1"), (start, "1"), (start + EDGE, "0"), (stop, "0"), (stop + EDGE, "1")])
+
+
+def logic_sources(codes, clock_stop=None, reset_at=None):
+    """Clock, reset and code for the logic. Code k is presented half a period before rising edge k, which samples it."""
+    period = 1 / CLOCK_HZ
     edges = len(codes) + 3 if clock_stop is None else clock_stop
     clock = [(0.0, "0")]
     for index in range(edges):
         rise = edge_time(index)
         clock += [(rise, "0"), (rise + EDGE, "{vdd}"), (rise + period / 2, "{vdd}"), (rise + period / 2 + EDGE, "0")]
-    lines += [f"vclock clock_source 0 {pwl(clock)}", "rclock clock_source clk 50"]
+    sources = [pwl_source("vclock", "clock_source 0", clock)]
 
     reset = [(0.0, "0"), (5e-9, "0"), (5e-9 + EDGE, "{vdd}")]
     if reset_at is not None:
         reset += [(reset_at, "{vdd}"), (reset_at + EDGE, "0")]
-    lines += [f"vreset reset_source 0 {pwl(reset)}", "rreset reset_source rst_n 50"]
+    sources.append(pwl_source("vreset", "reset_source 0", reset))
 
     times = [0.0] + [edge_time(index) - period / 2 for index in range(len(codes))]
     for bit in range(5):
         levels = ["0"] + ["{vdd}" if code >> bit & 1 else "0" for code in codes]
-        lines += [f"vcode{bit} code_source{bit} 0 {pwl(stepped(levels, times))}", f"rcode{bit} code_source{bit} code{bit} 50"]
-
-    therm = " ".join(f"therm{index}" for index in range(CELLS))
-    lines += [f"xlogic clk rst_n code0 code1 code2 code3 code4 {therm} vdd 0 gaydpa_logic_cosim"]
-    return lines
-
-
-def bits_saved():
-    return [f"v(xcore.bit{index})" for index in range(CELLS)]
+        sources.append(pwl_source(f"vcode{bit}", f"code_source{bit} 0", stepped(levels, times)))
+    return sources
 
 
 def therm_count(vectors, vdd_volts):

@@ -9,25 +9,17 @@ GAP = (20e-9, 40e-9)
 STOP = 55e-9
 
 
-def devices():
-    text = macro.core_text()
-    return measure.flatten(measure.first_definitions(text), "\n".join(line for line in macro.core(TRIM) if line.startswith("x")))
-
-
 def worst(found, voltages, mask):
     return measure.rating_ratio(found, {name: values[mask] for name, values in voltages.items()})
 
 
 def bench():
-    found = devices()
+    found = macro.devices(macro.deck("stress.sp", TRIM))
     nodes = sorted({node for device in found for node in device.nodes.values()} - {"0"} | {"drain"})
 
     # the carrier stops for 20 ns with code 31 held, as when the radio drops it before the code
-    lines = macro.preamble(f"stress at trim {TRIM}") + macro.core(TRIM, carrier_gap=GAP) + macro.held_code(macro.CELLS)
-    saved = [f"v({node})" for node in nodes]
-    control = macro.control(f"{STOP:g}", saved, "stress", step=macro.PEAK_STEP)
-    control[control.index(f"tran 2p {STOP:g} 0 10p")] = f"tran 2p {STOP:g} {SETTLED[0]:g} 10p"
-    vectors = macro.simulate("stress", lines + control)
+    settings = {"stop": f"{STOP:g}", "start": f"{SETTLED[0]:g}", "saved": [f"v({node})" for node in nodes]}
+    vectors = macro.simulate("stress", macro.deck("stress.sp", TRIM, [macro.gap_source(*GAP)], settings))
     time = vectors["time"]
     voltages = {node: vectors[f"v({node})"] for node in nodes}
 

@@ -11,11 +11,9 @@ STOP = 36e-9 + HALF_CYCLE
 SITES = 32
 
 
-def stacked():
+def stacked(lines):
     """Thick-oxide devices and switches of the core, found by model and nets so that an extracted array serves too."""
-    text = macro.core_text()
-    found = measure.flatten(measure.first_definitions(text), "\n".join(line for line in macro.core(0) if line.startswith("x")))
-    thick, switches = measure.stack_devices(found)
+    thick, switches = measure.stack_devices(macro.devices(lines))
     # an extracted switch is four fingers on the same pair of nets
     sites = {frozenset((device.nodes["d"], device.nodes["s"])) for device in switches}
     if len(sites) != SITES:
@@ -24,10 +22,9 @@ def stacked():
 
 
 def stepped_code():
-    """Every thermometer input steps between codes 0 and 31 through 1 kohm, with 100 ps edges."""
+    """The source behind every thermometer input, stepping between codes 0 and 31 with 100 ps edges."""
     levels = macro.stepped(["{vdd}" if code else "0" for _, code in STEPS], [time for time, _ in STEPS])
-    lines = [f"vcode_step code_step 0 {macro.pwl(levels)}"]
-    return lines + [f"rtherm{index} code_step therm{index} 1k" for index in range(macro.CELLS)]
+    return macro.pwl_source("vcode_step", "code_step 0", levels)
 
 
 def when(time):
@@ -43,16 +40,15 @@ def peak_time(vectors, device, pair):
 
 
 def bench():
-    thick, switches = stacked()
+    thick, switches = stacked(macro.deck("stress_steps.sp"))
     nodes = sorted({node for device in thick + switches for node in device.nodes.values()} - {"0"} | {"drain"})
-    saved = [f"v({node})" for node in nodes]
+    settings = {"stop": f"{STOP:g}", "saved": [f"v({node})" for node in nodes]}
     picked, _, _ = macro.trim_search()
 
     thick_ratios, switch_ratios, figures, timing = {}, {}, {"trim_code": picked}, {}
     for trim_code in sorted({0, picked, 15}):
         name = f"steps{trim_code}"
-        lines = macro.preamble(f"code steps at trim {trim_code}") + macro.core(trim_code) + stepped_code()
-        vectors = macro.simulate(name, lines + macro.control(f"{STOP:g}", saved, name, step=macro.PEAK_STEP))
+        vectors = macro.simulate(name, macro.deck("stress_steps.sp", trim_code, [stepped_code()], settings))
         voltages = {node: vectors[f"v({node})"] for node in nodes}
 
         # every cycle from the start counts, the steps' own included

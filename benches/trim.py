@@ -7,14 +7,14 @@ STOP = 20e-9
 
 def bench():
     picked, predicted, probes = macro.trim_search(STOP)
-    check = macro.carrier_dbm(macro.full_code_run("picked", picked, f"{STOP:g}", nominal=True), STOP)
-    middle = macro.carrier_dbm(macro.full_code_run("middle", macro.MIDDLE_TRIM, f"{STOP:g}", nominal=True), STOP)
+    check = macro.probe_dbm("picked", picked, STOP)
+    middle = macro.probe_dbm("middle", macro.MIDDLE_TRIM, STOP)
     macro.report({"trim_code": picked, "predicted_dbm": predicted, "pout_dbm": check, "pout_untrimmed_dbm": middle,
                   "probe4_dbm": probes[4], "probe11_dbm": probes[11]})
 
     # every code's step, once at typical without mismatch
     if os.environ.get("SIGNOFF_CORNER") == "typical" and not os.environ.get("SIGNOFF_SEED"):
-        powers = {code: macro.carrier_dbm(macro.full_code_run(f"code{code}", code, f"{STOP:g}", nominal=True), STOP) for code in range(16)}
+        powers = {code: macro.probe_dbm(f"code{code}", code, STOP) for code in range(16)}
         for code in range(1, 16):
             print(f"trim_step{code}_db = {powers[code] - powers[code - 1]:.4f}")
 

@@ -1,7 +1,10 @@
-"""The command benches write 25 C, 1.8 V and 3.3 V after the corner's header, so ngspice must take the later value."""
+"""The trim deck sets 25 C, 1.8 V and 3.3 V after the corner's header, so ngspice must take the later value."""
 
 import re
 import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).parent.parent
 
 DECK = """later settings
 .temp -40
@@ -41,3 +44,11 @@ def test_single_setting_is_taken(tmp_path):
     text = run(tmp_path, DECK.replace(".temp 25\n.param vdd=1.8\n.param vpa=3.3\n", ""))
     assert re.search(r"TEMP = -40\.0", text)
     assert float(re.search(r"v\(a\) = (\S+)", text)[1]) == 1.62
+
+
+def test_trim_deck_sets_them_after_the_header():
+    lines = [line.strip() for line in (ROOT / "benches" / "trim.sp").read_text().splitlines()]
+    header = next(index for index, line in enumerate(lines) if line.startswith(".include") and line.endswith("header.spice"))
+    settings = [line for line in lines if re.match(r"\.temp|\.param\s+(vdd|vpa)\b", line)]
+    assert settings == [".temp 25", ".param vdd=1.8", ".param vpa=3.3"]
+    assert lines.index(".temp 25") > header

@@ -16,7 +16,8 @@ alogic [dclk drst_n dcode4 dcode3 dcode2 dcode1 dcode0]
 + dtherm22 dtherm21 dtherm20 dtherm19 dtherm18 dtherm17 dtherm16 dtherm15
 + dtherm14 dtherm13 dtherm12 dtherm11 dtherm10 dtherm9 dtherm8 dtherm7
 + dtherm6 dtherm5 dtherm4 dtherm3 dtherm2 dtherm1 dtherm0] logic_core
-.model logic_core d_cosim simulation="$ROOT/build/cosim/gaydpa_logic.so" delay=100p
+* ngspice opens the library from its working folder, benches/ by hand; the benches write the whole path
+.model logic_core d_cosim simulation="../build/cosim/gaydpa_logic.so" delay=100p
 
 aoutput [dtherm30 dtherm29 dtherm28 dtherm27 dtherm26 dtherm25 dtherm24 dtherm23
 + dtherm22 dtherm21 dtherm20 dtherm19 dtherm18 dtherm17 dtherm16 dtherm15

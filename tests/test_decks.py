@@ -1,0 +1,152 @@
+import importlib
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).parent.parent
+BENCHES = ROOT / "benches"
+sys.path.insert(0, str(BENCHES))
+
+import macro  # noqa: E402
+
+CELLS = ["limiter", "unit_array", "cascode_bias", "level_shifter", "output_match", "sky130_fd_sc_hd__buf_2", "bit_delay"]
+
+
+class Captured(Exception):
+    pass
+
+
+@pytest.fixture
+def signoff(tmp_path, monkeypatch):
+    """A bench's environment with a netlist that defines every cell, the unit array as extracted."""
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text(".temp 25\n.param vdd=1.8\n.param vpa=3.3\n")
+    netlist.write_text("".join(f".subckt {name} a b\n.ends\n" for name in CELLS))
+    for name, value in {"header": header, "netlist": netlist, "dir": tmp_path, "corner": "typical",
+                        "vdd": "1.8", "vpa": "3.3", "temp": "25"}.items():
+        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(value))
+    monkeypatch.delenv("GAYDPA_BOND", raising=False)
+    monkeypatch.delenv("GAYDPA_FULLCODE_STOP", raising=False)
+    return tmp_path
+
+
+def first_run(monkeypatch, bench, trim_code=8):
+    """The lines of the first deck that a bench runs after its trim search, which picks trim_code."""
+    module = importlib.reload(importlib.import_module(bench))
+    runs = []
+
+    def simulate(name, lines, folder=None):
+        runs.append(list(lines))
+        raise Captured
+
+    monkeypatch.setattr(macro, "simulate", simulate)
+    monkeypatch.setattr(macro, "trim_search", lambda stop=macro.PROBE_STOP: (trim_code, 16.0, {4: 15.0, 11: 17.0}))
+    monkeypatch.setattr(macro, "devices", lambda lines: [])
+    if bench == "stress_steps":
+        monkeypatch.setattr(module, "stacked", lambda lines: ([], []))
+    with pytest.raises(Captured):
+        module.bench()
+    return runs[0]
+
+
+def kept(lines, skip=()):
+    return [line for line in lines if not re.match(rf"set (waveforms|saved{''.join('|' + name for name in skip)}) ", line)]
+
+
+# the decks as committed are the benches' own runs at typical
+
+@pytest.mark.parametrize("bench", ["fullcode", "function", "codes", "stress"])
+def test_deck_is_the_bench_run(signoff, monkeypatch, bench):
+    run = first_run(monkeypatch, bench)
+    assert kept(run) == kept(macro.expand(BENCHES / f"{bench}.sp"))
+
+
+def test_steps_deck_is_the_bench_run(signoff, monkeypatch):
+    run = first_run(monkeypatch, "stress_steps")
+    assert ".param trim=0" in run
+    committed = macro.expand(BENCHES / "stress_steps.sp")
+    assert ".param trim=15" in committed
+    assert kept(run) == [line.replace(".param trim=15", ".param trim=0") for line in kept(committed)]
+
+
+def test_fullcode_saves_schematic_names(signoff, monkeypatch):
+    netlist = signoff / "cells.spice"
+    netlist.write_text(netlist.read_text() + ".subckt unit_cell a b\n.ends\n")
+    run = first_run(monkeypatch, "fullcode")
+    saved = next(line for line in run if line.startswith("set saved"))
+    assert "v(xcore.xarray.xsite0.gate)" in saved and "xsite0_gate" not in saved
+
+
+def test_probe_deck(signoff, monkeypatch):
+    runs = []
+    monkeypatch.setattr(macro, "simulate", lambda name, lines, folder=None: runs.append(lines) or {})
+    monkeypatch.setattr(macro, "carrier_dbm", lambda vectors, stop: 16.0)
+    macro.probe_dbm("probe11", 11)
+    committed = macro.expand(BENCHES / "trim.sp")
+    assert runs[0] == [line.replace(".param trim=4", ".param trim=11") for line in committed]
+
+
+def test_run_paths_are_whole(signoff):
+    lines = macro.deck("codes.sp", 3)
+    includes = [line.split(None, 1)[1].strip('"') for line in lines if line.lower().startswith(".include")]
+    assert includes[:2] == [str(signoff / "header.spice"), str(signoff / "cells.spice")]
+    assert all(Path(path).is_absolute() and Path(path).exists() for path in includes)
+    library = re.search(r'simulation="([^"]+)"', "\n".join(lines))[1]
+    assert library == str(ROOT / "build" / "cosim" / "gaydpa_logic.so")
+    assert ".param trim=3" in lines and not any(line.startswith(".include") and "macro.sp" in line for line in lines)
+
+
+def test_bond_wires(signoff, monkeypatch):
+    monkeypatch.setenv("GAYDPA_BOND", "0.5e-9 4 2")
+    lines = macro.deck("fullcode.sp", 8)
+    core = next(index for index, line in enumerate(lines) if line.startswith("xcore"))
+    assert lines[core].endswith(" drain_die vpa vdd vss_die gaydpa_core") and not lines[core + 1].startswith("+")
+    assert "lbond_vss vss_die 0 1.25e-10" in lines and "lbond_drain drain_die drain 2.5e-10" in lines
+    monkeypatch.setenv("GAYDPA_BOND", "0.5e-9 4")
+    with pytest.raises(macro.BenchError):
+        macro.deck("fullcode.sp", 8)
+
+
+# a run that cannot set what it chose fails
+
+def test_missing_or_repeated_card_fails(signoff):
+    with pytest.raises(macro.BenchError, match="0 cards"):
+        macro.deck("fullcode.sp", 8, ["vnothing a 0 1"])
+    with pytest.raises(macro.BenchError, match="0 cards"):
+        macro.deck("fullcode_logic.sp", 8)
+    with pytest.raises(macro.BenchError, match="0 cards"):
+        macro.deck("trim.sp", settings={"start": "1n"})
+    with pytest.raises(macro.BenchError, match="2 cards"):
+        macro.replace(["vrf a 0 1", "vrf b 0 1"], r"vrf\s.*", "vrf c 0 1", "test")
+    with pytest.raises(macro.BenchError, match="outside"):
+        macro.deck("fullcode.sp", 16)
+    with pytest.raises(macro.BenchError, match="cannot read"):
+        macro.deck("nothing.sp")
+
+
+def test_replace_takes_continuation_lines():
+    lines = ["vcode0 a 0 pwl(0 0", "+ 1n 1)", "rcode0 a b 50"]
+    macro.replace(lines, r"vcode0\s.*", "vcode0 a 0 pwl(0 1\n+ 1n 0)", "test")
+    assert lines == ["vcode0 a 0 pwl(0 1", "+ 1n 0)", "rcode0 a b 50"]
+
+
+# trim pins
+
+def test_trim_pins_follow_the_code(tmp_path):
+    text = (BENCHES / "macro.sp").read_text()
+    pins = [line for line in text.splitlines() if re.match(r"(\.func|vtrim|rtrim)", line)]
+    assert len(pins) == 9
+    for code in (0, 1, 6, 8, 11, 15):
+        deck = "\n".join(["trim pins", ".param vdd=1.8", f".param trim={code}", *pins,
+                          *(f"rload{bit} trim{bit} 0 1meg" for bit in range(4)),
+                          ".control", "op", "print v(trim_source0) v(trim_source1) v(trim_source2) v(trim_source3)", ".endc", ".end"])
+        (tmp_path / "pins.sp").write_text(deck)
+        (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+        done = subprocess.run(["ngspice", "-b", "pins.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+        assert done.returncode == 0, done.stderr
+        levels = [float(re.search(rf"v\(trim_source{bit}\) = (\S+)", done.stdout)[1]) for bit in range(4)]
+        assert levels == [1.8 if code >> bit & 1 else 0.0 for bit in range(4)]
