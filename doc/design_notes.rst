@@ -237,4 +237,4 @@ The 100-sample trim run was first made on the array's schematic, which carries n
 CI ran 47 minutes against its 30
 --------------------------------
 
-The clean-clone ``.ci/run`` with the extracted array took 47 min 9 s, and the codes bench's 32-code staircase, 30 to 36 minutes a corner on a loaded machine, was its critical path. Two causes: the power benches stepped at most 10 ps, and the five kit delay buffers on each odd bit (above) added 600 transistors to every deck of the whole macro. The power benches now step at most 20 ps (``benches/macro.py``; a typical fullcode deck moved 0.011 dB against 10 ps), the stress benches keep 10 ps since they read peaks, and the RC delay replaced the buffers. The next clean-clone run took 26 min 39 s, the staircase 14 to 20 minutes a corner, with the same staircase of 32 codes held one clock period each.
+The clean-clone ``.ci/run`` with the extracted array took 47 min 9 s, and the codes bench's 32-code staircase, 30 to 36 minutes a corner on a loaded machine, was its critical path. Two causes: the power benches stepped at most 10 ps, and the five kit delay buffers on each odd bit (above) added 600 transistors to every deck of the whole macro. The power benches now step at most 20 ps (the ``tran`` lines of their decks in ``benches/``; a typical fullcode deck moved 0.011 dB against 10 ps), the stress benches keep 10 ps since they read peaks, and the RC delay replaced the buffers. The next clean-clone run took 26 min 39 s, the staircase 14 to 20 minutes a corner, with the same staircase of 32 codes held one clock period each.
