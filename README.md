@@ -117,7 +117,7 @@ Two commands cover the project. Both build what they need from source first (the
 
 ## Benches
 
-Every bench of the whole macro is a plain ngspice deck in `benches/`. `macro.sp` holds what the decks share (the trim pins through 1 kohm, the core, the output match and the 50 ohm load), and each bench's deck adds the supplies, the 0 dBm carrier from 50 ohm, the code inputs and the analysis.
+Each bench of the whole macro keeps its circuit and analysis in a plain ngspice deck in `benches/`. `macro.sp` holds what the decks share (the trim pins through 1 kohm, the core, the output match and the 50 ohm load), and each bench's deck adds the supplies, the 0 dBm carrier from 50 ohm, the code inputs and the analysis.
 
 | Deck | Bench | Circuit and analysis |
 |---|---|---|
@@ -130,7 +130,7 @@ Every bench of the whole macro is a plain ngspice deck in `benches/`. `macro.sp`
 | `stress_steps.sp` | stress_steps | Code steps from 0 to 31 and back through 1 kohm with the carrier running, 10 ps steps |
 | `loop.sp`, `startup.sp` | loop, startup | The limiter's loop gain, and start-up from the supply ramp (decks that signoff runs itself) |
 
-The Python command of a bench (`fullcode.py` and the others, around `macro.py`) writes each run from its deck. It includes signoff's header and netlist (`$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`) in place of the by-hand ones, sets the trim code (`.param trim`), the code sequence, the carrier's phase or gap, and the stop time and saved vectors (the `set` variables of the control block), runs ngspice in the bench's run folder and measures. A deck that lacks a line which its bench sets fails the bench. The run decks stay in the run folder. As committed, each deck holds one run of its bench at typical (at trim 8, the typical pick, where the bench picks the code), which `tests/test_decks.py` compares with what the bench writes, and it runs by hand from `benches/` once `signoff sim signoff/gaydpa.toml fullcode --corner typical --out build/sim/hand` has written the typical header and the extracted netlist to `build/sim/hand/spec/fullcode/typical/`:
+The Python command of a bench (`fullcode.py` and the others, around `macro.py`) writes each run from its deck. It includes signoff's header and netlist (`$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`) in place of the by-hand ones, sets the trim code (`.param trim`), the code sequence, the carrier's phase or gap, and the stop time and saved vectors (the `set` variables of the control block), runs ngspice in the bench's run folder and measures. A deck that lacks a line which its bench sets fails the bench. The run decks stay in the run folder. As committed, each deck holds one run of its bench at typical, at trim 8 (the typical pick) where the bench picks the code, and `tests/test_decks.py` compares it with what the bench writes. A deck runs by hand from `benches/` once `signoff sim signoff/gaydpa.toml fullcode --corner typical --out build/sim/hand` has written the typical header and the extracted netlist to `build/sim/hand/spec/fullcode/typical/`, where every deck looks for them:
 
 ```
 cd benches && SPICE_USERINIT_DIR=../build/sim/hand/spice ngspice -b codes.sp
