@@ -5,7 +5,7 @@ CONFIG := signoff/gaydpa.toml
 
 include mk/logic.mk
 
-.PHONY: all netlists layout png test signoff check typical sweeps datasheet clean
+.PHONY: all netlists layout png test signoff check typical sweeps model-records datasheet clean
 
 all: netlists layout cosim synth
 
@@ -40,6 +40,10 @@ typical: all
 # recorded sweeps, too long for ci
 sweeps: all
 	$(PYTHON) scripts/sweeps.py
+
+# the model's long 16-QAM run, recorded
+model-records: all
+	$(PYTHON) scripts/sweeps.py model_records
 
 # the datasheet's plots, from the codes runs at four corners and the trim_curve sweep
 PLOTENV := build/plotenv

@@ -196,7 +196,7 @@ def simulate(name, lines, folder=None):
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     errors = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I) or "simulation interrupted" in line.lower()
-              or re.search(r"timestep too small|singular matrix", line, re.I)]
+              or re.search(r"timestep too small|singular matrix|failed to load", line, re.I)]
     if done.returncode != 0 or errors:
         raise BenchError(f"ngspice failed in {deck}: {(errors or ['exit ' + str(done.returncode)])[0].strip()}")
     return waveform.read_wrdata(folder / f"{name}.txt")

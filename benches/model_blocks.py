@@ -24,9 +24,21 @@ BLOCKS = macro.ROOT / "benches" / "model_blocks.sp"
 MODEL = macro.ROOT / "model"
 # the cells follow a code two clock edges after the front end launches it, and the carrier's phase at once
 LATENCY = 2
-EVM_SYMBOLS = 200
+EVM_SYMBOLS = 300
 EVM_SEED = 7
 VALUE = re.compile(r"^value (\w+) (\S+) (\S+)\s*$")
+
+
+def preamble(title, core_cells=True):
+    """A deck's title, signoff's header with the corner's .temp and supplies, and the cells."""
+    lines = [title, f'.include "{macro.environment()["header"]}"']
+    return lines + ([f'.include "{path}"' for path in macro.netlist_files()] if core_cells else [])
+
+
+def control(stop, saved, name, step="20p"):
+    vectors = " ".join(saved)
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"set waveforms = {name}.txt",
+            f"save {vectors}", f"tran 2p {stop} 0 {step}", f"wrdata $waveforms {vectors}", "quit", ".endc", ".end"]
 
 
 def site_lines():
@@ -67,7 +79,7 @@ def simulate_values(name, lines, expected):
 
 def vg2_per_trim(vdd):
     """vg2 at every trim code from the bias block alone at the corner, one operating point a code."""
-    lines = macro.preamble("vg2 at each trim code", core_cells=True) + ["vvdd vdd 0 {vdd}", "vvpa vpa 0 {vpa}"]
+    lines = preamble("vg2 at each trim code", core_cells=True) + ["vvdd vdd 0 {vdd}", "vvpa vpa 0 {vpa}"]
     for bit in range(4):
         lines += [f"vtrim{bit} trim_source{bit} 0 0", f"rtrim{bit} trim_source{bit} trim{bit} 1k"]
     lines += ["xbias trim0 trim1 trim2 trim3 vg2 vpa vdd 0 cascode_bias", ".control", "set num_threads=1"]
@@ -84,7 +96,7 @@ def vg2_per_trim(vdd):
 def passives(vg2):
     """The match's impedance at the drain and its transfer to the load at 900 MHz, the array's admittance with
     every cell off and one schematic cell's, small signal about vpa, and the match's dc resistance."""
-    lines = macro.preamble("match and array at 900 MHz", core_cells=True) + site_lines() + [f".param vg2_bias={vg2:.6f}"]
+    lines = preamble("match and array at 900 MHz", core_cells=True) + site_lines() + [f".param vg2_bias={vg2:.6f}"]
     lines += BLOCKS.read_text().splitlines()
     return simulate_values("blocks", lines, ["r_dc", "z_drain", "h_out", "y_array", "y_cell_off"])
 
@@ -92,10 +104,10 @@ def passives(vg2):
 def limiter_bias():
     """The limiter's input bias with the carrier on, settled: the self-biased stage's rectified swing moves it over
     tens of nanoseconds, so the fixture starts from it rather than from the operating point without a carrier."""
-    lines = macro.preamble("limiter settling", core_cells=True) + [".param carrier_wiring=0"] + FIXTURE.read_text().splitlines()
+    lines = preamble("limiter settling", core_cells=True) + [".param carrier_wiring=0"] + FIXTURE.read_text().splitlines()
     lines += ["xdrive rf_source carrier bit_high vdd_core vdd 0 carrier_drive", "* about the nand inputs of 32 sites", "cload carrier 0 0.6p"]
     node = "v(xdrive.xlimiter.xinput.gate)"
-    vectors = macro.simulate("limiter", lines + macro.control(f"{LIMITER_SETTLE:g}", [node], "limiter", step="50p"))
+    vectors = macro.simulate("limiter", lines + control(f"{LIMITER_SETTLE:g}", [node], "limiter", step="50p"))
     settled = measure.mean_over(vectors["time"], vectors[node], LIMITER_SETTLE, FIXTURE_CYCLES / macro.CARRIER_HZ)
     earlier = measure.mean_over(vectors["time"], vectors[node], LIMITER_SETTLE / 2, FIXTURE_CYCLES / macro.CARRIER_HZ)
     if abs(settled - earlier) > 2e-3:
@@ -108,7 +120,7 @@ def cell_tables(groups):
     switching sites. The level sites always switch, further sites switch with their drains at vpa to load the
     core rail as that code does, and the rest stay off, so each limiter sees the array's carrier load."""
     bias = limiter_bias()
-    lines = macro.preamble("unit cells at dc drain levels", core_cells=True) + site_lines() + FIXTURE.read_text().splitlines()
+    lines = preamble("unit cells at dc drain levels", core_cells=True) + site_lines() + FIXTURE.read_text().splitlines()
     saved = []
     for group, (vg2, switching) in enumerate(groups):
         if not len(LEVELS) <= switching <= macro.CELLS:
@@ -121,7 +133,7 @@ def cell_tables(groups):
             lines += [f"xcell{name} carrier{group} {f'bit_high{group}' if site < switching else '0'} drain{name} vg2_{group} vdd_core{group} 0 unit_site",
                       f"vdrain{name} drain{name} 0 {level}"]
         saved += [f"i(vdrain{group}_{site})" for site in range(len(LEVELS))]
-    vectors = macro.simulate("cells", lines + macro.control(f"{FIXTURE_STOP:g}", saved, "cells"))
+    vectors = macro.simulate("cells", lines + control(f"{FIXTURE_STOP:g}", saved, "cells"))
 
     # a source's current is positive into its plus node, so the cell's drain current is its negative
     tables = [[-model.fold(vectors["time"], vectors[f"i(vdrain{group}_{site})"], macro.CARRIER_HZ, FIXTURE_STOP, FIXTURE_CYCLES)

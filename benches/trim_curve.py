@@ -1,15 +1,11 @@
 import macro
 
-STOP = 20e-9
 TRIM_CODES = range(16)
 
 
 def bench():
-    powers = {}
-    for code in TRIM_CODES:
-        vectors = macro.full_code_run(f"trim{code}", code, f"{STOP:g}", nominal=True)
-        powers[f"pout_trim{code}_dbm"] = macro.carrier_dbm(vectors, STOP)
-    macro.report(powers)
+    # the trim bench's probe, code 31 at 25 C, 1.8 V and 3.3 V, at every trim code
+    macro.report({f"pout_trim{code}_dbm": macro.probe_dbm(f"trim{code}", code) for code in TRIM_CODES})
 
 
 if __name__ == "__main__":

@@ -2,10 +2,11 @@ import numpy as np
 
 from . import MeasurementError
 
-# 16-QAM at 4.09 Msym/s, 11 clock samples a symbol at 45 MHz, root-raised-cosine roll-off 0.22: about 5 MHz wide
+# 16-QAM at 4.09 Msym/s, 11 clock samples a symbol at 45 MHz, root-raised-cosine roll-off 0.22: about 5 MHz wide;
+# the filters span 32 symbols, because at 8 their truncation alone gave 2.2% EVM
 SAMPLES_PER_SYMBOL = 11
 ROLL_OFF = 0.22
-SPAN_SYMBOLS = 8
+SPAN_SYMBOLS = 32
 LEVELS = np.array([-3.0, -1.0, 1.0, 3.0])
 
 

@@ -28,13 +28,21 @@ RUNS = [
     ("trim_mismatch_100", "trim", ["--corner", "typical", "--samples", "100", "-j", "8"], {}),
     # full-code power at every trim code, each process at 25 C, 1.8 V and 3.3 V as the trim's probes
     ("trim_curve", "trim_curve", ["--corner", "typical,slow_cold,fast_cold"], {}),
+    # the model's long 16-QAM run: EVM with and without predistortion and the adjacent channel
+    ("model_records", "model_records", ["--corner", "typical"], {}),
 ]
 
-# recorded runs only, so this bench is registered in the sweeps' copy of the configuration and not in CI's
+# recorded runs only, so these benches are registered in the sweeps' copy of the configuration and not in CI's
 SWEEP_BENCHES = '''
 [[bench]]
 name = "trim_curve"
 command = "cd benches && python3 trim_curve.py"
+cell = ["limiter", "unit_array", "cascode_bias", "level_shifter", "output_match", "sky130_fd_sc_hd__buf_2", "bit_delay"]
+
+[[bench]]
+name = "model_records"
+command = "cd benches && python3 model_records.py"
+minutes = 30
 cell = ["limiter", "unit_array", "cascode_bias", "level_shifter", "output_match", "sky130_fd_sc_hd__buf_2", "bit_delay"]
 '''
 
