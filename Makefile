@@ -9,9 +9,9 @@ include mk/logic.mk
 
 all: netlists layout cosim synth
 
-netlists: cells/unit_array.spice cells/gaydpa_core.spice
+netlists: cells/unit_array.spice cells/gaydpa_core.spice benches/model_sites.sp
 
-cells/unit_array.spice cells/gaydpa_core.spice: scripts/netlists.py
+cells/unit_array.spice cells/gaydpa_core.spice benches/model_sites.sp: scripts/netlists.py
 	$(PYTHON) scripts/netlists.py
 
 layout: build/layout/unit_array.gds
@@ -45,16 +45,18 @@ sweeps: all
 model-records: all
 	$(PYTHON) scripts/sweeps.py model_records
 
-# the datasheet's plots, from the codes runs at four corners and the trim_curve sweep
+# the datasheet's plots, from the codes runs at four corners, the trim_curve sweep and the model's long run
 PLOTENV := build/plotenv
 DATASHEET_CORNERS := typical slow_cold slow_hot fast_cold
 CODES_RUNS ?= build/datasheet
 TRIM_CURVE_RUN ?= build/sweeps/trim_curve
+MODEL_RECORDS_RUN ?= build/sweeps/model_records/spec/model_records/typical
 
 datasheet: $(PLOTENV)/bin/python
 	$(PLOTENV)/bin/python scripts/datasheet_plots.py --out doc \
 		$(foreach corner,$(DATASHEET_CORNERS),--codes $(corner)=$(CODES_RUNS)/codes_$(corner).bench.log) \
-		$(foreach corner,typical slow_cold fast_cold,--trim $(corner)=$(TRIM_CURVE_RUN))
+		$(foreach corner,typical slow_cold fast_cold,--trim $(corner)=$(TRIM_CURVE_RUN)) \
+		--spectrum $(MODEL_RECORDS_RUN)
 
 $(PLOTENV)/bin/python:
 	python3 -m venv $(PLOTENV)

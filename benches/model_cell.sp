@@ -1,23 +1,36 @@
-* unit cells with their drains held at dc levels, in groups of 32 as the array has, each group behind its
-* own limiter and core rail; the groups and sites follow this part
-* by hand: put a kit corner, .temp, .param vdd, vpa and carrier_wiring above, include the cells and unit_site,
-* and add a group: vvg2_0 vg2_0 0 1.7, xdrive0 rf_source carrier0 bit_high0 vdd_core0 vdd 0 carrier_drive, and 32
-* sites such as xcell0_0 carrier0 bit_high0 drain0_0 vg2_0 vdd_core0 0 unit_site with vdrain0_0 drain0_0 0 1.0
+gaydpa model: unit sites with their drains held at dc levels, in four groups of 32 behind their own limiters
+* by hand at typical: in the root, signoff sim signoff/gaydpa.toml model --corner typical --out build/sim/hand
+* writes the kit's typical corner, .temp, vdd and vpa to header.spice, the extracted array and the other cells to
+* cells.spice and one site cut from the extracted array to unit_site.spice, all included below; then in benches/,
+* SPICE_USERINIT_DIR=../build/sim/hand/spice ngspice -b model_cell.sp
+
+.include ../build/sim/hand/spec/model/typical/header.spice
+.include ../build/sim/hand/spec/model/typical/cells.spice
+.include ../build/sim/hand/spec/model/typical/unit_site.spice
+
+* typical's vg2 at the middle trim code and at trims 0 and 15, the carrier's wiring beside the sites in the
+* extracted array, and the limiter's input bias settled with the carrier on (model_limiter.sp)
+.param vg2_pick=1.7169
+.param vg2_low=1.5195
+.param vg2_high=1.9105
+.param carrier_wiring=2.278e-13
+.param limiter_bias=0.7375
 
 vvdd vdd 0 {vdd}
-
-* 0 dBm carrier
 vrf rf_source 0 sin(0 0.632 900e6)
+.include model_drive.sp
+.include model_sites.sp
 
-* a limiter from 50 ohm on a core rail as in the core, with the h-tree wiring that the sites leave out,
-* and the bits' high level from a kit buffer on the bits' own rail, since it sets the nand's pull-down
-.subckt carrier_drive rf_source carrier bit_high vdd_core vdd vss
-rrf rf_source rf_in 50
-xlimiter rf_in carrier vdd vdd_core vss limiter
-xrcore vdd vdd_core sky130_fd_pr__res_generic_po w=10 l=5.2
-xccore vdd_core vss sky130_fd_pr__cap_mim_m3_1 w=134 l=134
-cwire carrier vss {carrier_wiring}
-xrbits vdd_core vdd_bits sky130_fd_pr__res_generic_po w=1 l=2
-xcbits vdd_bits vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xbuffer vdd vss vss vdd_bits vdd_bits bit_high sky130_fd_sc_hd__buf_2
-.ends carrier_drive
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set waveforms = model_cell.txt
+set stop = 1e-08
+set saved = ( i(vdrain0_0) )
+save $saved
+tran 2p $stop 0 20p
+wrdata $waveforms $saved
+quit
+.endc
+.end

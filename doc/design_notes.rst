@@ -238,3 +238,23 @@ CI ran 47 minutes against its 30
 --------------------------------
 
 The clean-clone ``.ci/run`` with the extracted array took 47 min 9 s, and the codes bench's 32-code staircase, 30 to 36 minutes a corner on a loaded machine, was its critical path. Two causes: the power benches stepped at most 10 ps, and the five kit delay buffers on each odd bit (above) added 600 transistors to every deck of the whole macro. The power benches now step at most 20 ps (the ``tran`` lines of their decks in ``benches/``; a typical fullcode deck moved 0.011 dB against 10 ps), the stress benches keep 10 ps since they read peaks, and the RC delay replaced the buffers. The next clean-clone run took 26 min 39 s, the staircase 14 to 20 minutes a corner, with the same staircase of 32 codes held one clock period each.
+
+The model's first cut missed the drain's harmonics
+--------------------------------------------------
+
+The first real-number model drove unit cells in a fixture with a sinusoidal drain of chosen amplitude, phase and dc level, fitted each cell's fundamental current as linear in the drain phasor and its conjugate, and solved the drain node against the match's impedance at 900 MHz. At typical and the pick it gave 15.63 dBm at full code against 16.14 dBm from the transistors (a 30 ns run of the whole macro, trim 8), with the drain's dc current right to 0.2 mA. The transistors' drain carries a second harmonic of 0.27 V and a third of 0.44 V on its fundamental of 2.86 V, which flattens the drain's trough, and the sinusoidal fixture shorted them. The model now integrates the drain node, the shunt inductor with its loss, the series capacitor and the load in time over the carrier cycle, with each cell's current taken from a table against carrier phase and drain voltage, from unit cells whose drains a fixture holds at 12 dc levels. That gave 16.22 dBm and harmonics within 0.03 V of the transistors' at the same point.
+
+The schematic cell switched 14 degrees early
+--------------------------------------------
+
+The first fixture repeated the unit cell's schematic, whose gate switched 13.6 degrees of the carrier earlier than a site of the extracted array, because the drawing adds about 1 fF from the switch's gate to vg2 and to the core rail. The fixture now repeats one site cut from the flat extracted array (``gaydpa/extracted.py``: its devices and every capacitance that touches its own nets, other sites' nets taken to vss), loads each limiter with 32 such sites, and adds the carrier's wiring that the sites leave out (228 fF at typical). The model's phase at full code then came within 2.5 degrees of the transistors'.
+
+The fixture's limiter had not settled
+-------------------------------------
+
+At slow_cold the model read 0.375 dB high at code 31 against the staircase (0.04 dB at code 16). The fixture's switch gates had a duty of 60.9% against 54.9% in the whole macro, because its limiter began from the operating point without a carrier, and the self-biased input stage's rectified swing moves its bias over some tens of nanoseconds (a limiter alone went from a carrier duty of 40.0% at 10 ns to 33.7% at 100 ns at slow_cold). The staircase, 750 ns long, sees it settled. Loading the core rail as full code does (31 sites switching) moved the result by only 0.06 dB, and driving the bits from a kit buffer on the bits' rail by nothing. The model bench now settles a limiter alone for 100 ns and starts each fixture group's limiter from that bias (an ``.ic`` on its input stage's gate), and the rail's tables at 12 and 31 switching sites stay. At slow_cold the worst difference over codes 8 to 31 then fell to 0.134 dB, and at the other corners it read 0.100 (typical), 0.036 (slow_hot) and 0.190 dB (fast_cold), all against the staircases of ``signoff sim`` runs of the codes bench at commit 708a67d.
+
+EVM floor of the pulse-shaping filters
+--------------------------------------
+
+The first EVM of the model read 2.10% at typical after predistortion. A clean 16-QAM signal through the same transmit and receive filters, with no model between them, read 2.2%: root-raised-cosine filters cut at 8 symbols leave that much intersymbol interference. At 32 symbols a clean signal reads 0.22%, and the filters now span 32 symbols.

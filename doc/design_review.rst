@@ -70,7 +70,7 @@ The plan was reviewed before any design work, by reading and hand calculation, a
    * - DR12
      - CI was counted at 120 CPU minutes without the start-up deck and faults.
      - medium
-     - Budget recounted. The planted faults aim at short checks: the swapped stack at the drawn array's LVS, and the drain plane of the layout at the fullcode bench's efficiency.
+     - Budget recounted. The planted faults aim at short checks: the swapped stack at the drawn array's LVS, the drain plane of the layout at the fullcode bench's efficiency, the swapped trim bits at the model bench's trim row (its block benches and the model, about 2 minutes a corner, instead of the 32-code staircase), and the decoder's comparison at the logic bench.
      - The unit's time and the whole run's wall time on 8 cores are in the README.
    * - R1
      - The stress row, unmet at fast_cold for vdd alone, would hide real overstress of a switch or a cascode.
@@ -80,13 +80,13 @@ The plan was reviewed before any design work, by reading and hand calculation, a
    * - R2
      - Power read as mean v squared over R counts the harmonics of the switched waveform, about 0.9 dB high.
      - medium
-     - Every bench, the efficiency figure and the trim take the 900 MHz component in the 50 ohm load, over whole carrier cycles. The README's Ports section defines output power so for the tester, and the datasheet, not written yet, is to repeat it.
+     - Every bench, the efficiency figure and the trim take the 900 MHz component in the 50 ohm load, over whole carrier cycles. The README's Ports section and the datasheet define output power so for the tester.
      - pytest of the phasor on a square wave (fundamental only).
    * - R3
      - If the carrier stops at a non-zero code, the cells can park on and the inductor kicks the drain when they open.
      - medium
-     - The README's operating requirements ask for code 0 or rst_n low before the carrier stops and until the limiter toggles again; the datasheet, not written yet, is to repeat them. No circuit holds the cells off by itself yet. The stress bench runs a 20 ns carrier gap at code 31.
-     - Project row ``stress_carrier_gap`` at every corner: unmet at fast_cold (1.58), listed in ``signoff/pending``.
+     - The README's operating requirements and the datasheet ask for code 0 or rst_n low before the carrier stops and until the limiter toggles again. No circuit holds the cells off by itself yet. The stress bench runs a 20 ns carrier gap at code 31.
+     - Project row ``stress_carrier_gap`` at every corner: unmet at fast_cold (1.279 in the clean-clone CI run of 8c4bfc1), listed in ``signoff/pending``.
    * - DR13
      - Drain and vss straps of about 1 ohm a site meeting at ideal nodes hid their common resistance, about 0.2 dB an ohm at slow_hot, and the drain capacitance that detunes the match.
      - high

@@ -92,15 +92,17 @@ def evm_pct(received, points, samples=SAMPLES_PER_SYMBOL):
     return 100.0 * np.sqrt(np.mean(np.abs(gain * decided - sent) ** 2) / np.mean(np.abs(sent) ** 2))
 
 
-def spectrum(samples, clock_hz, hold=16):
-    """Power spectrum of the envelope held over each clock period (the amplitude code's zero-order hold), from a
-    Hann-windowed FFT: frequency offsets from the carrier and power per bin, in order of frequency."""
-    samples = np.asarray(samples, dtype=complex)
-    held = np.repeat(samples, hold)
-    window = np.hanning(len(held))
-    power = np.abs(np.fft.fftshift(np.fft.fft(held * window))) ** 2
-    frequency = np.fft.fftshift(np.fft.fftfreq(len(held), 1 / (clock_hz * hold)))
-    return frequency, power
+def spectrum(samples, clock_hz, hold=16, segment=8192):
+    """Power spectrum of the envelope held over each clock period (the amplitude code's zero-order hold), averaged
+    over Hann-windowed segments that overlap by half: frequency offsets from the carrier and power per bin."""
+    held = np.repeat(np.asarray(samples, dtype=complex), hold)
+    if len(held) < 2 * segment:
+        raise MeasurementError(f"{len(held)} held samples are too few for segments of {segment}")
+    window = np.hanning(segment)
+    starts = range(0, len(held) - segment + 1, segment // 2)
+    power = np.mean([np.abs(np.fft.fft(held[start:start + segment] * window)) ** 2 for start in starts], axis=0)
+    frequency = np.fft.fftfreq(segment, 1 / (clock_hz * hold))
+    return np.fft.fftshift(frequency), np.fft.fftshift(power)
 
 
 def adjacent_channel_db(frequency, power, bandwidth, spacing):

@@ -19,6 +19,7 @@ TRIM_WINDOW = (15.5, 16.5)
 
 CODE_LINE = re.compile(r"code (\d+): (\S+) dBm (\S+) deg(?: (\S+) %)?")
 TRIM_LINE = re.compile(r"pout_trim(\d+)_dbm = (\S+)")
+MODEL_LINE = re.compile(r"model code (\d+): (\S+) dBm (\S+) deg")
 
 # 640 by 400 pixels
 SIZE = (6.4, 4.0)
@@ -99,9 +100,54 @@ def parse_trim_curve(lines, source):
     return [found[code] for code in TRIM_CODES]
 
 
+def parse_model(lines, source):
+    """The model's power in dBm at codes 1 to 31, or None where the run printed no model line."""
+    found = {}
+    for line_number, line in enumerate(lines, 1):
+        line = line.strip()
+        if not line.startswith("model code"):
+            continue
+        match = MODEL_LINE.fullmatch(line)
+        if not match:
+            raise PlotInputError(f"{source}:{line_number}: cannot parse {line!r}")
+        code = int(match[1])
+        if code not in CODES or code == 0 or code in found:
+            raise PlotInputError(f"{source}:{line_number}: model code {code} is outside 1 to 31 or printed twice")
+        found[code] = number(match[2], "model power", source, line_number)
+    if not found:
+        return None
+    missing = [code for code in CODES if code > 0 and code not in found]
+    if missing:
+        raise PlotInputError(f"{source}: no model line for code {', '.join(map(str, missing))}")
+    return [found[code] for code in CODES if code > 0]
+
+
 def read_codes(path, corner):
     source, lines = bench_lines(path, "codes", corner)
     return parse_codes(lines, source)
+
+
+def read_model(path, corner):
+    source, lines = bench_lines(path, "codes", corner)
+    return parse_model(lines, source)
+
+
+def read_spectrum(path):
+    """Offset from the carrier in Hz and level in dB, from a spectrum file of the model_records bench."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise PlotInputError(f"{path} is missing")
+    rows = []
+    for line_number, line in enumerate(path.read_text().splitlines(), 1):
+        if line.startswith("#") or not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 2:
+            raise PlotInputError(f"{path}:{line_number}: cannot parse {line!r}")
+        rows.append((number(fields[0], "offset", path, line_number), number(fields[1], "level", path, line_number)))
+    if len(rows) < 100:
+        raise PlotInputError(f"{path}: only {len(rows)} spectrum points")
+    return rows
 
 
 def read_trim_curve(path, corner):
@@ -127,7 +173,7 @@ def save(fig, path):
     return path
 
 
-def plot(codes, trim_curves, out):
+def plot(codes, trim_curves, out, models=None, spectra=None):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -139,8 +185,11 @@ def plot(codes, trim_curves, out):
     fig, axes = figure(pyplot, "amplitude code", "output power (dBm)")
     for corner, rows in codes.items():
         axes.plot(active, [rows[code][0] for code in active], ".-", color=COLORS[corner], label=corner)
+    for corner, powers in (models or {}).items():
+        if powers is not None:
+            axes.plot(active, powers, "--", color=COLORS[corner], linewidth=0.9, label=f"{corner}, model")
     axes.set_xlim(0, 32)
-    axes.legend()
+    axes.legend(fontsize="small")
     written.append(save(fig, out / "power_vs_code.png"))
 
     # phase against code, from code 31's phase at each corner
@@ -178,6 +227,16 @@ def plot(codes, trim_curves, out):
     axes.legend()
     written.append(save(fig, out / "power_vs_trim.png"))
 
+    # the model's 16-QAM spectrum with and without predistortion
+    if spectra:
+        fig, axes = figure(pyplot, "offset from the carrier (MHz)", "level (dB from the peak bin)")
+        for name, rows in spectra.items():
+            axes.plot([offset / 1e6 for offset, _ in rows], [level for _, level in rows], linewidth=0.7, label=name)
+        axes.set_xlim(-25, 25)
+        axes.set_ylim(-90, 5)
+        axes.legend()
+        written.append(save(fig, out / "model_spectrum.png"))
+
     for fig_number in pyplot.get_fignums():
         pyplot.close(fig_number)
     return written
@@ -202,12 +261,19 @@ def main(arguments):
                         help="codes bench output: its command.log, or the signoff sim run folder")
     parser.add_argument("--trim", action="append", default=[], metavar="CORNER=PATH",
                         help="trim_curve bench output: its command.log, or the signoff sim run folder")
+    parser.add_argument("--spectrum", metavar="FOLDER",
+                        help="run folder of the model_records bench, whose spectrum files are plotted")
     parser.add_argument("--out", default=str(ROOT / "doc"))
     options = parser.parse_args(arguments)
     try:
         codes = {corner: read_codes(path, corner) for corner, path in corner_paths(options.codes, CODE_CORNERS, "--codes").items()}
         curves = {corner: read_trim_curve(path, corner) for corner, path in corner_paths(options.trim, tuple(TRIM_CORNERS), "--trim").items()}
-        written = plot(codes, curves, pathlib.Path(options.out))
+        models = {corner: read_model(path, corner) for corner, path in corner_paths(options.codes, CODE_CORNERS, "--codes").items()}
+        spectra = None
+        if options.spectrum:
+            spectra = {name: read_spectrum(pathlib.Path(options.spectrum) / f"spectrum_{key}.txt")
+                       for name, key in (("without predistortion", "plain"), ("with predistortion", "corrected"))}
+        written = plot(codes, curves, pathlib.Path(options.out), models, spectra)
     except PlotInputError as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1

@@ -96,3 +96,35 @@ def test_main_fails_with_a_message(words, message, tmp_path, capsys):
     assert plots.main(words + ["--out", str(tmp_path)]) == 1
     assert message in capsys.readouterr().err
     assert not list(tmp_path.iterdir())
+
+
+def test_model_lines_known_answer_and_absent():
+    lines = ["code 1: -10 dBm 0 deg 2 %"] + [f"model code {code}: {code / 2} dBm -60.0 deg" for code in range(1, 32)]
+    powers = plots.parse_model(lines, "case")
+    assert powers[0] == 0.5 and powers[30] == 15.5
+    assert plots.parse_model(["code 1: -10 dBm 0 deg 2 %"], "case") is None
+
+
+@pytest.mark.parametrize("change", ["missing", "garbled", "twice"])
+def test_model_lines_fail_when_incomplete(change):
+    lines = [f"model code {code}: {code / 2} dBm -60.0 deg" for code in range(1, 32)]
+    if change == "missing":
+        del lines[5]
+    elif change == "garbled":
+        lines[5] = "model code 6: three dBm -60.0 deg"
+    else:
+        lines.append(lines[0])
+    with pytest.raises(plots.PlotInputError):
+        plots.parse_model(lines, "case")
+
+
+def test_spectrum_reader(tmp_path):
+    path = tmp_path / "spectrum_corrected.txt"
+    path.write_text("# offset_hz relative_db\n" + "".join(f"{offset * 1e5:g} {-abs(offset) / 10:g}\n" for offset in range(-100, 100)))
+    rows = plots.read_spectrum(path)
+    assert rows[0] == (-1e7, -10.0) and len(rows) == 200
+    path.write_text("# offset_hz relative_db\n1 2 3\n")
+    with pytest.raises(plots.PlotInputError):
+        plots.read_spectrum(path)
+    with pytest.raises(plots.PlotInputError):
+        plots.read_spectrum(tmp_path / "none.txt")

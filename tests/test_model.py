@@ -235,3 +235,15 @@ def test_adjacent_channel_known_tone():
     assert evm.adjacent_channel_db(frequency, power, 4e6, 5e6) == pytest.approx(-20, abs=0.1)
     # the worse side is taken, on either side
     assert evm.adjacent_channel_db(-frequency[::-1], power[::-1], 4e6, 5e6) == pytest.approx(-20, abs=0.1)
+
+
+def test_spectrum_of_a_held_tone():
+    clock, tone = 45e6, 45e6 / 64
+    samples = np.exp(2j * np.pi * tone * np.arange(4096) / clock)
+    frequency, power = evm.spectrum(samples, clock)
+    assert frequency[np.argmax(power)] == pytest.approx(tone, abs=clock * 16 / 8192)
+    # the image of the hold lies a clock away, far below
+    image = power[np.argmin(np.abs(frequency - (tone - clock)))]
+    assert 10 * np.log10(image / power.max()) < -20
+    with pytest.raises(MeasurementError):
+        evm.spectrum(samples[:100], clock)

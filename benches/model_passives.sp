@@ -1,5 +1,15 @@
-* the match, the array with every cell off, and one unit cell off, each driven at its drain
-* by hand: put a kit corner, .temp and .param vdd, vpa and vg2_bias above, and include the cells and unit_site
+gaydpa model: the match, the array with every cell off, and one site off, each driven at its drain
+* by hand at typical: in the root, signoff sim signoff/gaydpa.toml model --corner typical --out build/sim/hand
+* writes the kit's typical corner, .temp, vdd and vpa to header.spice, the extracted array and the other cells to
+* cells.spice and one site cut from the extracted array to unit_site.spice, all included below; then in benches/,
+* SPICE_USERINIT_DIR=../build/sim/hand/spice ngspice -b model_passives.sp
+
+.include ../build/sim/hand/spec/model/typical/header.spice
+.include ../build/sim/hand/spec/model/typical/cells.spice
+.include ../build/sim/hand/spec/model/typical/unit_site.spice
+
+* typical's vg2 at the middle trim code
+.param vg2_bias=1.7169
 
 vvdd vdd 0 {vdd}
 vvpa vpa 0 {vpa}

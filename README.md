@@ -23,7 +23,7 @@ The datasheet in `doc/` is the reference manual for integrating the macro and tr
 | rf_in | input | analog | Phase-modulated carrier, 0 dBm from a 50 ohm source, 900 MHz, terminated on chip in 50 ohm |
 | clk | input | vdd | Amplitude clock, 45 MHz |
 | rst_n | input | vdd | Reset, active low. Asserted, it turns every cell off at once, without a clock edge |
-| code[4:0] | input | vdd | Amplitude code. 0 turns every cell off, 31 turns 31 cells on. The cells follow a code two rising clk edges after it is sampled, the odd-numbered cells 1.4 to 3.3 ns later than the even ones (4.5 ns when turning off) |
+| code[4:0] | input | vdd | Amplitude code. 0 turns every cell off, 31 turns 31 cells on. The cells follow a code at the rising clk edge after the one that samples it, the odd-numbered cells 1.4 to 3.3 ns later than the even ones (4.5 ns when turning off) |
 | trim[3:0] | input | vdd | Cascode gate bias trim, static, 15 gives the highest bias |
 | drain | output | vpa | Common drain of the array, to the output match |
 | vpa | supply | 2.7 to 3.6 V | Drain supply, through the match's shunt inductor, and the bias reference |
@@ -115,7 +115,7 @@ Two commands cover the project. Both build what they need from source first (the
 | Main job: the whole macro at typical (trim search, then eight phase and amplitude symbols through the logic) | `make typical` |
 | Tests: pytest, then `signoff run` whole on every configuration in `signoff/` | `make check` |
 
-`make sweeps` runs the recorded sweeps that are too long for CI (vdd at 25 C, vg2 settling over four time constants, the slow and fast picks moved by one code, bond wires, 100 trim samples, full-code power at every trim code, and the crossings of the specification's ranges). `python3 scripts/sweeps.py NAME ...` runs some of them. CI runs `.ci/run`, which installs what it uses and runs `make check`.
+`make sweeps` runs the recorded sweeps that are too long for CI (vdd at 25 C, vg2 settling over four time constants, the slow and fast picks moved by one code, bond wires, 100 trim samples, full-code power at every trim code, the model's long 16-QAM run, and the crossings of the specification's ranges). `python3 scripts/sweeps.py NAME ...` runs some of them. CI runs `.ci/run`, which installs what it uses and runs `make check`.
 
 ## Benches
 
@@ -131,6 +131,7 @@ Each bench of the whole macro keeps its circuit and analysis in a plain ngspice 
 | `stress.sp` | stress | Code 31 at trim 15 with the carrier stopped for 20 ns, 10 ps steps |
 | `stress_steps.sp` | stress_steps | Code steps from 0 to 31 and back through 1 kohm with the carrier running, 10 ps steps |
 | `loop.sp`, `startup.sp` | loop, startup | The limiter's loop gain, and start-up from the supply ramp (decks that signoff runs itself) |
+| `model_vg2.sp`, `model_passives.sp`, `model_limiter.sp`, `model_cell.sp` | codes, model | The model's block benches (see Model) |
 
 The Python command of a bench (`fullcode.py` and the others, around `macro.py`) writes each run from its deck. It includes signoff's header and netlist (`$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`) in place of the by-hand ones, sets the trim code (`.param trim`), the code sequence, the carrier's phase or gap, and the stop time and saved vectors (the `set` variables of the control block), runs ngspice in the bench's run folder and measures. A deck that lacks a line which its bench sets fails the bench. The run decks stay in the run folder. As committed, each deck holds one run of its bench at typical, at trim 8 (the typical pick) where the bench picks the code, and `tests/test_decks.py` compares it with what the bench writes. A deck runs by hand from `benches/` once `signoff sim signoff/gaydpa.toml fullcode --corner typical --out build/sim/hand` has written the typical header and the extracted netlist to `build/sim/hand/spec/fullcode/typical/`, where every deck looks for them:
 
@@ -138,13 +139,28 @@ The Python command of a bench (`fullcode.py` and the others, around `macro.py`) 
 cd benches && SPICE_USERINIT_DIR=../build/sim/hand/spice ngspice -b codes.sp
 ```
 
+## Model
+
+`model/gaydpa_model.sv` is a real-number SystemVerilog model of the macro. It takes clk, rst_n, code[4:0], trim[3:0] and the carrier's phase, holds the code through the logic's two flops, and gives the amplitude (peak volts at the 50 ohm load) and the phase of the 900 MHz component. For each count of cells on and each trim code it integrates the drain node over carrier cycles until they repeat: the shunt inductor with its series loss from vpa, the series capacitor into the 50 ohm load, the drain's capacitance and conductance, and n times one cell's current, which a table gives against the carrier's phase and the drain voltage. The parameters are written to `model.par` in the run folder by block benches at the corner of the run (`benches/model_blocks.py`):
+
+| Parameter | Block bench (deck in `benches/`) |
+|---|---|
+| vg2 at each trim code | The cascode bias alone, one operating point a code (`model_vg2.sp`) |
+| Shunt inductance, its series loss and the series capacitance | The output match with its 50 ohm load, ac at 900 MHz, and its dc drop at 10 mA (`model_passives.sp`) |
+| Drain capacitance and conductance | The extracted array with every cell off, ac at 900 MHz about vpa (`model_passives.sp`) |
+| A cell's current over one carrier cycle at 12 drain levels from 0 to 7.5 V | One site cut from the extracted array, repeated 32 times behind each of four limiters, its drain held at each level: at the pick's vg2 with 12 and with 31 sites switching (the core rail's load), and at full code at the vg2 of trims 0 and 15 (`model_cell.sp` with `model_drive.sp` and the sites of `model_sites.sp`, which `scripts/netlists.py` writes). Each limiter starts from its input bias settled with the carrier on (`model_limiter.sp`) |
+
+The model never sees the staircase that it is compared with. The codes bench compares the model's amplitude with the transistors' over codes 8 to 31 (`model_error_db`) and passes a 16-QAM signal through it (`evm_pct`). The model bench gives the model's full-code power at every trim code (project row `model_trim_monotonic`), the short bench of the planted trim fault. `make model-records` runs the long 16-QAM run (recorded runs below).
+
+The 16-QAM signal runs at 4.09 Msym/s (11 clock samples a symbol) with root-raised-cosine filters of roll-off 0.22 over 32 symbols, about 5 MHz wide, and its peak envelope is set to code 31. The predistortion takes the code whose model amplitude lies nearest the wanted one and subtracts the model's phase at that code from the carrier's phase, and the carrier's phase is delayed by two clock periods to meet its code at the drain. EVM is read after a matched filter at the symbol centres with the best complex gain, from the model's amplitude and phase in each clock period, and the adjacent channel from the spectrum of the envelope held over each clock period.
+
 ## Sign-off
 
 The project needs the `signoff` command, which judges every row of `signoff/gaydpa.limits.toml` (the locked specification) and the project's own rows in `signoff/gaydpa.toml`, and the drawn unit array (DRC, LVS, extraction and its locked row) in `signoff/unit_array.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything which failed is listed in `signoff/pending`, each with its reason, and that list is printed by CI.
 
 ## Tools
 
-ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts and the sky130A PDK come with the machine image and are not served by a package registry, so `.ci/run` checks that they are present. `.ci/run` installs make, patch and python3-venv with apt, and numpy and pytest into a virtual environment in `build/venv`, which it puts first on PATH.
+ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts and the sky130A PDK come with the machine image and are not served by a package registry, so `.ci/run` checks that they are present. `.ci/run` installs make, patch and python3-venv with apt, and numpy and pytest into a virtual environment in `build/venv`, which it puts first on PATH. `make datasheet` installs numpy and matplotlib into its own environment in `build/plotenv`, outside CI.
 
 ## Layout of the repository
 
@@ -153,11 +169,12 @@ ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-script
 | `cells/` | One SPICE subcircuit a block. `unit_array.spice` and `gaydpa_core.spice` are generated by `scripts/netlists.py` |
 | `rtl/` | Code register, thermometer decoder and the logic's top |
 | `benches/` | Sign-off benches: the ngspice decks of the whole macro with the Python commands that run and measure them, the loop and start-up decks, the logic bench |
-| `gaydpa/` | Measurements and the production trim routine |
+| `model/` | The real-number SystemVerilog model and its testbench |
+| `gaydpa/` | Measurements, the production trim routine, the model's parameter file and agreement figure, the site cut from the extracted array, and 16-QAM EVM |
 | `flow/` | The logic through the stock OpenROAD flow at slow and fast corners |
 | `signoff/` | Configuration, the locked limits and the list of open items |
 | `scripts/layout/` | The klayout.db script that draws the unit array (`make layout`, into `build/layout/`) and the one that renders it (`make png`) |
-| `doc/` | Design review, design notes and a picture of the drawn unit array |
+| `doc/` | Datasheet with its plots (made by `scripts/datasheet_plots.py`), design review, design notes and a picture of the drawn unit array |
 | `tests/` | pytest, cases written here and the planted faults (`tests/faults/`, written by `scripts/fault_patches.sh`) |
 
 ## CPU time
