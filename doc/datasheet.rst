@@ -582,6 +582,38 @@ The stress benches rate every device's peak terminal voltages against the PDK's 
 
 The specification's vdd range reaches 1.98 V, which is above the 1.95 V rating of every thin-oxide device in the PDK. At vdd above 1.95 V the thin-oxide devices run outside their rating by up to 1.5%. The worst are devices whose terminals span vdd and vss at once: the kit buffers that carry the bits, whose inputs the logic holds at vdd (1.982 V from drain to gate at fast_cold), the input inverters of the trim level shifters, and the logic itself, which runs from vdd. No circuit inside the macro can take these devices below 1.98 V, because their inputs come from outside at vdd. The switching stages of the core run from the core rail and peak at 1.970 V in a shortened stress deck (design notes, section Thin-oxide rating against the 1.98 V supply). The locked stress row therefore stays unmet at fast_cold, and the other corners hold at 0.924 or less. By the same reasoning, a chip that holds vdd at or below 1.95 V would meet the row, but no run at that supply was made.
 
+Behavioural model
+-----------------
+
+``model/gaydpa_model.sv`` is a real-number SystemVerilog model of the macro for simulations of the transmitter around it. It holds the code through the same two flops as the logic and gives the amplitude and phase of the 900 MHz component at the 50 ohm load. Its equations are those of the drain node: the shunt inductor with its series loss from vpa, the series capacitor into the load, the drain's capacitance and conductance, and the current of the cells that are on, which a table gives against the carrier's phase and the drain voltage. The model integrates them over carrier cycles until they repeat, once for each count of cells and trim code that it meets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Function
+   * - clk, rst_n
+     - logic
+     - As the macro's pins. rst_n clears both flops at once.
+   * - code[4:0]
+     - logic
+     - Amplitude code, sampled at the rising edge of clk. Its amplitude appears at the next rising edge.
+   * - trim[3:0]
+     - logic
+     - Trim code, taken at once.
+   * - carrier_phase_deg
+     - real
+     - Phase of the carrier at rf_in, added to the output's phase at once.
+   * - amplitude_v
+     - real
+     - Peak voltage of the 900 MHz component at the 50 ohm load.
+   * - phase_deg
+     - real
+     - Its phase, in degrees, on the same time origin as the carrier.
+
+The parameter PARAMETERS names the parameter file, which the model's block benches write at one corner (the cascode bias alone, the match and the array at 900 MHz, and one site cut from the extracted array with its drain held at dc levels). The model holds the amplitude and phase constant over each clock period. It leaves out the drain's settling over the first carrier cycles after a code step, the odd bits' 1.4 to 3.3 ns delay, harmonics, supply ripple, mismatch between cells, and the behaviour when the carrier stops.
+
 Layout
 ------
 
