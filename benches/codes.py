@@ -1,6 +1,6 @@
 import macro
 import model_blocks
-from gaydpa import measure
+from gaydpa import measure, model
 
 CODES = list(range(32))
 CYCLES = 10
@@ -30,10 +30,6 @@ def bench():
     figures = {"trim_code": picked, "min_step_ratio": measure.min_step_ratio(amplitudes),
                "phase_spread_deg": measure.phase_spread_deg(phases), "backoff_eff_pct": backoff, "backoff_code": code,
                "pout31_dbm": powers[-1]}
-
-    # the real-number model from this corner's block benches
-    modelled, model_amplitudes, model_phases = model_blocks.staircase_and_evm(picked, supplies, amplitudes)
-    figures.update(modelled)
     macro.report(figures)
     for index, (_, _, window_stop) in enumerate(windows):
         line = f"code {index}: {powers[index]:.3f} dBm {phases[index]:.2f} deg"
@@ -41,8 +37,13 @@ def bench():
             current = measure.mean_over(time, vectors["i(vvpa)"], window_stop, CYCLES / macro.CARRIER_HZ)
             line += f" {measure.drain_efficiency_pct(10 ** (powers[index] / 10) * 1e-3, supplies['vpa'], current):.1f} %"
         print(line)
+
+    # the real-number model from this corner's block benches, against the staircase and then with 16-QAM
+    model_amplitudes, model_phases = model_blocks.staircase(picked, supplies)
+    macro.report({"model_error_db": model.error_db(model_amplitudes, amplitudes, range(8, 32))})
     for index in range(1, len(CODES)):
         print(f"model code {index}: {measure.power_dbm(model_amplitudes[index]):.3f} dBm {model_phases[index]:.2f} deg")
+    macro.report({"evm_pct": model_blocks.evm_after_predistortion(picked, model_amplitudes, model_phases)})
 
 
 if __name__ == "__main__":

@@ -106,11 +106,11 @@ def limiter_bias():
     tens of nanoseconds, so the fixture starts from it rather than from the operating point without a carrier."""
     node = "v(xdrive.xlimiter.xinput.gate)"
     vectors = macro.simulate("model_limiter", model_deck("model_limiter.sp", settings={"stop": f"{LIMITER_STOP:g}", "saved": [node]}))
-    settled = measure.mean_over(vectors["time"], vectors[node], LIMITER_STOP, FIXTURE_CYCLES / macro.CARRIER_HZ)
-    earlier = measure.mean_over(vectors["time"], vectors[node], LIMITER_STOP / 2, FIXTURE_CYCLES / macro.CARRIER_HZ)
-    if abs(settled - earlier) > 2e-3:
-        raise macro.BenchError(f"the limiter's bias is still moving: {earlier:.4f} V then {settled:.4f} V")
-    return settled
+    looks = [measure.mean_over(vectors["time"], vectors[node], LIMITER_STOP * share, FIXTURE_CYCLES / macro.CARRIER_HZ) for share in (0.5, 0.75, 1.0)]
+
+    if model.drift_left(looks) > 1e-3:
+        raise macro.BenchError(f"the limiter's bias is still moving: {looks[0]:.4f}, {looks[1]:.4f} and {looks[2]:.4f} V")
+    return looks[-1]
 
 
 def cell_tables(vg2_pick, vg2_low, vg2_high, site, wiring):
@@ -164,23 +164,25 @@ def run_model(lines):
     return model.read_results((folder / "results.txt").read_text(), len(lines))
 
 
-def staircase_and_evm(trim_code, supplies, transistor_amplitudes):
-    """The model at the corner's pick: its amplitude per code against the transistors' over codes 8 to 31, and the
-    EVM of a 16-QAM signal through it after lookup-table predistortion, whose tables come from a first run."""
+def staircase(trim_code, supplies):
+    """The model's amplitude and phase at every code at the corner's pick, its parameters from this corner's blocks."""
     parameters(trim_code, supplies)
-    staircase = [(code, trim_code, 0.0) for code in range(32)] + [(31, trim_code, 0.0)] * LATENCY
-    points = evm.symbols(EVM_SYMBOLS, EVM_SEED)
-    wanted = evm.envelope(points)
+    results = run_model([(code, trim_code, 0.0) for code in range(32)] + [(31, trim_code, 0.0)] * LATENCY)
+    return [results[code + LATENCY][0] for code in range(32)], [results[code + LATENCY][1] for code in range(32)]
 
-    # the carrier's phase is delayed by the latency so that it meets its code at the drain
-    results = run_model(staircase)
-    amplitudes = [results[code + LATENCY][0] for code in range(32)]
-    phases = [results[code + LATENCY][1] for code in range(32)]
-    codes, carrier = evm.polar(wanted, evm.predistortion(amplitudes, phases))
+
+def through_model(trim_code, lookup, wanted):
+    """An envelope through the model as codes and carrier phases, the phase delayed by the latency so that it meets
+    its code at the drain; the output's complex envelope, one sample a clock period."""
+    codes, carrier = evm.polar(wanted, lookup)
     stream = [(int(code), trim_code, float(carrier[index - LATENCY]) if index >= LATENCY else 0.0) for index, code in enumerate(codes)]
     stream += [(0, trim_code, float(carrier[index])) for index in range(len(codes) - LATENCY, len(codes))]
-    output = run_model(stream)
-    received = [amplitude * np.exp(1j * np.radians(phase)) for amplitude, phase in output[LATENCY:]]
+    output = run_model(stream)[LATENCY:]
+    return np.array([amplitude * np.exp(1j * np.radians(phase)) for amplitude, phase in output])
 
-    error = model.error_db(amplitudes, transistor_amplitudes, range(8, 32))
-    return {"model_error_db": error, "evm_pct": evm.evm_pct(received, points)}, amplitudes, phases
+
+def evm_after_predistortion(trim_code, amplitudes, phases):
+    """EVM of the 16-QAM signal through the model, with lookup tables from the model's own codes."""
+    points = evm.symbols(EVM_SYMBOLS, EVM_SEED)
+    received = through_model(trim_code, evm.predistortion(amplitudes, phases), evm.envelope(points))
+    return evm.evm_pct(received, points)

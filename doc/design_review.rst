@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading and hand calculation, and fixed where a case failed. A second review of the plan added three cases (R1 to R3), and a review of the first whole circuit, which reran its decks with one change at a time, added DR13 to DR19. Each case below keeps the run or test that covers it and its state in the current design. Figures name their run, and say whether they come from the schematic or the extracted array.
+The plan was reviewed before any design work, by reading and hand calculation, and fixed where a case failed. A second review of the plan added three cases (R1 to R3), and a review of the first whole circuit, which reran its decks with one change at a time, added DR13 to DR19. A review of the real-number model and its benches, by reading and by runs of the model in Icarus on stored parameter files, added M1 to M8. Each case below keeps the run or test that covers it and its state in the current design. Figures name their run, and say whether they come from the schematic or the extracted array.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,43 @@ The plan was reviewed before any design work, by reading and hand calculation, a
      - medium
      - The claim was removed. fullcode prints H2 and H3 at the load, and the README states the filtering that the board must add.
      - ``h2_dbc`` and ``h3_dbc`` printed by fullcode at every corner.
+   * - M1
+     - The codes bench runs the model only at the pick, where the trim tables cancel, so tables three times too large left the staircase unchanged, and the model's trim was compared with no transistor run. At tt, 25 C, 1.8 V and 3.3 V the model bench gave 14.96, 16.16 and 16.58 dBm at trims 0, 8 and 15 against 14.73, 16.14 and 16.62 dBm in the recorded run trim_curve.
+     - medium
+     - None yet. The model's power away from the pick is a linear interpolation in vg2 between tables at trims 0, the pick and 15, and is stated so in the README and the datasheet, with the comparison above. Note that trim_curve's 20 ns probes start the limiter from its operating point, while the model's tables start it settled. A row against transistor runs at trims 0 and 15 with a settled limiter would close it.
+     - Open. model bench (``model_trim_monotonic``) checks only that the model's power rises with the trim.
+   * - M2
+     - A failure in the model's step ended the codes bench before it printed the staircase's own figures.
+     - medium
+     - The bench prints the transistor figures first, then ``model_error_db``, then ``evm_pct``, and a failure in a later step still fails the bench.
+     - codes at every corner.
+   * - M3
+     - ``evm_pct`` takes its lookup tables from the model and plays them back through the same model, so an error of the model common to every code leaves it unchanged.
+     - low
+     - None. The row measures the 5-bit amplitude and the memoryless path after predistortion, as the specification defines it, and the README says so. The model's own error is the agreement row's.
+     - codes at every corner (stretch).
+   * - M4
+     - The model's mid-step stages took the cell current of the step's start, which put its phase 0.47 degrees late at every code.
+     - low
+     - The mid-step stages take the mean of the two samples.
+     - pytest of the model on cells of known current (``tests/test_model_sv.py``), within 2 degrees.
+   * - M5
+     - The model read a parameter file with text after its last table, and did not check that levels and tables rise.
+     - low
+     - The model fails on either.
+     - pytest with a trailing line and with falling levels, both must fail.
+   * - M6
+     - The adjacent channel 5 MHz wide began at the edge of the signal's own channel, where the window's skirt alone read -48.7 dB.
+     - low
+     - Both channels are measured over the symbol rate (4.09 MHz) at 5 MHz spacing.
+     - Recorded run model_records.
+   * - M7
+     - The docs said that the model integrates until the cycles repeat, while it runs a fixed count, and the design notes quoted the model's per-corner agreement from scratch runs that left no run folder.
+     - low
+     - The docs state the count (14 cycles from rest, then 10 measured), which 24 and 80 cycles matched, and the figures come from the clean-clone CI run.
+     - README, design notes.
+   * - M8
+     - The datasheet did not say which phase the model gives, and the limiter's settling check compared two means 50 ns apart, which a bias drifting with a 1 us time constant passed while still 36 mV from its end.
+     - low
+     - The datasheet states the phase of the cosine on the carrier's time origin. The check fits an exponential through three means (50, 75 and 100 ns) and fails if more than 1 mV of drift is still to come.
+     - codes and model at every corner.

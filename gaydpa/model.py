@@ -111,3 +111,17 @@ def error_db(model_amplitudes, transistor_amplitudes, codes):
         transistor = _positive(transistor, f"transistor amplitude at code {code}")
         worst = max(worst, abs(20 * math.log10(model / transistor)))
     return worst
+
+
+def drift_left(looks, quiet=1e-4):
+    """Drift still to come after three equally spaced looks at a settling value, from an exponential through them;
+    zero once the last step is under quiet, infinite where the steps do not shrink."""
+    if len(looks) != 3 or not all(math.isfinite(look) for look in looks):
+        raise MeasurementError("three finite looks are needed")
+    first, second = looks[1] - looks[0], looks[2] - looks[1]
+    if abs(second) < quiet:
+        return 0.0
+    ratio = second / first if first else math.inf
+    if 0 <= ratio < 1:
+        return abs(second) * ratio / (1 - ratio)
+    return abs(second) if ratio < 0 else math.inf

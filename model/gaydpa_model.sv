@@ -69,12 +69,16 @@ module gaydpa_model #(
     table_origin_s = scalar(fd, "table_origin_s");
     levels = int'(scalar(fd, "levels"));
     if (levels < 2 || levels > MAX_LEVELS) $fatal(1, "%s: %0d drain levels", PARAMETERS, levels);
-    for (int level = 0; level < levels; level++) level_v[level] = scalar(fd, "level_v");
+    for (int level = 0; level < levels; level++) begin
+      level_v[level] = scalar(fd, "level_v");
+      if (level > 0 && level_v[level] <= level_v[level-1]) $fatal(1, "%s: drain levels do not rise", PARAMETERS);
+    end
     pick_vg2 = scalar(fd, "pick_vg2");
     rail_tables = int'(scalar(fd, "rail_tables"));
     if (rail_tables < 1 || rail_tables > MAX_TABLES) $fatal(1, "%s: %0d rail tables", PARAMETERS, rail_tables);
     for (int index = 0; index < rail_tables; index++) begin
       rail_switching[index] = scalar(fd, "switching");
+      if (index > 0 && rail_switching[index] <= rail_switching[index-1]) $fatal(1, "%s: rail tables do not rise", PARAMETERS);
       for (int sample = 0; sample < levels * POINTS; sample++)
         rail_current_a[index*MAX_LEVELS*POINTS + sample] = scalar(fd, "cell_current_a");
     end
@@ -82,8 +86,13 @@ module gaydpa_model #(
     if (trim_tables < 1 || trim_tables > MAX_TABLES) $fatal(1, "%s: %0d trim tables", PARAMETERS, trim_tables);
     for (int index = 0; index < trim_tables; index++) begin
       trim_vg2[index] = scalar(fd, "vg2");
+      if (index > 0 && trim_vg2[index] <= trim_vg2[index-1]) $fatal(1, "%s: trim tables do not rise", PARAMETERS);
       for (int sample = 0; sample < levels * POINTS; sample++)
         trim_current_a[index*MAX_LEVELS*POINTS + sample] = scalar(fd, "cell_current_a");
+    end
+    begin
+      string extra;
+      if ($fscanf(fd, "%s", extra) == 1) $fatal(1, "%s: unread text after the last table: %s", PARAMETERS, extra);
     end
     $fclose(fd);
     foreach (solved[index]) solved[index] = 0;
@@ -131,11 +140,13 @@ module gaydpa_model #(
   //   C dv/dt = iL - n i_cell(t, v) - G (v - vpa) - (v - vc) / RL
   //   L diL/dt = vpa - R iL - v
   //   Cs dvc/dt = (v - vc) / RL
-  task automatic derivative(input int cells, input real vg2, input int point, input real drain_v, input real inductor_a,
+  task automatic derivative(input int cells, input real vg2, input int point, input real share, input real drain_v, input real inductor_a,
                             input real capacitor_v, output real drain_slope, output real inductor_slope, output real capacitor_slope);
-    real load_a;
+    real load_a, current;
     load_a = (drain_v - capacitor_v) / load_resistance;
-    drain_slope = (inductor_a - cells * cell_current(cells, vg2, point, drain_v) - drain_conductance * (drain_v - vpa) - load_a) / drain_capacitance;
+    current = cell_current(cells, vg2, point, drain_v);
+    if (share > 0.0) current = (1.0 - share) * current + share * cell_current(cells, vg2, (point + 1) % POINTS, drain_v);
+    drain_slope = (inductor_a - cells * current - drain_conductance * (drain_v - vpa) - load_a) / drain_capacitance;
     inductor_slope = (vpa - shunt_resistance * inductor_a - drain_v) / shunt_inductance;
     capacitor_slope = load_a / series_capacitance;
   endtask
@@ -155,12 +166,12 @@ module gaydpa_model #(
     imaginary_part = 0.0;
     for (int index = 0; index < (SETTLE_CYCLES + MEASURE_CYCLES) * POINTS; index++) begin
       point = ((index - offset) % POINTS + POINTS) % POINTS;
-      derivative(cells, vg2, point, drain_v, inductor_a, capacitor_v, drain_k[1], inductor_k[1], capacitor_k[1]);
-      derivative(cells, vg2, point, drain_v + step / 2 * drain_k[1], inductor_a + step / 2 * inductor_k[1],
+      derivative(cells, vg2, point, 0.0, drain_v, inductor_a, capacitor_v, drain_k[1], inductor_k[1], capacitor_k[1]);
+      derivative(cells, vg2, point, 0.5, drain_v + step / 2 * drain_k[1], inductor_a + step / 2 * inductor_k[1],
                  capacitor_v + step / 2 * capacitor_k[1], drain_k[2], inductor_k[2], capacitor_k[2]);
-      derivative(cells, vg2, point, drain_v + step / 2 * drain_k[2], inductor_a + step / 2 * inductor_k[2],
+      derivative(cells, vg2, point, 0.5, drain_v + step / 2 * drain_k[2], inductor_a + step / 2 * inductor_k[2],
                  capacitor_v + step / 2 * capacitor_k[2], drain_k[3], inductor_k[3], capacitor_k[3]);
-      derivative(cells, vg2, (point + 1) % POINTS, drain_v + step * drain_k[3], inductor_a + step * inductor_k[3],
+      derivative(cells, vg2, (point + 1) % POINTS, 0.0, drain_v + step * drain_k[3], inductor_a + step * inductor_k[3],
                  capacitor_v + step * capacitor_k[3], drain_k[4], inductor_k[4], capacitor_k[4]);
       drain_v += step / 6 * (drain_k[1] + 2 * drain_k[2] + 2 * drain_k[3] + drain_k[4]);
       inductor_a += step / 6 * (inductor_k[1] + 2 * inductor_k[2] + 2 * inductor_k[3] + inductor_k[4]);

@@ -247,3 +247,14 @@ def test_spectrum_of_a_held_tone():
     assert 10 * np.log10(image / power.max()) < -20
     with pytest.raises(MeasurementError):
         evm.spectrum(samples[:100], clock)
+
+
+def test_drift_left_of_an_exponential_and_of_a_settled_value():
+    # a 1 us time constant looked at 25 ns apart, 36 mV from its end
+    looks = [0.8 - 0.036 * math.exp(-time / 1e-6) for time in (50e-9, 75e-9, 100e-9)]
+    assert model.drift_left(looks) == pytest.approx(0.036 * math.exp(-0.1), rel=0.01)
+    assert model.drift_left([0.8644, 0.8644, 0.86441]) == 0.0
+    # steps that grow, or a missing look, fail
+    assert model.drift_left([0.80, 0.801, 0.803]) == math.inf
+    with pytest.raises(MeasurementError):
+        model.drift_left([0.8, 0.8])

@@ -58,3 +58,7 @@ def test_garbled_or_missing_parameters_fail(tmp_path):
         run(tmp_path, text.replace("drain_capacitance", "drain_capacity"), [(10, 3, 0.0)] * 3)
     with pytest.raises(MeasurementError):
         run(tmp_path, "\n".join(text.splitlines()[:-5]) + "\n", [(10, 3, 0.0)] * 3)
+    with pytest.raises(MeasurementError):
+        run(tmp_path, text + "cell_current_a 1\n", [(10, 3, 0.0)] * 3)
+    with pytest.raises(MeasurementError):
+        run(tmp_path, text.replace("level_v 10", "level_v -1"), [(10, 3, 0.0)] * 3)

@@ -141,7 +141,7 @@ cd benches && SPICE_USERINIT_DIR=../build/sim/hand/spice ngspice -b codes.sp
 
 ## Model
 
-`model/gaydpa_model.sv` is a real-number SystemVerilog model of the macro. It takes clk, rst_n, code[4:0], trim[3:0] and the carrier's phase, holds the code through the logic's two flops, and gives the amplitude (peak volts at the 50 ohm load) and the phase of the 900 MHz component. For each count of cells on and each trim code it integrates the drain node over carrier cycles until they repeat: the shunt inductor with its series loss from vpa, the series capacitor into the 50 ohm load, the drain's capacitance and conductance, and n times one cell's current, which a table gives against the carrier's phase and the drain voltage. The parameters are written to `model.par` in the run folder by block benches at the corner of the run (`benches/model_blocks.py`):
+`model/gaydpa_model.sv` is a real-number SystemVerilog model of the macro. It takes clk, rst_n, code[4:0], trim[3:0] and the carrier's phase, holds the code through the logic's two flops, and gives the amplitude (peak volts at the 50 ohm load) and the phase of the 900 MHz component. For each count of cells on and each trim code it integrates the drain node over 14 carrier cycles from rest and takes the fundamental over 10 more (24 and 80 cycles gave the same staircase): the shunt inductor with its series loss from vpa, the series capacitor into the 50 ohm load, the drain's capacitance and conductance, and n times one cell's current, which a table gives against the carrier's phase and the drain voltage. The parameters are written to `model.par` in the run folder by block benches at the corner of the run (`benches/model_blocks.py`):
 
 | Parameter | Block bench (deck in `benches/`) |
 |---|---|
@@ -150,9 +150,9 @@ cd benches && SPICE_USERINIT_DIR=../build/sim/hand/spice ngspice -b codes.sp
 | Drain capacitance and conductance | The extracted array with every cell off, ac at 900 MHz about vpa (`model_passives.sp`) |
 | A cell's current over one carrier cycle at 12 drain levels from 0 to 7.5 V | One site cut from the extracted array, repeated 32 times behind each of four limiters, its drain held at each level: at the pick's vg2 with 12 and with 31 sites switching (the core rail's load), and at full code at the vg2 of trims 0 and 15 (`model_cell.sp` with `model_drive.sp` and the sites of `model_sites.sp`, which `scripts/netlists.py` writes). Each limiter starts from its input bias settled with the carrier on (`model_limiter.sp`) |
 
-The model never sees the staircase that it is compared with. The codes bench compares the model's amplitude with the transistors' over codes 8 to 31 (`model_error_db`) and passes a 16-QAM signal through it (`evm_pct`). The model bench gives the model's full-code power at every trim code (project row `model_trim_monotonic`), the short bench of the planted trim fault. `make model-records` runs the long 16-QAM run (recorded runs below).
+The model never sees the staircase that it is compared with. Away from the pick its trim is a linear interpolation in vg2 between the tables at trims 0, the pick and 15, which no transistor run checks yet (`signoff/pending`): at tt, 25 C, 1.8 V and 3.3 V the model bench gives 14.96, 16.16 and 16.58 dBm at trims 0, 8 and 15, and the recorded run trim_curve 14.73, 16.14 and 16.62 dBm, whose 20 ns probes start the limiter unsettled. The codes bench compares the model's amplitude with the transistors' over codes 8 to 31 (`model_error_db`) and passes a 16-QAM signal through it (`evm_pct`). The model bench gives the model's full-code power at every trim code (project row `model_trim_monotonic`), the short bench of the planted trim fault. `make model-records` runs the long 16-QAM run (recorded runs below).
 
-The 16-QAM signal runs at 4.09 Msym/s (11 clock samples a symbol) with root-raised-cosine filters of roll-off 0.22 over 32 symbols, about 5 MHz wide, and its peak envelope is set to code 31. The predistortion takes the code whose model amplitude lies nearest the wanted one and subtracts the model's phase at that code from the carrier's phase, and the carrier's phase is delayed by two clock periods to meet its code at the drain. EVM is read after a matched filter at the symbol centres with the best complex gain, from the model's amplitude and phase in each clock period, and the adjacent channel from the spectrum of the envelope held over each clock period.
+The 16-QAM signal runs at 4.09 Msym/s (11 clock samples a symbol) with root-raised-cosine filters of roll-off 0.22 over 32 symbols, about 5 MHz wide, and its peak envelope is set to code 31. The predistortion takes the code whose model amplitude lies nearest the wanted one and subtracts the model's phase at that code from the carrier's phase, and the carrier's phase is delayed by two clock periods to meet its code at the drain. EVM is read after a matched filter at the symbol centres with the best complex gain, from the model's amplitude and phase in each clock period, and the adjacent channel from the spectrum of the envelope held over each clock period, each channel measured over the symbol rate at 5 MHz spacing. Since the tables come from the model itself, the EVM measures the 5-bit amplitude and the memoryless path after predistortion, and the model's own error is the agreement row's.
 
 ## Sign-off
 
@@ -190,6 +190,7 @@ Runs too long for CI are made by `make sweeps` (`scripts/sweeps.py`, which leave
 | slow_pick_minus_one | fullcode at slow_cold and slow_hot at trim 9, one below the ss pick of 10 | Met: 13.82 dBm at slow_hot and 14.78 dBm at slow_cold, efficiency 39.0% and 43.6% |
 | bond_wires_slow_hot | fullcode at slow_hot with four 0.5 nH bond wires on vss and two on the drain | 13.95 dBm at trim 7, efficiency 39.8%. vg2 against the board's ground moves 100 mV peak to peak, against about 41 mV without the wires |
 | trim_curve | trim_curve at typical, slow_cold and fast_cold (tt, ss and ff), each at 25 C, 1.8 V and 3.3 V, code 31, trim 0 to 15 (commit 3c496ed) | 12.4 min wall at one job. Trim 0 to 15 spans 14.72 to 16.62 dBm at tt, 14.11 to 16.49 dBm at ss and 15.33 to 16.65 dBm at ff. The probes at 4 and 11 pick 8, 10 and 5, which give 16.136, 16.115 and 16.032 dBm, as in the CI run's trim bench |
+| model_records | The model at typical and the pick (trim 8), its parameters from the corner's block benches: 2000 16-QAM symbols (seed 11) with and without predistortion, the spectrum of the envelope held over each clock period, and the adjacent channel at 5 MHz, both channels measured over the symbol rate (`make model-records`, commit of the second clean-clone CI run below, with the review's changes M4 to M8) | 162 s wall at one job. EVM 0.82% with predistortion and 2.73% without; adjacent channel -42.2 dB with and -36.2 dB without; mean output 11.95 dBm with the peak at code 31. The spectrum is plotted in the datasheet (`doc/model_spectrum.png`) |
 | trim_mismatch_100 | trim at typical over 100 mismatch samples on the extracted array, with the odd bits behind kit delay buffers (the RC delay replaced them afterwards) | Met, 41 min wall at 8 jobs: picks 5 to 9 (sigma 0.81 codes), untrimmed 15.97 to 16.32 dBm (sigma 0.068 dB), trimmed 15.998 to 16.143 dBm (sigma 0.034 dB) |
 | cross_ss_cold_high_supply | ss, -40 C, vdd 1.98 V, vpa 3.6 V, res and cap high: fullcode, startup, loop, stress | 17.53 dBm, efficiency 41.3%, duty 55.5% (above the 53% of the plan), start-up 7.60 us, phase margin 87.2 deg. The stress bench reads 1.0165 for the thin-oxide devices at 1.98 V (the conflict of the locked stress row) and 1.0165 in the carrier gap (the open carrier-gap row); thick-oxide 0.845 and switch 0.720 at code 31 |
 | cross_ff_hot_low_supply | ff, 85 C, vdd 1.62 V, vpa 2.7 V, res and cap low: fullcode, startup, loop | 14.06 dBm at trim 3, efficiency 42.4%, start-up 5.15 us, phase margin 93.1 deg |
