@@ -45,16 +45,17 @@ sweeps: all
 model-records: all
 	$(PYTHON) scripts/sweeps.py model_records
 
-# the datasheet's plots, from the codes runs at four corners, the trim_curve sweep and the model's long run
+# the datasheet's plots, from the codes runs of a whole signoff run, the trim_curve sweep and the model's long run
 PLOTENV := build/plotenv
 DATASHEET_CORNERS := typical slow_cold slow_hot fast_cold
-CODES_RUNS ?= build/datasheet
+# a signoff run folder whose spec/codes/CORNER/command.log holds the staircase and the model's lines
+CODES_RUNS ?= build/signoff/gaydpa
 TRIM_CURVE_RUN ?= build/sweeps/trim_curve
 MODEL_RECORDS_RUN ?= build/sweeps/model_records/spec/model_records/typical
 
 datasheet: $(PLOTENV)/bin/python
 	$(PLOTENV)/bin/python scripts/datasheet_plots.py --out doc \
-		$(foreach corner,$(DATASHEET_CORNERS),--codes $(corner)=$(CODES_RUNS)/codes_$(corner).bench.log) \
+		$(foreach corner,$(DATASHEET_CORNERS),--codes $(corner)=$(CODES_RUNS)) \
 		$(foreach corner,typical slow_cold fast_cold,--trim $(corner)=$(TRIM_CURVE_RUN)) \
 		--spectrum $(MODEL_RECORDS_RUN)
 

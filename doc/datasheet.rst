@@ -164,7 +164,7 @@ Output power is the power of the 900 MHz component of the voltage across the 50 
 Electrical characteristics
 --------------------------
 
-The figures come from the runs below. In every run the unit array is simulated extracted from its layout (capacitance only), and the rest of the core (the limiter, the bias, the level shifters, the core rail, the odd bits' RC delay and the kit buffers) and the match from their schematics. The macro's real-number model is not written yet, so no figure comes from the model.
+The figures come from the runs below. In every run the unit array is simulated extracted from its layout (capacitance only), and the rest of the core (the limiter, the bias, the level shifters, the core rail, the odd bits' RC delay and the kit buffers) and the match from their schematics. The model's rows come from the real-number model (Behavioural model), with its parameters from the block benches of the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -173,16 +173,16 @@ The figures come from the runs below. In every run the unit array is simulated e
      - Command
      - Commit
    * - CI
-     - Clean-clone run of ``.ci/run`` (``signoff run`` of ``signoff/gaydpa.toml`` and ``signoff/unit_array.toml``)
-     - 8c4bfc1
+     - Clean-clone run of ``.ci/run`` (``signoff run`` of ``signoff/gaydpa.toml`` and ``signoff/unit_array.toml``). Its transistor figures equal those of the run of 8c4bfc1, on the same circuits
+     - e10c916
    * - codes
-     - ``signoff sim signoff/gaydpa.toml codes --corner CORNER`` at each of the four corners
-     - 708a67d, whose circuits and configuration are those of 8c4bfc1
+     - The codes bench of the CI run at each of the four corners, whose per-code lines its run folders keep
+     - e10c916
    * - trim_curve
      - Recorded run ``python3 scripts/sweeps.py trim_curve`` (the trim_curve bench at typical, slow_cold and fast_cold, each at 25 C, 1.8 V and 3.3 V)
      - 3c496ed
 
-Typ is the typical corner. Min and Max are the least and greatest figures over the four corners, with the corner in parentheses, unless the condition says otherwise. An empty cell has no figure in these runs. The codes runs repeat the codes bench of the CI run on the same circuits and give its worst figures again (0.377 and 10.7 deg at slow_cold, 20.3% at slow_hot).
+Typ is the typical corner. Min and Max are the least and greatest figures over the four corners, with the corner in parentheses, unless the condition says otherwise. An empty cell has no figure in these runs.
 
 .. list-table::
    :header-rows: 1
@@ -294,20 +294,28 @@ Typ is the typical corner. Min and Max are the least and greatest figures over t
      - codes, extracted array
    * - Model agreement over codes 8 to 31
      - largest difference between the model's amplitude and the transistors'
-     -
-     -
-     - not yet measured
+     - 0.042 (slow_hot)
+     - 0.100
+     - 0.192 (slow_cold)
      - dB
      - at most 0.3
-     - codes, model
+     - CI, codes, model against extracted array
    * - Model EVM, 16-QAM after predistortion (stretch)
      - 5 MHz 16-QAM, memoryless amplitude and phase lookup-table predistortion
-     -
-     -
-     - not yet measured
+     - 0.66 (fast_cold)
+     - 0.67
+     - 0.77 (slow_cold)
      - %
      - at most 4
-     - codes, model
+     - CI, codes, model
+   * - Smallest rise of the model's full-code power from one trim code to the next
+     - the corner's own conditions, trims 0 to 15
+     - 0.035 (slow_cold)
+     - 0.052
+     - 0.056 (slow_hot)
+     - dB
+     - at least 0 (project row)
+     - CI, model, model
    * - Trim code picked
      - 25 C, 1.8 V, 3.3 V, each process
      - 5 (ff)
@@ -389,19 +397,19 @@ Typ is the typical corner. Min and Max are the least and greatest figures over t
      - at most 10
      - CI, startup, extracted array
 
-The figures below were made by ``scripts/datasheet_plots.py`` (``make datasheet``) from the codes runs at the four corners, on the extracted array. The staircase holds each code for one clock period at the corner's own temperature and supplies and at the trim code that the corner's probes pick, and each point is taken over the last 10 carrier cycles of its code's window.
+The figures below were made by ``scripts/datasheet_plots.py`` (``make datasheet``) from the codes bench of the CI run at the four corners, on the extracted array. The staircase holds each code for one clock period at the corner's own temperature and supplies and at the trim code that the corner's probes pick, and each point is taken over the last 10 carrier cycles of its code's window.
 
 .. figure:: power_vs_code.png
 
-   Output power against the amplitude code, codes 1 to 31 (codes runs, commit 708a67d, extracted array).
+   Output power against the amplitude code, codes 1 to 31 (codes bench of the CI run, commit e10c916, extracted array), and dashed the model's at each corner's pick.
 
 .. figure:: phase_vs_code.png
 
-   Output phase against the amplitude code, from code 31's phase at each corner (codes runs, commit 708a67d, extracted array). The phase-spread row counts codes 4 to 31, and codes 1 to 3 are shaded.
+   Output phase against the amplitude code, from code 31's phase at each corner (codes bench of the CI run, commit e10c916, extracted array). The phase-spread row counts codes 4 to 31, and codes 1 to 3 are shaded.
 
 .. figure:: efficiency_vs_power.png
 
-   Drain efficiency against output power over codes 1 to 31 (codes runs, commit 708a67d, extracted array).
+   Drain efficiency against output power over codes 1 to 31 (codes bench of the CI run, commit e10c916, extracted array).
 
 Trim at the tester
 ------------------

@@ -58,7 +58,7 @@ The extraction is capacitance only, so the straps' resistance above stays out of
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` recorded under CPU time (`signoff run signoff/gaydpa.toml` and `signoff run signoff/unit_array.toml`), with the unit array extracted from its layout and the limiter, the bias, the level shifters, the odd bits' RC delay and the match as schematics, unless the row says otherwise. The model is not written yet. The worst corner is named. Rows not met stand in `signoff/pending` with their reasons.
+Every figure below comes from the clean-clone run of `.ci/run` of commit e10c916 recorded under CPU time (`signoff run signoff/gaydpa.toml` and `signoff run signoff/unit_array.toml`), with the unit array extracted from its layout and the limiter, the bias, the level shifters, the odd bits' RC delay and the match as schematics, unless the row says otherwise. The model's rows come from the model, with its parameters from the block benches of the same corner, which simulate a site cut from the extracted array. The worst corner is named. Rows not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Worst corner | Bench | Source |
 |---|---|---|---|---|---|
@@ -72,9 +72,9 @@ Every figure below comes from the clean-clone run of `.ci/run` recorded under CP
 | Smallest step over mean step, 32-code staircase | at least 0.25 | 0.377 | slow_cold | codes | extracted array |
 | Phase spread over codes 4 to 31 | at most 25 deg | 10.7 deg | slow_cold | codes | extracted array |
 | Power after trim, each process at 25 C and 3.3 V | 15.5 to 16.5 dBm | 16.03 to 16.14 dBm | | trim | extracted array |
-| Power after trim, 20 mismatch samples | 15.5 to 16.5 dBm | 16.05 to 16.13 dBm | | trim | extracted array |
+| Power after trim, 20 mismatch samples | 15.5 to 16.5 dBm | 16.03 to 16.12 dBm | | trim | extracted array |
 | Power at trim 8 before trim, printed | 15.5 to 16.5 dBm | 15.88 to 16.29 dBm (stretch) | | trim | extracted array |
-| Power at trim 8 before trim, 20 samples, printed | 15.5 to 16.5 dBm | 15.97 to 16.17 dBm | | trim | extracted array |
+| Power at trim 8 before trim, 20 samples, printed | 15.5 to 16.5 dBm | 15.98 to 16.29 dBm | | trim | extracted array |
 | Peak terminal voltage over rating, every device, 3.6 V, trim 15 | at most 1.0 | 1.016 (unmet, vdd 1.98 V alone) | fast_cold | stress | extracted array |
 | Thick-oxide peak over rating, 3.6 V, trim 15 (project row) | at most 1.0 | 0.964 | fast_cold | stress | extracted array |
 | Switch drain over 1.95 V, 3.6 V, trim 15 (project row) | at most 1.0 | 0.934 | slow_hot | stress | extracted array |
@@ -83,8 +83,9 @@ Every figure below comes from the clean-clone run of `.ci/run` recorded under CP
 | Switch drain over 1.95 V, code steps 0 to 31 and back, trims 0, pick and 15 (project row) | at most 1.0 | 0.962 | slow_hot | stress_steps | extracted array |
 | Limiter loop phase margin | at least 45 deg | 67.2 deg | slow_cold | loop | extracted array |
 | Start-up, vg2 within 1% and limiter toggling | at most 10 us | 9.53 us | slow_cold | startup | extracted array |
-| Model agreement over codes 8 to 31 | at most 0.3 dB | not measured, no model yet | | codes | model |
-| Model EVM, 16-QAM after predistortion (stretch) | at most 4% | not measured, no model yet | | codes | model |
+| Model agreement over codes 8 to 31 | at most 0.3 dB | 0.192 dB (0.100, 0.042 and 0.188 dB at typical, slow_hot and fast_cold) | slow_cold | codes | model against extracted array |
+| Model EVM, 16-QAM after predistortion (stretch) | at most 4% | 0.77% (0.66 to 0.77% over the corners) | slow_cold | codes | model |
+| Model's full-code power rises at every trim step (project row) | at least 0 dB a step | 0.035 dB, the smallest step | slow_cold | model | model |
 | Drain efficiency 6 dB below full code (stretch) | at least 25% | 20.3% (unmet) | slow_hot | codes | extracted array |
 | Logic bench mismatches | 0 | 0 | | logic | RTL |
 | Unknown outputs after reset, clk held still | 0 | 0 | | logic | RTL |
@@ -158,6 +159,15 @@ The 16-QAM signal runs at 4.09 Msym/s (11 clock samples a symbol) with root-rais
 
 The project needs the `signoff` command, which judges every row of `signoff/gaydpa.limits.toml` (the locked specification) and the project's own rows in `signoff/gaydpa.toml`, and the drawn unit array (DRC, LVS, extraction and its locked row) in `signoff/unit_array.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything which failed is listed in `signoff/pending`, each with its reason, and that list is printed by CI.
 
+Each planted fault is a patch in `tests/faults/` (written by `scripts/fault_patches.sh`) that signoff applies to a copy of the project, and each must turn a passing item into a failing one:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| swapped_stack (`signoff/unit_array.toml`) | The switch and the cascode exchanged in the unit cell's schematic | LVS of the drawn array |
+| drain_plane | The drain strap drawn as one met5 plane over the array, 1.3 pF more on the drain | Row drain_efficiency (fullcode) |
+| trim_bits_swapped | Trim bits 1 and 2 wired to each other's level shifter, so vg2 falls at some trim steps | Project row model_trim_monotonic (the model bench) |
+| decoder_off_by_one | The thermometer decoder compares with >= in place of > | Row logic_bench |
+
 ## Tools
 
 ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts and the sky130A PDK come with the machine image and are not served by a package registry, so `.ci/run` checks that they are present. `.ci/run` installs make, patch and python3-venv with apt, and numpy and pytest into a virtual environment in `build/venv`, which it puts first on PATH. `make datasheet` installs numpy and matplotlib into its own environment in `build/plotenv`, outside CI.
@@ -179,7 +189,7 @@ ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-script
 
 ## CPU time
 
-`.ci/run` on a clean clone with an empty HOME took 26 min 39 s of wall time on this 8-core machine, installs and builds included, inside the 30 minutes that CI aims at (the run of the commit that moved the odd bits behind their RC delay). Of that, the spec check of `signoff/gaydpa.toml` took 1337 s and its drain-plane fault 118 s, and `signoff/unit_array.toml` (drc, lvs, pex, its row at four corners and the swapped-stack fault) about 2 minutes. The critical path is the 32-code staircase of the codes bench on the extracted array, 14 to 20 minutes a corner with the machine loaded (read from the times of its run folders), with the four corners in parallel; its time-out is 60 minutes. Two changes brought the run down from 47 minutes: the power benches step at most 20 ps instead of 10 ps (0.011 dB at typical, design notes), and the odd bits' delay is an RC of two devices instead of five kit delay buffers, whose 600 transistors had slowed every deck of the whole macro. The extracted array splits every transistor into its fingers (604 devices, MIMs included, where LVS counts 348 after merging).
+`.ci/run` on a clean clone with an empty HOME took 26 min 46 s of wall time on this 8-core machine for commit e10c916, installs and builds included, inside the 30 minutes that CI aims at. Of that, the spec check of `signoff/gaydpa.toml` took 1235 s and its three faults 175 s, and `signoff/unit_array.toml` (drc, lvs, pex, its row at four corners and the swapped-stack fault) about 3 minutes. The critical path is the codes bench: its 32-code staircase on the extracted array took 14 minutes at fast_cold in a `signoff sim` run, and the model's block benches, the model and its 16-QAM run about 1.2 minutes more, with the four corners in parallel; its time-out is 60 minutes. The run of the commit before the review's changes to the model (9b94198) took 21 min 59 s, and earlier runs without the model 26 min 39 s and 32 min 5 s, so the machine's load moves the wall time by several minutes. Two changes brought the run down from 47 minutes: the power benches step at most 20 ps instead of 10 ps (0.011 dB at typical, design notes), and the odd bits' delay is an RC of two devices instead of five kit delay buffers, whose 600 transistors had slowed every deck of the whole macro. The extracted array splits every transistor into its fingers (604 devices, MIMs included, where LVS counts 348 after merging).
 
 ## Recorded runs
 
@@ -190,7 +200,7 @@ Runs too long for CI are made by `make sweeps` (`scripts/sweeps.py`, which leave
 | slow_pick_minus_one | fullcode at slow_cold and slow_hot at trim 9, one below the ss pick of 10 | Met: 13.82 dBm at slow_hot and 14.78 dBm at slow_cold, efficiency 39.0% and 43.6% |
 | bond_wires_slow_hot | fullcode at slow_hot with four 0.5 nH bond wires on vss and two on the drain | 13.95 dBm at trim 7, efficiency 39.8%. vg2 against the board's ground moves 100 mV peak to peak, against about 41 mV without the wires |
 | trim_curve | trim_curve at typical, slow_cold and fast_cold (tt, ss and ff), each at 25 C, 1.8 V and 3.3 V, code 31, trim 0 to 15 (commit 3c496ed) | 12.4 min wall at one job. Trim 0 to 15 spans 14.72 to 16.62 dBm at tt, 14.11 to 16.49 dBm at ss and 15.33 to 16.65 dBm at ff. The probes at 4 and 11 pick 8, 10 and 5, which give 16.136, 16.115 and 16.032 dBm, as in the CI run's trim bench |
-| model_records | The model at typical and the pick (trim 8), its parameters from the corner's block benches: 2000 16-QAM symbols (seed 11) with and without predistortion, the spectrum of the envelope held over each clock period, and the adjacent channel at 5 MHz, both channels measured over the symbol rate (`make model-records`, commit of the second clean-clone CI run below, with the review's changes M4 to M8) | 162 s wall at one job. EVM 0.82% with predistortion and 2.73% without; adjacent channel -42.2 dB with and -36.2 dB without; mean output 11.95 dBm with the peak at code 31. The spectrum is plotted in the datasheet (`doc/model_spectrum.png`) |
+| model_records | The model at typical and the pick (trim 8), its parameters from the corner's block benches: 2000 16-QAM symbols (seed 11) with and without predistortion, the spectrum of the envelope held over each clock period, and the adjacent channel at 5 MHz, both channels measured over the symbol rate (`make model-records`, commit e10c916) | 162 s wall at one job. EVM 0.82% with predistortion and 2.73% without; adjacent channel -42.2 dB with and -36.2 dB without; mean output 11.95 dBm with the peak at code 31. The spectrum is plotted in the datasheet (`doc/model_spectrum.png`) |
 | trim_mismatch_100 | trim at typical over 100 mismatch samples on the extracted array, with the odd bits behind kit delay buffers (the RC delay replaced them afterwards) | Met, 41 min wall at 8 jobs: picks 5 to 9 (sigma 0.81 codes), untrimmed 15.97 to 16.32 dBm (sigma 0.068 dB), trimmed 15.998 to 16.143 dBm (sigma 0.034 dB) |
 | cross_ss_cold_high_supply | ss, -40 C, vdd 1.98 V, vpa 3.6 V, res and cap high: fullcode, startup, loop, stress | 17.53 dBm, efficiency 41.3%, duty 55.5% (above the 53% of the plan), start-up 7.60 us, phase margin 87.2 deg. The stress bench reads 1.0165 for the thin-oxide devices at 1.98 V (the conflict of the locked stress row) and 1.0165 in the carrier gap (the open carrier-gap row); thick-oxide 0.845 and switch 0.720 at code 31 |
 | cross_ff_hot_low_supply | ff, 85 C, vdd 1.62 V, vpa 2.7 V, res and cap low: fullcode, startup, loop | 14.06 dBm at trim 3, efficiency 42.4%, start-up 5.15 us, phase margin 93.1 deg |
