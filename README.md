@@ -140,6 +140,8 @@ The Python command of a bench (`fullcode.py` and the others, around `macro.py`) 
 cd benches && SPICE_USERINIT_DIR=../build/sim/hand/spice ngspice -b codes.sp
 ```
 
+The move of the benches into decks changed no figure. `signoff sim` runs of every bench at typical before and after gave the same figures and byte-identical waveform files, and every transistor row of the clean-clone CI runs after it (9b94198 and e10c916) equals that of the run before it (8c4bfc1).
+
 ## Model
 
 `model/gaydpa_model.sv` is a real-number SystemVerilog model of the macro. It takes clk, rst_n, code[4:0], trim[3:0] and the carrier's phase, holds the code through the logic's two flops, and gives the amplitude (peak volts at the 50 ohm load) and the phase of the 900 MHz component. For each count of cells on and each trim code it integrates the drain node over 14 carrier cycles from rest and takes the fundamental over 10 more (24 and 80 cycles gave the same staircase): the shunt inductor with its series loss from vpa, the series capacitor into the 50 ohm load, the drain's capacitance and conductance, and n times one cell's current, which a table gives against the carrier's phase and the drain voltage. The parameters are written to `model.par` in the run folder by block benches at the corner of the run (`benches/model_blocks.py`):
