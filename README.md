@@ -140,7 +140,7 @@ The Python command of a bench (`fullcode.py` and the others, around `macro.py`) 
 cd benches && SPICE_USERINIT_DIR=../build/sim/hand/spice ngspice -b codes.sp
 ```
 
-The move of the benches into decks changed no figure. `signoff sim` runs of every bench at typical before and after gave the same figures and byte-identical waveform files, and every transistor row of the clean-clone CI runs after it (9b94198 and e10c916) equals that of the run before it (8c4bfc1).
+The move of the benches into decks changed no figure. `signoff sim` runs of every bench at typical before and after gave the same figures and byte-identical waveform files, and the transistor rows of the clean-clone CI runs after it (9b94198 and e10c916) equal those recorded from the run before it (8c4bfc1).
 
 ## Model
 
