@@ -101,11 +101,13 @@ def passives(vg2, site):
     return simulate_values("model_passives", lines, ["r_dc", "z_drain", "h_out", "y_array", "y_cell_off"])
 
 
-def limiter_bias():
+def limiter_bias(vg2, site, wiring):
     """The limiter's input bias with the carrier on, settled: the self-biased stage's rectified swing moves it over
     tens of nanoseconds, so the fixture starts from it rather than from the operating point without a carrier."""
     node = "v(xdrive.xlimiter.xinput.gate)"
-    vectors = macro.simulate("model_limiter", model_deck("model_limiter.sp", settings={"stop": f"{LIMITER_STOP:g}", "saved": [node]}))
+    lines = model_deck("model_limiter.sp", {"vg2_pick": vg2, "carrier_wiring": wiring}, site,
+                       settings={"stop": f"{LIMITER_STOP:g}", "saved": [node]})
+    vectors = macro.simulate("model_limiter", lines)
     looks = [measure.mean_over(vectors["time"], vectors[node], LIMITER_STOP * share, FIXTURE_CYCLES / macro.CARRIER_HZ) for share in (0.5, 0.75, 1.0)]
 
     if model.drift_left(looks) > 1e-3:
@@ -117,7 +119,7 @@ def cell_tables(vg2_pick, vg2_low, vg2_high, site, wiring):
     """A site's drain current over one carrier cycle at each drain level, for each fixture group."""
     levels = fixture_layout()
     saved = [f"i(vdrain{group}_{index})" for group in range(len(FIXTURE_GROUPS)) for index in range(len(levels))]
-    parameters = {"vg2_pick": vg2_pick, "vg2_low": vg2_low, "vg2_high": vg2_high, "carrier_wiring": wiring, "limiter_bias": limiter_bias()}
+    parameters = {"vg2_pick": vg2_pick, "vg2_low": vg2_low, "vg2_high": vg2_high, "carrier_wiring": wiring, "limiter_bias": limiter_bias(vg2_pick, site, wiring)}
     lines = model_deck("model_cell.sp", parameters, site, settings={"stop": f"{FIXTURE_STOP:g}", "saved": saved})
     vectors = macro.simulate("model_cell", lines)
 

@@ -4,6 +4,7 @@
 rrf rf_source rf_in 50
 xlimiter rf_in carrier vdd vdd_core vss limiter
 xrcore vdd vdd_core sky130_fd_pr__res_generic_po w=10 l=5.2
+* the core's twenty 30 by 30 um MIMs as one of the same area, since a bench needs no mismatch draw
 xccore vdd_core vss sky130_fd_pr__cap_mim_m3_1 w=134 l=134
 cwire carrier vss {carrier_wiring}
 xrbits vdd_core vdd_bits sky130_fd_pr__res_generic_po w=1 l=2

@@ -242,19 +242,29 @@ The clean-clone ``.ci/run`` with the extracted array took 47 min 9 s, and the co
 The model's first cut missed the drain's harmonics
 --------------------------------------------------
 
-The first real-number model drove unit cells in a fixture with a sinusoidal drain of chosen amplitude, phase and dc level, fitted each cell's fundamental current as linear in the drain phasor and its conjugate, and solved the drain node against the match's impedance at 900 MHz. At typical and the pick it gave 15.63 dBm at full code against 16.14 dBm from the transistors (a 30 ns run of the whole macro, trim 8), with the drain's dc current right to 0.2 mA. The transistors' drain carries a second harmonic of 0.27 V and a third of 0.44 V on its fundamental of 2.86 V, which flattens the drain's trough, and the sinusoidal fixture shorted them. The model now integrates the drain node, the shunt inductor with its loss, the series capacitor and the load in time over the carrier cycle, with each cell's current taken from a table against carrier phase and drain voltage, from unit cells whose drains a fixture holds at 12 dc levels. That gave 16.22 dBm and harmonics within 0.03 V of the transistors' at the same point.
+The first real-number model drove unit cells in a fixture with a sinusoidal drain of chosen amplitude, phase and dc level, fitted each cell's fundamental current as linear in the drain phasor and its conjugate, and solved the drain node against the match's impedance at 900 MHz. At typical and the pick it gave 15.63 dBm at full code against 16.14 dBm from the transistors (a scratch 30 ns deck of the whole macro at trim 8 with the extracted array, not kept), with the drain's dc current right to 0.2 mA. The transistors' drain carries a second harmonic of 0.27 V and a third of 0.44 V on its fundamental of 2.86 V, which flattens the drain's trough, and the sinusoidal fixture shorted them. The model now integrates the drain node, the shunt inductor with its loss, the series capacitor and the load in time over the carrier cycle, with each cell's current taken from a table against carrier phase and drain voltage, from unit cells whose drains a fixture holds at 12 dc levels. That gave 16.22 dBm and harmonics within 0.03 V of the transistors' at the same point (model, from a scratch Python copy of its equations).
 
 The schematic cell switched 14 degrees early
 --------------------------------------------
 
-The first fixture repeated the unit cell's schematic, whose gate switched 13.6 degrees of the carrier earlier than a site of the extracted array, because the drawing adds about 1 fF from the switch's gate to vg2 and to the core rail. The fixture now repeats one site cut from the flat extracted array (``gaydpa/extracted.py``: its devices and every capacitance that touches its own nets, other sites' nets taken to vss), loads each limiter with 32 such sites, and adds the carrier's wiring that the sites leave out (228 fF at typical). The model's phase at full code then came within 2.5 degrees of the transistors'.
+The first fixture repeated the unit cell's schematic, whose gate switched 13.6 degrees of the carrier earlier than a site of the extracted array (scratch decks at typical), because the drawing adds about 1 fF from the switch's gate to vg2 and to the core rail. The fixture now repeats one site cut from the flat extracted array (``gaydpa/extracted.py``: its devices and every capacitance that touches its own nets, other sites' nets taken to vss), loads each limiter with 32 such sites, and adds the carrier's wiring that the sites leave out (228 fF at typical). The model's phase at full code then came within 2.5 degrees of the transistors'.
 
 The fixture's limiter had not settled
 -------------------------------------
 
-At slow_cold the model read 0.375 dB high at code 31 against the staircase (0.04 dB at code 16). The fixture's switch gates had a duty of 60.9% against 54.9% in the whole macro, because its limiter began from the operating point without a carrier, and the self-biased input stage's rectified swing moves its bias over some tens of nanoseconds (a limiter alone went from a carrier duty of 40.0% at 10 ns to 33.7% at 100 ns at slow_cold). The staircase, 750 ns long, sees it settled. Loading the core rail as full code does (31 sites switching) moved the result by only 0.06 dB, and driving the bits from a kit buffer on the bits' rail by nothing. The model bench now settles a limiter alone for 100 ns and starts each fixture group's limiter from that bias (an ``.ic`` on its input stage's gate), and the rail's tables at 12 and 31 switching sites stay. In a scratch run of the model's benches against the staircase of a ``signoff sim`` run of the codes bench at slow_cold (commit 708a67d), the worst difference over codes 8 to 31 then fell to 0.134 dB. The clean-clone CI run of commit e10c916 gives 0.100 dB at typical, 0.192 dB at slow_cold, 0.042 dB at slow_hot and 0.188 dB at fast_cold.
+At slow_cold the model read 0.375 dB high at code 31 against the staircase (0.04 dB at code 16). The fixture's switch gates had a duty of 60.9% against 54.9% in the whole macro, because its limiter began from the operating point without a carrier, and the self-biased input stage's rectified swing moves its bias over some tens of nanoseconds (a limiter alone went from a carrier duty of 40.0% at 10 ns to 33.7% at 100 ns at slow_cold). The staircase, 750 ns long, sees it settled. Loading the core rail as full code does (31 sites switching) moved the result by only 0.06 dB, and driving the bits from a kit buffer on the bits' rail by nothing. The model bench now settles a limiter for 100 ns, loaded by 32 sites of the extracted array with their bits low, and starts each fixture group's limiter from that bias (an ``.ic`` on its input stage's gate), and the rail's tables at 12 and 31 switching sites stay. The first settling deck loaded the limiter with a lumped 0.6 pF, which is not its next stage, and gave a bias 0.11 mV from that of the 32 sites at typical (decks run by hand), so the figures below stand. In a scratch run of the model's benches against the staircase of a ``signoff sim`` run of the codes bench at slow_cold (commit 708a67d), the worst difference over codes 8 to 31 then fell to 0.134 dB. The clean-clone CI run of commit e10c916 gives 0.100 dB at typical, 0.192 dB at slow_cold, 0.042 dB at slow_hot and 0.188 dB at fast_cold.
 
 EVM floor of the pulse-shaping filters
 --------------------------------------
 
 The first EVM of the model read 2.10% at typical after predistortion. A clean 16-QAM signal through the same transmit and receive filters, with no model between them, read 2.2%: root-raised-cosine filters cut at 8 symbols leave that much intersymbol interference. At 32 symbols a clean signal reads 0.22%, and the filters now span 32 symbols.
+
+The limiter's settling check failed a settled bias
+--------------------------------------------------
+
+The review of the model (M8) replaced the check that two means of the limiter's bias 50 ns apart agree within 2 mV, which a slow drift passed, with an exponential through three means that gives the drift still to come. Its first version failed the recorded run model_records at typical on a bias that read 0.8644 V at all three looks: steps of a few microvolts of opposite sign gave a negative ratio, which it took for a drift that does not shrink. The check (``gaydpa.model.drift_left``) now takes a last step under 0.1 mV as settled, with pytest cases of a settled value, an exponential and growing steps.
+
+Benches after the move into decks
+---------------------------------
+
+When the benches moved into plain decks, ``benches/macro.py`` lost the function that wrote a full-code deck, and the trim curve bench, written at the same time on the older ``macro.py``, would have failed at its first run. It now calls the trim probe of the decks (``trim.sp``), the same circuit at 25 C, 1.8 V and 3.3 V. The recorded run trim_curve was made before the move, with the same circuit.

@@ -153,7 +153,7 @@ The move of the benches into decks changed no figure. `signoff sim` runs of ever
 | Drain capacitance and conductance | The extracted array with every cell off, ac at 900 MHz about vpa (`model_passives.sp`) |
 | A cell's current over one carrier cycle at 12 drain levels from 0 to 7.5 V | One site cut from the extracted array, repeated 32 times behind each of four limiters, its drain held at each level: at the pick's vg2 with 12 and with 31 sites switching (the core rail's load), and at full code at the vg2 of trims 0 and 15 (`model_cell.sp` with `model_drive.sp` and the sites of `model_sites.sp`, which `scripts/netlists.py` writes). Each limiter starts from its input bias settled with the carrier on (`model_limiter.sp`) |
 
-The model never sees the staircase that it is compared with. Away from the pick its trim is a linear interpolation in vg2 between the tables at trims 0, the pick and 15, which no transistor run checks yet (`signoff/pending`): at tt, 25 C, 1.8 V and 3.3 V the model bench gives 14.96, 16.16 and 16.58 dBm at trims 0, 8 and 15, and the recorded run trim_curve 14.73, 16.14 and 16.62 dBm, whose 20 ns probes start the limiter unsettled. The codes bench compares the model's amplitude with the transistors' over codes 8 to 31 (`model_error_db`) and passes a 16-QAM signal through it (`evm_pct`). The model bench gives the model's full-code power at every trim code (project row `model_trim_monotonic`), the short bench of the planted trim fault. `make model-records` runs the long 16-QAM run (recorded runs below).
+The model never sees the staircase that it is compared with. Away from the pick its trim is a linear interpolation in vg2 between the tables at trims 0, the pick and 15, which no transistor run checks yet (`signoff/pending`): at tt, 25 C, 1.8 V and 3.3 V the model bench of the clean-clone CI run of e10c916 gives 14.96, 16.16 and 16.58 dBm at trims 0, 8 and 15 (model), and the recorded run trim_curve 14.73, 16.14 and 16.62 dBm (extracted array), whose 20 ns probes start the limiter unsettled. The codes bench compares the model's amplitude with the transistors' over codes 8 to 31 (`model_error_db`) and passes a 16-QAM signal through it (`evm_pct`). The model bench gives the model's full-code power at every trim code (project row `model_trim_monotonic`), the short bench of the planted trim fault. `make model-records` runs the long 16-QAM run (recorded runs below).
 
 The 16-QAM signal runs at 4.09 Msym/s (11 clock samples a symbol) with root-raised-cosine filters of roll-off 0.22 over 32 symbols, about 5 MHz wide, and its peak envelope is set to code 31. The predistortion takes the code whose model amplitude lies nearest the wanted one and subtracts the model's phase at that code from the carrier's phase, and the carrier's phase is delayed by two clock periods to meet its code at the drain. EVM is read after a matched filter at the symbol centres with the best complex gain, from the model's amplitude and phase in each clock period, and the adjacent channel from the spectrum of the envelope held over each clock period, each channel measured over the symbol rate at 5 MHz spacing. Since the tables come from the model itself, the EVM measures the 5-bit amplitude and the memoryless path after predistortion, and the model's own error is the agreement row's.
 
