@@ -174,9 +174,9 @@ The figures come from the runs below. In every run the unit array is simulated e
      - Commit
    * - CI
      - Clean-clone run of ``.ci/run`` (``signoff run`` of ``signoff/gaydpa.toml`` and ``signoff/unit_array.toml``). Its transistor figures equal those of the run of 8c4bfc1, on the same circuits
-     - e10c916
+     - a3cd162
    * - codes
-     - The codes bench of the CI run at each of the four corners, whose per-code lines its run folders keep
+     - The codes bench of the clean-clone CI run of e10c916 at each of the four corners, whose per-code lines its run folders keep, for the plots. Its transistor figures equal those of a3cd162, and its model's differ by at most 0.007 dB
      - e10c916
    * - trim_curve
      - Recorded run ``python3 scripts/sweeps.py trim_curve`` (the trim_curve bench at typical, slow_cold and fast_cold, each at 25 C, 1.8 V and 3.3 V)
@@ -294,9 +294,9 @@ Typ is the typical corner. Min and Max are the least and greatest figures over t
      - codes, extracted array
    * - Model agreement over codes 8 to 31
      - largest difference between the model's amplitude and the transistors'
-     - 0.042 (slow_hot)
+     - 0.041 (slow_hot)
      - 0.100
-     - 0.192 (slow_cold)
+     - 0.185 (slow_cold)
      - dB
      - at most 0.3
      - CI, codes, model against extracted array
@@ -304,7 +304,7 @@ Typ is the typical corner. Min and Max are the least and greatest figures over t
      - 5 MHz 16-QAM, memoryless amplitude and phase lookup-table predistortion
      - 0.66 (fast_cold)
      - 0.67
-     - 0.77 (slow_cold)
+     - 0.75 (slow_cold)
      - %
      - at most 4
      - CI, codes, model
@@ -620,7 +620,7 @@ Behavioural model
      - real
      - Its phase in degrees, as the phase of a cosine (amplitude_v cos(2 pi 900 MHz t + phase_deg) at the load) on the time origin of the carrier sin(2 pi 900 MHz t + carrier_phase_deg) at rf_in.
 
-The parameter PARAMETERS names the parameter file, which the model's block benches write at one corner (the cascode bias alone, the match and the array at 900 MHz, and one site cut from the extracted array with its drain held at dc levels). The model holds the amplitude and phase constant over each clock period. Away from the pick the trim is a linear interpolation in vg2 between the tables at trims 0, the pick and 15, which no transistor run has checked yet: at tt, 25 C, 1.8 V and 3.3 V the model gives 14.96, 16.16 and 16.58 dBm at trims 0, 8 and 15 (model bench of the CI run of e10c916), and the recorded run trim_curve 14.73, 16.14 and 16.62 dBm (extracted array). It leaves out the drain's settling over the first carrier cycles after a code step, the odd bits' 1.4 to 3.3 ns delay, harmonics, supply ripple, mismatch between cells, and the behaviour when the carrier stops.
+The parameter PARAMETERS names the parameter file, which the model's block benches write at one corner (the cascode bias alone, the match and the array at 900 MHz, and one site cut from the extracted array with its drain held at dc levels). The model holds the amplitude and phase constant over each clock period. Away from the pick the trim is a linear interpolation in vg2 between the tables at trims 0, the pick and 15, which no transistor run has checked yet: at tt, 25 C, 1.8 V and 3.3 V the model gives 14.96, 16.16 and 16.58 dBm at trims 0, 8 and 15 (model bench of the CI run of a3cd162), and the recorded run trim_curve 14.73, 16.14 and 16.62 dBm (extracted array). It leaves out the drain's settling over the first carrier cycles after a code step, the odd bits' 1.4 to 3.3 ns delay, harmonics, supply ripple, mismatch between cells, and the behaviour when the carrier stops.
 
 The recorded run model_records (``make model-records``, commit e10c916, model at typical and trim 8) passed 2000 symbols of 5 MHz 16-QAM (4.09 Msym/s, root-raised-cosine roll-off 0.22) through the model with the envelope's peak at code 31. With memoryless lookup-table predistortion of amplitude and phase from the model's own codes it gave 0.82% EVM and -42.2 dB in the adjacent channel at 5 MHz (both channels measured over 4.09 MHz), and without predistortion (code in proportion to the envelope, no phase correction) 2.73% and -36.2 dB. Most of that is the 5-bit amplitude itself: the same signal through an ideal amplifier whose amplitude is in proportion to the code gives 0.69% EVM and -43.9 dB in the adjacent channel, and the unquantized envelope -67.8 dB (computed with ``gaydpa/evm.py`` alone, no circuit).
 

@@ -252,7 +252,7 @@ The first fixture repeated the unit cell's schematic, whose gate switched 13.6 d
 The fixture's limiter had not settled
 -------------------------------------
 
-At slow_cold the model read 0.375 dB high at code 31 against the staircase (0.04 dB at code 16). The fixture's switch gates had a duty of 60.9% against 54.9% in the whole macro, because its limiter began from the operating point without a carrier, and the self-biased input stage's rectified swing moves its bias over some tens of nanoseconds (a limiter alone went from a carrier duty of 40.0% at 10 ns to 33.7% at 100 ns at slow_cold). The staircase, 750 ns long, sees it settled. Loading the core rail as full code does (31 sites switching) moved the result by only 0.06 dB, and driving the bits from a kit buffer on the bits' rail by nothing. The model bench now settles a limiter for 100 ns, loaded by 32 sites of the extracted array with their bits low, and starts each fixture group's limiter from that bias (an ``.ic`` on its input stage's gate), and the rail's tables at 12 and 31 switching sites stay. The first settling deck loaded the limiter with a lumped 0.6 pF, which is not its next stage, and gave a bias 0.11 mV from that of the 32 sites at typical (decks run by hand), so the figures below stand. In a scratch run of the model's benches against the staircase of a ``signoff sim`` run of the codes bench at slow_cold (commit 708a67d), the worst difference over codes 8 to 31 then fell to 0.134 dB. The clean-clone CI run of commit e10c916 gives 0.100 dB at typical, 0.192 dB at slow_cold, 0.042 dB at slow_hot and 0.188 dB at fast_cold.
+At slow_cold the model read 0.375 dB high at code 31 against the staircase (0.04 dB at code 16). The fixture's switch gates had a duty of 60.9% against 54.9% in the whole macro, because its limiter began from the operating point without a carrier, and the self-biased input stage's rectified swing moves its bias over some tens of nanoseconds (a limiter alone went from a carrier duty of 40.0% at 10 ns to 33.7% at 100 ns at slow_cold). The staircase, 750 ns long, sees it settled. Loading the core rail as full code does (31 sites switching) moved the result by only 0.06 dB, and driving the bits from a kit buffer on the bits' rail by nothing. The model bench now settles a limiter for 100 ns, loaded by 32 sites of the extracted array with their bits low, and starts each fixture group's limiter from that bias (an ``.ic`` on its input stage's gate), and the rail's tables at 12 and 31 switching sites stay. The first settling deck loaded the limiter with a lumped 0.6 pF, which is not its next stage, and gave a bias 0.11 mV from that of the 32 sites at typical (decks run by hand), so the figures below stand. In a scratch run of the model's benches against the staircase of a ``signoff sim`` run of the codes bench at slow_cold (commit 708a67d), the worst difference over codes 8 to 31 then fell to 0.134 dB. The clean-clone CI run of commit a3cd162 gives 0.100 dB at typical, 0.185 dB at slow_cold, 0.041 dB at slow_hot and 0.188 dB at fast_cold.
 
 EVM floor of the pulse-shaping filters
 --------------------------------------

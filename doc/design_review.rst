@@ -123,7 +123,7 @@ The plan was reviewed before any design work, by reading and hand calculation, a
      - The claim was removed. fullcode prints H2 and H3 at the load, and the README states the filtering that the board must add.
      - ``h2_dbc`` and ``h3_dbc`` printed by fullcode at every corner.
    * - M1
-     - The codes bench runs the model only at the pick, where the trim tables cancel, so trim tables five times too large left the staircase unchanged, and the model's trim was compared with no transistor run. At tt, 25 C, 1.8 V and 3.3 V the model bench (model, CI run of e10c916) gave 14.96, 16.16 and 16.58 dBm at trims 0, 8 and 15 against 14.73, 16.14 and 16.62 dBm in the recorded run trim_curve (extracted array).
+     - The codes bench runs the model only at the pick, where the trim tables cancel, so trim tables five times too large left the staircase unchanged, and the model's trim was compared with no transistor run. At tt, 25 C, 1.8 V and 3.3 V the model bench (model, CI run of a3cd162) gave 14.96, 16.16 and 16.58 dBm at trims 0, 8 and 15 against 14.73, 16.14 and 16.62 dBm in the recorded run trim_curve (extracted array).
      - medium
      - None yet. The model's power away from the pick is a linear interpolation in vg2 between tables at trims 0, the pick and 15, and is stated so in the README and the datasheet, with the comparison above. Note that trim_curve's 20 ns probes start the limiter from its operating point, while the model's tables start it settled. A row against transistor runs at trims 0 and 15 with a settled limiter would close it.
      - Open. model bench (``model_trim_monotonic``) checks only that the model's power rises with the trim.

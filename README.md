@@ -58,7 +58,7 @@ The extraction is capacitance only, so the straps' resistance above stays out of
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` of commit e10c916 recorded under CPU time (`signoff run signoff/gaydpa.toml` and `signoff run signoff/unit_array.toml`), with the unit array extracted from its layout and the limiter, the bias, the level shifters, the odd bits' RC delay and the match as schematics, unless the row says otherwise. The model's rows come from the model, with its parameters from the block benches of the same corner, which simulate a site cut from the extracted array. The worst corner is named. Rows not met stand in `signoff/pending` with their reasons.
+Every figure below comes from the clean-clone run of `.ci/run` of commit a3cd162 recorded under CPU time (`signoff run signoff/gaydpa.toml` and `signoff run signoff/unit_array.toml`), with the unit array extracted from its layout and the limiter, the bias, the level shifters, the odd bits' RC delay and the match as schematics, unless the row says otherwise. The model's rows come from the model, with its parameters from the block benches of the same corner, which simulate a site cut from the extracted array. The worst corner is named. Rows not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Worst corner | Bench | Source |
 |---|---|---|---|---|---|
@@ -83,8 +83,8 @@ Every figure below comes from the clean-clone run of `.ci/run` of commit e10c916
 | Switch drain over 1.95 V, code steps 0 to 31 and back, trims 0, pick and 15 (project row) | at most 1.0 | 0.962 | slow_hot | stress_steps | extracted array |
 | Limiter loop phase margin | at least 45 deg | 67.2 deg | slow_cold | loop | extracted array |
 | Start-up, vg2 within 1% and limiter toggling | at most 10 us | 9.53 us | slow_cold | startup | extracted array |
-| Model agreement over codes 8 to 31 | at most 0.3 dB | 0.192 dB (0.100, 0.042 and 0.188 dB at typical, slow_hot and fast_cold) | slow_cold | codes | model against extracted array |
-| Model EVM, 16-QAM after predistortion (stretch) | at most 4% | 0.77% (0.66 to 0.77% over the corners) | slow_cold | codes | model |
+| Model agreement over codes 8 to 31 | at most 0.3 dB | 0.185 dB (0.100, 0.041 and 0.188 dB at typical, slow_hot and fast_cold) | slow_cold | codes | model against extracted array |
+| Model EVM, 16-QAM after predistortion (stretch) | at most 4% | 0.75% (0.66 to 0.75% over the corners) | slow_cold | codes | model |
 | Model's full-code power rises at every trim step (project row) | at least 0 dB a step | 0.035 dB, the smallest step | slow_cold | model | model |
 | Drain efficiency 6 dB below full code (stretch) | at least 25% | 20.3% (unmet) | slow_hot | codes | extracted array |
 | Logic bench mismatches | 0 | 0 | | logic | RTL |
@@ -140,7 +140,7 @@ The Python command of a bench (`fullcode.py` and the others, around `macro.py`) 
 cd benches && SPICE_USERINIT_DIR=../build/sim/hand/spice ngspice -b codes.sp
 ```
 
-The move of the benches into decks changed no figure. `signoff sim` runs of every bench at typical before and after gave the same figures and byte-identical waveform files, and the transistor rows of the clean-clone CI runs after it (9b94198 and e10c916) equal those recorded from the run before it (8c4bfc1).
+The move of the benches into decks changed no figure. `signoff sim` runs of every bench at typical before and after gave the same figures and byte-identical waveform files, and the transistor rows of the clean-clone CI runs after it (9b94198, e10c916 and a3cd162) equal those recorded from the run before it (8c4bfc1).
 
 ## Model
 
@@ -151,9 +151,9 @@ The move of the benches into decks changed no figure. `signoff sim` runs of ever
 | vg2 at each trim code | The cascode bias alone, one operating point a code (`model_vg2.sp`) |
 | Shunt inductance, its series loss and the series capacitance | The output match with its 50 ohm load, ac at 900 MHz, and its dc drop at 10 mA (`model_passives.sp`) |
 | Drain capacitance and conductance | The extracted array with every cell off, ac at 900 MHz about vpa (`model_passives.sp`) |
-| A cell's current over one carrier cycle at 12 drain levels from 0 to 7.5 V | One site cut from the extracted array, repeated 32 times behind each of four limiters, its drain held at each level: at the pick's vg2 with 12 and with 31 sites switching (the core rail's load), and at full code at the vg2 of trims 0 and 15 (`model_cell.sp` with `model_drive.sp` and the sites of `model_sites.sp`, which `scripts/netlists.py` writes). Each limiter starts from its input bias settled with the carrier on (`model_limiter.sp`) |
+| A cell's current over one carrier cycle at 12 drain levels from 0 to 7.5 V | One site cut from the extracted array, repeated 32 times behind each of four limiters, its drain held at each level: at the pick's vg2 with 12 and with 31 sites switching (the core rail's load), and at full code at the vg2 of trims 0 and 15 (`model_cell.sp` with `model_drive.sp` and the sites of `model_sites.sp`, which `scripts/netlists.py` writes). Each limiter starts from its input bias settled with the carrier on, loaded by 32 sites with their bits low (`model_limiter.sp`) |
 
-The model never sees the staircase that it is compared with. Away from the pick its trim is a linear interpolation in vg2 between the tables at trims 0, the pick and 15, which no transistor run checks yet (`signoff/pending`): at tt, 25 C, 1.8 V and 3.3 V the model bench of the clean-clone CI run of e10c916 gives 14.96, 16.16 and 16.58 dBm at trims 0, 8 and 15 (model), and the recorded run trim_curve 14.73, 16.14 and 16.62 dBm (extracted array), whose 20 ns probes start the limiter unsettled. The codes bench compares the model's amplitude with the transistors' over codes 8 to 31 (`model_error_db`) and passes a 16-QAM signal through it (`evm_pct`). The model bench gives the model's full-code power at every trim code (project row `model_trim_monotonic`), the short bench of the planted trim fault. `make model-records` runs the long 16-QAM run (recorded runs below).
+The block benches hold vg2 and each site's drain with voltage sources, so that a block is characterised at known conditions, and vg2 at the bias block's own operating point; in the benches of the whole macro no ideal source stands between the blocks. The model never sees the staircase that it is compared with. Away from the pick its trim is a linear interpolation in vg2 between the tables at trims 0, the pick and 15, which no transistor run checks yet (`signoff/pending`): at tt, 25 C, 1.8 V and 3.3 V the model bench of the clean-clone CI run of a3cd162 gives 14.96, 16.16 and 16.58 dBm at trims 0, 8 and 15 (model), and the recorded run trim_curve 14.73, 16.14 and 16.62 dBm (extracted array), whose 20 ns probes start the limiter unsettled. The codes bench compares the model's amplitude with the transistors' over codes 8 to 31 (`model_error_db`) and passes a 16-QAM signal through it (`evm_pct`). The model bench gives the model's full-code power at every trim code (project row `model_trim_monotonic`), the short bench of the planted trim fault. `make model-records` runs the long 16-QAM run (recorded runs below).
 
 The 16-QAM signal runs at 4.09 Msym/s (11 clock samples a symbol) with root-raised-cosine filters of roll-off 0.22 over 32 symbols, about 5 MHz wide, and its peak envelope is set to code 31. The predistortion takes the code whose model amplitude lies nearest the wanted one and subtracts the model's phase at that code from the carrier's phase, and the carrier's phase is delayed by two clock periods to meet its code at the drain. EVM is read after a matched filter at the symbol centres with the best complex gain, from the model's amplitude and phase in each clock period, and the adjacent channel from the spectrum of the envelope held over each clock period, each channel measured over the symbol rate at 5 MHz spacing. Since the tables come from the model itself, the EVM measures the 5-bit amplitude and the memoryless path after predistortion, and the model's own error is the agreement row's.
 
@@ -191,7 +191,7 @@ ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-script
 
 ## CPU time
 
-`.ci/run` on a clean clone with an empty HOME took 26 min 46 s of wall time on this 8-core machine for commit e10c916, installs and builds included, inside the 30 minutes that CI aims at. Of that, the spec check of `signoff/gaydpa.toml` took 1235 s and its three faults 175 s, and `signoff/unit_array.toml` (drc, lvs, pex, its row at four corners and the swapped-stack fault) about 3 minutes. The critical path is the codes bench: its 32-code staircase on the extracted array took 14 minutes at fast_cold in a `signoff sim` run, and the model's block benches, the model and its 16-QAM run about 1.2 minutes more, with the four corners in parallel; its time-out is 60 minutes. The run of the commit before the review's changes to the model (9b94198) took 21 min 59 s, and earlier runs without the model 26 min 39 s and 32 min 5 s, so the machine's load moves the wall time by several minutes. Two changes brought the run down from 47 minutes: the power benches step at most 20 ps instead of 10 ps (0.011 dB at typical, design notes), and the odd bits' delay is an RC of two devices instead of five kit delay buffers, whose 600 transistors had slowed every deck of the whole macro. The extracted array splits every transistor into its fingers (604 devices, MIMs included, where LVS counts 348 after merging).
+`.ci/run` on a clean clone with an empty HOME took 28 min 18 s of wall time on this 8-core machine for commit a3cd162, installs and builds included, inside the 30 minutes that CI aims at. Of that, the spec check of `signoff/gaydpa.toml` took 1301 s and its three faults 235 s, and `signoff/unit_array.toml` (drc, lvs, pex, its row at four corners and the swapped-stack fault) about 2.5 minutes. The critical path is the codes bench: its 32-code staircase on the extracted array took 14 minutes at fast_cold in a `signoff sim` run, and the model's block benches, the model and its 16-QAM run about 1.2 minutes more, with the four corners in parallel; its time-out is 60 minutes. The runs of e10c916, before the limiter's settling deck was given its real load, and of 9b94198, before the review's changes to the model, took 26 min 46 s and 21 min 59 s, and earlier runs without the model 26 min 39 s and 32 min 5 s, so the machine's load moves the wall time by several minutes. Two changes brought the run down from 47 minutes: the power benches step at most 20 ps instead of 10 ps (0.011 dB at typical, design notes), and the odd bits' delay is an RC of two devices instead of five kit delay buffers, whose 600 transistors had slowed every deck of the whole macro. The extracted array splits every transistor into its fingers (604 devices, MIMs included, where LVS counts 348 after merging).
 
 ## Recorded runs
 
