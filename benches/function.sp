@@ -65,9 +65,18 @@ vcode4 code_source4 0 pwl(0 0 8.88889e-09 0 8.98889e-09 {vdd} 7.55556e-08 {vdd}
 + 1.201e-07 0 1.42222e-07 0 1.42322e-07 {vdd})
 rcode4 code_source4 code4 50
 
-xlogic clk rst_n code0 code1 code2 code3 code4
+* thick-oxide receivers of the pins, on the core rail as the logic
+xreceive_clk clk clk_core vdd_core 0 pin_receiver
+xreceive_reset rst_n rst_n_core vdd_core 0 pin_receiver
+xreceive_code0 code0 code0_core vdd_core 0 pin_receiver
+xreceive_code1 code1 code1_core vdd_core 0 pin_receiver
+xreceive_code2 code2 code2_core vdd_core 0 pin_receiver
+xreceive_code3 code3 code3_core vdd_core 0 pin_receiver
+xreceive_code4 code4 code4_core vdd_core 0 pin_receiver
+
+xlogic clk_core rst_n_core code0_core code1_core code2_core code3_core code4_core
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15
-+ therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30 vdd 0 gaydpa_logic_cosim
++ therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30 vdd_core 0 gaydpa_logic_cosim
 
 .control
 set num_threads=1

@@ -46,7 +46,7 @@ def conditions(nominal):
 SCHEMATICS = {"limiter": ["cells/limiter.spice"], "unit_array": ["cells/unit_array.spice", "cells/unit_cell.spice", "cells/unit_dummy.spice"],
               "cascode_bias": ["cells/cascode_bias.spice"], "level_shifter": ["cells/level_shifter.spice"],
               "output_match": ["cells/output_match.spice"], "sky130_fd_sc_hd__buf_2": [KIT_CELLS],
-              "bit_delay": ["cells/bit_delay.spice"]}
+              "bit_delay": ["cells/bit_delay.spice"], "pin_receiver": ["cells/pin_receiver.spice"]}
 
 
 def defined(text, name):
@@ -179,7 +179,7 @@ def bond_wires(lines, name):
     if henries <= 0 or vss_wires < 1 or drain_wires < 1:
         raise BenchError(f"GAYDPA_BOND={setting!r} needs a positive inductance and at least one wire each")
     therm = " ".join(f"therm{index}" for index in range(CELLS))
-    replace(lines, r"xcore\s.*", f"xcore rf_in {therm} trim0 trim1 trim2 trim3 drain_die vpa vdd vss_die gaydpa_core", name)
+    replace(lines, r"xcore\s.*", f"xcore rf_in {therm} trim0 trim1 trim2 trim3 drain_die vpa vdd vdd_core vss_die gaydpa_core", name)
     load = next(index for index, line in enumerate(lines) if re.match(r"rload\s", line, re.I))
     lines[load + 1:load + 1] = ["* bond wires", f"lbond_vss vss_die 0 {henries / vss_wires:g}", f"lbond_drain drain_die drain {henries / drain_wires:g}"]
 

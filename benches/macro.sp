@@ -15,6 +15,6 @@ rtrim3 trim_source3 trim3 1k
 xcore rf_in
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15
 + therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30
-+ trim0 trim1 trim2 trim3 drain vpa vdd 0 gaydpa_core
++ trim0 trim1 trim2 trim3 drain vpa vdd vdd_core 0 gaydpa_core
 xmatch drain vpa out 0 output_match
 rload out 0 50

@@ -17,7 +17,7 @@ rtrim3 trim3 0 1k
 vsrc src 0 sin(0 0 900meg 1u)
 rsrc src rf_in 50
 
-xcore rf_in code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low trim0 trim1 trim2 trim3 drain vpa vdd 0 gaydpa_core
+xcore rf_in code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low trim0 trim1 trim2 trim3 drain vpa vdd vdd_core 0 gaydpa_core
 xmatch drain vpa out 0 output_match
 rload out 0 50
 

@@ -20,39 +20,47 @@ rrf rf_source rf_in 50
 
 .include macro.sp
 
-* code 31 held through 1 kohm
-vcode_high code_high 0 {vdd}
-rtherm0 code_high therm0 1k
-rtherm1 code_high therm1 1k
-rtherm2 code_high therm2 1k
-rtherm3 code_high therm3 1k
-rtherm4 code_high therm4 1k
-rtherm5 code_high therm5 1k
-rtherm6 code_high therm6 1k
-rtherm7 code_high therm7 1k
-rtherm8 code_high therm8 1k
-rtherm9 code_high therm9 1k
-rtherm10 code_high therm10 1k
-rtherm11 code_high therm11 1k
-rtherm12 code_high therm12 1k
-rtherm13 code_high therm13 1k
-rtherm14 code_high therm14 1k
-rtherm15 code_high therm15 1k
-rtherm16 code_high therm16 1k
-rtherm17 code_high therm17 1k
-rtherm18 code_high therm18 1k
-rtherm19 code_high therm19 1k
-rtherm20 code_high therm20 1k
-rtherm21 code_high therm21 1k
-rtherm22 code_high therm22 1k
-rtherm23 code_high therm23 1k
-rtherm24 code_high therm24 1k
-rtherm25 code_high therm25 1k
-rtherm26 code_high therm26 1k
-rtherm27 code_high therm27 1k
-rtherm28 code_high therm28 1k
-rtherm29 code_high therm29 1k
-rtherm30 code_high therm30 1k
+* the receivers of the logic's pins, the pins held at vdd
+xreceive_clk vdd clk_core vdd_core 0 pin_receiver
+xreceive_reset vdd rst_n_core vdd_core 0 pin_receiver
+xreceive_code0 vdd code0_core vdd_core 0 pin_receiver
+xreceive_code1 vdd code1_core vdd_core 0 pin_receiver
+xreceive_code2 vdd code2_core vdd_core 0 pin_receiver
+xreceive_code3 vdd code3_core vdd_core 0 pin_receiver
+xreceive_code4 vdd code4_core vdd_core 0 pin_receiver
+
+* code 31 held through 1 kohm from the logic's supply, the core rail
+rtherm0 vdd_core therm0 1k
+rtherm1 vdd_core therm1 1k
+rtherm2 vdd_core therm2 1k
+rtherm3 vdd_core therm3 1k
+rtherm4 vdd_core therm4 1k
+rtherm5 vdd_core therm5 1k
+rtherm6 vdd_core therm6 1k
+rtherm7 vdd_core therm7 1k
+rtherm8 vdd_core therm8 1k
+rtherm9 vdd_core therm9 1k
+rtherm10 vdd_core therm10 1k
+rtherm11 vdd_core therm11 1k
+rtherm12 vdd_core therm12 1k
+rtherm13 vdd_core therm13 1k
+rtherm14 vdd_core therm14 1k
+rtherm15 vdd_core therm15 1k
+rtherm16 vdd_core therm16 1k
+rtherm17 vdd_core therm17 1k
+rtherm18 vdd_core therm18 1k
+rtherm19 vdd_core therm19 1k
+rtherm20 vdd_core therm20 1k
+rtherm21 vdd_core therm21 1k
+rtherm22 vdd_core therm22 1k
+rtherm23 vdd_core therm23 1k
+rtherm24 vdd_core therm24 1k
+rtherm25 vdd_core therm25 1k
+rtherm26 vdd_core therm26 1k
+rtherm27 vdd_core therm27 1k
+rtherm28 vdd_core therm28 1k
+rtherm29 vdd_core therm29 1k
+rtherm30 vdd_core therm30 1k
 
 .control
 set num_threads=1

@@ -22,9 +22,9 @@ def stacked(lines):
 
 
 def stepped_code():
-    """The source behind every thermometer input, stepping between codes 0 and 31 with 100 ps edges."""
-    levels = macro.stepped(["{vdd}" if code else "0" for _, code in STEPS], [time for time, _ in STEPS])
-    return macro.pwl_source("vcode_step", "code_step 0", levels)
+    """The shape of the source behind every thermometer input, 1 at code 31 and 0 at code 0, with 100 ps edges."""
+    levels = macro.stepped(["1" if code else "0" for _, code in STEPS], [time for time, _ in STEPS])
+    return macro.pwl_source("vcode_shape", "code_shape 0", levels)
 
 
 def when(time):

@@ -19,10 +19,11 @@ rrf rf_source rf_in 50
 
 .include macro.sp
 
-* every thermometer input steps between codes 0 and 31 through 1 kohm
-vcode_step code_step 0 pwl(0 0 4e-09 0 4.1e-09 {vdd} 1.2e-08 {vdd}
-+ 1.21e-08 0 2.05556e-08 0 2.06556e-08 {vdd} 2.85556e-08 {vdd}
+* every thermometer input steps between codes 0 and 31 through 1 kohm, at the level of the logic's supply, the core rail
+vcode_shape code_shape 0 pwl(0 0 4e-09 0 4.1e-09 1 1.2e-08 1
++ 1.21e-08 0 2.05556e-08 0 2.06556e-08 1 2.85556e-08 1
 + 2.86556e-08 0)
+bcode_step code_step 0 v = v(code_shape) * v(vdd_core)
 rtherm0 code_step therm0 1k
 rtherm1 code_step therm1 1k
 rtherm2 code_step therm2 1k

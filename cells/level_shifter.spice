@@ -1,8 +1,9 @@
 .subckt level_shifter in out outb vdd vpa vss
 
 * input inverter, vdd domain
-xmpi inb in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmni inb in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* thick oxide, because the trim pin and vdd both reach 1.98 V, above the thin-oxide rating
+xmpi inb in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmni inb in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * latch
 * pull-downs see only vdd on their gates, so they are wide and the loads long

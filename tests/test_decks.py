@@ -104,7 +104,7 @@ def test_bond_wires(signoff, monkeypatch):
     monkeypatch.setenv("GAYDPA_BOND", "0.5e-9 4 2")
     lines = macro.deck("fullcode.sp", 8)
     core = next(index for index, line in enumerate(lines) if line.startswith("xcore"))
-    assert lines[core].endswith(" drain_die vpa vdd vss_die gaydpa_core") and not lines[core + 1].startswith("+")
+    assert lines[core].endswith(" drain_die vpa vdd vdd_core vss_die gaydpa_core") and not lines[core + 1].startswith("+")
     assert "lbond_vss vss_die 0 1.25e-10" in lines and "lbond_drain drain_die drain 2.5e-10" in lines
     monkeypatch.setenv("GAYDPA_BOND", "0.5e-9 4")
     with pytest.raises(macro.BenchError):
