@@ -2,6 +2,7 @@
 import sys
 
 import klayout.db as db
+import numpy as np
 
 # device sizes of cells/unit_cell.spice, which LVS compares with the drawing
 NAND_N_W = 1.0
@@ -22,14 +23,25 @@ COLUMNS, ROWS = 8, 4                 # sites, in a ring of dummies
 SITES = COLUMNS * ROWS               # site 31, the last, is the spare
 TREE_W = 0.3                         # H-tree wire width, met1 across and met2 along
 STRIPE_W, TRUNK_W, TAB_W = 4.0, 10.0, 8.0      # drain strap on met5
+SPINE_W = 2.0                        # vdd spines on met2, their inner edges at -2 and width + 2
+STRAP_Y = (2.0, 6.0)                 # met3 strap joining the spines, above the array's top edge
 
-# Current density, from the kit's technology LEF (sky130_fd_sc_hd, LAYER met5, DCCURRENTDENSITY AVERAGE):
-# 10.17 mA/um at Tj 90 C, applied to the 60 mA peak at 85 C. The tab carries all of it, each half of
-# the trunk half, each stripe its column's four sites.
-MET5_MA_PER_UM, PEAK_MA = 10.17, 60.0
-assert min(TAB_W, TRUNK_W * 2, STRIPE_W * COLUMNS / 4) * MET5_MA_PER_UM >= PEAK_MA
+# Current ratings at Tj 90 C from the kit's technology LEF (sky130_fd_sc_hd__nom.tlef): DCCURRENTDENSITY AVERAGE
+# in mA a cut or mA/um of width, and ACCURRENTDENSITY RMS in mA/um, which the metals must hold at the peak.
+AVERAGE_RATING = {"mcon": 0.36, "via": 0.29, "via2": 0.48, "via3": 0.48, "via4": 2.49,
+                  "met1": 2.8, "met2": 2.8, "met3": 6.8, "met4": 6.8, "met5": 10.17}
+RMS_RATING = {"met1": 6.1, "met2": 6.1, "met3": 14.9, "met4": 14.9, "met5": 22.34}
+# the drain current at ff, -40 C, vdd 1.98 V, vpa 3.6 V and trim 15, the highest bias inside the specification:
+# a 30 ns stress deck with code 31 (benches/stress.sp without the carrier gap), mean and peak over its last 20
+# carrier cycles, 37.5 mA and 79.3 mA for the 31 cells
+ARRAY_AVERAGE_MA, ARRAY_PEAK_MA = 37.5, 79.3
+CELL_AVERAGE_MA, CELL_PEAK_MA = ARRAY_AVERAGE_MA / 31, ARRAY_PEAK_MA / 31
 # sheet resistances at the high corner, ohm per square (the kit's Magic technology file, extract style, high-end corner)
-RSHEET = {"met3": 0.056, "met4": 0.056, "met5": 0.036}
+RSHEET = {"met1": 0.145, "met2": 0.145, "met3": 0.056, "met4": 0.056, "met5": 0.036}
+# the array's vdd current a site at typical, code 31 and trim 8: a 30 ns deck (benches/stress.sp without the carrier
+# gap) measured 2.02 mA mean and a 14.5 mA peak at the switching edges for the 31 switching sites
+SITE_VDD_MEAN_MA, SITE_VDD_PEAK_MA = 2.02 / 31, 14.5 / 31
+TAP_OFFSET = 2.95                     # a site's n-tap contacts to the vdd rail, centred this far into the cell
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
@@ -47,7 +59,8 @@ STACK = ["li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4", "v
 TAP_X = 2.035                        # carrier tap (NAND input A) on the bottom edge; the tree runs along y at TAP_X + PITCH_X / 2
 BIT_X = (0.35, 0.95)                 # columns of the bit lines
 BIT_Y = 3.6                          # height of the NAND's B input stub
-VDD_Y = (8.42, 8.92)                 # vdd rail
+VDD_Y = (8.42, 8.92)                 # vdd rail over the n-taps
+RAIL_Y = (8.42, 10.42)               # the array's vdd rail, widened above the cell's own into free met1
 SWITCH_Y = 3.0                       # bottom of the switch's diffusion
 GATE_Y = SWITCH_Y + SWITCH_W / 4 + 0.475   # the driver's output run to the switch's gate contact
 CAPM = (1.5, 2.0, 1.5 + MIM_W, 2.0 + MIM_L)
@@ -59,6 +72,9 @@ CASCODE_X = 20.2 - CASCODE_W / 4 - 0.95   # cascode gate bar, where vg2 comes do
 DRAIN_GAP = 1.0                      # drain island to the vg2 plane
 BALLAST_Y = 15.5                     # bottom of the resistor body
 DRAIN_Y = (BALLAST_Y + BALLAST_L, BALLAST_Y + BALLAST_L + HEAD + 0.02)
+BAR_TOP = 1.9                        # switch's drain bar, from 0.6 to 1.9 above the gate bar
+RISER = (19.0, 20.45)                # met2 from the switch's drain bar to the cascode's sources
+SOURCE_VIAS = (19.16, 19.48, 19.8, 20.12)   # via1 cuts at the end of each cascode source row
 
 
 def snap(value):
@@ -214,7 +230,7 @@ def switch(c, dummy):
     sd, x0, y0, w = 0.45, 18.6, SWITCH_Y, SWITCH_W / 4
     centres, gates = fingers(x0, 4, sd, SWITCH_L)
     top = y0 + w
-    assert top + 1.23 <= VDD_Y[0] - 0.3, "the switch's drain bar reaches the vdd rail"
+    assert top + 0.3 + BAR_TOP <= VDD_Y[0] - 0.3, "the switch's drain bar reaches the vdd rail"
     if not dummy:
         c.box("diff", x0, y0, centres[-1] + sd / 2, top)
     c.box("nsdm", x0 - 0.125, y0 - 0.125, centres[-1] + sd / 2 + 0.125, top + 0.125)
@@ -230,9 +246,10 @@ def switch(c, dummy):
             c.box("met1", x - 0.145, 0.5, x + 0.145, top)
         else:
             c.box("met1", x - 0.145, y0, x + 0.145, bar_y + 0.93)
-    c.box("met1", centres[1] - 0.145, bar_y + 0.6, centres[3] + 0.145, bar_y + 0.93)
-    c.cuts("via", centres[1] + 0.2, bar_y + 0.6, centres[3] - 0.2, bar_y + 0.93)
-    c.box("met2", 19.6, bar_y + 0.5, 20.45, SWITCH_Y + 12.0)   # source: up across the middle channel to the cascode
+    # drain bar, tall enough for the cut array that carries the whole cell current to met2
+    c.box("met1", centres[1] - 0.145, bar_y + 0.6, centres[3] + 0.145, bar_y + BAR_TOP)
+    c.cuts("via", centres[1] + 0.2, bar_y + 0.6, centres[3] - 0.2, bar_y + BAR_TOP)
+    c.box("met2", RISER[0], bar_y + 0.5, RISER[1], SWITCH_Y + 12.0)   # source: up across the middle channel to the cascode
     if dummy:
         c.box("li", 18.15, y0, centres[-1] + 0.085, bar_y + 0.34)
 
@@ -265,11 +282,11 @@ def cascode(c, dummy):
         c.cuts("mcon", left + 0.1, y - 0.085, right - 0.1, y + 0.085, inset=0)
         if i % 2 == 0:   # source
             c.box("met1", left + 0.04, y - 0.145, 20.3, y + 0.145)
-            for x in (19.8, 20.12):
+            for x in SOURCE_VIAS:
                 c.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
         else:            # drain
             c.box("met1", left + 0.04, y - 0.145, 20.9, y + 0.145)
-    c.box("met2", 19.6, SWITCH_Y + 12.0, 20.45, ys[-1] + 0.2)
+    c.box("met2", RISER[0], SWITCH_Y + 12.0, RISER[1], ys[-1] + 0.2)
     c.box("met1", 20.6, 14.75, 20.9, ys[3] + 0.145)
     c.box("met1", 20.6, 14.75, STRIP[0] + 0.2, 15.5)   # stack: to the ballast's lower head
     # thick-oxide p-tap above, to the upper vss stack
@@ -342,6 +359,72 @@ def unit(layout, name, dummy):
     return c.cell
 
 
+def count(c, layer, x1, y1, x2, y2):
+    """Cuts of a layer that lie wholly inside the box."""
+    layout = c.layout()
+    box = db.DBox(x1 - 1e-3, y1 - 1e-3, x2 + 1e-3, y2 + 1e-3).to_itype(layout.dbu)
+    shapes = c.shapes(layout.layer(*LAYERS[layer]))
+    return sum(1 for shape in shapes.each_touching(box) if shape.bbox().inside(box))
+
+
+def current_path(c):
+    """Every via and metal on a cell's current path, from the drain stack down to the vss stack, against its
+    rating at the cell's highest average and peak currents. Each segment carries its share of the cell's current."""
+    centres, _ = fingers(18.6, 4, 0.45, SWITCH_L)
+    top = SWITCH_Y + SWITCH_W / 4
+    bar_y = top + 0.3
+    ys, _ = fingers(14.0, 4, 0.5, CASCODE_L)
+    left, right = 20.2 - CASCODE_W / 4, 20.2
+    mid, vy = (STRIP[0] + STRIP[1]) / 2, (DRAIN_Y[0] + DRAIN_Y[1]) / 2
+    cuts = [
+        # drain stack, ballast heads, the cascode's drain rows and the stack node
+        ("drain stack via4", "via4", 1, count(c, "via4", mid - 1.39, vy - 0.59, mid + 1.39, vy + 0.59)),
+        ("drain stack via3", "via3", 1, count(c, "via3", mid - 1.39, vy - 0.59, mid + 1.39, vy + 0.59)),
+        ("drain stack via2", "via2", 1, count(c, "via2", STRIP[0], DRAIN_Y[0], STRIP[1], DRAIN_Y[1])),
+        ("drain stack via", "via", 1, count(c, "via", STRIP[0], DRAIN_Y[0], STRIP[1], DRAIN_Y[1])),
+        ("ballast upper head mcon", "mcon", 1, count(c, "mcon", STRIP[0], BALLAST_Y + BALLAST_L, STRIP[1], BALLAST_Y + BALLAST_L + 2.0)),
+        ("ballast lower head mcon", "mcon", 1, count(c, "mcon", STRIP[0], BALLAST_Y - 2.0, STRIP[1], BALLAST_Y)),
+        ("cascode drain row mcon", "mcon", 0.5, count(c, "mcon", left, ys[1] - 0.1, right, ys[1] + 0.1)),
+        # the cascode's middle source row serves two fingers, the outer rows one each
+        ("cascode middle source row mcon", "mcon", 0.5, count(c, "mcon", left, ys[2] - 0.1, right, ys[2] + 0.1)),
+        ("cascode middle source row via", "via", 0.5, count(c, "via", RISER[0], ys[2] - 0.1, RISER[1], ys[2] + 0.1)),
+        ("cascode outer source row via", "via", 0.25, count(c, "via", RISER[0], ys[0] - 0.1, RISER[1], ys[0] + 0.1)),
+        # the switch: its drain bar up to the riser, its drain and middle source columns
+        ("switch drain bar via", "via", 1, count(c, "via", centres[1], bar_y + 0.6, centres[3], bar_y + BAR_TOP)),
+        ("switch drain column mcon", "mcon", 0.5, count(c, "mcon", centres[1] - 0.1, SWITCH_Y, centres[1] + 0.1, top)),
+        ("switch middle source column mcon", "mcon", 0.5, count(c, "mcon", centres[2] - 0.1, SWITCH_Y, centres[2] + 0.1, top)),
+        # vss stack from met1 to the met4 plane
+        ("vss stack via", "via", 1, count(c, "via", STRIP[0], VSS_LOW[0], STRIP[1], VSS_LOW[1])),
+        ("vss stack via2", "via2", 1, count(c, "via2", STRIP[0], VSS_LOW[0], STRIP[1], VSS_LOW[1])),
+        ("vss stack via3", "via3", 1, count(c, "via3", STRIP[0], VSS_LOW[0], STRIP[1], VSS_LOW[1])),
+    ]
+    metals = [
+        ("drain stack met4 pad", "met4", 1, 1.18), ("drain stack met3 and met2", "met3", 1, STRIP[1] - STRIP[0]),
+        ("ballast head met1", "met1", 1, STRIP[1] - STRIP[0] - 0.2), ("stack node met1 bar", "met1", 1, 0.75),
+        ("upper cascode drain row to the stack node", "met1", 0.5, 0.3), ("cascode drain row met1", "met1", 0.5, 0.29),
+        ("cascode middle source row met1", "met1", 0.5, 0.29), ("met2 riser", "met2", 1, RISER[1] - RISER[0]),
+        ("switch drain column met1", "met1", 0.5, 0.29), ("switch middle source column met1", "met1", 0.5, 0.29),
+        ("vss rail met1", "met1", 1, 1.0), ("vss stack met1", "met1", 1, STRIP[1] - STRIP[0]),
+    ]
+    rows = []
+    for name, layer, share, cut_count in cuts:
+        assert cut_count > 0, f"no {layer} cut found on the {name}"
+        average = share * CELL_AVERAGE_MA / cut_count
+        assert average <= AVERAGE_RATING[layer], f"{name}: {average:.3f} mA a cut against {AVERAGE_RATING[layer]}"
+        rows.append((name, f"{cut_count} cuts", average / AVERAGE_RATING[layer]))
+    for name, layer, share, width in metals:
+        average, peak = share * CELL_AVERAGE_MA / width, share * CELL_PEAK_MA / width
+        assert average <= AVERAGE_RATING[layer] and peak <= RMS_RATING[layer], f"{name}: {average:.2f} and {peak:.2f} mA/um"
+        rows.append((name, f"{width:g} um", max(average / AVERAGE_RATING[layer], peak / RMS_RATING[layer])))
+
+    # the drain strap on met5: the tab carries every site, each half of the trunk half, each stripe its column's four
+    for name, width, sites in (("drain tab", TAB_W, 31), ("drain trunk", TRUNK_W, 16), ("drain stripe", STRIPE_W, 4)):
+        average, peak = sites * CELL_AVERAGE_MA / width, sites * CELL_PEAK_MA / width
+        assert average <= AVERAGE_RATING["met5"] and peak <= RMS_RATING["met5"], f"{name}: {average:.2f} and {peak:.2f} mA/um"
+        rows.append((name, f"{width:g} um", max(average / AVERAGE_RATING["met5"], peak / RMS_RATING["met5"])))
+    return rows
+
+
 def holes(ox, oy, site):
     """Openings of the met3 plane around a cell's islands, and of the met4 plane around its drain island."""
     m3 = [db.DBox(ox + STRIP[0] - 0.4, oy + y1 - 0.4, ox + STRIP[1] + 0.4, oy + y2 + 0.4) for y1, y2 in (VSS_LOW, VSS_HIGH)]
@@ -371,6 +454,7 @@ def via(top, x, y):
 
 def array(layout):
     unit_cell, dummy_cell = unit(layout, "unit_cell", False), unit(layout, "unit_dummy", True)
+    path = current_path(unit_cell)
     top = Cell(layout, "unit_array")
     width, height = (COLUMNS + 2) * PITCH_X, (ROWS + 2) * PITCH_Y
     m3_open, m4_open = [], []
@@ -432,15 +516,19 @@ def array(layout):
         top.label("met2", f"therm{site}", x - TREE_W / 2, min(end, end + 0.5 * (1 if j < 2 else -1)),
                   x + TREE_W / 2, max(end, end + 0.5 * (1 if j < 2 else -1)))
 
-    # vdd: one met1 rail a site row, met2 spines on both sides
+    # vdd: one met1 rail a site row, fed at both ends from met2 spines that a met3 strap above the array joins
     for row in range(1, ROWS + 1):
-        y1, y2 = row * PITCH_Y + VDD_Y[0], row * PITCH_Y + VDD_Y[1]
+        y1, y2 = row * PITCH_Y + RAIL_Y[0], row * PITCH_Y + RAIL_Y[1]
         top.box("met1", -3.0, y1, width + 3.0, y2)
         for x in (-3.0, width + 2.0):
             top.cuts("via", x, y1, x + 1.0, y2)
-    spine = (PITCH_Y + VDD_Y[0], ROWS * PITCH_Y + VDD_Y[1])
-    top.box("met2", width + 2.0, spine[0], width + 3.0, spine[1])
-    top.label("met2", "vdd", -3.0, spine[0], -2.0, spine[1])
+    spine = (PITCH_Y + RAIL_Y[0], height + STRAP_Y[1])
+    left, right = (-2.0 - SPINE_W, -2.0), (width + 2.0, width + 2.0 + SPINE_W)
+    for x1, x2 in (left, right):
+        top.box("met2", x1, spine[0], x2, spine[1])
+        top.cuts("via2", x1, height + STRAP_Y[0], x2, height + STRAP_Y[1])
+    top.box("met3", left[0], height + STRAP_Y[0], right[1], height + STRAP_Y[1])
+    top.label("met2", "vdd", left[0], spine[0], left[1], spine[1])
 
     # drain: a met5 stripe over each site column, a trunk over the top dummy row, a tab to the top edge
     mid = (STRIP[0] + STRIP[1]) / 2
@@ -455,7 +543,7 @@ def array(layout):
     top.label("met5", "drain", centre - TAB_W / 2, height - 2.0, centre + TAB_W / 2, height)
     top.label("met4", "vss", 0, 0, width, 1.0)
     top.label("met3", "vg2", 0, 0, 1.0, height)
-    return top, centre, trunk
+    return top, centre, trunk, path
 
 
 def mean_drop(segments):
@@ -495,15 +583,67 @@ def resistances(centre, trunk):
     return drain, vss, vg2
 
 
+def vdd_drop(site_ma, both_ends=True):
+    """Worst drop in mV from the vdd pin to a site's tap, every site drawing site_ma, at the high corner.
+
+    The pin runs along the left spine, so each row's left end sits at the supply. The right spine reaches the
+    supply through the met3 strap above the array and down its own length."""
+    width, height = (COLUMNS + 2) * PITCH_X, (ROWS + 2) * PITCH_Y
+    rail = RSHEET["met1"] / (RAIL_Y[1] - RAIL_Y[0])
+    taps = [(column + 1) * PITCH_X + TAP_OFFSET for column in range(COLUMNS)]
+    points = [-2.5] + taps + [width + 2.5]
+    strap_y = height + sum(STRAP_Y) / 2
+    rows_y = [row * PITCH_Y + sum(RAIL_Y) / 2 for row in range(1, ROWS + 1)]
+
+    # nodes: the taps of each row, each row's right end, and the top of the right spine
+    index = {}
+    for row in range(ROWS):
+        for k in range(COLUMNS + 1):
+            index[(row, k)] = len(index)
+    index["top"] = len(index)
+    size = len(index)
+    conductance, current = np.zeros((size, size)), np.zeros(size)
+
+    def join(a, b, ohms):
+        for x, y in ((a, b), (b, a)):
+            if x is not None:
+                conductance[index[x], index[x]] += 1 / ohms
+                if y is not None:
+                    conductance[index[x], index[y]] -= 1 / ohms
+
+    for row in range(ROWS):
+        for k in range(COLUMNS + 1):
+            first = None if k == 0 else (row, k - 1)
+            join(first, (row, k), rail * (points[k + 1] - points[k]))
+        for k in range(COLUMNS):
+            current[index[(row, k)]] = site_ma
+    if both_ends:
+        # the right spine from the strap down past each row, the lowest row last
+        ys = [strap_y] + rows_y[::-1]
+        nodes = ["top"] + [(row, COLUMNS) for row in range(ROWS - 1, -1, -1)]
+        for upper, lower, a, b in zip(nodes, nodes[1:], ys, ys[1:]):
+            join(upper, lower, RSHEET["met2"] / SPINE_W * (a - b))
+        join(None, "top", RSHEET["met3"] / (STRAP_Y[1] - STRAP_Y[0]) * (width + 4.0 + SPINE_W))
+    else:
+        join(None, "top", 1e9)
+    drops = np.linalg.solve(conductance, current)
+    return max(drops[index[(row, k)]] for row in range(ROWS) for k in range(COLUMNS))
+
+
 def main():
     if len(sys.argv) != 2:
         sys.exit("usage: unit_array.py OUT.gds")
     layout = db.Layout()
     layout.dbu = 0.001
-    top, centre, trunk = array(layout)
+    top, centre, trunk, path = array(layout)
     layout.write(sys.argv[1])
+    print(f"current path at {CELL_AVERAGE_MA:.2f} mA mean and {CELL_PEAK_MA:.2f} mA peak a cell, highest share of a rating:")
+    for name, size, share in path:
+        print(f"  {name}: {size}, {share:.2f}")
     drain, vss, vg2 = resistances(centre, trunk)
     print(f"common resistance at the high corner: drain {drain:.3f} ohm, vss {vss:.3f} ohm, vg2 {vg2:.3f} ohm")
+    print(f"vdd drop to the farthest site at the high corner: {vdd_drop(SITE_VDD_MEAN_MA):.1f} mV mean, "
+          f"{vdd_drop(SITE_VDD_PEAK_MA):.1f} mV at the switching edge ({vdd_drop(SITE_VDD_PEAK_MA, False):.1f} mV fed from the left alone)")
 
 
 if __name__ == "__main__":
