@@ -17,12 +17,16 @@ def loop(folder):
 
 
 def startup(folder):
-    vdd = float(os.environ["SIGNOFF_VDD"])
     bias = waveform.read_wrdata(folder / "vg2.txt")
     limiter = waveform.read_wrdata(folder / "carrier.txt")
     vg2 = measure.settle_time(bias["time"], bias["v(xcore.vg2)"], RAMP)
-    toggling = measure.toggle_time(limiter["time"], limiter["v(xcore.carrier)"], 0.1 * vdd, 0.9 * vdd, RAMP, 1 / CARRIER_HZ)
-    return {"vg2_settle_us": vg2 * 1e6, "limiter_settle_us": toggling * 1e6, "settle_us": max(vg2, toggling) * 1e6}
+    rail = measure.settle_time(bias["time"], bias["v(vdd_core)"], RAMP)
+
+    # the carrier swings on the core rail, so its thresholds follow the rail's settled level
+    level = float(bias["v(vdd_core)"][-1])
+    toggling = measure.toggle_time(limiter["time"], limiter["v(xcore.carrier)"], 0.1 * level, 0.9 * level, RAMP, 1 / CARRIER_HZ)
+    return {"vg2_settle_us": vg2 * 1e6, "rail_settle_us": rail * 1e6, "rail_v": level, "limiter_settle_us": toggling * 1e6,
+            "settle_us": max(vg2, rail, toggling) * 1e6}
 
 
 def main(kind):

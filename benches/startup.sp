@@ -1,4 +1,4 @@
-gaydpa start-up, bias at code 0 and then the limiter with the carrier
+gaydpa start-up, bias and core rail at code 0 and then the limiter with the carrier
 
 .include cells/gaydpa_core.spice
 
@@ -25,11 +25,11 @@ rload out 0 50
 set wr_singlescale
 set wr_vecnames
 
-* first run: bias from the supply ramp, coarse steps, long enough past 10 us that the final value is known
-save v(xcore.vg2)
+* first run: bias and core rail from the supply ramp, coarse steps, long enough past 10 us that the final values are known
+save v(xcore.vg2) v(vdd_core)
 tran 20n 20u
 rusage time
-wrdata vg2.txt v(xcore.vg2)
+wrdata vg2.txt v(xcore.vg2) v(vdd_core)
 
 * second run: the same ramp with the carrier on at its end, the cells at code 0 as the limiter's load
 reset

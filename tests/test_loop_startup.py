@@ -131,3 +131,44 @@ def test_read_frequency_scale(tmp_path):
     assert vectors["loop_re"].tolist() == [10.0, 9.0]
     with pytest.raises(MeasurementError, match="header must start"):
         waveform.read_wrdata(path)
+
+
+# the start-up bench's post step
+
+def write_columns(path, names, columns):
+    rows = [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns)]
+    path.write_text(" " + " ".join(names) + " \n" + "\n".join(rows) + "\n")
+
+
+def startup_run(folder, vg2_constant, rail_constant, weak_periods, rail=1.86):
+    time = np.linspace(0, 20e-6, 10001)
+    write_columns(folder / "vg2.txt", ["time", "v(xcore.vg2)", "v(vdd_core)"],
+                  [time, exponential(time, 1e-6, vg2_constant), exponential(time, 1e-6, rail_constant, final=rail)])
+    fast = np.arange(0, 1.2e-6, 10e-12)
+    write_columns(folder / "carrier.txt", ["time", "v(xcore.carrier)"], [fast, carrier(fast, 1e-6, weak_periods, vdd=rail)])
+
+
+def post_startup(folder):
+    import sys
+    sys.path.insert(0, str(__import__("pathlib").Path(__file__).resolve().parent.parent / "benches"))
+    import post
+    return post.startup(folder)
+
+
+@pytest.mark.parametrize("vg2_constant, rail_constant", [(1e-6, 0.5e-6), (0.5e-6, 1e-6)])
+def test_startup_takes_the_later_of_bias_and_rail(tmp_path, vg2_constant, rail_constant):
+    startup_run(tmp_path, vg2_constant, rail_constant, 5)
+    figures = post_startup(tmp_path)
+    assert figures["vg2_settle_us"] == pytest.approx(vg2_constant * np.log(100) * 1e6, rel=0.01)
+    assert figures["rail_settle_us"] == pytest.approx(rail_constant * np.log(100) * 1e6, rel=0.01)
+    assert figures["rail_v"] == pytest.approx(1.86, abs=1e-3)
+    assert figures["settle_us"] == pytest.approx(max(vg2_constant, rail_constant) * np.log(100) * 1e6, rel=0.01)
+    assert figures["limiter_settle_us"] == pytest.approx(5 / 900e6 * 1e6, rel=0.02)
+
+
+def test_startup_without_the_rail_fails(tmp_path):
+    startup_run(tmp_path, 1e-6, 0.5e-6, 5)
+    lines = (tmp_path / "vg2.txt").read_text().splitlines()
+    (tmp_path / "vg2.txt").write_text("\n".join(" ".join(line.split()[:2]) for line in lines) + "\n")
+    with pytest.raises(MeasurementError, match="vdd_core"):
+        post_startup(tmp_path)
