@@ -46,7 +46,7 @@ def conditions(nominal):
 SCHEMATICS = {"limiter": ["cells/limiter.spice"], "unit_array": ["cells/unit_array.spice", "cells/unit_cell.spice", "cells/unit_dummy.spice"],
               "cascode_bias": ["cells/cascode_bias.spice"], "level_shifter": ["cells/level_shifter.spice"],
               "output_match": ["cells/output_match.spice"], "sky130_fd_sc_hd__buf_2": [KIT_CELLS],
-              "bit_delay": ["cells/bit_delay.spice"]}
+              "bit_delay": ["cells/bit_delay.spice"], "rail_regulator": ["cells/rail_regulator.spice"]}
 
 
 def defined(text, name):

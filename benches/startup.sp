@@ -1,5 +1,6 @@
 gaydpa start-up, bias at code 0 and then the limiter with the carrier
 
+.include cells/rail_regulator.spice
 .include cells/gaydpa_core.spice
 
 .param ramp = 1u
@@ -25,11 +26,12 @@ rload out 0 50
 set wr_singlescale
 set wr_vecnames
 
-* first run: bias from the supply ramp, coarse steps, long enough past 10 us that the final value is known
-save v(xcore.vg2)
+* first run: bias and core rail from the supply ramp, coarse steps, long enough past 10 us that the final value is known
+save v(xcore.vg2) v(xcore.vdd_core)
 tran 20n 20u
 rusage time
 wrdata vg2.txt v(xcore.vg2)
+wrdata rail.txt v(xcore.vdd_core)
 
 * second run: the same ramp with the carrier on at its end, the cells at code 0 as the limiter's load
 reset
