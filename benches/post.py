@@ -16,6 +16,17 @@ def loop(folder):
     return {"phase_margin_deg": margin, "loop_ugf_mhz": crossing / 1e6}
 
 
+def rail_loop(folder):
+    """The regulator's margin at its lightest and heaviest load, and the worse of the two."""
+    figures = {}
+    for load in ("light", "heavy"):
+        vectors = waveform.read_wrdata(folder / f"rail_{load}.txt", scale="frequency")
+        margin, crossing = measure.phase_margin(vectors["frequency"], vectors["loop_re"] + 1j * vectors["loop_im"])
+        figures[f"{load}_margin_deg"] = margin
+        figures[f"{load}_ugf_mhz"] = crossing / 1e6
+    return {"phase_margin_deg": min(figures["light_margin_deg"], figures["heavy_margin_deg"]), **figures}
+
+
 def startup(folder):
     bias = waveform.read_wrdata(folder / "vg2.txt")
     limiter = waveform.read_wrdata(folder / "carrier.txt")
@@ -32,7 +43,7 @@ def startup(folder):
 def main(kind):
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        figures = {"loop": loop, "startup": startup}[kind](folder)
+        figures = {"loop": loop, "rail_loop": rail_loop, "startup": startup}[kind](folder)
     except (MeasurementError, KeyError, OSError) as error:
         print(f"post failed: {error}", file=sys.stderr)
         return 1
