@@ -5,7 +5,7 @@ xmn a on b vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps
 xmp a onb b vpa sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 .ends thick_tg
 
-.subckt cascode_bias trim0 trim1 trim2 trim3 vg2 vpa vdd vss
+.subckt vg2_reference trim0 trim1 trim2 trim3 tap bias_n vpa vdd vss
 
 * trim level shifters
 xshift0 trim0 sel0 selb0 vdd vpa vss level_shifter
@@ -25,7 +25,7 @@ xrdegen degen vss vss sky130_fd_pr__res_high_po w=1.41 l=60
 
 * start-up
 * the loop also rests with no current, so a weak pull-up holds the kick on until the diodes conduct
-* the kick ends on mid, not bias_n, so that it also speeds the charge of ref and the vg2 decoupling
+* the kick ends on mid, not bias_n, so that it also speeds the charge of ref
 xmstart_pull start vss vpa vpa sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmstart_sense start mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmstart_kick bias_p start bias_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -94,17 +94,93 @@ xtg2_0 pick1_0 pick2_0 selb2 sel2 vpa vss thick_tg
 xtg2_1 pick1_1 pick2_0 sel2 selb2 vpa vss thick_tg
 xtg2_2 pick1_2 pick2_1 selb2 sel2 vpa vss thick_tg
 xtg2_3 pick1_3 pick2_1 sel2 selb2 vpa vss thick_tg
-xtg3_0 pick2_0 vg2 selb3 sel3 vpa vss thick_tg
-xtg3_1 pick2_1 vg2 sel3 selb3 vpa vss thick_tg
+xtg3_0 pick2_0 tap selb3 sel3 vpa vss thick_tg
+xtg3_1 pick2_1 tap sel3 selb3 vpa vss thick_tg
+.ends vg2_reference
 
-* vg2 decoupling, 13 pF here beside about 50 pF in the array and its dummy ring
-* seven 30 by 30 um MIMs, each with its own mismatch draw
-xcdec0 vg2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcdec1 vg2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcdec2 vg2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcdec3 vg2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcdec4 vg2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcdec5 vg2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcdec6 vg2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.subckt vg2_buffer tap sense out bias_n vpa vss
 
+* tail and sink, four and eight times the multiplier's diode
+xmtail tail bias_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmsink out bias_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* input pair, vg2 on the diode's side
+xmsense mirror sense tail vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmtap gate tap tail vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* mirror load
+xmdiode mirror mirror vpa vpa sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmcopy gate mirror vpa vpa sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* about 300 kohm across the mirror holds the first stage's gain near 15 and its pole at the pass gate above the loop's crossing
+* it carries no current at balance, so it adds no offset
+xrgain gate mirror vss sky130_fd_pr__res_high_po w=0.35 l=300
+
+* pass device, four times the mirror, so that at balance it carries the sink's current
+* common source, since a follower from vpa would leave no headroom for 2.1 V of vg2 at 2.7 V
+xmpass out gate vpa vpa sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+.ends vg2_buffer
+
+.subckt vg2_decoupling local vg2 vss
+
+* 24 stacks in three rows of eight along the array's long side, each a 30 by 30 um MIM over a thick-oxide MOS capacitor
+* the MOS capacitors are nine 28 um fingers 2 um long, because longer channels lose their capacitance at 900 MHz
+* through their own resistance, which the kit's quasi-static model does not show
+xcmim0 local vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmos0 vss local vss vss sky130_fd_pr__nfet_g5v0d10v5 w=252 l=2 ad=126 as=126 pd=290 ps=290
+xcmim1 local vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmos1 vss local vss vss sky130_fd_pr__nfet_g5v0d10v5 w=252 l=2 ad=126 as=126 pd=290 ps=290
+xcmim2 local vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmos2 vss local vss vss sky130_fd_pr__nfet_g5v0d10v5 w=252 l=2 ad=126 as=126 pd=290 ps=290
+xcmim3 local vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmos3 vss local vss vss sky130_fd_pr__nfet_g5v0d10v5 w=252 l=2 ad=126 as=126 pd=290 ps=290
+xcmim4 local vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmos4 vss local vss vss sky130_fd_pr__nfet_g5v0d10v5 w=252 l=2 ad=126 as=126 pd=290 ps=290
+xcmim5 local vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmos5 vss local vss vss sky130_fd_pr__nfet_g5v0d10v5 w=252 l=2 ad=126 as=126 pd=290 ps=290
+xcmim6 local vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmos6 vss local vss vss sky130_fd_pr__nfet_g5v0d10v5 w=252 l=2 ad=126 as=126 pd=290 ps=290
+xcmim7 local vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmos7 vss local vss vss sky130_fd_pr__nfet_g5v0d10v5 w=252 l=2 ad=126 as=126 pd=290 ps=290
+xcmim8 local vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmos8 vss local vss vss sky130_fd_pr__nfet_g5v0d10v5 w=252 l=2 ad=126 as=126 pd=290 ps=290
+xcmim9 local vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmos9 vss local vss vss sky130_fd_pr__nfet_g5v0d10v5 w=252 l=2 ad=126 as=126 pd=290 ps=290
+xcmim10 local vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmos10 vss local vss vss sky130_fd_pr__nfet_g5v0d10v5 w=252 l=2 ad=126 as=126 pd=290 ps=290
+xcmim11 local vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmos11 vss local vss vss sky130_fd_pr__nfet_g5v0d10v5 w=252 l=2 ad=126 as=126 pd=290 ps=290
+xcmim12 local vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmos12 vss local vss vss sky130_fd_pr__nfet_g5v0d10v5 w=252 l=2 ad=126 as=126 pd=290 ps=290
+xcmim13 local vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmos13 vss local vss vss sky130_fd_pr__nfet_g5v0d10v5 w=252 l=2 ad=126 as=126 pd=290 ps=290
+xcmim14 local vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmos14 vss local vss vss sky130_fd_pr__nfet_g5v0d10v5 w=252 l=2 ad=126 as=126 pd=290 ps=290
+xcmim15 local vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmos15 vss local vss vss sky130_fd_pr__nfet_g5v0d10v5 w=252 l=2 ad=126 as=126 pd=290 ps=290
+xcmim16 local vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmos16 vss local vss vss sky130_fd_pr__nfet_g5v0d10v5 w=252 l=2 ad=126 as=126 pd=290 ps=290
+xcmim17 local vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmos17 vss local vss vss sky130_fd_pr__nfet_g5v0d10v5 w=252 l=2 ad=126 as=126 pd=290 ps=290
+xcmim18 local vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmos18 vss local vss vss sky130_fd_pr__nfet_g5v0d10v5 w=252 l=2 ad=126 as=126 pd=290 ps=290
+xcmim19 local vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmos19 vss local vss vss sky130_fd_pr__nfet_g5v0d10v5 w=252 l=2 ad=126 as=126 pd=290 ps=290
+xcmim20 local vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmos20 vss local vss vss sky130_fd_pr__nfet_g5v0d10v5 w=252 l=2 ad=126 as=126 pd=290 ps=290
+xcmim21 local vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmos21 vss local vss vss sky130_fd_pr__nfet_g5v0d10v5 w=252 l=2 ad=126 as=126 pd=290 ps=290
+xcmim22 local vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmos22 vss local vss vss sky130_fd_pr__nfet_g5v0d10v5 w=252 l=2 ad=126 as=126 pd=290 ps=290
+xcmim23 local vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmos23 vss local vss vss sky130_fd_pr__nfet_g5v0d10v5 w=252 l=2 ad=126 as=126 pd=290 ps=290
+
+* met3 joint from the stacks to the array's vg2 plane, several times what its sheet resistance gives
+* the kit has no metal resistor for ngspice, so a plain resistor stands for it
+rroute local vg2 0.5
+.ends vg2_decoupling
+
+.subckt cascode_bias trim0 trim1 trim2 trim3 vg2 vpa vdd vss
+xreference trim0 trim1 trim2 trim3 tap bias_n vpa vdd vss vg2_reference
+xbuffer tap local local bias_n vpa vss vg2_buffer
+xdecoupling local vg2 vss vg2_decoupling
 .ends cascode_bias
