@@ -33,53 +33,53 @@ xlogic clk rst_n code0 code1 code2 code3 code4
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15
 + therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30 vdd 0 gaydpa_logic_gates
 
-* each bit's buffer in the core, the odd bits behind their RC delay
-xload0 therm0 0 0 vdd vdd bit0 sky130_fd_sc_hd__buf_2
+* each bit's and gate in the core, enabled, the odd bits behind their RC delay
+xload0 therm0 vdd 0 0 vdd vdd bit0 sky130_fd_sc_hd__and2_2
 xdelay1 therm1 late1 0 bit_delay
-xload1 late1 0 0 vdd vdd bit1 sky130_fd_sc_hd__buf_2
-xload2 therm2 0 0 vdd vdd bit2 sky130_fd_sc_hd__buf_2
+xload1 late1 vdd 0 0 vdd vdd bit1 sky130_fd_sc_hd__and2_2
+xload2 therm2 vdd 0 0 vdd vdd bit2 sky130_fd_sc_hd__and2_2
 xdelay3 therm3 late3 0 bit_delay
-xload3 late3 0 0 vdd vdd bit3 sky130_fd_sc_hd__buf_2
-xload4 therm4 0 0 vdd vdd bit4 sky130_fd_sc_hd__buf_2
+xload3 late3 vdd 0 0 vdd vdd bit3 sky130_fd_sc_hd__and2_2
+xload4 therm4 vdd 0 0 vdd vdd bit4 sky130_fd_sc_hd__and2_2
 xdelay5 therm5 late5 0 bit_delay
-xload5 late5 0 0 vdd vdd bit5 sky130_fd_sc_hd__buf_2
-xload6 therm6 0 0 vdd vdd bit6 sky130_fd_sc_hd__buf_2
+xload5 late5 vdd 0 0 vdd vdd bit5 sky130_fd_sc_hd__and2_2
+xload6 therm6 vdd 0 0 vdd vdd bit6 sky130_fd_sc_hd__and2_2
 xdelay7 therm7 late7 0 bit_delay
-xload7 late7 0 0 vdd vdd bit7 sky130_fd_sc_hd__buf_2
-xload8 therm8 0 0 vdd vdd bit8 sky130_fd_sc_hd__buf_2
+xload7 late7 vdd 0 0 vdd vdd bit7 sky130_fd_sc_hd__and2_2
+xload8 therm8 vdd 0 0 vdd vdd bit8 sky130_fd_sc_hd__and2_2
 xdelay9 therm9 late9 0 bit_delay
-xload9 late9 0 0 vdd vdd bit9 sky130_fd_sc_hd__buf_2
-xload10 therm10 0 0 vdd vdd bit10 sky130_fd_sc_hd__buf_2
+xload9 late9 vdd 0 0 vdd vdd bit9 sky130_fd_sc_hd__and2_2
+xload10 therm10 vdd 0 0 vdd vdd bit10 sky130_fd_sc_hd__and2_2
 xdelay11 therm11 late11 0 bit_delay
-xload11 late11 0 0 vdd vdd bit11 sky130_fd_sc_hd__buf_2
-xload12 therm12 0 0 vdd vdd bit12 sky130_fd_sc_hd__buf_2
+xload11 late11 vdd 0 0 vdd vdd bit11 sky130_fd_sc_hd__and2_2
+xload12 therm12 vdd 0 0 vdd vdd bit12 sky130_fd_sc_hd__and2_2
 xdelay13 therm13 late13 0 bit_delay
-xload13 late13 0 0 vdd vdd bit13 sky130_fd_sc_hd__buf_2
-xload14 therm14 0 0 vdd vdd bit14 sky130_fd_sc_hd__buf_2
+xload13 late13 vdd 0 0 vdd vdd bit13 sky130_fd_sc_hd__and2_2
+xload14 therm14 vdd 0 0 vdd vdd bit14 sky130_fd_sc_hd__and2_2
 xdelay15 therm15 late15 0 bit_delay
-xload15 late15 0 0 vdd vdd bit15 sky130_fd_sc_hd__buf_2
-xload16 therm16 0 0 vdd vdd bit16 sky130_fd_sc_hd__buf_2
+xload15 late15 vdd 0 0 vdd vdd bit15 sky130_fd_sc_hd__and2_2
+xload16 therm16 vdd 0 0 vdd vdd bit16 sky130_fd_sc_hd__and2_2
 xdelay17 therm17 late17 0 bit_delay
-xload17 late17 0 0 vdd vdd bit17 sky130_fd_sc_hd__buf_2
-xload18 therm18 0 0 vdd vdd bit18 sky130_fd_sc_hd__buf_2
+xload17 late17 vdd 0 0 vdd vdd bit17 sky130_fd_sc_hd__and2_2
+xload18 therm18 vdd 0 0 vdd vdd bit18 sky130_fd_sc_hd__and2_2
 xdelay19 therm19 late19 0 bit_delay
-xload19 late19 0 0 vdd vdd bit19 sky130_fd_sc_hd__buf_2
-xload20 therm20 0 0 vdd vdd bit20 sky130_fd_sc_hd__buf_2
+xload19 late19 vdd 0 0 vdd vdd bit19 sky130_fd_sc_hd__and2_2
+xload20 therm20 vdd 0 0 vdd vdd bit20 sky130_fd_sc_hd__and2_2
 xdelay21 therm21 late21 0 bit_delay
-xload21 late21 0 0 vdd vdd bit21 sky130_fd_sc_hd__buf_2
-xload22 therm22 0 0 vdd vdd bit22 sky130_fd_sc_hd__buf_2
+xload21 late21 vdd 0 0 vdd vdd bit21 sky130_fd_sc_hd__and2_2
+xload22 therm22 vdd 0 0 vdd vdd bit22 sky130_fd_sc_hd__and2_2
 xdelay23 therm23 late23 0 bit_delay
-xload23 late23 0 0 vdd vdd bit23 sky130_fd_sc_hd__buf_2
-xload24 therm24 0 0 vdd vdd bit24 sky130_fd_sc_hd__buf_2
+xload23 late23 vdd 0 0 vdd vdd bit23 sky130_fd_sc_hd__and2_2
+xload24 therm24 vdd 0 0 vdd vdd bit24 sky130_fd_sc_hd__and2_2
 xdelay25 therm25 late25 0 bit_delay
-xload25 late25 0 0 vdd vdd bit25 sky130_fd_sc_hd__buf_2
-xload26 therm26 0 0 vdd vdd bit26 sky130_fd_sc_hd__buf_2
+xload25 late25 vdd 0 0 vdd vdd bit25 sky130_fd_sc_hd__and2_2
+xload26 therm26 vdd 0 0 vdd vdd bit26 sky130_fd_sc_hd__and2_2
 xdelay27 therm27 late27 0 bit_delay
-xload27 late27 0 0 vdd vdd bit27 sky130_fd_sc_hd__buf_2
-xload28 therm28 0 0 vdd vdd bit28 sky130_fd_sc_hd__buf_2
+xload27 late27 vdd 0 0 vdd vdd bit27 sky130_fd_sc_hd__and2_2
+xload28 therm28 vdd 0 0 vdd vdd bit28 sky130_fd_sc_hd__and2_2
 xdelay29 therm29 late29 0 bit_delay
-xload29 late29 0 0 vdd vdd bit29 sky130_fd_sc_hd__buf_2
-xload30 therm30 0 0 vdd vdd bit30 sky130_fd_sc_hd__buf_2
+xload29 late29 vdd 0 0 vdd vdd bit29 sky130_fd_sc_hd__and2_2
+xload30 therm30 vdd 0 0 vdd vdd bit30 sky130_fd_sc_hd__and2_2
 
 .control
 set num_threads=1

@@ -46,7 +46,8 @@ def conditions(nominal):
 SCHEMATICS = {"limiter": ["cells/limiter.spice"], "unit_array": ["cells/unit_array.spice", "cells/unit_cell.spice", "cells/unit_dummy.spice"],
               "cascode_bias": ["cells/cascode_bias.spice"], "level_shifter": ["cells/level_shifter.spice"],
               "output_match": ["cells/output_match.spice"], "sky130_fd_sc_hd__buf_2": [KIT_CELLS],
-              "bit_delay": ["cells/bit_delay.spice"]}
+              "sky130_fd_sc_hd__and2_2": [KIT_CELLS], "bit_delay": ["cells/bit_delay.spice"],
+              "carrier_guard": ["cells/carrier_guard.spice"]}
 
 
 def defined(text, name):
@@ -203,8 +204,10 @@ def simulate(name, lines, folder=None):
 
 
 def devices(lines):
-    """Kit MOSFETs of the core and the match under a run deck's instances."""
-    return measure.flatten(measure.first_definitions(core_text()), lines[1:])
+    """Kit MOSFETs of the core and the match under a run deck's instances, kit cells that the configuration does
+    not hand over taken from the kit's library."""
+    library = KIT_CELLS.read_text() if KIT_CELLS in core_files() else ""
+    return measure.flatten(measure.first_definitions(core_text()), lines[1:], library)
 
 
 def carrier_dbm(vectors, stop, cycles=10):

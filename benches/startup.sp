@@ -1,5 +1,6 @@
 gaydpa start-up, bias at code 0 and then the limiter with the carrier
 
+.include cells/carrier_guard.spice
 .include cells/gaydpa_core.spice
 
 .param ramp = 1u

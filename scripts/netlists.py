@@ -43,16 +43,18 @@ def gaydpa_core():
 
     # the drivers take a filtered copy of the core rail, so that its ripple stays off the buffer's inner node,
     # which the logic's input at vdd faces
-    lines += ["* register output drivers, one kit buffer a bit, the odd bits behind an RC delay (1.4 ns at ff and -40 C)",
-              "* so that a large code step turns the sites on over two carrier cycles and the drain does not overshoot", "* on about 100 ohm and 10 pF, which keeps the core rail's ripple off the buffers", f"xrbits vdd_core vdd_bits sky130_fd_pr__res_generic_po w={BITS_RAIL[0]} l={BITS_RAIL[1]}",
+    lines += ["* register output drivers, one kit and gate a bit, the odd bits behind an RC delay (1.4 ns at ff and -40 C)",
+              "* so that a large code step turns the sites on over two carrier cycles and the drain does not overshoot", "* on about 100 ohm and 10 pF, which keeps the core rail's ripple off the bit drivers", f"xrbits vdd_core vdd_bits sky130_fd_pr__res_generic_po w={BITS_RAIL[0]} l={BITS_RAIL[1]}",
               "xcbits vdd_bits vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70"]
     for index in range(CELLS):
         if index % 2:
             lines.append(f"xdelay{index} therm{index} therm{index}_late vss bit_delay")
-            lines.append(f"xdrive{index} therm{index}_late vss vss vdd_bits vdd_bits bit{index} sky130_fd_sc_hd__buf_2")
+            lines.append(f"xdrive{index} therm{index}_late enable_late vss vss vdd_bits vdd_bits bit{index} sky130_fd_sc_hd__and2_2")
         else:
-            lines.append(f"xdrive{index} therm{index} vss vss vdd_bits vdd_bits bit{index} sky130_fd_sc_hd__buf_2")
+            lines.append(f"xdrive{index} therm{index} enable_early vss vss vdd_bits vdd_bits bit{index} sky130_fd_sc_hd__and2_2")
 
+    lines += ["", "* bits held low without a carrier, and released over two carrier cycles when it returns",
+              "xguard carrier enable_early enable_late vdd_core vss carrier_guard"]
     lines += ["", "xlimiter rf_in carrier vdd vdd_core vss limiter", f"xarray carrier {bits} drain vg2 vdd_core vss unit_array",
               "xbias trim0 trim1 trim2 trim3 vg2 vpa vdd vss cascode_bias", ".ends gaydpa_core"]
     return "\n".join(lines) + "\n"

@@ -1,0 +1,32 @@
+.subckt carrier_guard carrier enable_early enable_late vdd vss
+
+* idle timer
+* every carrier pulse empties idle, and about 94 kohm into 33 fF of gate fills it, so both enables fall
+* about 2 ns after the last pulse
+xmclear idle carrier vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrcharge vdd idle vss sky130_fd_pr__res_high_po w=0.35 l=100
+xcidle vdd idle vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpseen seen idle vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmnseen seen idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* even bits
+* waiting rises at once on a loss and falls through about 75 kohm once the carrier is seen, which
+* releases the even bits 1.5 ns after the first pulse at ff and -40 C
+xmphold waiting seen vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnrelease waiting_low seen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrrelease waiting waiting_low vss sky130_fd_pr__res_high_po w=0.35 l=80
+xcwaiting vss waiting vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpearly enable_early waiting vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnearly enable_early waiting vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* odd bits
+* the same again behind enable_early, 1.4 ns later at ff and -40 C, more than a carrier period, so that
+* the odd sites start at least a cycle after the even ones
+xmplag lagging enable_early vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnlag lagging_low enable_early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrlag lagging lagging_low vss sky130_fd_pr__res_high_po w=0.35 l=80
+xclagging vss lagging vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmplate enable_late lagging vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnlate enable_late lagging vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends carrier_guard
