@@ -7,6 +7,7 @@ gaydpa model: unit sites with their drains held at dc levels, in four groups of 
 .include ../build/sim/hand/spec/model/typical/header.spice
 .include ../build/sim/hand/spec/model/typical/cells.spice
 .include ../build/sim/hand/spec/model/typical/unit_site.spice
+.include ../cells/gaydpa_core.spice
 
 * typical's vg2 at the middle trim code and at trims 0 and 15, the carrier's wiring beside the sites in the
 * extracted array, and the limiter's input bias settled with the carrier on (model_limiter.sp)
@@ -17,6 +18,7 @@ gaydpa model: unit sites with their drains held at dc levels, in four groups of 
 .param limiter_bias=0.7375
 
 vvdd vdd 0 {vdd}
+vvpa vpa 0 {vpa}
 vrf rf_source 0 sin(0 0.632 900e6)
 .include model_drive.sp
 .include model_sites.sp

@@ -7,6 +7,7 @@ gaydpa model: a limiter settling with the carrier on, for the cell fixture's sta
 .include ../build/sim/hand/spec/model/typical/header.spice
 .include ../build/sim/hand/spec/model/typical/cells.spice
 .include ../build/sim/hand/spec/model/typical/unit_site.spice
+.include ../cells/gaydpa_core.spice
 
 * typical's vg2 at the middle trim code, and the carrier's wiring beside the sites in the extracted array
 .param vg2_pick=1.7169
@@ -15,7 +16,9 @@ gaydpa model: a limiter settling with the carrier on, for the cell fixture's sta
 vvdd vdd 0 {vdd}
 vrf rf_source 0 sin(0 0.632 900e6)
 .include model_drive.sp
-xdrive rf_source carrier bit_high vdd_core vdd 0 carrier_drive
+xdrive rf_source carrier bit_high vdd_core vdd vpa 0 carrier_drive
+* the late edge block starts as after a running carrier, as in the core's benches
+.ic v(xdrive.xlimiter.xoutput.quiet)=0 v(xdrive.xlimiter.xoutput.block)=0
 vvpa vpa 0 {vpa}
 vvg2 vg2 0 {vg2_pick}
 

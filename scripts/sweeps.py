@@ -37,13 +37,13 @@ SWEEP_BENCHES = '''
 [[bench]]
 name = "trim_curve"
 command = "cd benches && python3 trim_curve.py"
-cell = ["limiter", "unit_array", "cascode_bias", "level_shifter", "output_match", "sky130_fd_sc_hd__buf_2", "bit_delay"]
+cell = ["limiter", "unit_array", "cascode_bias", "level_shifter", "output_match", "sky130_fd_sc_hd__and2_2", "bit_delay", "pin_receiver", "rail_regulator", "carrier_guard"]
 
 [[bench]]
 name = "model_records"
 command = "cd benches && python3 model_records.py"
 minutes = 30
-cell = ["limiter", "unit_array", "cascode_bias", "level_shifter", "output_match", "sky130_fd_sc_hd__buf_2", "bit_delay"]
+cell = ["limiter", "unit_array", "cascode_bias", "level_shifter", "output_match", "sky130_fd_sc_hd__and2_2", "bit_delay", "pin_receiver", "rail_regulator", "carrier_guard"]
 '''
 
 # crossings that the specification's ranges allow, each block's shortest benches once

@@ -12,7 +12,7 @@ sys.path.insert(0, str(BENCHES))
 
 import macro  # noqa: E402
 
-CELLS = ["limiter", "unit_array", "cascode_bias", "level_shifter", "output_match", "sky130_fd_sc_hd__buf_2", "bit_delay"]
+CELLS = ["limiter", "unit_array", "cascode_bias", "level_shifter", "output_match", "sky130_fd_sc_hd__and2_2", "bit_delay", "pin_receiver", "rail_regulator", "carrier_guard"]
 
 
 class Captured(Exception):
