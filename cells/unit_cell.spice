@@ -7,6 +7,13 @@ xnand_n1 nand carrier nand_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as
 xnand_n2 nand_mid bit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnand_p1 nand carrier vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xnand_p2 nand bit vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+* nand_mid clamp, on while the bit is low, at the least width because its channel couples the bit
+* into nand_mid. Without it a falling bit with the carrier low pulls nand_mid below vss, and
+* xnand_n1 then holds more than its rating until the next carrier high
+xnand_clamp nand_mid bit vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* about 17 fF in inversion, to take up the clamp's channel charge when the bit rises with nand_mid
+* at the rail. Near vss it is depleted, so it hardly loads the NAND's own edges
+xnand_hold vss nand_mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * switch gate driver, about 3 above the nand and 4 below the switch
 xdrive_n gate nand vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58

@@ -7,6 +7,8 @@ import numpy as np
 # device sizes of cells/unit_cell.spice, which LVS compares with the drawing
 NAND_N_W = 1.0
 NAND_P_W = 0.8
+CLAMP_W = 0.42      # nand_mid's pull-up, above the NAND's p row
+HOLD_W, HOLD_L = 2.0, 1.0   # nand_mid's MOS capacitor, right of the driver
 LOGIC_L = 0.15
 DRIVE_N_W = 2.5      # two fingers
 DRIVE_P_W = 5.5      # two fingers
@@ -152,19 +154,22 @@ def fingers(x0, count, sd, length):
 
 
 def logic(c, dummy):
-    """NAND2 and the driver inverter: n row at the bottom, gate pads between the rows, p row in the n-well."""
+    """NAND2 and the driver inverter: n row at the bottom, gate pads between the rows, p row in the n-well.
+    The NAND's inner node has a clamp above the p row and a MOS capacitor right of the driver."""
     sd, n_y, p_y = 0.45, 1.9, 5.3
     nand_x, drive_x = 1.0, 3.25
     drive_n, drive_p = DRIVE_N_W / 2, DRIVE_P_W / 2
     width = 3 * sd + 2 * LOGIC_L
     (nand_c, (gate_b, gate_a)), (drive_c, drive_g) = fingers(nand_x, 2, sd, LOGIC_L), fingers(drive_x, 2, sd, LOGIC_L)
     p_top = p_y + max(NAND_P_W, drive_p)
-    assert p_top + 0.45 <= VDD_Y[0] + 0.08
+    clamp_y = p_y + NAND_P_W + 0.35
+    assert p_top + 0.45 <= VDD_Y[0] + 0.08 and clamp_y + CLAMP_W <= p_top
     if not dummy:
         for x, w in ((nand_x, NAND_N_W), (drive_x, drive_n)):
             c.box("diff", x, n_y, x + width, n_y + w)
         for x, w in ((nand_x, NAND_P_W), (drive_x, drive_p)):
             c.box("diff", x, p_y, x + width, p_y + w)
+        c.box("diff", nand_x, clamp_y, nand_x + 2 * sd + LOGIC_L, clamp_y + CLAMP_W)
     c.box("nsdm", nand_x - 0.125, n_y - 0.125, drive_x + width + 0.125, n_y + max(NAND_N_W, drive_n) + 0.125)
     c.box("psdm", nand_x - 0.125, p_y - 0.125, drive_x + width + 0.125, p_top + 0.125)
     c.box("nwell", nand_x - 0.4, p_y - 0.7, drive_x + width + 0.5, VDD_Y[1] + 0.28)
@@ -178,8 +183,8 @@ def logic(c, dummy):
 
     # gates: B and A of the NAND, D1 and D2 of the driver joined by a bar between the rows
     n_top = n_y + max(NAND_N_W, drive_n)
-    for x1, x2 in (gate_b, gate_a):
-        c.box("poly", x1, n_y - 0.15, x2, p_y + NAND_P_W + 0.15)
+    c.box("poly", gate_b[0], n_y - 0.15, gate_b[1], clamp_y + CLAMP_W + 0.15)
+    c.box("poly", gate_a[0], n_y - 0.15, gate_a[1], p_y + NAND_P_W + 0.15)
     for x1, x2 in drive_g:
         c.box("poly", x1, n_y - 0.15, x2, p_top + 0.15)
     pad_y = (n_top + p_y) / 2
@@ -213,6 +218,42 @@ def logic(c, dummy):
         c.column(x, p_y + 0.1, p_y + drive_p - 0.1, metal=x != drive_c[1], licon=not dummy)
     for x in (nand_c[1], drive_c[1]):          # vdd up to the n-tap
         c.box("li", x - 0.085, p_y + 0.5, x + 0.085, tap_y[1])
+    # clamp row: nand_mid | B | vdd, its source on the vdd li
+    c.column(nand_c[0], clamp_y + 0.1, clamp_y + CLAMP_W - 0.1, licon=not dummy)
+    c.column(nand_c[1], clamp_y + 0.1, clamp_y + CLAMP_W - 0.1, metal=False, licon=not dummy)
+
+    # nand_mid: met2 over input B, from the n row up to the clamp row
+    c.column(nand_c[1], n_y + 0.1, n_y + NAND_N_W - 0.1, licon=not dummy)
+    mid_x, low_y, high_y = b_x, n_y + NAND_N_W / 2, clamp_y + CLAMP_W / 2
+    c.box("met1", mid_x - 0.16, low_y - 0.145, nand_c[1] + 0.145, low_y + 0.145)
+    c.box("met1", nand_c[0] - 0.145, high_y - 0.17, mid_x + 0.16, high_y + 0.17)
+    if not dummy:
+        c.box("met2", mid_x - 0.13, low_y - 0.16, mid_x + 0.13, high_y + 0.16)
+        for y in (low_y, high_y):
+            c.box("via", mid_x - 0.075, y - 0.075, mid_x + 0.075, y + 0.075)
+
+    # nand_mid's capacitor: an nfet with its source and drain on vss, its gate reached by met2 above the carrier's via
+    hold_x = drive_x + width + 0.7
+    hold_c, ((hold_g1, hold_g2),) = fingers(hold_x, 1, sd, HOLD_L)
+    hold_top, hold_pad = n_y + HOLD_W, (hold_g1 + hold_g2) / 2
+    contact_y, branch_y = hold_top + 0.4, a_y + 0.22 + 0.14 + 0.18
+    assert hold_top + 0.34 <= p_y - 0.7, "the capacitor reaches the n-well"
+    if not dummy:
+        c.box("diff", hold_x, n_y, hold_c[-1] + sd / 2, hold_top)
+    c.box("nsdm", hold_x - 0.125, n_y - 0.125, hold_c[-1] + sd / 2 + 0.125, hold_top + 0.125)
+    c.box("poly", hold_g1, n_y - 0.15, hold_g2, contact_y + 0.185)
+    c.poly_contact(hold_pad, contact_y)
+    c.box("met1", hold_pad - 0.16, contact_y - 0.145, hold_pad + 0.16, contact_y + 0.23)
+    for x in hold_c:
+        c.column(x, n_y + 0.1, hold_top - 0.1, metal=False, licon=not dummy)
+        c.box("li", x - 0.085, 0.83, x + 0.085, n_y + 0.5)
+    if dummy:
+        c.box("li", hold_c[0] - 0.085, 0.83, hold_c[-1] + 0.085, contact_y + 0.18)
+    else:
+        c.box("met2", mid_x - 0.13, branch_y - 0.13, hold_pad + 0.13, branch_y + 0.13)
+        c.box("met2", hold_pad - 0.13, contact_y - 0.16, hold_pad + 0.13, branch_y + 0.13)
+        c.box("via", hold_pad - 0.075, contact_y - 0.075, hold_pad + 0.075, contact_y + 0.075)
+
     # nand: n drain straight up to the p drain on li, across to the D bar on li, p drains joined on met1
     c.box("li", nand_c[2] - 0.085, n_y + 0.5, nand_c[2] + 0.085, p_y + 0.5)
     c.box("li", nand_c[2] - 0.085, d_y - 0.085, d_x + 0.085, d_y + 0.085)
