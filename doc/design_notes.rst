@@ -42,7 +42,7 @@ With the carrier stopped for 20 ns at code 31 and trim 15 at fast_cold and 3.6 V
 
 The first gain inverter's nfet was widened from 1 um to 1.5 um, which puts its trip about 0.3 V below the self-bias point, so the carrier now rests low at every corner and no dc flows in a gap. An nfet of 3 um parked just as well but cut the duty at the switch gates to 24% at slow_hot, because the first stage's output swings far less than the rails at 900 MHz. The remaining duty loss of about 4% is given back by the NAND's 1 um pull-ups, and the duty at the switch gates is now 47.4 to 50.9% over the corners.
 
-The gap still overstresses the cascodes. As the carrier stops, the limiter's input drifts back to its bias over the 40 ns of its coupling and feedback, and the carrier stays high for about 3.5 ns on the way (20.67 to 24.09 ns at fast_cold in the run of the review of the first whole circuit). The inductor current built up in that time rings the drain to 10.8 V, and a cascode's gate to drain reaches 8.7 V. The requirement on the user (code 0 or rst_n low before the carrier stops, and until the limiter toggles again) stands, and the project row ``stress_carrier_gap`` stays open until a circuit holds the cells off by itself.
+The gap still overstresses the cascodes. As the carrier stops, the limiter's input drifts back to its bias over the 40 ns of its coupling and feedback, and the carrier stays high for about 3.5 ns on the way (20.67 to 24.09 ns at fast_cold in the run of the review of the first whole circuit). The inductor current built up in that time rings the drain to 10.8 V, and a cascode's gate to drain reaches 8.7 V. The requirement on the user (code 0 or rst_n low before the carrier stops, and until the limiter toggles again) stood until the carrier guard (below) held the cells off by itself.
 
 Power at slow_hot
 -----------------
@@ -190,7 +190,7 @@ The higher duty costs 1.8 points of efficiency at slow_hot and raises the drain 
 Thin-oxide rating against the 1.98 V supply
 -------------------------------------------
 
-With the core rail in place, the locked stress row reads 1.0158 at fast_cold, 1.981 V against 1.95 V, where 1.98 V alone gives 1.0154. The core's switching stages now peak at 1.970 V (1.0105) in the shortened stress deck described below. The worst pairs are thin-oxide devices whose terminals span vdd and vss at once: the kit buffers, whose inputs the logic holds at vdd, and the input inverters of the trim level shifters, whose inputs are the trim pins. The logic itself, which runs from vdd and is not in the stress bench, is in the same state. No circuit inside the core can take such a device below 1.98 V, because its input comes from outside at vdd. Meeting the row at fast_cold needs the logic and every pin it drives on a supply of at most 1.95 V, which the specification's vdd range does not give.
+With the 25 ohm core rail in place, the locked stress row read 1.0158 at fast_cold, 1.981 V against 1.95 V, where 1.98 V alone gives 1.0154. The core's switching stages peaked at 1.970 V (1.0105) in the shortened stress deck described below. The worst pairs were thin-oxide devices whose terminals span vdd and vss at once: the kit buffers, whose inputs the logic held at vdd, and the input inverters of the trim level shifters, whose inputs are the trim pins. This entry first concluded that no circuit inside the core could take such a device below 1.98 V, because its input comes from outside at vdd. That was wrong. The logic is inside the macro, so it can run from a rail that the macro regulates, and the pins can enter through thick-oxide devices, whose rating is 5.5 V. The analysis only considered rails derived from vdd by a drop, and a drop that holds 1.98 V down to about 1.87 V at full code leaves far too little at 1.62 V.
 
 Three attempts were run on the stress deck cut to 20 ns at code 31, trim 15 and 3.6 V, at fast_cold for the ratio and at slow_hot (2.7 V) for power. The design with the 25 ohm rail gives 14.21 dBm in that deck at slow_hot.
 
@@ -210,12 +210,12 @@ Three attempts were run on the stress deck cut to 20 ns at code 31, trim 15 and 
      - Unchanged, 1.970 V (1.0105) in the core, since the clamp drew no current at the rail's 1.919 V
      - None, and no gain. A clamp with a lower knee was not run
 
-The row stays unmet at fast_cold with 1.0158 as its best figure, and ``signoff/pending`` gives the reason. The datasheet must state that the thin-oxide devices, the logic's included, run 1.5% above their rating at vdd of 1.98 V.
+The fix is a regulated rail. A regulator (``cells/rail_regulator.spice``, next entry) holds vdd_core at 1.858 V when vdd is above 1.90 V and at 0.98 of vdd below it. The limiter's gain stages, the array, the bit drivers and the logic run from it. The pins reach the logic through thick-oxide receivers (``cells/pin_receiver.spice``), the trim level shifters' input inverters are thick-oxide devices on vdd, and the benches drive the held thermometer inputs and the logic's outputs at the rail's level. The limiter's self-biased input stage stays on vdd, where its duty is set. The locked stress row then reads 0.982 at fast_cold, 0.917 at typical, 0.840 at slow_cold and 0.932 at slow_hot (``signoff sim signoff/gaydpa.toml stress`` at each corner on the extracted array, with the vg2 buffer and the carrier guard in place), and its worst device at fast_cold is the limiter's input pfet at 1.916 V from drain to source. Full-code power at slow_hot moved from 13.91 to 13.88 dBm (fullcode, the same runs).
 
 Start-up run too short to judge
 -------------------------------
 
-With the beta-multiplier feed, vg2 at slow_cold came within 1% at about 9.5 us but still moved by more than a tenth of that in the last microsecond of the 12 us bias transient, so the start-up bench gave no figure. The transient now runs to 20 us, which is long enough for the final value to be known, and the bench reads 9.50 us at slow_cold on the extracted array against the 10 us limit. The margin is small. A lower source resistance at the low taps would widen it.
+With the beta-multiplier feed, vg2 at slow_cold came within 1% at about 9.5 us but still moved by more than a tenth of that in the last microsecond of the 12 us bias transient, so the start-up bench gave no figure. The transient now runs to 20 us, which is long enough for the final value to be known, and the bench read 9.50 us at slow_cold on the extracted array against the 10 us limit. The buffer that now drives vg2 (below) took it to 0.34 us.
 
 The staircase outgrew its time-out
 ----------------------------------
@@ -268,3 +268,55 @@ Benches after the move into decks
 ---------------------------------
 
 When the benches moved into plain decks, ``benches/macro.py`` lost the function that wrote a full-code deck, and the trim curve bench, written at the same time on the older ``macro.py``, would have failed at its first run. It now calls the trim probe of the decks (``trim.sp``), the same circuit at 25 C, 1.8 V and 3.3 V. The recorded run trim_curve was made before the move, with the same circuit.
+
+The regulated rail
+------------------
+
+The regulator's pass device is a pfet_g5v0d10v5 of 3200 by 0.5 um from vdd to vdd_core. A pnp bandgap from vpa (1 and 8 emitters of the kit's 3.4 um pnp, with an amplifier that holds the two core drains equal) gives 1.2200 to 1.2251 V over the kit's process, resistor and capacitor corners, -40 to 85 C and vpa 2.7 to 3.6 V, and a divider of 23 units in 35 sets the rail to 1.858 V from it. A comparator against a divider of vdd switches at vdd 1.90 V to a second set point, 0.98 of vdd, so that the loop keeps its gain at the low end of vdd instead of running into dropout. The two set points meet at the threshold, so the rail does not jump. A slow integrator, one input pair a mode, sets the dc point, and a fast proportional stage drives the pass gate through a thick-oxide follower from vdd. About 320 pF decouple the rail, in 40 sites of a 30 by 30 um MIM over a thin-oxide MOS capacitor, 36,000 um2 against the 18,000 um2 of the 36 pF that the 25 ohm rail had. Operating points of the regulator alone at vdd 1.98 V over every combination of process, resistors and capacitors, temperature and vpa gave 1.854 to 1.864 V at the full-code load and 1.855 to 1.879 V with only the bleeder (below). The bench rail_loop opens the loop at the regulator's sense input and takes the worse margin of the circuits at rest and of a 625 ohm full-code load, the lowest of the four corners' measured loads.
+
+Five failures were met on the way, in scratch decks of the core with the extracted array:
+
+- A single amplifier with series RC compensation needed tens of pF to place its zero low enough at the light load. It was split into the slow integrator and the fast proportional stage.
+- A replica amplifier in the first loop deck shared ref and the tracking divider with the real one and formed a hidden second loop, so the deck's loop gain was false. The replica went, ref and the tracking tap got their own filter capacitors, and the loop is opened at the sense input.
+- Full-code power at slow_hot fell 0.53 dB, to 13.38 dBm. The deck starts with the carrier off, and with the pass device in its linear region the gate had to swing 0.3 V as the load came on, so the rail sagged 125 mV through the measurement window. The mode switch with the higher gain at low vdd, the 0.98 share, the 3200 um pass device and a bleeder of about 1 mA, which keeps the pass device in the same region with the carrier off as with it running, brought it back (13.916 dBm in that run). A pass device that acted as a fixed resistor at low vdd had only about 10 dB of loop gain and was dropped.
+- Parallel input devices that chose the lower of the reference and the tracking tap pulled the rail 30 to 50 mV low at fast_cold, and two wired integrators were softer still. The comparator-switched mode replaced them.
+- The bandgap stalled near 0.97 V for about 2 us at start-up with the amplifier's gate load on its mirror, and the start-up deck's carrier check failed at fast_cold. A Miller capacitor from the amplifier's output to the mirror's gate cured it.
+
+The rail's current raises idd18 at typical from 2.80 to 4.72 mA (fullcode): about 1.1 mA of bleeder, 0.5 mA in the follower's sink and the rest in the dividers. A code step from 0 to 31 at fast_cold, 3.6 V and trim 15 moves the rail down 47 mV and a step back up 28 mV, to 1.886 V at most (``benches/rail_steps.sp`` by hand), against about 60 mV with the 25 ohm feed. The mode comparator has no hysteresis, so a vdd held within millivolts of 1.90 V can toggle the mode.
+
+vg2 from a buffer
+-----------------
+
+vg2 hung from a ladder tap of up to 25.7 kohm with 61 pF. When the carrier started, the cascodes' gate charge pulled it 11 to 14 mV down, and it recovered with a time constant of about 1.4 us, so the 20 ns trim probes read low and start-up at slow_cold took 9.53 us. Its carrier ripple, 42 to 71 mV peak to peak, is a different matter: the cascodes' gate charge at 900 MHz (through the gate-drain capacitance from a drain that swings about 7 V and the gate-source capacitance from a source that swings about 1 V) is shared with the decoupling, whose impedance is 2.9 ohm there, so no buffer of realistic bandwidth lowers it. A buffer alone with the 61 pF left the ripple at 71.3 mV at fast_cold.
+
+The tree now drives only a gate. A thick-oxide nfet pair compares the tap with vg2 into a pfet mirror, with about 300 kohm across the mirror to hold the first stage's gain near 15, so that the pole at the pass gate stays above the loop's crossing, and a common-source pfet of 40 um from vpa with a sink of eight times the multiplier's diode drives vg2 (``vg2_buffer`` in ``cells/cascode_bias.spice``). A follower from vpa would leave no headroom for the 2.13 V that vg2 reaches with vpa at 2.7 V. The decoupling's own capacitance sets the loop's dominant pole. 24 stacks of a 30 by 30 um MIM over a thick-oxide MOS capacitor (2 um channels, since longer ones lose their capacitance at 900 MHz) add about 78 pF beside the array's 48 pF, behind 0.5 ohm for the route. The bank takes about 23,400 um2, about 44% of the array's area.
+
+- The first buffer, with a 50 kohm gain resistor and a 12 um pass device, crossed at 1.7 to 3 MHz, a time constant near 70 ns, too slow for the trim probes. The gain resistor went to 300 kohm, the pass device to 40 um and the sink to eight times the diode.
+- The ripple depends on the route. At 0.5 ohm it was 36.1 mV at fast_cold, at 2 ohm 43.2 mV (scratch runs with 23 stacks).
+- The probes now settle, so every pick moved down one code (8 to 7 at tt, 10 to 9 at ss, 5 to 4 at ff), as settled probes predicted.
+- Lower ripple raises the thick-oxide stress a little. The ripple is in phase with the drain, so at a drain peak vg2 used to rise with it and take some of the gate to drain. At fast_cold, stress_steps' thick-oxide figure went from 0.988 to 0.993 and the stress bench's from 0.964 to 0.969 with 24 stacks (35.1 mV of ripple), 0.992 and 0.968 with 18 stacks (40.9 mV, over the 40 mV row), and 0.985 and 0.963 with the buffer and the old 61 pF (71.3 mV). The 24 stacks were kept for the ripple row.
+
+The trim deck at typical at 20 ns against the same deck run to 1 us read 15.7339 against 15.7472 dBm at trim 4 and 16.4383 against 16.4431 dBm at trim 11, within 0.013 dB, and both pairs pick 7. The bias draws 180 uA from vpa at typical against 82 uA before, and up to 303 uA at ss, 85 C, 2.7 V with resistors low.
+
+Two via1 cuts carried a cell's current
+--------------------------------------
+
+The switch's drain bar reached the met2 riser to the cascode's sources through two via1 cuts, and each of the cascode's source rows through two more. At ff, -40 C, vdd 1.98 V, vpa 3.6 V and trim 15, the highest bias inside the specification, a 30 ns stress deck without the carrier gap gave 37.5 mA mean and 79.3 mA peak for the 31 cells, 1.21 mA mean a cell against the 0.58 mA that two cuts carry at 90 C. The bar is now 1.3 um tall with eight cuts, the riser 1.45 um wide and every source row has four cuts. The layout script counts the cuts that it drew on each segment of the path, from the drain stack down to the vss stack, and asserts each via and metal against the kit's average rating and each metal's peak against its rms rating, with the segment's share of the cell's current.
+
+The vdd rails were fed from one end
+-----------------------------------
+
+Each row's vdd was a 0.5 um met1 rail of about 66 ohm, fed only from the left spine, so the far sites dipped about 88 mV more than the near ones at each switching edge at typical. The rails are now 2 um wide, in met1 that the cells leave free above their own rail, and both spines are 2 um wide and joined by a 4 um met3 strap above the array. With the array's vdd current at typical, code 31 and trim 8 (2.02 mA mean and a 14.5 mA peak at the switching edges for 31 sites), the layout script computes 3.5 mV mean and 25.3 mV at the edge to the farthest site at the high corner, against 132.9 mV at the edge for the old rail by the same computation.
+
+A bit falling with the carrier low left the NAND's inner node below vss
+-----------------------------------------------------------------------
+
+Each cell's NAND stacks the carrier's nfet over the bit's. When a bit falls while the carrier is low, both nfets are off, and the bit's edge couples the node between them (nand_mid) below vss through the lower device's gate-drain overlap, to about -0.24 V at fast_cold, while the output sits at the rail. The carrier's nfet then sees 2.05 V from drain to source until the next carrier high restores the node. A scratch copy of the stress_steps deck at fast_cold and trim 15 read 2.049 V at site 2 on the step from 31 to 0, and in the stress bench's carrier gap, where the guard forces every bit low with the carrier stopped, the array set the all-device figure to 1.078 at fast_cold and 1.008 at typical. No row rated it, since the locked stress row holds the code at 31 and the code-step rows rate the thick-oxide devices and the switches.
+
+Three attempts failed:
+
+- The NAND's order swapped, the bit's device at the output and the carrier's at vss. Every cell whose bit is low (the spare always, and every cell above the code) then strands nand_mid at -0.22 V on every falling carrier edge, and the locked stress row read 1.046 at fast_cold at code 31.
+- A diode-connected nfet from the output to nand_mid. With the bit high and the carrier low it forms a static path from the pull-ups through the bit's device, pulls the output off the rail and lengthens the switch's gate pulse, and the drain peaked at 7.54 V (thick-oxide ratio 1.030 at fast_cold).
+- A pfet from the rail to nand_mid with its gate on the bit, alone. When the bit rises with the carrier high, the clamp's channel charge lifts nand_mid to 1.985 V, 1.018 of the rating across the bit's device.
+
+The cell now has that clamp (pfet_01v8, 0.42 by 0.15 um, at the narrowest width because its own gate couples the bit into the node) and an nfet_01v8 MOS capacitor of 2 by 1 um from nand_mid to vss, which takes the clamp's charge and is depleted near vss, so it hardly loads the NAND's normal edges. On the extracted array the code-step deck then reads at most 1.882 V from output to nand_mid, the rail itself, with nand_mid between -0.061 and 1.888 V, and full-code power moved by at most 0.008 dB at the four corners. The clamp sits in a new p diffusion above the NAND's p row on an extension of the B gate, the capacitor to the right of the driver, and a met2 line joins them to a new contact on nand_mid. The dummies keep the new poly and metal with the capacitor's poly tied to vss, since floating poly gave 28 floating nets that the model's site cutter rejects. LVS now matches 412 devices.
