@@ -1,14 +1,14 @@
-gaydpa core rail through code steps 0 to 31 and back with the carrier running, trim 15
-* by hand at fast_cold: in the root, signoff sim signoff/gaydpa.toml stress --corner fast_cold --out build/sim/hand_fast
-* writes the kit's fast_cold corner, .temp, vdd and vpa 3.6 V to header.spice and the extracted array and the other
-* cells to cells.spice, both included below; then in benches/, SPICE_USERINIT_DIR=../build/sim/hand_fast/spice ngspice -b rail_steps.sp
+gaydpa core rail through code steps 0 to 31 and back with the carrier running, at the corner's trim pick
+* by hand at slow_cold: in the root, signoff sim signoff/gaydpa.toml fullcode --corner slow_cold --out build/sim/hand_slow
+* writes the kit's slow_cold corner, .temp, vdd and vpa to header.spice and the extracted array and the other cells
+* to cells.spice, both included below; then in benches/, SPICE_USERINIT_DIR=../build/sim/hand_slow/spice ngspice -b rail_steps.sp
+* with trim set to the pick that the fullcode run printed
 
-.include ../build/sim/hand_fast/spec/stress/fast_cold_vpa_3.6/header.spice
-.include ../build/sim/hand_fast/spec/stress/fast_cold_vpa_3.6/cells.spice
-.include ../cells/rail_regulator.spice
+.include ../build/sim/hand_slow/spec/fullcode/slow_cold/header.spice
+.include ../build/sim/hand_slow/spec/fullcode/slow_cold/cells.spice
 .include ../cells/gaydpa_core.spice
 
-.param trim=15
+.param trim=9
 
 vvdd vdd 0 {vdd}
 vvpa vpa 0 {vpa}
@@ -19,8 +19,9 @@ rrf rf_source rf_in 50
 
 .include macro.sp
 
-* code 0 while the limiter and the rail settle, code 31 from 200 ns, code 0 again from 450 ns
-vcode_step code_step 0 pwl(0 0 200n 0 200.1n {vdd} 450n {vdd} 450.1n 0)
+* code 0 while the limiter and the rail settle, code 31 from 300 ns, code 0 again from 550 ns, at the rail's level
+vcode_shape code_shape 0 pwl(0 0 300n 0 300.1n 1 550n 1 550.1n 0)
+bcode_step code_step 0 v = v(code_shape) * v(vdd_core)
 rtherm0 code_step therm0 1k
 rtherm1 code_step therm1 1k
 rtherm2 code_step therm2 1k
@@ -56,15 +57,21 @@ rtherm30 code_step therm30 1k
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xcore.vdd_core)
-tran 20p 700n
-meas tran rail_code0_v avg v(xcore.vdd_core) from=150n to=200n
-meas tran rail_rise_min_v min v(xcore.vdd_core) from=200n to=450n
-meas tran rail_code31_v avg v(xcore.vdd_core) from=400n to=450n
-meas tran rail_fall_max_v max v(xcore.vdd_core) from=450n to=700n
-meas tran rail_end_v avg v(xcore.vdd_core) from=650n to=700n
-meas tran rail_max_v max v(xcore.vdd_core) from=150n to=700n
-wrdata rail_steps.txt v(xcore.vdd_core)
+save v(vdd_core)
+tran 2p 800n 0 20p
+
+* the rail over one carrier period 10 ns after each step, against its mean over the last 40 ns before the next
+meas tran rail_code0_v avg v(vdd_core) from=260n to=300n
+meas tran rail_rise_10ns_v avg v(vdd_core) from=310n to=311.111n
+meas tran rail_rise_min_v min v(vdd_core) from=300n to=550n
+meas tran rail_code31_v avg v(vdd_core) from=510n to=550n
+meas tran rail_fall_10ns_v avg v(vdd_core) from=560n to=561.111n
+meas tran rail_fall_max_v max v(vdd_core) from=550n to=800n
+meas tran rail_end_v avg v(vdd_core) from=760n to=800n
+let rise_error_mv = 1000 * (rail_rise_10ns_v - rail_code31_v)
+let fall_error_mv = 1000 * (rail_fall_10ns_v - rail_end_v)
+print rise_error_mv fall_error_mv
+wrdata rail_steps.txt v(vdd_core)
 .endc
 
 .end
