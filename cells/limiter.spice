@@ -88,7 +88,8 @@ xmnkeep2 block unblocked vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as
 xcabove vss above vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcsunk vss sunk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcclear vss clear_mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcblock vss block vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* block's is the largest, since fresh's rise at the carrier's return lifts block over the rail
+xcblock vss block vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xcunblocked vss unblocked vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * second gain stage, a nand with allow
@@ -97,8 +98,9 @@ xmp2 mid2 mid1 vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd
 xmp2allow mid2 allow vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmn2 mid2 mid1 stack vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn2allow stack allow vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* while allow is low stack follows mid2, since allow's fall kicked it 0.2 V below vss while it floated
-xmpstack stack allow mid2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* stack is held at vss while mid1 is low. Tied to mid2 through a pfet instead, it sat at the rail while allow
+* was low, and allow's rise at the carrier's return kicked it to 2.12 V at fast_cold
+xmnhold stack below vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * H-tree driver, a fan-out near 4 into about 0.5 pF of tree and NAND inputs
 xmp3 carrier mid2 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
