@@ -1,3 +1,5 @@
+import os
+
 import numpy
 
 import macro
@@ -5,8 +7,9 @@ from gaydpa import measure
 
 TRIM = 15
 SETTLED = (20e-9 - 10 / macro.CARRIER_HZ, 20e-9)
-GAP = (20e-9, 40e-9)
-STOP = 55e-9
+# recorded runs set other gap lengths, never CI
+GAP = (20e-9, 20e-9 + float(os.environ.get("GAYDPA_GAP", "20e-9")))
+STOP = GAP[1] + 15e-9
 
 
 def worst(found, voltages, mask):

@@ -3,23 +3,25 @@ gaydpa datasheet
 
 gaydpa is a digitally modulated polar power amplifier macro for the transmitter of a sub-GHz radio on SKY130. A constant-envelope 900 MHz carrier at rf_in carries the phase, and a 5-bit amplitude code clocked at 45 MHz selects how many of 31 equal unit cells switch that carrier onto a common drain. The drain drives a 50 ohm load through an output match that lies outside the drawn core. Full-code output power is at least 13 dBm at every corner, and a 4-bit trim of the cascode bias sets it to 16 dBm at 25 C and 3.3 V on every die.
 
-Each unit cell gates the carrier with its bit in a NAND and drives an nfet_01v8 switch under an nfet_g5v0d10v5 cascode, with a res_high_po ballast in the drain leg. The cascode gates (vg2) are driven from one tap of a 16-tap ladder on a two-diode thick-oxide reference, which a beta multiplier feeds from vpa. The limiter's gain stages, the unit cells and the bit buffers run from a core rail (vdd_core) about 60 mV below vdd. The odd bits pass an RC delay ahead of their buffers, so a large code step turns the cells on over two carrier cycles and the drain does not overshoot.
+Each unit cell gates the carrier with its bit in a NAND and drives an nfet_01v8 switch under an nfet_g5v0d10v5 cascode, with a res_high_po ballast in the drain leg. The cascode gates (vg2) are driven by a buffer from one tap of a 16-tap ladder on a two-diode thick-oxide reference, which a beta multiplier feeds from vpa. The limiter's gain stages, the unit cells, the bit drivers and the logic run from a regulated thin-oxide rail (vdd_core), held at 1.858 V when vdd is above 1.878 V and 0.2% below vdd under it, so that no thin-oxide device sees more than its rating at vdd 1.98 V. The pins reach the logic through thick-oxide receivers. A carrier guard ends a pulse that a stopping carrier holds high, holds the bits low while the carrier is missing, and releases the even and then the odd bits when it returns. The odd bits pass an RC delay ahead of their drivers, so a large code step turns the cells on over two carrier cycles and the drain does not overshoot.
 
 Block diagram
 -------------
 
 ::
 
-            vdd 1.62 to 1.98 V                                   vpa 2.7 to 3.6 V
-                 |                                                    |
-   rf_in --[50 ohm]--[limiter]--carrier--> H-tree --> unit_array     13.8 nH shunt (Q 20)
-    0 dBm, 900 MHz                                    (4 x 8 sites,        |
-                                                       31 cells + spare) --drain--[3.5 pF]-- 50 ohm
-   code[4:0] --[code_register]--[thermometer_decoder]--therm[30:0]--buf_2--^   ^
-                                (odd bits: RC delay first)                     |
-   clk 45 MHz, rst_n                                                           | vg2
-   trim[3:0] --[level shifters]--[cascode_bias: beta multiplier, two-diode reference,
-                                  16-tap ladder, tap select tree, 13 pF + 48 pF in the array]
+            vdd 1.62 to 1.98 V                                              vpa 2.7 to 3.6 V
+              |                                                                  |
+              +--[rail_regulator: bandgap from vpa, 3200 um pass device]--> vdd_core
+              |                                                                  |
+   rf_in --[50 ohm]--[limiter: input on vdd, gain stages, pulse cut]--carrier--> H-tree --> unit_array
+    0 dBm, 900 MHz                        |                                   (4 x 8 sites,
+                                    [carrier_guard]                            31 cells + spare)
+                                          | enable_early, enable_late              |     13.8 nH shunt (Q 20)
+   code[4:0], clk, rst_n --[pin_receiver]--[code_register]--[thermometer_decoder]  drain--[3.5 pF]-- 50 ohm
+                                          --therm[30:0]--and2 (odd bits: RC delay first)--^  ^
+   trim[3:0] --[level shifters]--[cascode_bias: beta multiplier, two-diode reference,        |
+                                  16-tap ladder, tap select tree, vg2 buffer]-----------vg2--+
 
 Pins
 ----
@@ -63,7 +65,7 @@ Pins
    * - vdd
      - supply
      - 1.62 to 1.98 V
-     - Limiter, core rail, bit buffers, logic and level shifters.
+     - The rail regulator's pass device, the limiter's input stage, the pin receivers and the level shifters' input inverters. The logic, the bit drivers, the limiter's gain stages and the cells run from the internal rail vdd_core, which has no pin.
    * - vss
      - ground
      -
@@ -116,7 +118,7 @@ Operating conditions
      -
      - ohm
 
-Every bench drives rf_in with exactly 0 dBm at 900 MHz, and no other carrier level or frequency was simulated. Note that vdd above 1.95 V is outside the rating of the thin-oxide devices (see Device ratings).
+Every bench drives rf_in with exactly 0 dBm at 900 MHz, and no other carrier level or frequency was simulated.
 
 The output match is a 13.8 nH shunt inductor from vpa to drain with a Q of 20 (3.9 ohm in series) and a 3.5 pF series capacitor from drain to the 50 ohm load. Every figure of this datasheet includes it.
 
@@ -164,7 +166,7 @@ Output power is the power of the 900 MHz component of the voltage across the 50 
 Electrical characteristics
 --------------------------
 
-The figures come from the runs below. In every run the unit array is simulated extracted from its layout (capacitance only), and the rest of the core (the limiter, the bias, the level shifters, the core rail, the odd bits' RC delay and the kit buffers) and the match from their schematics. The model's rows come from the real-number model (Behavioural model), with its parameters from the block benches of the same corner.
+The figures come from the runs below. In every run the unit array is simulated extracted from its layout (capacitance only), and the rest of the core (the limiter, the bias with its vg2 buffer, the level shifters, the rail regulator, the carrier guard, the pin receivers, the odd bits' RC delay and the kit and gates) and the match from their schematics. The model's rows come from the real-number model (Behavioural model), with its parameters from the block benches of the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -473,7 +475,7 @@ The curve bends down as the code rises, so the line through the probes reads up 
 Timing
 ------
 
-The logic is two registers. The code register samples code[4:0] at a rising edge of clk, and the thermometer decoder registers the 31 bits at the next rising edge, so a code reaches the cells at the second rising edge that sees it, one clock period (22.2 ns) after the edge that sampled it. Every bit leaves a flop, so all bits change on the same edge. The even bits then pass a kit buffer, and the odd bits an RC delay and a kit buffer, which brings them to their cells 1.4 ns (fast_cold) to 3.3 ns (slow_cold) after the even bits when they turn on, and 2.0 to 4.5 ns after when they turn off. The logic bench checks the latency, and the function bench runs eight phase and amplitude symbols through it.
+The logic is two registers. The code register samples code[4:0] at a rising edge of clk, and the thermometer decoder registers the 31 bits at the next rising edge, so a code reaches the cells at the second rising edge that sees it, one clock period (22.2 ns) after the edge that sampled it. Every bit leaves a flop, so all bits change on the same edge. The even bits then pass a kit and gate (sky130_fd_sc_hd__and2_2) with the guard's early enable, and the odd bits an RC delay and an and gate with the late enable, which brings them to their cells 1.4 ns (fast_cold) to 3.3 ns (slow_cold) after the even bits when they turn on, and 2.0 to 4.5 ns after when they turn off. The logic bench checks the latency, and the function bench runs eight phase and amplitude symbols through it.
 
 The logic is constrained with the edge at the clk pin as reference, because the parent's registers and the macro hang from the same clock tree. code[4:0] and the release of rst_n must arrive between 0 and 0.4 of the clock period (8.9 ns) after the edge. The bits are given 0.4 of the period to reach the cells.
 
@@ -504,19 +506,26 @@ The logic is constrained with the edge at the clk pin as reference, because the 
 Reset
 ~~~~~
 
-Asserting rst_n clears both registers asynchronously, with or without a clock, and every cell turns off after its bit's buffer, and on the odd bits the RC delay. The release of rst_n must be synchronous to clk (a synchronizer in the parent), since it is timed like code. After release the code register holds 0, and the first code reaches the cells as above.
+Asserting rst_n clears both registers asynchronously, with or without a clock, and every cell turns off after its bit's and gate, and on the odd bits the RC delay. The release of rst_n must be synchronous to clk (a synchronizer in the parent), since it is timed like code. After release the code register holds 0, and the first code reaches the cells as above.
 
 Start-up
 ~~~~~~~~
 
-From the end of the supply ramp, vg2 comes within 1% of its final value and the limiter toggles rail to rail within the start-up time of the electrical characteristics (at most 10 us). The start-up bench runs at code 0, and the cells must stay off until the limiter toggles (next section), so code 0 or rst_n low must be held for 10 us after the supplies are up.
+From the end of the supply ramp, vdd_core settles, vg2 comes within 1% of its final value and the limiter toggles rail to rail within the start-up time of the electrical characteristics (at most 10 us). The start-up bench runs at code 0 and no start at another code was simulated, so code 0 or rst_n low should be held for 10 us after the supplies are up.
+
+With vdd and vpa ramped together in 1 us at fast_cold, the rail's bandgap overshoots while vpa rises, and vdd_core follows vdd to 1.979 V for about 150 ns before it settles at 1.855 V, 1.5% over the thin-oxide rating (startup bench, extracted array). This case is open (design notes, The regulated rail). Other ramps and sequences were not simulated.
 
 Carrier stop
 ------------
 
-The cells must be off (code 0 taken effect at the cells, or rst_n low) before the carrier stops, and must stay off until the limiter toggles again. Without a carrier the limiter rests low, which holds every switch off. As the carrier stops, however, the limiter's input drifts back to its bias and the limiter passes one long pulse (design notes, section Carrier gap at code 31). The cells that are on build up current in the shunt inductor during that pulse, and the drain rings far above the cascodes' rating when they open. With the carrier stopped for 20 ns at code 31, trim 15 and vpa 3.6 V, a thick-oxide device of the array sees 7.03 V from gate to source at fast_cold (Device ratings, last row), and the worst thick-oxide device reaches 1.027 of its rating at typical and 1.028 at slow_cold, while slow_hot holds at 0.893 (CI, stress bench, extracted array). No circuit inside the macro holds the cells off by itself, and the row stays open.
+The carrier may stop and return at any code. Two circuits hold the cells within their ratings through a gap:
 
-Code 0 takes effect one clock period after the edge that samples it, plus up to 4.5 ns for the odd bits to turn off, so it must be sampled at least two rising edges before the carrier stops. Asserting rst_n turns the cells off without a clock edge.
+- In the limiter's second gain stage a pulse cut ends any carrier pulse that the input holds high for about 0.95 ns (ff, -40 C) to 1.9 ns (ss, -40 C), where a normal pulse lasts about 0.55 ns at ss, and a late-edge block stops the one late pulse that a creeping input gives as the carrier stops. Without a carrier the limiter rests low, which holds every switch off.
+- A carrier-loss flag (``cells/carrier_guard.spice``) drops both enables of the bit drivers about 2 ns after the last carrier pulse, so every bit goes low while the carrier is missing. When the carrier returns, it releases the even bits about 1.5 ns after the first pulse and the odd bits 1.4 ns later (ff, -40 C), so the cells start over two carrier cycles, as on a code step.
+
+With the carrier stopped for 20 ns at code 31, trim 15 and vpa 3.6 V, the worst thick-oxide device reaches 0.948 of its rating and the worst device of any kind 0.989, stop and return included, at fast_cold (stress bench, extracted array). The recorded runs carrier_gap_2ns, carrier_gap_20ns and carrier_gap_1us at fast_cold read 0.956, 0.948 and 0.948 for the thick-oxide devices and 0.984, 0.989 and 0.982 for every device.
+
+The bench stops the carrier near 0 degrees of its phase. A stop within 10 ps in its high half (45 to 180 degrees) at fast_cold, 3.6 V and trim 15 still rings the drain to about 9.1 V, and the worst thick-oxide device reads 1.27 to 1.31 of its rating (scratch runs, design notes, The carrier guard). An envelope that falls over 2 ns or more reads 0.986 or less. This case is open.
 
 Harmonics and board filtering
 -----------------------------
@@ -588,7 +597,7 @@ The stress benches rate every device's peak terminal voltages against the PDK's 
      - at most 1.0
      - CI, stress, extracted array
 
-The specification's vdd range reaches 1.98 V, which is above the 1.95 V rating of every thin-oxide device in the PDK. At vdd above 1.95 V the thin-oxide devices run outside their rating by up to 1.5%. The worst are devices whose terminals span vdd and vss at once: the kit buffers that carry the bits, whose inputs the logic holds at vdd (1.982 V from drain to gate at fast_cold), the input inverters of the trim level shifters, and the logic itself, which runs from vdd. No circuit inside the macro can take these devices below 1.98 V, because their inputs come from outside at vdd. The switching stages of the core run from the core rail and peak at 1.970 V in a shortened stress deck (design notes, section Thin-oxide rating against the 1.98 V supply). The locked stress row therefore stays unmet at fast_cold, and the other corners hold at 0.924 or less. By the same reasoning, a chip that holds vdd at or below 1.95 V would meet the row, but no run at that supply was made.
+The specification's vdd range reaches 1.98 V, above the 1.95 V rating of every thin-oxide device in the PDK, so no thin-oxide device spans vdd and vss. The regulator holds vdd_core at 1.858 V when vdd is above 1.878 V and 0.2% below vdd under it, with a pfet_g5v0d10v5 pass device and, below the threshold only, a pfet_01v8 beside it whose gate is then at most 1.878 V below its source. The logic, the bit drivers, the limiter's gain stages and the array run from vdd_core, the pins enter through thick-oxide receivers, and the trim level shifters' input inverters are thick-oxide devices. Only the limiter's self-biased input stage stays on vdd, where its pfet sees 1.916 V from drain to source at fast_cold (0.982, the worst device of the stress bench). At start-up at fast_cold, however, vdd_core follows vdd to 1.979 V for about 150 ns (Start-up).
 
 Behavioural model
 -----------------
@@ -631,7 +640,7 @@ The recorded run model_records (``make model-records``, commit e10c916, model at
 Layout
 ------
 
-Only the unit array is drawn, by ``scripts/layout/unit_array.py`` (klayout.db), as 4 by 8 sites in a ring of 28 dummy cells, every cell in the same orientation on a pitch of 26 by 24 um, 260 by 144 um in all. Site k sits at column k mod 8 and row k div 8, and the spare site 31, its bit on vss, at the top right. The carrier reaches every NAND input through an H-tree of 0.3 um wire with the same path length to every site. vg2 is one met3 plane holding the bottom plates of the 60 MIM capacitors (one a cell, dummies included), vss is one met4 plane holding their top plates, and the drain runs on met5 above it, a 4 um stripe over each column into a trunk and a tab to the pin. The dummies keep the cell's poly, metal, taps and MIM but hold no transistor. The limiter, the bias, the level shifters, the bit buffers and delays, the core rail and the match are not drawn, and every bench simulates them from their schematics.
+Only the unit array is drawn, by ``scripts/layout/unit_array.py`` (klayout.db), as 4 by 8 sites in a ring of 28 dummy cells, every cell in the same orientation on a pitch of 26 by 24 um, 260 by 144 um in all. Site k sits at column k mod 8 and row k div 8, and the spare site 31, its bit on vss, at the top right. The carrier reaches every NAND input through an H-tree of 0.3 um wire with the same path length to every site. vg2 is one met3 plane holding the bottom plates of the 60 MIM capacitors (one a cell, dummies included), vss is one met4 plane holding their top plates, and the drain runs on met5 above it, a 4 um stripe over each column into a trunk and a tab to the pin. The dummies keep the cell's poly, metal, taps and MIM but hold no transistor. The limiter, the bias, the level shifters, the rail regulator with its decoupling, the carrier guard, the pin receivers, the bit drivers and delays and the match are not drawn, and every bench simulates them from their schematics.
 
 .. figure:: unit_array.png
 

@@ -210,7 +210,7 @@ Three attempts were run on the stress deck cut to 20 ns at code 31, trim 15 and 
      - Unchanged, 1.970 V (1.0105) in the core, since the clamp drew no current at the rail's 1.919 V
      - None, and no gain. A clamp with a lower knee was not run
 
-The fix is a regulated rail. A regulator (``cells/rail_regulator.spice``, next entry) holds vdd_core at 1.858 V when vdd is above 1.90 V and at 0.98 of vdd below it. The limiter's gain stages, the array, the bit drivers and the logic run from it. The pins reach the logic through thick-oxide receivers (``cells/pin_receiver.spice``), the trim level shifters' input inverters are thick-oxide devices on vdd, and the benches drive the held thermometer inputs and the logic's outputs at the rail's level. The limiter's self-biased input stage stays on vdd, where its duty is set. The locked stress row then reads 0.982 at fast_cold, 0.917 at typical, 0.840 at slow_cold and 0.932 at slow_hot (``signoff sim signoff/gaydpa.toml stress`` at each corner on the extracted array, with the vg2 buffer and the carrier guard in place), and its worst device at fast_cold is the limiter's input pfet at 1.916 V from drain to source. Full-code power at slow_hot moved from 13.91 to 13.88 dBm (fullcode, the same runs).
+The fix is a regulated rail. A regulator (``cells/rail_regulator.spice``, next entry) holds vdd_core at 1.858 V when vdd is above 1.878 V and 0.2% below vdd under it. The limiter's gain stages, the array, the bit drivers and the logic run from it. The pins reach the logic through thick-oxide receivers (``cells/pin_receiver.spice``), the trim level shifters' input inverters are thick-oxide devices on vdd, and the benches drive the held thermometer inputs and the logic's outputs at the rail's level. The limiter's self-biased input stage stays on vdd, where its duty is set. The locked stress row then reads 0.982 at fast_cold, 0.939 at typical, 0.857 at slow_cold and 0.939 at slow_hot (``signoff sim signoff/gaydpa.toml stress`` at each corner on the extracted array, with the regulator's second cut, the vg2 buffer and the carrier guard in place), and its worst device at fast_cold is the limiter's input pfet at 1.916 V from drain to source. Full-code power at slow_hot went from 13.91 to 13.98 dBm (fullcode, the same circuit).
 
 Start-up run too short to judge
 -------------------------------
@@ -272,17 +272,31 @@ When the benches moved into plain decks, ``benches/macro.py`` lost the function 
 The regulated rail
 ------------------
 
-The regulator's pass device is a pfet_g5v0d10v5 of 3200 by 0.5 um from vdd to vdd_core. A pnp bandgap from vpa (1 and 8 emitters of the kit's 3.4 um pnp, with an amplifier that holds the two core drains equal) gives 1.2200 to 1.2251 V over the kit's process, resistor and capacitor corners, -40 to 85 C and vpa 2.7 to 3.6 V, and a divider of 23 units in 35 sets the rail to 1.858 V from it. A comparator against a divider of vdd switches at vdd 1.90 V to a second set point, 0.98 of vdd, so that the loop keeps its gain at the low end of vdd instead of running into dropout. The two set points meet at the threshold, so the rail does not jump. A slow integrator, one input pair a mode, sets the dc point, and a fast proportional stage drives the pass gate through a thick-oxide follower from vdd. About 320 pF decouple the rail, in 40 sites of a 30 by 30 um MIM over a thin-oxide MOS capacitor, 36,000 um2 against the 18,000 um2 of the 36 pF that the 25 ohm rail had. Operating points of the regulator alone at vdd 1.98 V over every combination of process, resistors and capacitors, temperature and vpa gave 1.854 to 1.864 V at the full-code load and 1.855 to 1.879 V with only the bleeder (below). The bench rail_loop opens the loop at the regulator's sense input and takes the worse margin of the circuits at rest and of a 625 ohm full-code load, the lowest of the four corners' measured loads.
+The regulator's pass device is a pfet_g5v0d10v5 of 3200 by 0.5 um from vdd to vdd_core. A pnp bandgap from vpa (1 and 8 emitters of the kit's 3.4 um pnp, with an amplifier that holds the two core drains equal) gives 1.2200 to 1.2251 V over the kit's process, resistor and capacitor corners, -40 to 85 C and vpa 2.7 to 3.6 V, and a divider of 23 units in 35 sets the rail to 1.858 V from it. A comparator against a divider of vdd (13 units in 20) selects the mode at vdd 1.878 V. Above it a slow integrator sets the dc point against the reference and a proportional stage with a gain near 4 drives the pass gate through a thick-oxide follower. Below it a pfet_01v8 of 20000 by 0.15 um joins the pass device, its gate on the same drive, and a fast integrator holds the rail 0.2% below vdd, so that the rail's source is about an ohm and a code step settles without help from the loop. The thin-oxide device's gate is held at vdd above the threshold, where it would see the whole of 1.98 V when on. Below the threshold it sees at most 1.878 V. A bleeder of about 1 mA loads the rail at all times and a second one is switched in below the threshold, so a step to full code is a smaller share of the rail's current. About 320 pF decouple the rail, in 40 sites of a 30 by 30 um MIM over a thin-oxide MOS capacitor, 36,000 um2. The bench rail_loop opens the loop at the regulator's sense input and takes the worse margin of the circuits at rest and of a 625 ohm full-code load, the lowest of the four corners' measured loads.
 
-Five failures were met on the way, in scratch decks of the core with the extracted array:
+``signoff sim signoff/gaydpa.toml rail_loop`` at the four corners gives 85.3, 58.0, 86.4 and 58.3 degrees at typical, slow_cold, slow_hot and fast_cold, crossing at 0.9 to 3.1 MHz below the threshold and at 17.5 to 28.9 MHz above it. In ``benches/rail_steps.sp`` (code steps from 0 to 31 and back with the carrier running, trim at the pick) the rail is within 3.7 mV of its final value 10 ns after each step at typical and slow_hot, 6.6 mV at slow_cold (within 5 mV after 35.5 ns), and 34.4 mV at fast_cold, where it settles over about 90 ns and peaks at 1.886 V on the step down, with a mean of 1.851 V at code 31. Full-code power at slow_hot is 13.98 dBm and idd18 at typical 5.83 mA against the 6 mA row, of which about 2.1 mA is the two bleeders.
+
+Failures met on the way, in scratch decks of the core with the extracted array:
 
 - A single amplifier with series RC compensation needed tens of pF to place its zero low enough at the light load. It was split into the slow integrator and the fast proportional stage.
 - A replica amplifier in the first loop deck shared ref and the tracking divider with the real one and formed a hidden second loop, so the deck's loop gain was false. The replica went, ref and the tracking tap got their own filter capacitors, and the loop is opened at the sense input.
-- Full-code power at slow_hot fell 0.53 dB, to 13.38 dBm. The deck starts with the carrier off, and with the pass device in its linear region the gate had to swing 0.3 V as the load came on, so the rail sagged 125 mV through the measurement window. The mode switch with the higher gain at low vdd, the 0.98 share, the 3200 um pass device and a bleeder of about 1 mA, which keeps the pass device in the same region with the carrier off as with it running, brought it back (13.916 dBm in that run). A pass device that acted as a fixed resistor at low vdd had only about 10 dB of loop gain and was dropped.
+- Full-code power at slow_hot fell 0.53 dB, to 13.38 dBm, while the pass device in its linear region needed its gate to swing 0.3 V as the load came on, and the rail sagged 125 mV through the measurement window. A mode switch with more gain at low vdd, a 0.98 share of vdd, the 3200 um pass device and the first bleeder brought it back to 13.916 dBm.
 - Parallel input devices that chose the lower of the reference and the tracking tap pulled the rail 30 to 50 mV low at fast_cold, and two wired integrators were softer still. The comparator-switched mode replaced them.
-- The bandgap stalled near 0.97 V for about 2 us at start-up with the amplifier's gate load on its mirror, and the start-up deck's carrier check failed at fast_cold. A Miller capacitor from the amplifier's output to the mirror's gate cured it.
+- The bandgap stalled near 0.97 V for about 2 us at start-up with the amplifier's gate load on its mirror. A Miller capacitor from the amplifier's output to the mirror's gate cured it.
+- With the 0.98 share the rail settled over microseconds after a load step. At slow_cold the fullcode deck read 1.544 V at 10 ns, 1.554 V at 40 ns and 1.565 V at 300 ns against 1.588 V, and the model's cell fixture, which runs 10 ns from rest, saw the switch gates' duty follow the rail (0.39 at 1.536 V, 0.46 at 1.554 V), so the model read 0.906 dB below the staircase at slow_cold against the model agreement row's 0.3 dB. The thin-oxide device, the 0.998 share, the fast integrator and the second bleeder replaced the low mode's proportional stage, and the codes bench at slow_cold now reads 0.276 dB.
+- The pass gate pulled to vss below the threshold, with no loop, settled the rail in 4 to 7 ns, but left rail_loop without a crossing at three corners.
+- A share of 0.995 with a 6000 um thin-oxide device and the first integrator let the rail drift for microseconds after the carrier started, a 20 mV step at slow_cold within 5 mV only after 88 ns.
+- A proportional-integral stage above the threshold (an RC zero in place of the load resistor, no slow integrator) gave 44.6 to 80.7 degrees at fast_cold but a slower step (52 ns), 1.900 V on the step down and a set point 13 mV high, and was dropped.
 
-The rail's current raises idd18 at typical from 2.80 to 4.72 mA (fullcode): about 1.1 mA of bleeder, 0.5 mA in the follower's sink and the rest in the dividers. A code step from 0 to 31 at fast_cold, 3.6 V and trim 15 moves the rail down 47 mV and a step back up 28 mV, to 1.886 V at most (``benches/rail_steps.sp`` by hand), against about 60 mV with the 25 ohm feed. The mode comparator has no hysteresis, so a vdd held within millivolts of 1.90 V can toggle the mode.
+The step at fast_cold is the loop's own limit, since the pass device drops 122 mV there and is about 40 ohm to a step before the loop acts. The model agreement at fast_cold is judged by the codes bench.
+
+Start-up at fast_cold is not within rating. With vdd and vpa ramped together in 1 us the bandgap overshoots to about 1.59 V while vpa rises, the comparator then takes the low mode at vdd 1.98 V, and vdd_core follows vdd to 1.979 V for about 150 ns (startup bench, peak of vdd_core in its bias transient; the regulator before the thin-oxide device reached 1.877 V in the same deck, because its low-mode loop was slow). Three attempts failed, and the case stays in ``signoff/pending``:
+
+- The low mode held off until the bias is up (a weak pull-up and 0.8 pF on the mode node). The thin-oxide device stayed off, but the high mode's set point followed the overshooting reference and the rail reached 1.975 V.
+- A soft start of about 0.5 us between the bandgap and its users (a res_high_po of 0.35 by 300 um and a 30 by 30 um MIM). The rail peaked at 1.855 V at fast_cold, but at slow_cold the reference rings at start-up (1.25 V, then 0.88 V), the rail rose with the filtered reference to only 1.09 V by 1.2 us, and the start-up bench's carrier run, which ends 0.2 us after the ramp, saw no toggling at any corner.
+- The same with about 0.25 us (150 um). fast_cold held (1.855 V, settled 0.88 us after the ramp), slow_cold failed as before.
+
+A bandgap whose amplifier follows the ramp without overshoot, or a start-up run of the carrier long enough for a slower soft start, would close it. A scratch copy of the start-up deck at slow_cold with 5 ns steps also shows the rail dipping to 1.37 V at 1.3 us while the reference rings, and settling within 1% at 1.77 us from the start of the ramp, later than the bench's 0.74 us from its 20 ns steps.
 
 vg2 from a buffer
 -----------------
@@ -320,3 +334,29 @@ Three attempts failed:
 - A pfet from the rail to nand_mid with its gate on the bit, alone. When the bit rises with the carrier high, the clamp's channel charge lifts nand_mid to 1.985 V, 1.018 of the rating across the bit's device.
 
 The cell now has that clamp (pfet_01v8, 0.42 by 0.15 um, at the narrowest width because its own gate couples the bit into the node) and an nfet_01v8 MOS capacitor of 2 by 1 um from nand_mid to vss, which takes the clamp's charge and is depleted near vss, so it hardly loads the NAND's normal edges. On the extracted array the code-step deck then reads at most 1.882 V from output to nand_mid, the rail itself, with nand_mid between -0.061 and 1.888 V, and full-code power moved by at most 0.008 dB at the four corners. The clamp sits in a new p diffusion above the NAND's p row on an extension of the B gate, the capacitor to the right of the driver, and a met2 line joins them to a new contact on nand_mid. The dummies keep the new poly and metal with the capacitor's poly tied to vss, since floating poly gave 28 floating nets that the model's site cutter rejects. LVS now matches 412 devices.
+
+The carrier guard
+-----------------
+
+The guard has two parts. In the limiter's second gain stage, now a NAND with ``allow``, a pulse cut drops allow once mid1 has stayed low for 0.95 ns at ff and -40 C (1.9 ns at ss and -40 C, where a normal carrier half period at the switch gates is about 0.55 ns), and a late-edge block drops it when mid1 creeps under the trip of its detector without falling under a lower one, which is what a stopping carrier does at vdd 1.98 V, where the input stage rests within a few tens of millivolts of the first gain stage's trip. A carrier-loss flag (``cells/carrier_guard.spice``) drops both enables of the bits' and gates about 2 ns after the last carrier pulse, and when the carrier returns it raises the even bits' enable about 1.5 ns after the first pulse and the odd bits' 1.4 ns later (ff, -40 C), so the sites start over two carrier cycles as on a code step.
+
+The stress bench stops the carrier for 20 ns at code 31 and trim 15 at 3.6 V and rates the whole run, stop and return. At the four corners it reads 0.948 at most for the thick-oxide devices (row stress_carrier_gap, fast_cold) and 0.989 at most for every device (row stress_carrier_gap_all, fast_cold), against 1.279 before the guard. The recorded runs carrier_gap_2ns, carrier_gap_20ns and carrier_gap_1us (``make sweeps``, fast_cold) read 0.956, 0.948 and 0.948 for the thick-oxide devices and 0.984, 0.989 and 0.982 for every device.
+
+The guard costs little in normal operation. A scratch copy of the fullcode run at slow_hot and trim 8 with the limiter from before the guard gives 13.980 dBm and 37.7% against 13.982 dBm and 37.6% with it, and at slow_cold 14.967 dBm against 14.918 dBm.
+
+Failures met on the way, in scratch copies of the stress deck at fast_cold with the extracted array:
+
+- A pulse cut alone, as first planned, read worse than no guard (1.336), because the creeping input gave one late pulse after the cut had reset. The late-edge block was added for it.
+- A weak device holding mid1 low cut the duty at the switch gates, and the cut was moved to allow.
+- The block's latch and the timer raced when the carrier returned, and a sliver of about 77 ps reached the H-tree. The latch now clears only on a full fall of mid1.
+- The NAND's series device moved the duty more at ff than at tt when narrow, so it is 32 um under the 4 um input device.
+- The edges of mid1 kicked the guard's small nodes up to 0.2 V past the rails, and each now has a MOS capacitor. The block node's is 5 um wide, since the return of the carrier lifted it over the rail at 1 and 3 um (1.953 V at 3 um after a stop at 90 degrees).
+- The pfet that tied the NAND's inner node (stack) to mid2 while allow was low left it at the rail through a gap, and allow's rise at the return lifted it past the rail, so the NAND's upper nfet saw 2.079 V from source to bulk at fast_cold (1.066 for every device in the gap). An nfet of 2 um gated by ``below`` now holds stack at vss whenever mid1 is low, the state through a gap, and stack stays between -0.064 and 1.154 V.
+
+A stop within 10 ps in the carrier's high half is not yet held. At fast_cold, 3.6 V and trim 15, such a stop at 45, 90, 135 and 180 degrees leaves the limiter's input stalled at its self-bias of about 0.88 V, a few tens of millivolts above the first gain stage's trip, so mid1 falls slowly, the pulse runs 0.88 to 0.95 ns against a normal 0.52 ns before the cut ends it, the drain rings to 8.9 to 9.1 V and the worst thick-oxide device reads 1.271, 1.309, 1.294 and 1.313. Stops at 0, 225, 270 and 315 degrees read 0.948 to 0.956, and 2 ns envelope ramps at 45 and 90 degrees read 0.986 and 0.969 (scratch copies of the stress deck with the current limiter, before the regulator's second cut). A stuck pulse only about 35 ps longer than normal already rates about 1.0. Three attempts failed, and the case stays in ``signoff/pending``:
+
+- A stall detector feeding the existing cut. The path through allow, the 32 um device, mid2 and the driver takes about 300 ps, so nothing was gained.
+- An nfet that pulls mid1 low while the input is past its trip and mid1 is still high. The best variant read 1.031 at 180 degrees, but it fired in every normal cycle (pulses of 480 ps), kicked its own node to 1.995 V, and one variant stopped the carrier at slow_cold.
+- Detectors on the input's level with a delay chain. At ff and -40 C the nfet threshold sits too close to the 0.88 V stall, so they tripped too slowly (1.20 to 1.34) or cut normal pulses to 120 to 210 ps. An nfet_01v8_lvt detector read 1.043 at 135 degrees and 1.124 at 180 with normal pulses unchanged, but overstressed its own node (2.03 V) and ran only at fast_cold.
+
+A cut whose delay is locked to the carrier's own half period would be the next step.

@@ -122,6 +122,46 @@ The plan was reviewed before any design work, by reading and hand calculation, a
      - medium
      - The claim was removed. fullcode prints H2 and H3 at the load, and the README states the filtering that the board must add.
      - ``h2_dbc`` and ``h3_dbc`` printed by fullcode at every corner.
+   * - DR20
+     - The locked stress row read 1.0164 at fast_cold, set by the bit buffers' input pairs with their inputs held at vdd by the logic, the trim level shifters' thin-oxide input inverters, the array's NAND and drivers on a rail 20 mV below vdd and the limiter's output stage. The design note said that no circuit could meet the row.
+     - high
+     - A regulator (``cells/rail_regulator.spice``) holds vdd_core near 1.86 V above vdd 1.90 V and near vdd below it, with a pfet_g5v0d10v5 pass device and a bandgap from vpa. The logic, the bit drivers, the limiter's gain stages and the array run from it, the pins enter through thick-oxide receivers, and the level shifters' input inverters are thick-oxide. The design note was corrected (design notes, Thin-oxide rating against the 1.98 V supply).
+     - Locked rows stress (STRESS_FIGURES) and rail_stability (RAIL_FIGURES), and pout at slow_hot (SLOW_HOT_FIGURE). Met.
+   * - DR21
+     - When the carrier stopped at code 31 the limiter stayed high for 5.6 ns, and when it returned with code 31 held all 31 cells started in one carrier cycle (1.138 rated alone).
+     - high
+     - A pulse cut and a late-edge block in the limiter's second gain stage end a held pulse, and a carrier-loss flag (``cells/carrier_guard.spice``) holds the bits low through and gates and releases the even and then the odd bits when the carrier returns (design notes, The carrier guard).
+     - Project row stress_carrier_gap, the stress bench rating the stop and the return (GAP_FIGURES). Recorded run carrier_gap at fast_cold and 3.6 V with gaps of 2 ns, 20 ns and 1 us (GAP_RECORD). Met.
+   * - DR22
+     - Two via1 cuts carried each cell's whole current, 1.29 to 1.85 times their rating, and the layout script asserted met5 only.
+     - high
+     - Eight via1 on the switch's drain bar, four on each cascode source row, a 1.45 um met2 riser, and the script's assert on every via and metal of the path at ff, -40 C, 3.6 V and trim 15 (1.21 mA mean and 2.56 mA peak a cell).
+     - ``make layout`` (the asserts) and the README's layout table. Met, the highest share 0.74 of a rating.
+   * - DR23
+     - Each row's vdd was a 0.5 um rail fed from the left spine only, 88 mV of extra dip at column 7 at typical.
+     - medium
+     - 2 um rails fed from both spines, joined by a met3 strap.
+     - The layout script's computed drop, 3.5 mV mean and 25.3 mV at the switching edge, in the README's layout table. The extraction is capacitance only, so no bench sees the drop.
+   * - DR24
+     - vg2 hung from a ladder tap of up to 25.7 kohm: 21 to 35 mV peak of carrier ripple, a dip at carrier start that recovered over 1.4 us, trim probes 0.09 dB low and start-up at slow_cold 9.53 us.
+     - medium
+     - A buffer drives vg2 from the tap (an nmos pair, a pfet mirror and a common-source pfet from vpa), with 24 stacks of MIM over thick-oxide MOS capacitors (design notes, vg2 from a buffer).
+     - Project rows vg2_stability and vg2_ripple (VG2_FIGURES), startup at slow_cold (STARTUP_FIGURE), and the recorded run trim_probe_settling (TRIM_RECORD). Met.
+   * - DR25
+     - The README named only H3 and gave no rejection figure for the board's filter.
+     - medium
+     - None yet.
+     - Open.
+   * - DR26
+     - Holding amplitude and phase for each clock period puts images at 45 MHz from the carrier, near -35 dBm in 100 kHz against -36 dBm below 1 GHz.
+     - low
+     - None yet.
+     - Open.
+   * - DR27
+     - The pending list gave the limiter's settling as the reason for the model's gap to the transistors at trim 0, while the review measured 0.017 dB from it and found vg2's dip at carrier start the cause.
+     - low
+     - None yet. The pending item's reason was corrected.
+     - Open, model_trim_agreement in ``signoff/pending``.
    * - M1
      - The codes bench runs the model only at the pick, where the trim tables cancel, so trim tables five times too large left the staircase unchanged, and the model's trim was compared with no transistor run. At tt, 25 C, 1.8 V and 3.3 V the model bench (model, CI run of a3cd162) gave 14.96, 16.16 and 16.58 dBm at trims 0, 8 and 15 against 14.73, 16.14 and 16.62 dBm in the recorded run trim_curve (extracted array).
      - medium

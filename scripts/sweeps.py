@@ -30,6 +30,12 @@ RUNS = [
     ("trim_curve", "trim_curve", ["--corner", "typical,slow_cold,fast_cold"], {}),
     # the model's long 16-QAM run: EVM with and without predistortion and the adjacent channel
     ("model_records", "model_records", ["--corner", "typical"], {}),
+    # carrier gaps of 2 ns, 20 ns and 1 us at code 31, trim 15 and 3.6 V, where the drain rings highest
+    ("carrier_gap_2ns", "stress", ["--corner", "fast_cold"], {"GAYDPA_GAP": "2e-9"}),
+    ("carrier_gap_20ns", "stress", ["--corner", "fast_cold"], {"GAYDPA_GAP": "20e-9"}),
+    ("carrier_gap_1us", "stress", ["--corner", "fast_cold"], {"GAYDPA_GAP": "1e-6"}),
+    # the trim bench's 20 ns probes against the same probes run to 1 us, at typical
+    ("trim_probe_settling", "trim_settling", ["--corner", "typical"], {}),
 ]
 
 # recorded runs only, so these benches are registered in the sweeps' copy of the configuration and not in CI's
@@ -37,6 +43,12 @@ SWEEP_BENCHES = '''
 [[bench]]
 name = "trim_curve"
 command = "cd benches && python3 trim_curve.py"
+cell = ["limiter", "unit_array", "cascode_bias", "level_shifter", "output_match", "sky130_fd_sc_hd__and2_2", "bit_delay", "pin_receiver", "rail_regulator", "carrier_guard"]
+
+[[bench]]
+name = "trim_settling"
+command = "cd benches && python3 trim_settling.py"
+minutes = 60
 cell = ["limiter", "unit_array", "cascode_bias", "level_shifter", "output_match", "sky130_fd_sc_hd__and2_2", "bit_delay", "pin_receiver", "rail_regulator", "carrier_guard"]
 
 [[bench]]

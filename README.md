@@ -1,19 +1,22 @@
 # gaydpa
 
-gaydpa is a digitally modulated polar power amplifier macro for the transmitter of a sub-GHz radio on SKY130. A constant-envelope 900 MHz carrier carries the phase, and a 5-bit amplitude code clocked at 45 MHz selects how many of 31 equal unit cells switch that carrier onto a common drain. Each unit cell is an nfet_01v8 switch under an nfet_g5v0d10v5 cascode with a res_high_po ballast in its drain leg. The cascode gates hang from a trimmed tap of a two-diode thick-oxide reference, fed by a beta multiplier from the drain supply, so full-code power is set to 16 dBm at 25 C and 3.3 V on every die by a 4-bit trim, and no longer by the board. The limiter's gain stages, the unit cells and the bit buffers run from a core rail a few tens of millivolts below vdd. The odd bits reach their cells 1.4 to 3.3 ns after the even ones, so that a large code step turns the cells on over two carrier cycles and the drain does not overshoot. The unit array is drawn by a klayout.db script, and every bench simulates it extracted from its layout.
+gaydpa is a digitally modulated polar power amplifier macro for the transmitter of a sub-GHz radio on SKY130. A constant-envelope 900 MHz carrier carries the phase, and a 5-bit amplitude code clocked at 45 MHz selects how many of 31 equal unit cells switch that carrier onto a common drain. Each unit cell is an nfet_01v8 switch under an nfet_g5v0d10v5 cascode with a res_high_po ballast in its drain leg. The cascode gates (vg2) are driven by a buffer from a trimmed tap of a two-diode thick-oxide reference, fed by a beta multiplier from the drain supply, so full-code power is set to 16 dBm at 25 C and 3.3 V on every die by a 4-bit trim, and no longer by the board. The limiter's gain stages, the unit cells, the bit drivers and the logic run from a regulated thin-oxide rail (vdd_core), which a thick-oxide pass device holds at 1.858 V when vdd is above 1.878 V and 0.2% below vdd under it, and the pins reach the logic through thick-oxide receivers. A carrier guard ends a pulse that a stopping carrier holds high, and holds the bits low while the carrier is missing, releasing the even and then the odd bits when it returns. The odd bits reach their cells 1.4 to 3.3 ns after the even ones, so that a large code step turns the cells on over two carrier cycles and the drain does not overshoot. The unit array is drawn by a klayout.db script, and every bench simulates it extracted from its layout.
 
 The datasheet in `doc/` is the reference manual for integrating the macro and trimming it at the tester, and `make datasheet` redraws its plots from the benches' runs.
 
 ```
-          vdd 1.62-1.98 V                                    vpa 2.7-3.6 V
-               |                                                  |
- rf_in --[50 ohm]--[limiter]--carrier--> H-tree --> unit_array    13.8 nH shunt (Q 20)
-  0 dBm, 900 MHz                                   (4 x 8 sites,        |
-                                                    31 cells + spare) --drain--[3.5 pF]-- 50 ohm
- code[4:0] --[code_register]--[thermometer_decoder]--therm[30:0]--buf_2--^   ^
-                              (odd bits: RC delay first)                    |
- clk 45 MHz, rst_n      (SystemVerilog, 2 clock edges)                       | vg2
- trim[3:0] --[level shifters]--[cascode_bias: beta multiplier, two-diode reference, 16-tap ladder, TG tree, 13 pF + 48 pF in the array]
+          vdd 1.62-1.98 V                                               vpa 2.7-3.6 V
+            |                                                                |
+            +--[rail_regulator: bandgap from vpa, 3200 um pass device]--> vdd_core
+            |                                                                |
+ rf_in --[50 ohm]--[limiter: input on vdd, gain stages, pulse cut]--carrier--> H-tree --> unit_array
+  0 dBm, 900 MHz                         |                                  (4 x 8 sites,
+                                   [carrier_guard]                           31 cells + spare)
+                                         | enable_early, enable_late             |        13.8 nH shunt (Q 20)
+ code[4:0], clk, rst_n --[pin_receiver]--[code_register]--[thermometer_decoder]   drain---[3.5 pF]--- 50 ohm
+                                         --therm[30:0]--and2 (odd bits: RC delay first)--^   ^
+ trim[3:0] --[level shifters]--[cascode_bias: beta multiplier, two-diode reference, 16-tap ladder,
+                                tap select tree, vg2 buffer, 78 pF + 48 pF in the array]--vg2--+
 ```
 
 ## Ports
@@ -26,19 +29,21 @@ The datasheet in `doc/` is the reference manual for integrating the macro and tr
 | code[4:0] | input | vdd | Amplitude code. 0 turns every cell off, 31 turns 31 cells on. The cells follow a code at the rising clk edge after the one that samples it, the odd-numbered cells 1.4 to 3.3 ns later than the even ones (4.5 ns when turning off) |
 | trim[3:0] | input | vdd | Cascode gate bias trim, static, 15 gives the highest bias |
 | drain | output | vpa | Common drain of the array, to the output match |
-| vpa | supply | 2.7 to 3.6 V | Drain supply, through the match's shunt inductor, and the bias reference |
-| vdd | supply | 1.62 to 1.98 V | Limiter, drivers, logic and level shifters |
+| vpa | supply | 2.7 to 3.6 V | Drain supply, through the match's shunt inductor, and the bias, the rail's reference and the level shifters |
+| vdd | supply | 1.62 to 1.98 V | The rail regulator's pass device, the limiter's input stage, the pin receivers and the level shifters' input inverters |
 | vss | ground | | |
+
+clk, rst_n, code and trim swing to vdd at the pins. vdd_core is internal and has no pin.
 
 The output match (13.8 nH shunt inductor from vpa to drain with Q 20, 3.5 pF series capacitor to the 50 ohm load) lies outside the drawn core. Output power is always the power of the 900 MHz component in the 50 ohm load, taken over whole carrier cycles, in the benches, in the efficiency and at the tester, because the switched drain carries strong harmonics that a broadband meter would add.
 
 ## Operating requirements
 
-- The cells must be off (code 0 taken effect, or rst_n low) before the carrier stops, and stay off until the limiter toggles again. Without a carrier the limiter rests low, but as the carrier stops it passes one long pulse, and at 3.6 V the drain then rings far above the cascodes' rating (see the design notes).
-- The specification's logic supply reaches 1.98 V, which is above the 1.95 V rating of every thin-oxide device of the kit. At vdd above 1.95 V the thin-oxide devices run outside their rating.
 - The match is a high-pass, so it passes the drain's harmonics. At the 50 ohm load H2 is -15 to -22 dBc and H3 -13 to -14 dBc over the corners and crossings (fullcode), so the board must place a low-pass filter between the match and the antenna. At 16 dBm H3 is near +3 dBm, and the filter's rejection at 2.7 GHz must cover the gap from there to the radio's spurious limit.
-- The vss return and the drain each need a low inductance to the board. Four bond wires of 0.5 nH on vss and two on the drain (0.125 nH and 0.25 nH) cost no power at slow_hot (recorded run bond_wires_slow_hot), but they raise vg2's peak to peak against the board's ground from 42 mV (slow_hot in the CI run) to 100 mV, so vss must not have more than about 0.125 nH.
+- The vss return and the drain each need a low inductance to the board. Four bond wires of 0.5 nH on vss and two on the drain (0.125 nH and 0.25 nH) cost no power at slow_hot (recorded run bond_wires_slow_hot), but they raise vg2's peak to peak against the board's ground from 42 mV (slow_hot in the CI run) to 100 mV, so vss must not have more than about 0.125 nH. That run was made before the vg2 buffer and the regulated rail, and was not repeated.
 - Trim: with code 31 held at 25 C, 1.8 V and 3.3 V, measure the carrier power at trim codes 4 and 11, and set the code that `python3 -m gaydpa.trim 4 P4 11 P11` prints (a straight line in dBm over the code, nearest to 16 dBm, clamped to 0 to 15).
+
+The carrier may stop and return at any code. The guard holds every switch within its rating through a gap (stress bench, row stress_carrier_gap), and the cells need no code 0 ahead of it.
 
 ## Layout
 
@@ -48,11 +53,16 @@ The unit array is drawn by `scripts/layout/unit_array.py` (klayout.db) as 4 by 8
 
 | Figure | Value | Source |
 |---|---|---|
-| Wiring capacitance of the carrier (before the 32 NAND inputs) | 249 fF | extracted, `signoff extract signoff/unit_array.toml` |
-| Wiring capacitance of the drain | 598 fF, of which 568 fF to vss and 18 fF to vg2 | extracted |
-| Wiring capacitance of vg2 | 4616 fF, of which 4024 fF to vss | extracted |
+| Wiring capacitance of the carrier (before the 32 NAND inputs) | 255 fF | extracted, `signoff extract signoff/unit_array.toml` |
+| Wiring capacitance of the drain | 598 fF | extracted |
+| Wiring capacitance of vg2 | 4705 fF | extracted |
 | Common resistance from the pin, drain, vss and vg2 | 0.140, 0.012 and 0.094 ohm | computed by the script from the kit's high-corner sheet resistances |
-| met5 drain width for 60 mA peak | tab 8 um against 5.9 um, stripe 4 um against 0.8 um | the kit's met5 rating of 10.17 mA/um at 90 C, asserted by the script |
+| Cell current for the current-path asserts | 1.21 mA mean and 2.56 mA peak a cell (37.5 mA and 79.3 mA for the 31 cells at ff, -40 C, vdd 1.98 V, vpa 3.6 V, trim 15) | stress deck of 30 ns without the gap, extracted array |
+| Cuts on a cell's current path | switch drain bar to the met2 riser 8 via1 (0.52 of the rating), each cascode source row 4 via1 (0.52 at the middle row), drain stack 48 via1, 35 via2, 21 via3 and 2 via4 (0.24), vss stack 56 via1, 42 via2 and 42 via3 | counted and asserted by the script against the kit's average rating at 90 C |
+| Narrowest metal on that path | cascode and switch rows 0.29 um of met1 at 0.74 of the rating, met2 riser 1.45 um at 0.30 | asserted by the script, average against the average rating and peak against the rms rating |
+| met5 drain | tab 8 um at 0.46 of the rating, trunk 10 um at 0.19, stripe 4 um at 0.12, at the 79.3 mA peak | asserted by the script, the kit's met5 rating at 90 C |
+| vdd drop to the farthest site | 3.5 mV mean and 25.3 mV at the switching edge (2 um rails fed from both spines and a met3 strap, 33.2 mV from the left alone, 132.9 mV for the first 0.5 um rail) | computed by the script at typical, code 31, trim 8 (2.02 mA mean and 14.5 mA peak for 31 sites) |
+| DRC (the kit's KLayout deck and Magic), LVS | no error, 412 devices and 36 ports match | CI, drc and lvs |
 
 The extraction is capacitance only, so the straps' resistance above stays out of every simulation. `make layout` writes `build/layout/unit_array.gds`, and `make png` renders the picture.
 
@@ -151,7 +161,7 @@ The move of the benches into decks changed no figure. `signoff sim` runs of ever
 | vg2 at each trim code | The cascode bias alone, one operating point a code (`model_vg2.sp`) |
 | Shunt inductance, its series loss and the series capacitance | The output match with its 50 ohm load, ac at 900 MHz, and its dc drop at 10 mA (`model_passives.sp`) |
 | Drain capacitance and conductance | The extracted array with every cell off, ac at 900 MHz about vpa (`model_passives.sp`) |
-| A cell's current over one carrier cycle at 12 drain levels from 0 to 7.5 V | One site cut from the extracted array, repeated 32 times behind each of four limiters, its drain held at each level: at the pick's vg2 with 12 and with 31 sites switching (the core rail's load), and at full code at the vg2 of trims 0 and 15 (`model_cell.sp` with `model_drive.sp` and the sites of `model_sites.sp`, which `scripts/netlists.py` writes). Each limiter starts from its input bias settled with the carrier on, loaded by 32 sites with their bits low (`model_limiter.sp`) |
+| A cell's current over one carrier cycle at 12 drain levels from 0 to 7.5 V | One site cut from the extracted array, repeated 32 times behind each of four limiters, its drain held at each level: at the pick's vg2 with 12 and with 31 sites switching (the rail's load), and at full code at the vg2 of trims 0 and 15 (`model_cell.sp` with `model_drive.sp` and the sites of `model_sites.sp`, which `scripts/netlists.py` writes). Each limiter starts from its input bias settled with the carrier on, loaded by 32 sites with their bits low (`model_limiter.sp`) |
 
 The block benches hold vg2 and each site's drain with voltage sources, so that a block is characterised at known conditions, and vg2 at the bias block's own operating point; in the benches of the whole macro no ideal source stands between the blocks. The model never sees the staircase that it is compared with. Away from the pick its trim is a linear interpolation in vg2 between the tables at trims 0, the pick and 15, which no transistor run checks yet (`signoff/pending`): at tt, 25 C, 1.8 V and 3.3 V the model bench of the clean-clone CI run of a3cd162 gives 14.96, 16.16 and 16.58 dBm at trims 0, 8 and 15 (model), and the recorded run trim_curve 14.73, 16.14 and 16.62 dBm (extracted array), whose 20 ns probes start the limiter unsettled. The codes bench compares the model's amplitude with the transistors' over codes 8 to 31 (`model_error_db`) and passes a 16-QAM signal through it (`evm_pct`). The model bench gives the model's full-code power at every trim code (project row `model_trim_monotonic`), the short bench of the planted trim fault. `make model-records` runs the long 16-QAM run (recorded runs below).
 
