@@ -186,6 +186,20 @@ def bond_wires(lines, name):
     lines[load + 1:load + 1] = ["* bond wires", f"lbond_vss vss_die 0 {henries / vss_wires:g}", f"lbond_drain drain_die drain {henries / drain_wires:g}"]
 
 
+def ngspice_errors(log):
+    """The lines of an ngspice log that fail a run. A singular matrix in the first attempt at the operating point
+    is not one when a gmin or source stepping that follows it completes, since that is ngspice's own fallback."""
+    lines = log.splitlines()
+    recovered = max((index for index, line in enumerate(lines) if re.search(r"(gmin|source) stepping completed", line, re.I)), default=-1)
+    errors = []
+    for index, line in enumerate(lines):
+        if re.match(r"\s*(error|fatal)\b", line, re.I) or "simulation interrupted" in line.lower() \
+                or re.search(r"timestep too small|failed to load", line, re.I) \
+                or (re.search(r"singular matrix", line, re.I) and index > recovered):
+            errors.append(line)
+    return errors
+
+
 def simulate(name, lines, folder=None):
     """Run one deck in the bench folder and return its waveforms; any ngspice error fails the bench."""
     folder = pathlib.Path(folder or environment()["dir"])
@@ -197,8 +211,7 @@ def simulate(name, lines, folder=None):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I) or "simulation interrupted" in line.lower()
-              or re.search(r"timestep too small|singular matrix|failed to load", line, re.I)]
+    errors = ngspice_errors(log)
     if done.returncode != 0 or errors:
         raise BenchError(f"ngspice failed in {deck}: {(errors or ['exit ' + str(done.returncode)])[0].strip()}")
     return waveform.read_wrdata(folder / f"{name}.txt")

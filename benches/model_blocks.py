@@ -69,7 +69,7 @@ def simulate_values(name, lines, expected):
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or re.search(r"^\s*(error|fatal)\b|singular matrix|timestep too small", log, re.I | re.M):
+    if done.returncode != 0 or macro.ngspice_errors(log):
         raise macro.BenchError(f"ngspice failed in {folder / name}.sp")
     values = {}
     for line in log.splitlines():

@@ -8,7 +8,7 @@ gaydpa core rail through code steps 0 to 31 and back with the carrier running, a
 .include ../build/sim/hand_slow/spec/fullcode/slow_cold/cells.spice
 .include ../cells/gaydpa_core.spice
 
-.param trim=9
+.param trim=8
 
 vvdd vdd 0 {vdd}
 vvpa vpa 0 {vpa}

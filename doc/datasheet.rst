@@ -424,7 +424,7 @@ The trim sets vg2, and with it the full-code power, to make up for the spread of
 4. Run ``python3 -m gaydpa.trim 4 P4 11 P11``. It fits a straight line in dBm through the two probes, picks the code whose predicted power is nearest 16 dBm, clamps it to 0 to 15 and prints it as ``trim_code``. It refuses probes whose power does not rise with the code.
 5. Hold that code on trim[3:0] in operation. The trim pins are static, and the macro does not store the code.
 
-Output power is measured as defined above. After a change of trim code, vg2 settles with the time constant of the tap's source resistance and its decoupling, about 1.9 us at ss and -40 C (design notes, section Reference feed that followed vpa) and less at 25 C, so each reading should follow the change by 10 us or more. The settling after a change of code was not simulated, because the benches start each trim code from its own operating point.
+Output power is measured as defined above. vg2 is driven by a buffer, and at typical the 20 ns probes of the trim bench read within 0.023 dB of the same probes run to 1 us (recorded run trim_probe_settling, extracted array). The settling after a change of trim code was not simulated, because the benches start each trim code from its own operating point, so each reading should follow a change by 1 us or more.
 
 The recorded trim_curve run gives the full-code power at every trim code for each process at the tester's conditions, and the two probes and the pick that the procedure above takes from it.
 
@@ -464,7 +464,7 @@ The recorded trim_curve run gives the full-code power at every trim code for eac
      - 16.003
      - 16.032
 
-Powers are in dBm (trim_curve run, commit 3c496ed, extracted array). The picks and the powers at the picks are those of the CI run's trim bench (8, 10 and 5, and 16.03 to 16.14 dBm).
+Powers are in dBm (trim_curve run, commit 3c496ed, extracted array), made before the regulated rail, the carrier guard and the vg2 buffer and not yet repeated. The picks of that time were 8, 10 and 5. The current circuit picks 6, 8 and 3 (trim bench of the CI run).
 
 .. figure:: power_vs_trim.png
 

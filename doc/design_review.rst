@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading and hand calculation, and fixed where a case failed. A second review of the plan added three cases (R1 to R3), and a review of the first whole circuit, which reran its decks with one change at a time, added DR13 to DR19. A review of the real-number model and its benches, by reading and by runs of the model in Icarus on stored parameter files, added M1 to M8. Each case below keeps the run or test that covers it and its state in the current design. Figures name their run, and say whether they come from the schematic or the extracted array.
+The plan was reviewed before any design work, by reading and hand calculation, and fixed where a case failed. A second review of the plan added three cases (R1 to R3), and a review of the first whole circuit, which reran its decks with one change at a time, added DR13 to DR19. A review of the real-number model and its benches, by reading and by runs of the model in Icarus on stored parameter files, added M1 to M8. A review of the circuit with its unit array drawn and extracted added DR20 to DR27. Each case below keeps the run or test that covers it and its state in the current design. Figures name their run, and say whether they come from the schematic or the extracted array.
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +40,8 @@ The plan was reviewed before any design work, by reading and hand calculation, a
    * - DR6
      - The stress row was planned at vdd 1.8 V, which is no corner.
      - medium
-     - The row is judged at each corner's own vdd and stays unmet at fast_cold for vdd alone. The datasheet states the conflict.
-     - stress at every corner, printing ``thick_ratio`` and the worst device.
+     - The row is judged at each corner's own vdd. At vdd 1.98 V it is met by the regulated thin-oxide rail (DR20).
+     - stress at every corner, printing ``thick_ratio`` and the worst device. Met.
    * - DR7
      - At trim 15 the cascode's gate to drain reached 0.93 to 0.99 of its rating.
      - medium
@@ -85,8 +85,8 @@ The plan was reviewed before any design work, by reading and hand calculation, a
    * - R3
      - If the carrier stops at a non-zero code, the cells can park on and the inductor kicks the drain when they open.
      - medium
-     - The README's operating requirements and the datasheet ask for code 0 or rst_n low before the carrier stops and until the limiter toggles again. No circuit holds the cells off by itself yet. The stress bench runs a 20 ns carrier gap at code 31.
-     - Project row ``stress_carrier_gap`` at every corner: unmet at fast_cold (1.279 in the clean-clone CI run of 8c4bfc1), listed in ``signoff/pending``.
+     - The carrier guard (DR21) holds the cells off through a gap, and the requirement on the user to turn the cells off first was dropped. A stop within 10 ps in the carrier's high half is not yet held (design notes, The carrier guard).
+     - Project rows ``stress_carrier_gap`` and ``stress_carrier_gap_all`` at every corner, met. Stops in the high half open in ``signoff/pending`` (carrier_stop_high_half).
    * - DR13
      - Drain and vss straps of about 1 ohm a site meeting at ideal nodes hid their common resistance, about 0.2 dB an ohm at slow_hot, and the drain capacitance that detunes the match.
      - high

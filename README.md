@@ -126,7 +126,7 @@ Two commands cover the project. Both build what they need from source first (the
 | Main job: the whole macro at typical (trim search, then eight phase and amplitude symbols through the logic) | `make typical` |
 | Tests: pytest, then `signoff run` whole on every configuration in `signoff/` | `make check` |
 
-`make sweeps` runs the recorded sweeps that are too long for CI (vdd at 25 C, vg2 settling over four time constants, the slow and fast picks moved by one code, bond wires, 100 trim samples, full-code power at every trim code, the model's long 16-QAM run, and the crossings of the specification's ranges). `python3 scripts/sweeps.py NAME ...` runs some of them. CI runs `.ci/run`, which installs what it uses and runs `make check`.
+`make sweeps` runs the recorded sweeps that are too long for CI (vdd at 25 C, vg2 settling over four time constants, the slow and fast picks moved by one code, bond wires, 100 trim samples, full-code power at every trim code, the model's long 16-QAM run, carrier gaps of 2 ns, 20 ns and 1 us, the trim probes against 1 us runs, and the crossings of the specification's ranges). `python3 scripts/sweeps.py NAME ...` runs some of them. CI runs `.ci/run`, which installs what it uses and runs `make check`.
 
 ## Benches
 
@@ -142,6 +142,8 @@ Each bench of the whole macro keeps its circuit and analysis in a plain ngspice 
 | `stress.sp` | stress | Code 31 at trim 15 with the carrier stopped for 20 ns, 10 ps steps |
 | `stress_steps.sp` | stress_steps | Code steps from 0 to 31 and back through 1 kohm with the carrier running, 10 ps steps |
 | `loop.sp`, `startup.sp` | loop, startup | The limiter's loop gain, and start-up from the supply ramp (decks that signoff runs itself) |
+| `rail_loop.sp`, `vg2_loop.sp` | rail_loop, vg2_loop | The loop gains of the rail regulator and of the vg2 buffer, each opened at its sense input at its lightest and heaviest load (decks that signoff runs itself) |
+| `rail_steps.sp` | none, by hand | Code steps from 0 to 31 and back with the carrier running, the rail 10 ns after each step |
 | `model_vg2.sp`, `model_passives.sp`, `model_limiter.sp`, `model_cell.sp` | codes, model | The model's block benches (see Model) |
 
 The Python command of a bench (`fullcode.py` and the others, around `macro.py`) writes each run from its deck. It includes signoff's header and netlist (`$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`) in place of the by-hand ones, sets the trim code (`.param trim`), the code sequence, the carrier's phase or gap, and the stop time and saved vectors (the `set` variables of the control block), runs ngspice in the bench's run folder and measures. A deck that lacks a line which its bench sets fails the bench. The run decks stay in the run folder. As committed, each deck holds one run of its bench at typical, at trim 8 (the typical pick) where the bench picks the code, and `tests/test_decks.py` compares it with what the bench writes. A deck runs by hand from `benches/` once `signoff sim signoff/gaydpa.toml fullcode --corner typical --out build/sim/hand` has written the typical header and the extracted netlist to `build/sim/hand/spec/fullcode/typical/`, where every deck looks for them:
@@ -205,7 +207,14 @@ ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-script
 
 ## Recorded runs
 
-Runs too long for CI are made by `make sweeps` (`scripts/sweeps.py`, which leaves each run's figures in `build/sweeps/NAME.summary`). The runs below were made on 2026-12-22 with the unit array extracted from its layout, unless the row says otherwise. The bond-wire run, the crossings and the runs of the second table were made before the odd bits were delayed and the ladder was moved to end at 0.90 of ref, with the picks of then (7 at ss, 3 at ff), and are not yet repeated. Failures are recorded as they came.
+Runs too long for CI are made by `make sweeps` (`scripts/sweeps.py`, which leaves each run's figures in `build/sweeps/NAME.summary`). The runs of the first table were made on the current circuit on 2026-12-23 (`python3 scripts/sweeps.py NAME`, commit 5349437, extracted array).
+
+| Run | Bench and condition | Result |
+|---|---|---|
+| carrier_gap_2ns, carrier_gap_20ns, carrier_gap_1us | stress at fast_cold with the carrier stopped for 2 ns, 20 ns and 1 us at code 31, trim 15 and 3.6 V, stop and return rated | Met: thick-oxide 0.956, 0.948 and 0.948, every device 0.984, 0.989 and 0.982. 48 s, 73 s and 648 s wall |
+| trim_probe_settling | trim_settling at typical: the trim probes at codes 4 and 11 run 20 ns, as the trim bench, and 1 us | Met: 15.827 against 15.849 dBm at trim 4 (-0.023 dB) and 16.534 against 16.548 dBm at trim 11 (-0.014 dB), both pairs pick 6. 534 s wall at four jobs |
+
+The runs below were made earlier and are not yet repeated on the current circuit. They were made on 2026-12-22 with the unit array extracted from its layout, unless the row says otherwise, before the regulated rail, the carrier guard and the vg2 buffer. The bond-wire run, the crossings and the runs of the last table were also made before the odd bits were delayed and the ladder was moved to end at 0.90 of ref, with the picks of then (7 at ss, 3 at ff). Failures are recorded as they came.
 
 | Run | Bench and condition | Result |
 |---|---|---|
