@@ -175,13 +175,10 @@ The figures come from the runs below. In every run the unit array is simulated e
      - Command
      - Commit
    * - CI
-     - Clean-clone run of ``.ci/run`` (``signoff run`` of ``signoff/gaydpa.toml`` and ``signoff/unit_array.toml``). Its transistor figures equal those of the run of 8c4bfc1, on the same circuits
-     - a3cd162
-   * - codes
-     - The codes bench of the clean-clone CI run of e10c916 at each of the four corners, whose per-code lines its run folders keep, for the plots. Its transistor figures equal those of a3cd162, and its model's differ by at most 0.007 dB
-     - e10c916
+     - Clean-clone run of ``.ci/run`` (``signoff run`` of ``signoff/gaydpa.toml`` and ``signoff/unit_array.toml``)
+     - a723822
    * - trim_curve
-     - Recorded run ``python3 scripts/sweeps.py trim_curve`` (the trim_curve bench at typical, slow_cold and fast_cold, each at 25 C, 1.8 V and 3.3 V)
+     - Recorded run ``python3 scripts/sweeps.py trim_curve`` (the trim_curve bench at typical, slow_cold and fast_cold, each at 25 C, 1.8 V and 3.3 V), before the regulated rail, the carrier guard and the vg2 buffer
      - 3c496ed
 
 Typ is the typical corner. Min and Max are the least and greatest figures over the four corners, with the corner in parentheses, unless the condition says otherwise. An empty cell has no figure in these runs.
@@ -200,15 +197,15 @@ Typ is the typical corner. Min and Max are the least and greatest figures over t
      - Run, source
    * - Full-code output power
      - code 31 held, the corner's trim pick
-     - 13.91 (slow_hot)
-     - 16.14
-     - 17.18 (fast_cold)
+     - 13.98 (slow_hot)
+     - 16.11
+     - 16.97 (fast_cold)
      - dBm
      - at least 13
      - CI, fullcode, extracted array
    * - Full-code output power, ff at 85 C, vdd 1.62 V, vpa 2.7 V
      - code 31 held, the ff pick
-     - 14.11
+     - 14.13
      -
      -
      - dBm
@@ -216,39 +213,39 @@ Typ is the typical corner. Min and Max are the least and greatest figures over t
      - CI, fullcode, extracted array
    * - Least full-code symbol power, whole macro
      - eight phase and amplitude symbols through the logic, phase-modulated carrier
-     - 13.88 (slow_hot)
-     - 16.14
+     - 13.97 (slow_hot)
+     - 16.10
      -
      - dBm
      - at least 13
      - CI, function, extracted array
    * - Output power at code 31
      - staircase, each code held one clock period
-     - 13.90 (slow_hot)
-     - 16.16
-     - 17.22 (fast_cold)
+     - 13.99 (slow_hot)
+     - 16.12
+     - 17.01 (fast_cold)
      - dBm
      -
-     - codes, extracted array
+     - CI, codes, extracted array
    * - Output power at code 1
      - staircase
-     - -13.06 (slow_hot)
-     - -10.82
-     - -9.38 (fast_cold)
+     - -13.51 (slow_hot)
+     - -11.37
+     - -10.17 (fast_cold)
      - dBm
      -
-     - codes, extracted array
+     - CI, codes, extracted array
    * - Output power at code 0
      - staircase
-     - -46.23 (slow_cold)
-     - -44.34
-     - -42.87 (fast_cold)
+     - -46.69 (slow_cold)
+     - -44.78
+     - -44.06 (fast_cold)
      - dBm
      -
-     - codes, extracted array
+     - CI, codes, extracted array
    * - Full-code drain efficiency
      - code 31 held, the corner's trim pick
-     - 39.2 (slow_hot)
+     - 37.6 (slow_hot)
      -
      -
      - %
@@ -256,57 +253,57 @@ Typ is the typical corner. Min and Max are the least and greatest figures over t
      - CI, fullcode, extracted array
    * - Drain efficiency at code 31
      - staircase
-     - 39.5 (slow_hot)
-     - 42.0
-     - 44.6 (slow_cold)
+     - 37.9 (slow_hot)
+     - 40.5
+     - 43.5 (fast_cold)
      - %
      -
-     - codes, extracted array
+     - CI, codes, extracted array
    * - Drain efficiency 6 dB below full code (stretch)
      - staircase, the code nearest 6 dB below code 31 (11 or 12)
-     - 20.3 (slow_hot)
-     - 21.6
-     - 24.0 (slow_cold)
+     - 20.2 (slow_hot)
+     - 21.4
+     - 22.5 (slow_cold)
      - %
      - at least 25, unmet
-     - codes, extracted array
+     - CI, codes, extracted array
    * - Current from vdd at full code
-     - limiter, drivers, bias and logic
+     - the rail regulator with its bleeders, limiter, drivers, bias and logic
      -
-     - 2.80
+     - 5.83
      -
      - mA
      - at most 6
      - CI, fullcode, extracted array
    * - Smallest step over mean step
      - 32-code staircase
-     - 0.377 (slow_cold)
-     - 0.481
-     - 0.512 (slow_hot)
+     - 0.425 (slow_cold)
+     - 0.527
+     - 0.549 (slow_hot)
      -
      - at least 0.25
-     - codes, extracted array
+     - CI, codes, extracted array
    * - Phase spread over codes 4 to 31
      - staircase
-     - 1.37 (typical)
-     - 1.37
-     - 10.67 (slow_cold)
+     - 2.16 (slow_hot)
+     - 3.28
+     - 4.82 (fast_cold)
      - deg
      - at most 25
-     - codes, extracted array
+     - CI, codes, extracted array
    * - Model agreement over codes 8 to 31
      - largest difference between the model's amplitude and the transistors'
-     - 0.041 (slow_hot)
-     - 0.100
-     - 0.185 (slow_cold)
+     - 0.058 (typical)
+     - 0.058
+     - 0.276 (slow_cold)
      - dB
      - at most 0.3
      - CI, codes, model against extracted array
    * - Model EVM, 16-QAM after predistortion (stretch)
      - 5 MHz 16-QAM, memoryless amplitude and phase lookup-table predistortion
-     - 0.66 (fast_cold)
-     - 0.67
-     - 0.75 (slow_cold)
+     - 0.62 (typical)
+     - 0.62
+     - 0.70 (slow_cold)
      - %
      - at most 4
      - CI, codes, model
@@ -314,29 +311,29 @@ Typ is the typical corner. Min and Max are the least and greatest figures over t
      - the corner's own conditions, trims 0 to 15
      - 0.035 (slow_cold)
      - 0.052
-     - 0.056 (slow_hot)
+     - 0.057 (slow_hot)
      - dB
      - at least 0 (project row)
      - CI, model, model
    * - Trim code picked
      - 25 C, 1.8 V, 3.3 V, each process
-     - 5 (ff)
-     - 8
-     - 10 (ss)
+     - 3 (ff)
+     - 6
+     - 8 (ss)
      -
      - 0 to 15
      - CI, trim, extracted array
    * - Full-code power after trim
      - 25 C, 1.8 V, 3.3 V, each process
-     - 16.03 (ff)
-     - 16.14
-     - 16.14 (tt)
+     - 16.00 (ff)
+     - 16.10
+     - 16.10 (tt)
      - dBm
      - 15.5 to 16.5
-     - CI, trim, and trim_curve for Typ, extracted array
+     - CI, trim, extracted array
    * - Full-code power after trim, 20 mismatch samples
      - 25 C, 1.8 V, 3.3 V, typical process
-     - 16.05
+     - 16.03
      -
      - 16.13
      - dBm
@@ -344,57 +341,57 @@ Typ is the typical corner. Min and Max are the least and greatest figures over t
      - CI, trim, extracted array
    * - Full-code power at trim 8, untrimmed (stretch)
      - 25 C, 1.8 V, 3.3 V, each process
-     - 15.88 (ss)
-     - 16.14
-     - 16.29 (ff)
+     - 16.08 (ss)
+     - 16.30
+     - 16.43 (ff)
      - dBm
      - 15.5 to 16.5, printed
-     - CI, trim, and trim_curve for Typ, extracted array
+     - CI, trim, extracted array
    * - Full-code power at trim 8, untrimmed, 20 mismatch samples (stretch)
      - 25 C, 1.8 V, 3.3 V, typical process
      - 15.97
      -
-     - 16.17
+     - 16.34
      - dBm
      - 15.5 to 16.5, printed
      - CI, trim, extracted array
    * - Duty at the switch gates
      - code 31 held
-     - 52.9 (fast_cold)
-     - 53.3
-     - 53.9 (slow_cold, slow_hot)
+     - 51.8 (fast_cold)
+     - 54.3
+     - 55.5 (slow_hot)
      - %
      -
      - CI, fullcode, extracted array
    * - dc drop in the shunt inductor
      - code 31 held
-     - 0.090 (slow_hot)
-     - 0.116
-     - 0.130 (fast_cold)
+     - 0.094 (slow_hot)
+     - 0.118
+     - 0.122 (fast_cold)
      - V
      -
      - CI, fullcode, extracted array
    * - vg2 peak to peak over the last 20 carrier cycles
-     - code 31 held, includes vg2's slow settling
-     - 42 (slow_hot)
-     - 56
-     - 71 (fast_cold)
+     - code 31 held
+     - 23.8 (slow_hot)
+     - 29.3
+     - 34.3 (fast_cold)
      - mV
      -
      - CI, fullcode, extracted array
    * - Phase margin of the limiter's self-bias loop
      -
-     - 67.2 (slow_cold)
+     - 68.3 (slow_cold)
      -
      -
      - deg
      - at least 45
      - CI, loop, extracted array
-   * - Start-up, vg2 within 1% at code 0 and the limiter toggling
+   * - Start-up, vdd_core and vg2 within 1% at code 0 and the limiter toggling
      - from the end of the supply ramp
      -
      -
-     - 9.53 (slow_cold)
+     - 0.74 (slow_cold)
      - us
      - at most 10
      - CI, startup, extracted array
@@ -573,27 +570,27 @@ The stress benches rate every device's peak terminal voltages against the PDK's 
      - Limit
      - Run, source
    * - Every device, code 31 held
-     - 1.016 at fast_cold, unmet for vdd 1.98 V alone
+     - 0.982 at fast_cold
      - at most 1.0
      - CI, stress, extracted array
    * - Thick-oxide devices, code 31 held
-     - 0.964 at fast_cold
+     - 0.948 at fast_cold
      - at most 1.0
      - CI, stress, extracted array
    * - Switch drain over 1.95 V, code 31 held
-     - 0.934 at slow_hot
+     - 0.939 at slow_hot
      - at most 1.0
      - CI, stress, extracted array
    * - Thick-oxide devices, code steps 0 to 31 and back with the carrier running, trims 0, the pick and 15
-     - 0.988 at fast_cold
+     - 0.971 at fast_cold
      - at most 1.0
      - CI, stress_steps, extracted array
    * - Switch drain over 1.95 V, the same code steps
-     - 0.962 at slow_hot
+     - 0.968 at slow_hot
      - at most 1.0
      - CI, stress_steps, extracted array
    * - Thick-oxide devices, 20 ns carrier gap at code 31
-     - 1.279 at fast_cold, unmet (see Carrier stop)
+     - 0.948 at fast_cold, stop and return (0.989 for every device)
      - at most 1.0
      - CI, stress, extracted array
 
@@ -653,19 +650,19 @@ Only the unit array is drawn, by ``scripts/layout/unit_array.py`` (klayout.db), 
      - Value
      - Source
    * - Wiring capacitance of the carrier, before the 32 NAND inputs
-     - 249 fF
+     - 255 fF
      - extracted, ``signoff extract signoff/unit_array.toml``
    * - Wiring capacitance of the drain
      - 598 fF, of which 568 fF to vss and 18 fF to vg2
      - extracted
    * - Wiring capacitance of vg2
-     - 4616 fF, of which 4024 fF to vss
+     - 4705 fF
      - extracted
    * - met5 drain width for 60 mA peak
      - tab 8 um against 5.9 um needed, stripe 4 um against 0.8 um
      - the PDK's met5 rating of 10.17 mA/um at 90 C, asserted by the layout script
    * - DRC (the PDK's KLayout deck and Magic) and LVS
-     - no error, 348 devices and 36 ports match
+     - no error, 412 devices and 36 ports match
      - CI, drc and lvs
 
-The extracted array holds 604 devices, because the extraction splits every transistor into its fingers and counts the MIMs, where LVS counts 348 after merging.
+The extraction splits every transistor into its fingers, where LVS counts 412 devices after merging.

@@ -126,12 +126,12 @@ The plan was reviewed before any design work, by reading and hand calculation, a
      - The locked stress row read 1.0164 at fast_cold, set by the bit buffers' input pairs with their inputs held at vdd by the logic, the trim level shifters' thin-oxide input inverters, the array's NAND and drivers on a rail 20 mV below vdd and the limiter's output stage. The design note said that no circuit could meet the row.
      - high
      - A regulator (``cells/rail_regulator.spice``) holds vdd_core near 1.86 V above vdd 1.90 V and near vdd below it, with a pfet_g5v0d10v5 pass device and a bandgap from vpa. The logic, the bit drivers, the limiter's gain stages and the array run from it, the pins enter through thick-oxide receivers, and the level shifters' input inverters are thick-oxide. The design note was corrected (design notes, Thin-oxide rating against the 1.98 V supply).
-     - Locked rows stress (STRESS_FIGURES) and rail_stability (RAIL_FIGURES), and pout at slow_hot (SLOW_HOT_FIGURE). Met.
+     - Locked rows stress (0.982 at fast_cold) and rail_stability (58.0 degrees at slow_cold), and pout at slow_hot (13.98 dBm against 13.91 before), CI run of a723822. Met. Start-up at fast_cold still takes the rail to 1.979 V for about 150 ns, open in ``signoff/pending`` (startup_rail_overshoot).
    * - DR21
      - When the carrier stopped at code 31 the limiter stayed high for 5.6 ns, and when it returned with code 31 held all 31 cells started in one carrier cycle (1.138 rated alone).
      - high
      - A pulse cut and a late-edge block in the limiter's second gain stage end a held pulse, and a carrier-loss flag (``cells/carrier_guard.spice``) holds the bits low through and gates and releases the even and then the odd bits when the carrier returns (design notes, The carrier guard).
-     - Project row stress_carrier_gap, the stress bench rating the stop and the return (GAP_FIGURES). Recorded run carrier_gap at fast_cold and 3.6 V with gaps of 2 ns, 20 ns and 1 us (GAP_RECORD). Met.
+     - Project row stress_carrier_gap, the stress bench rating the stop and the return (0.948 at fast_cold, CI run of a723822), and stress_carrier_gap_all for every device (0.989). Recorded runs carrier_gap_2ns, carrier_gap_20ns and carrier_gap_1us at fast_cold and 3.6 V: 0.956, 0.948 and 0.948. Met. Stops in the carrier's high half open in ``signoff/pending`` (carrier_stop_high_half).
    * - DR22
      - Two via1 cuts carried each cell's whole current, 1.29 to 1.85 times their rating, and the layout script asserted met5 only.
      - high
@@ -146,7 +146,7 @@ The plan was reviewed before any design work, by reading and hand calculation, a
      - vg2 hung from a ladder tap of up to 25.7 kohm: 21 to 35 mV peak of carrier ripple, a dip at carrier start that recovered over 1.4 us, trim probes 0.09 dB low and start-up at slow_cold 9.53 us.
      - medium
      - A buffer drives vg2 from the tap (an nmos pair, a pfet mirror and a common-source pfet from vpa), with 24 stacks of MIM over thick-oxide MOS capacitors (design notes, vg2 from a buffer).
-     - Project rows vg2_stability and vg2_ripple (VG2_FIGURES), startup at slow_cold (STARTUP_FIGURE), and the recorded run trim_probe_settling (TRIM_RECORD). Met.
+     - Project rows vg2_stability (70.2 degrees at fast_cold) and vg2_ripple (34.3 mV at fast_cold), startup at slow_cold (0.74 us), CI run of a723822, and the recorded run trim_probe_settling (-0.023 and -0.014 dB at trims 4 and 11). Met.
    * - DR25
      - The README named only H3 and gave no rejection figure for the board's filter.
      - medium

@@ -68,54 +68,58 @@ The extraction is capacitance only, so the straps' resistance above stays out of
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` of commit a3cd162 recorded under CPU time (`signoff run signoff/gaydpa.toml` and `signoff run signoff/unit_array.toml`), with the unit array extracted from its layout and the limiter, the bias, the level shifters, the odd bits' RC delay and the match as schematics, unless the row says otherwise. The model's rows come from the model, with its parameters from the block benches of the same corner, which simulate a site cut from the extracted array. The worst corner is named. Rows not met stand in `signoff/pending` with their reasons.
+Every figure below comes from the clean-clone run of `.ci/run` of commit a723822 (`signoff run signoff/gaydpa.toml` and `signoff run signoff/unit_array.toml`), with the unit array extracted from its layout and the limiter, the bias, the rail regulator, the carrier guard, the level shifters, the pin receivers, the odd bits' RC delay and the match as schematics, unless the row says otherwise. The model's rows come from the model, with its parameters from the block benches of the same corner, which simulate a site cut from the extracted array. The worst corner is named. Rows not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Worst corner | Bench | Source |
 |---|---|---|---|---|---|
-| Whole macro at typical, least full-code symbol power | at least 13 dBm | 16.14 dBm | typical | function | extracted array |
-| Whole macro, least full-code symbol power | at least 13 dBm | 13.88 dBm | slow_hot | function | extracted array |
-| Full-code power at the corner's trim code | at least 13 dBm | 13.91 dBm | slow_hot | fullcode | extracted array |
-| Full-code power, the drawn array's own configuration | at least 13 dBm | 13.91 dBm (16.14, 14.84 and 17.18 dBm at typical, slow_cold and fast_cold) | slow_hot | fullcode | extracted array |
-| Full-code power, ff at 85 C, 1.62 V and 2.7 V (project row) | at least 13 dBm | 14.11 dBm | | fullcode | extracted array |
-| Full-code drain efficiency | at least 30% | 39.2% | slow_hot | fullcode | extracted array |
-| Current from the 1.8 V supply at full code | at most 6 mA | 2.80 mA | typical | fullcode | extracted array |
-| Smallest step over mean step, 32-code staircase | at least 0.25 | 0.377 | slow_cold | codes | extracted array |
-| Phase spread over codes 4 to 31 | at most 25 deg | 10.7 deg | slow_cold | codes | extracted array |
-| Power after trim, each process at 25 C and 3.3 V | 15.5 to 16.5 dBm | 16.03 to 16.14 dBm | | trim | extracted array |
-| Power after trim, 20 mismatch samples | 15.5 to 16.5 dBm | 16.03 to 16.12 dBm | | trim | extracted array |
-| Power at trim 8 before trim, printed | 15.5 to 16.5 dBm | 15.88 to 16.29 dBm (stretch) | | trim | extracted array |
-| Power at trim 8 before trim, 20 samples, printed | 15.5 to 16.5 dBm | 15.98 to 16.29 dBm | | trim | extracted array |
-| Peak terminal voltage over rating, every device, 3.6 V, trim 15 | at most 1.0 | 1.016 (unmet, vdd 1.98 V alone) | fast_cold | stress | extracted array |
-| Thick-oxide peak over rating, 3.6 V, trim 15 (project row) | at most 1.0 | 0.964 | fast_cold | stress | extracted array |
-| Switch drain over 1.95 V, 3.6 V, trim 15 (project row) | at most 1.0 | 0.934 | slow_hot | stress | extracted array |
-| Thick-oxide peak over rating in a 20 ns carrier gap at code 31 (project row) | at most 1.0 | 1.279 (unmet, and 1.027 and 1.028 at typical and slow_cold) | fast_cold | stress | extracted array |
-| Thick-oxide peak over rating, code steps 0 to 31 and back, trims 0, pick and 15 (project row) | at most 1.0 | 0.988 | fast_cold | stress_steps | extracted array |
-| Switch drain over 1.95 V, code steps 0 to 31 and back, trims 0, pick and 15 (project row) | at most 1.0 | 0.962 | slow_hot | stress_steps | extracted array |
-| Limiter loop phase margin | at least 45 deg | 67.2 deg | slow_cold | loop | extracted array |
-| Start-up, vg2 within 1% and limiter toggling | at most 10 us | 9.53 us | slow_cold | startup | extracted array |
-| Model agreement over codes 8 to 31 | at most 0.3 dB | 0.185 dB (0.100, 0.041 and 0.188 dB at typical, slow_hot and fast_cold) | slow_cold | codes | model against extracted array |
-| Model EVM, 16-QAM after predistortion (stretch) | at most 4% | 0.75% (0.66 to 0.75% over the corners) | slow_cold | codes | model |
+| Whole macro at typical, least full-code symbol power | at least 13 dBm | 16.10 dBm | typical | function | extracted array |
+| Whole macro, least full-code symbol power | at least 13 dBm | 13.97 dBm | slow_hot | function | extracted array |
+| Full-code power at the corner's trim code | at least 13 dBm | 13.98 dBm (16.11, 14.92 and 16.97 dBm at typical, slow_cold and fast_cold) | slow_hot | fullcode | extracted array |
+| Full-code power, ff at 85 C, 1.62 V and 2.7 V (project row) | at least 13 dBm | 14.13 dBm | | fullcode | extracted array |
+| Full-code drain efficiency | at least 30% | 37.6% | slow_hot | fullcode | extracted array |
+| Current from the 1.8 V supply at full code | at most 6 mA | 5.83 mA | typical | fullcode | extracted array |
+| Smallest step over mean step, 32-code staircase | at least 0.25 | 0.425 | slow_cold | codes | extracted array |
+| Phase spread over codes 4 to 31 | at most 25 deg | 4.82 deg | fast_cold | codes | extracted array |
+| Power after trim, each process at 25 C and 3.3 V | 15.5 to 16.5 dBm | 16.00 to 16.10 dBm | | trim | extracted array |
+| Power after trim, 20 mismatch samples | 15.5 to 16.5 dBm | 16.03 to 16.13 dBm | | trim | extracted array |
+| Power at trim 8 before trim, printed | 15.5 to 16.5 dBm | 16.08 to 16.43 dBm (stretch) | | trim | extracted array |
+| Power at trim 8 before trim, 20 samples, printed | 15.5 to 16.5 dBm | 15.97 to 16.34 dBm | | trim | extracted array |
+| Peak terminal voltage over rating, every device, 3.6 V, trim 15 | at most 1.0 | 0.982 (the limiter's input pfet, 1.916 V) | fast_cold | stress | extracted array |
+| Thick-oxide peak over rating, 3.6 V, trim 15 (project row) | at most 1.0 | 0.948 | fast_cold | stress | extracted array |
+| Switch drain over 1.95 V, 3.6 V, trim 15 (project row) | at most 1.0 | 0.939 | slow_hot | stress | extracted array |
+| Thick-oxide peak over rating, 20 ns carrier gap at code 31, stop and return (project row) | at most 1.0 | 0.948 | fast_cold | stress | extracted array |
+| Every device's peak over rating, the same gap (project row) | at most 1.0 | 0.989 | fast_cold | stress | extracted array |
+| Thick-oxide peak over rating, code steps 0 to 31 and back, trims 0, pick and 15 (project row) | at most 1.0 | 0.971 | fast_cold | stress_steps | extracted array |
+| Switch drain over 1.95 V, code steps 0 to 31 and back, trims 0, pick and 15 (project row) | at most 1.0 | 0.968 | slow_hot | stress_steps | extracted array |
+| Limiter loop phase margin | at least 45 deg | 68.3 deg | slow_cold | loop | extracted array |
+| Rail regulator phase margin, lightest and heaviest load | at least 45 deg | 58.0 deg (58.3 deg at fast_cold) | slow_cold | rail_loop | schematic |
+| vg2 buffer phase margin (project row) | at least 45 deg | 70.2 deg | fast_cold | vg2_loop | extracted array |
+| vg2 peak to peak at the array over the last 20 carrier cycles (project row) | at most 40 mV | 34.3 mV | fast_cold | fullcode | extracted array |
+| Start-up, rail and vg2 within 1% and limiter toggling | at most 10 us | 0.74 us | slow_cold | startup | extracted array |
+| Model agreement over codes 8 to 31 | at most 0.3 dB | 0.276 dB (0.058, 0.092 and 0.075 dB at typical, slow_hot and fast_cold) | slow_cold | codes | model against extracted array |
+| Model EVM, 16-QAM after predistortion (stretch) | at most 4% | 0.70% (0.62 to 0.70% over the corners) | slow_cold | codes | model |
 | Model's full-code power rises at every trim step (project row) | at least 0 dB a step | 0.035 dB, the smallest step | slow_cold | model | model |
-| Drain efficiency 6 dB below full code (stretch) | at least 25% | 20.3% (unmet) | slow_hot | codes | extracted array |
+| Drain efficiency 6 dB below full code (stretch) | at least 25% | 20.2% (unmet) | slow_hot | codes | extracted array |
 | Logic bench mismatches | 0 | 0 | | logic | RTL |
 | Unknown outputs after reset, clk held still | 0 | 0 | | logic | RTL |
 | Setup slack, slow and fast with 5% derate | at least 0 ns | 11.26 ns | slow | flow | routed logic |
 | Hold slack, slow and fast with 5% derate | at least 0 ns | 0.228 ns | fast | flow | routed logic |
 | Detailed-router violations | 0 | 0 | | flow | routed logic |
-| Unit array DRC (the kit's KLayout deck and Magic), LVS | no error, a match | no error, 348 devices and 36 ports match | | drc, lvs | layout |
+| Unit array DRC (the kit's KLayout deck and Magic), LVS | no error, a match | no error, 412 devices and 36 ports match | | drc, lvs | layout |
 
-The picks are trim 8 at typical, 10 at ss and 5 at ff, and 5 to 9 over 100 mismatch samples at typical (trim_mismatch_100 below). The fullcode bench also prints, over the four corners:
+The picks are trim 6 at typical, 8 at ss and 3 at ff. The fullcode bench also prints, over the four corners:
 
 | Figure | typical | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| Trim code | 8 | 10 | 10 | 5 |
-| Duty at the switch gates | 53.3% | 53.9% | 53.9% | 52.9% |
-| dc drop in the shunt inductor | 0.116 V | 0.099 V | 0.090 V | 0.130 V |
-| H2 at the load | -18.4 dBc | -19.5 dBc | -21.6 dBc | -15.9 dBc |
-| H3 at the load | -13.7 dBc | -13.0 dBc | -14.0 dBc | -13.5 dBc |
-| vg2 peak to peak over the last 20 carrier cycles | 56 mV | 45 mV | 42 mV | 71 mV |
+| Trim code | 6 | 8 | 8 | 3 |
+| Duty at the switch gates | 54.3% | 55.3% | 55.5% | 51.8% |
+| dc drop in the shunt inductor | 0.118 V | 0.104 V | 0.094 V | 0.122 V |
+| H2 at the load | -17.4 dBc | -17.3 dBc | -18.8 dBc | -18.3 dBc |
+| H3 at the load | -14.0 dBc | -13.1 dBc | -14.2 dBc | -13.6 dBc |
+| vg2 peak to peak over the last 20 carrier cycles | 29.3 mV | 24.4 mV | 23.8 mV | 34.3 mV |
+| Current from vdd (idd18 at typical, the core's at the others) | 5.83 mA | 4.86 mA | 4.97 mA | 5.23 mA |
 
-The duty is up to 1 point above the 53% of the plan since the core rail went in, and vg2's figure includes its slow settling over the window as well as the ripple.
+The duty is up to 2.5 points above the 53% of the plan at the slow corners, where the rail now sits 0.2% below vdd. The carrier guard costs no power at slow_hot: a scratch copy of the CI run's fullcode deck at slow_hot and trim 8 with the limiter from before the guard gives 13.980 dBm and 37.7% against 13.982 dBm and 37.6%, and at slow_cold 14.967 against 14.918 dBm. Of the 5.83 mA at typical, about 2.1 mA are the rail's two bleeders.
 
 ## Commands
 
@@ -203,7 +207,7 @@ ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-script
 
 ## CPU time
 
-`.ci/run` on a clean clone with an empty HOME took 28 min 18 s of wall time on this 8-core machine for commit a3cd162, installs and builds included, inside the 30 minutes that CI aims at. Of that, the spec check of `signoff/gaydpa.toml` took 1301 s and its three faults 235 s, and `signoff/unit_array.toml` (drc, lvs, pex, its row at four corners and the swapped-stack fault) about 2.5 minutes. The critical path is the codes bench: its 32-code staircase on the extracted array took 14 minutes at fast_cold in a `signoff sim` run, and the model's block benches, the model and its 16-QAM run about 1.2 minutes more, with the four corners in parallel; its time-out is 60 minutes. The runs of e10c916, before the limiter's settling deck was given its real load, and of 9b94198, before the review's changes to the model, took 26 min 46 s and 21 min 59 s, and earlier runs without the model 26 min 39 s and 32 min 5 s, so the machine's load moves the wall time by several minutes. Two changes brought the run down from 47 minutes: the power benches step at most 20 ps instead of 10 ps (0.011 dB at typical, design notes), and the odd bits' delay is an RC of two devices instead of five kit delay buffers, whose 600 transistors had slowed every deck of the whole macro. The extracted array splits every transistor into its fingers (604 devices, MIMs included, where LVS counts 348 after merging).
+`.ci/run` on a clean clone with an empty HOME took 31 min 19 s of wall time on this 8-core machine for commit a723822, installs and builds included, and 194 CPU minutes (11480 s user and 177 s system), against the 30 minutes that CI aims at and the budget of about 200 CPU minutes. Of that, the spec check of `signoff/gaydpa.toml` took 1352 s and its three faults 390 s, and `signoff/unit_array.toml` (drc, lvs, pex, its row at four corners and the swapped-stack fault) about 2 minutes. The critical path is the codes bench, whose 32-code staircase on the extracted array takes 16 to 19 minutes of one core a corner, with the four corners in parallel; its time-out is 60 minutes. The regulated rail, the guard and the vg2 buffer raised the CPU time from 153 minutes at 4a08b7d. Every simulation uses KLU, which is about a quarter faster than the default solver on the whole macro with the same waveforms. The extracted array splits every transistor into its fingers, where LVS counts 412 devices after merging.
 
 ## Recorded runs
 
