@@ -396,7 +396,7 @@ Typ is the typical corner. Min and Max are the least and greatest figures over t
      - at most 10
      - CI, startup, extracted array
 
-The figures below were made by ``scripts/datasheet_plots.py`` (``make datasheet``) from the codes bench of the CI run at the four corners, on the extracted array. The staircase holds each code for one clock period at the corner's own temperature and supplies and at the trim code that the corner's probes pick, and each point is taken over the last 10 carrier cycles of its code's window.
+The figures below were made by ``scripts/datasheet_plots.py`` (``make datasheet``) from the codes bench of the CI run of e10c916 at the four corners, on the extracted array, before the regulated rail, the carrier guard and the vg2 buffer, and were not redrawn for the current circuit, whose figures are in the table above. The staircase holds each code for one clock period at the corner's own temperature and supplies and at the trim code that the corner's probes pick, and each point is taken over the last 10 carrier cycles of its code's window.
 
 .. figure:: power_vs_code.png
 
@@ -538,22 +538,22 @@ The output match (a shunt inductor and a series capacitor) is a high-pass, so it
      - Max
      - Unit
    * - H2 (1.8 GHz)
-     - -21.6 (slow_hot)
-     - -18.4
-     - -15.9 (fast_cold)
+     - -18.8 (slow_hot)
+     - -17.4
+     - -17.3 (slow_cold)
      - dBc
    * - H3 (2.7 GHz)
-     - -14.0 (slow_hot)
-     - -13.7
-     - -13.0 (slow_cold)
+     - -14.2 (slow_hot)
+     - -14.0
+     - -13.1 (slow_cold)
      - dBc
 
-The figures come from the CI run (fullcode bench, extracted array). Over the corners and the crossings of the specification's ranges together, H2 is -15 to -22 dBc and H3 -13 to -14 dBc (README, section Operating requirements). H3 is +2.4 dBm at typical (16.14 dBm, -13.7 dBc) and +3.7 dBm at fast_cold (17.18 dBm, -13.5 dBc). The filter's rejection at 2.7 GHz must cover the gap from there to the radio's spurious limit, and at 1.8 GHz the gap from H2 (up to +1.3 dBm at fast_cold). Every output power figure of this datasheet is taken at the load without the filter, so the filter's loss at 900 MHz comes off them.
+The figures come from the CI run (fullcode bench, extracted array). H3 is +2.1 dBm at typical (16.11 dBm, -14.0 dBc) and +3.3 dBm at fast_cold (16.97 dBm, -13.6 dBc), and H2 -1.3 dBm at typical. The filter's rejection at 2.7 GHz must cover the gap from there to the radio's spurious limit, and at 1.8 GHz the gap from H2. The higher harmonics and the crossings of the specification's ranges were not measured on the current circuit. Every output power figure of this datasheet is taken at the load without the filter, so the filter's loss at 900 MHz comes off them.
 
 Return impedance
 ----------------
 
-The vss return and the drain each need a low inductance to the board. The recorded run bond_wires_slow_hot placed four bond wires of 0.5 nH on vss (0.125 nH) and two on the drain (0.25 nH). It gave 13.95 dBm and 39.8% drain efficiency at slow_hot, so the wires cost no power, but vg2 then moved 100 mV peak to peak against the board's ground, against about 41 mV without the wires. vss must therefore not have more than about 0.125 nH to the board. More than 0.25 nH on the drain was not simulated. That run was made before the odd bits were delayed and the ladder was moved, with the picks of that time, and was not repeated.
+The vss return and the drain each need a low inductance to the board. The recorded run bond_wires_slow_hot placed four bond wires of 0.5 nH on vss (0.125 nH) and two on the drain (0.25 nH). It gave 13.95 dBm and 39.8% drain efficiency at slow_hot, so the wires cost no power, but vg2 then moved 100 mV peak to peak against the board's ground, against about 41 mV without the wires. vss must therefore not have more than about 0.125 nH to the board. More than 0.25 nH on the drain was not simulated. That run was made before the odd bits were delayed, the ladder was moved, the rail was regulated and vg2 was buffered, with the picks of that time, and was not repeated.
 
 Inside the array, the common resistance from the pin to the cells is 0.140 ohm on the drain, 0.012 ohm on vss and 0.094 ohm on vg2, computed by the layout script from the PDK's high-corner sheet resistances. The extraction is capacitance only, so these resistances are not in any simulation.
 

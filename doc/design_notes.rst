@@ -274,7 +274,7 @@ The regulated rail
 
 The regulator's pass device is a pfet_g5v0d10v5 of 3200 by 0.5 um from vdd to vdd_core. A pnp bandgap from vpa (1 and 8 emitters of the kit's 3.4 um pnp, with an amplifier that holds the two core drains equal) gives 1.2200 to 1.2251 V over the kit's process, resistor and capacitor corners, -40 to 85 C and vpa 2.7 to 3.6 V, and a divider of 23 units in 35 sets the rail to 1.858 V from it. A comparator against a divider of vdd (13 units in 20) selects the mode at vdd 1.878 V. Above it a slow integrator sets the dc point against the reference and a proportional stage with a gain near 4 drives the pass gate through a thick-oxide follower. Below it a pfet_01v8 of 20000 by 0.15 um joins the pass device, its gate on the same drive, and a fast integrator holds the rail 0.2% below vdd, so that the rail's source is about an ohm and a code step settles without help from the loop. The thin-oxide device's gate is held at vdd above the threshold, where it would see the whole of 1.98 V when on. Below the threshold it sees at most 1.878 V. A bleeder of about 1 mA loads the rail at all times and a second one is switched in below the threshold, so a step to full code is a smaller share of the rail's current. About 320 pF decouple the rail, in 40 sites of a 30 by 30 um MIM over a thin-oxide MOS capacitor, 36,000 um2. The bench rail_loop opens the loop at the regulator's sense input and takes the worse margin of the circuits at rest and of a 625 ohm full-code load, the lowest of the four corners' measured loads.
 
-``signoff sim signoff/gaydpa.toml rail_loop`` at the four corners gives 85.3, 58.0, 86.4 and 58.3 degrees at typical, slow_cold, slow_hot and fast_cold, crossing at 0.9 to 3.1 MHz below the threshold and at 17.5 to 28.9 MHz above it. In ``benches/rail_steps.sp`` (code steps from 0 to 31 and back with the carrier running, trim at the pick) the rail is within 3.7 mV of its final value 10 ns after each step at typical and slow_hot, 6.6 mV at slow_cold (within 5 mV after 35.5 ns), and 34.4 mV at fast_cold, where it settles over about 90 ns and peaks at 1.886 V on the step down, with a mean of 1.851 V at code 31. Full-code power at slow_hot is 13.98 dBm and idd18 at typical 5.83 mA against the 6 mA row, of which about 2.1 mA is the two bleeders.
+``signoff sim signoff/gaydpa.toml rail_loop`` at the four corners gives 85.3, 58.0, 86.4 and 58.3 degrees at typical, slow_cold, slow_hot and fast_cold, crossing at 0.9 to 3.1 MHz below the threshold and at 17.5 to 28.9 MHz above it. In copies of ``benches/rail_steps.sp`` (code steps from 0 to 31 and back with the carrier running, trim at the pick, with the header and extracted cells of a ``signoff sim`` fullcode run of each corner, before the limiter's stack fix below) the rail is within 3.7 mV of its final value 10 ns after each step at typical and slow_hot, 6.6 mV at slow_cold (within 5 mV after 35.5 ns), and 34.4 mV at fast_cold, where it settles over about 90 ns and peaks at 1.886 V on the step down, with a mean of 1.851 V at code 31. Full-code power at slow_hot is 13.98 dBm and idd18 at typical 5.83 mA against the 6 mA row, of which about 2.1 mA is the two bleeders.
 
 Failures met on the way, in scratch decks of the core with the extracted array:
 
@@ -360,3 +360,8 @@ A stop within 10 ps in the carrier's high half is not yet held. At fast_cold, 3.
 - Detectors on the input's level with a delay chain. At ff and -40 C the nfet threshold sits too close to the 0.88 V stall, so they tripped too slowly (1.20 to 1.34) or cut normal pulses to 120 to 210 ps. An nfet_01v8_lvt detector read 1.043 at 135 degrees and 1.124 at 180 with normal pulses unchanged, but overstressed its own node (2.03 V) and ran only at fast_cold.
 
 A cut whose delay is locked to the carrier's own half period would be the next step.
+
+A recovered singular matrix failed two mismatch samples
+-------------------------------------------------------
+
+The first clean-clone CI run of the current circuit failed the trim_mismatch row: 2 of its 20 samples gave no value. In both, ngspice reported a singular matrix at a pnp's internal emitter node in the rail's bandgap at its first attempt at the operating point, then completed gmin stepping and ran the whole transient, but the benches failed every run whose log held the words singular matrix. The benches now fail a singular matrix only when no gmin or source stepping completes after it (``ngspice_errors`` in ``benches/macro.py``, with tests on logs of each case), and every other error line still fails a run. The second CI run passed with the 20 samples at 16.03 to 16.13 dBm after trim.
