@@ -101,7 +101,7 @@ vcode4 code_source4 0 pwl(0 0 3.64444e-07 0 3.64544e-07 {vdd})
 rcode4 code_source4 code4 50
 
 * thick-oxide receivers of the pins, on the core rail as the logic
-xreceive_clk clk clk_core vdd_core 0 pin_receiver
+xreceive_clk clk clk_core vdd_core 0 clock_receiver
 xreceive_reset rst_n rst_n_core vdd_core 0 pin_receiver
 xreceive_code0 code0 code0_core vdd_core 0 pin_receiver
 xreceive_code1 code1 code1_core vdd_core 0 pin_receiver

@@ -66,7 +66,7 @@ vcode4 code_source4 0 pwl(0 0 8.88889e-09 0 8.98889e-09 {vdd} 7.55556e-08 {vdd}
 rcode4 code_source4 code4 50
 
 * thick-oxide receivers of the pins, on the core rail as the logic
-xreceive_clk clk clk_core vdd_core 0 pin_receiver
+xreceive_clk clk clk_core vdd_core 0 clock_receiver
 xreceive_reset rst_n rst_n_core vdd_core 0 pin_receiver
 xreceive_code0 code0 code0_core vdd_core 0 pin_receiver
 xreceive_code1 code1 code1_core vdd_core 0 pin_receiver

@@ -47,7 +47,8 @@ SCHEMATICS = {"limiter": ["cells/limiter.spice"], "unit_array": ["cells/unit_arr
               "cascode_bias": ["cells/cascode_bias.spice"], "level_shifter": ["cells/level_shifter.spice"],
               "output_match": ["cells/output_match.spice"], "sky130_fd_sc_hd__and2_2": [KIT_CELLS],
               "bit_delay": ["cells/bit_delay.spice"],
-              "pin_receiver": ["cells/pin_receiver.spice"], "rail_regulator": ["cells/rail_regulator.spice"],
+              "pin_receiver": ["cells/pin_receiver.spice"], "clock_receiver": ["cells/clock_receiver.spice"],
+              "rail_regulator": ["cells/rail_regulator.spice"],
               "carrier_guard": ["cells/carrier_guard.spice"]}
 
 
@@ -311,7 +312,12 @@ def logic_sources(codes, clock_stop=None, reset_at=None):
         reset += [(reset_at, "{vdd}"), (reset_at + EDGE, "0")]
     sources.append(pwl_source("vreset", "reset_source 0", reset))
 
-    times = [0.0] + [edge_time(index) - period / 2 for index in range(len(codes))]
+    # recorded runs present each code a set time after the edge before its own, never CI
+    delay = os.environ.get("GAYDPA_CODE_DELAY")
+    if delay is None:
+        times = [0.0] + [edge_time(index) - period / 2 for index in range(len(codes))]
+    else:
+        times = [0.0, edge_time(0) - period / 2] + [edge_time(index - 1) + float(delay) for index in range(1, len(codes))]
     for bit in range(5):
         levels = ["0"] + ["{vdd}" if code >> bit & 1 else "0" for code in codes]
         sources.append(pwl_source(f"vcode{bit}", f"code_source{bit} 0", stepped(levels, times)))

@@ -21,7 +21,7 @@ rrf rf_source rf_in 50
 .include macro.sp
 
 * the receivers of the logic's pins, the pins held at vdd
-xreceive_clk vdd clk_core vdd_core 0 pin_receiver
+xreceive_clk vdd clk_core vdd_core 0 clock_receiver
 xreceive_reset vdd rst_n_core vdd_core 0 pin_receiver
 xreceive_code0 vdd code0_core vdd_core 0 pin_receiver
 xreceive_code1 vdd code1_core vdd_core 0 pin_receiver

@@ -18,7 +18,7 @@ Block diagram
     0 dBm, 900 MHz                        |                                   (4 x 8 sites,
                                     [carrier_guard]                            31 cells + spare)
                                           | enable_early, enable_late              |     13.8 nH shunt (Q 20)
-   code[4:0], clk, rst_n --[pin_receiver]--[code_register]--[thermometer_decoder]  drain--[3.5 pF]-- 50 ohm
+   code[4:0], clk, rst_n --[receivers]-----[code_register]--[thermometer_decoder]  drain--[3.5 pF]-- 50 ohm
                                           --therm[30:0]--and2 (odd bits: RC delay first)--^  ^
    trim[3:0] --[level shifters]--[cascode_bias: beta multiplier, two-diode reference,        |
                                   16-tap ladder, tap select tree, vg2 buffer]-----------vg2--+
@@ -474,7 +474,7 @@ Timing
 
 The logic is two registers. The code register samples code[4:0] at a rising edge of clk, and the thermometer decoder registers the 31 bits at the next rising edge, so a code reaches the cells at the second rising edge that sees it, one clock period (22.2 ns) after the edge that sampled it. Every bit leaves a flop, so all bits change on the same edge. The even bits then pass a kit and gate (sky130_fd_sc_hd__and2_2) with the guard's early enable, and the odd bits an RC delay and an and gate with the late enable, which brings them to their cells 1.4 ns (fast_cold) to 3.3 ns (slow_cold) after the even bits when they turn on, and 2.0 to 4.5 ns after when they turn off. The logic bench checks the latency, and the function bench runs eight phase and amplitude symbols through it.
 
-The logic is constrained with the edge at the clk pin as reference, because the parent's registers and the macro hang from the same clock tree. code[4:0] and the release of rst_n must arrive between 0 and 0.4 of the clock period (8.9 ns) after the edge. The bits are given 0.4 of the period to reach the cells.
+The pins reach the logic through thick-oxide receivers on vdd_core. The clk receiver drives the clock of all 36 flops and adds 0.175 ns (fast_cold) to 0.295 ns (slow_cold). The code and rst_n receivers each hold their input back by two inverters of 1.5 um long channels, 1.15 to 3.50 ns over the same corners, so an input that changes together with the clk pin's edge reaches the flops after that edge has taken the previous value. code[4:0] and the release of rst_n must arrive between 0 and 0.4 of the clock period (8.9 ns) after the rising edge at the clk pin, because the parent's registers and the macro hang from the same clock tree. The flow's constraints describe the logic at the macro's pins, with the receivers' delays as the clock's source latency and inside the inputs' delays. The bits are given 0.4 of the period to reach the cells.
 
 .. list-table::
    :header-rows: 1
@@ -487,12 +487,24 @@ The logic is constrained with the edge at the clk pin as reference, because the 
      - one clock period, 0 mismatches
      - 0 mismatches
      - CI, logic bench, RTL
+   * - Codes and rst_n releases taken at the wrong edge, the pins changing 0 and 0.4 of the period after the clk pin's edge
+     - 0 at slow_cold and fast_cold
+     - 0
+     - CI, pin_timing, pin receivers and synthesised logic on transistors
+   * - Delay from the clk pin to the flops' clock
+     - 0.175 ns (fast_cold) to 0.295 ns (slow_cold)
+     -
+     - CI, pin_timing, schematic
+   * - Delay from a code or rst_n pin to the logic's input
+     - 1.15 ns (fast_cold) to 3.50 ns (slow_cold)
+     -
+     - CI, pin_timing, schematic
    * - Setup slack, slow and fast with 5% derate
-     - 11.26 ns (slow)
+     - 8.78 ns (slow)
      - at least 0 ns
      - CI, flow, routed logic
    * - Hold slack, slow and fast with 5% derate
-     - 0.228 ns (fast)
+     - 0.354 ns (fast)
      - at least 0 ns
      - CI, flow, routed logic
    * - Outputs unknown after reset with clk held still

@@ -365,3 +365,12 @@ A recovered singular matrix failed two mismatch samples
 -------------------------------------------------------
 
 The first clean-clone CI run of the current circuit failed the trim_mismatch row: 2 of its 20 samples gave no value. In both, ngspice reported a singular matrix at a pnp's internal emitter node in the rail's bandgap at its first attempt at the operating point, then completed gmin stepping and ran the whole transient, but the benches failed every run whose log held the words singular matrix. The benches now fail a singular matrix only when no gmin or source stepping completes after it (``ngspice_errors`` in ``benches/macro.py``, with tests on logs of each case), and every other error line still fails a run. The second CI run passed with the 20 samples at 16.03 to 16.13 dBm after trim.
+
+Codes taken a clock period early
+--------------------------------
+
+A code from a register in the parent changes a clk-to-q delay after the clk pin's edge, which the datasheet's window (0 to 0.4 of the period after the edge) allows, and the macro took such a code at that same edge. The clk pin's receiver, an output inverter of 1 by 0.15 um, drove the clock of all 36 flops, so the flops' clock came 0.39 ns (fast_cold) to 0.54 ns (slow_cold) after the pin, while a code bit passed its own receiver in 0.11 to 0.28 ns (a scratch deck of the receivers and the synthesised logic on transistors, on an ideal rail). The flow's constraints counted from the logic's clock port with no receiver, so its hold slack of 0.228 ns said nothing about the pins, and the function and codes benches present each code half a period before the edge that takes it. The first version of the bench pin_timing (15 codes, rst_n and the even codes changing with the clk pin's edge and the odd codes 0.4 of a period after it) read 9 codes at the wrong edge at fast_cold, the release of rst_n among them.
+
+The clk pin now has a receiver of its own (``cells/clock_receiver.spice``) with twice the thick-oxide input and four times the output inverter, 0.175 ns (fast_cold) to 0.295 ns (slow_cold) from the pin to the flops. The code and rst_n receivers hold their input back with two inverters of 1.5 um long channels, 1.15 to 3.50 ns over the same corners, so the hold margin at the flops is 0.98 ns at fast_cold and 1.92 ns at slow_cold (pin_timing, schematic receivers and the synthesised logic on transistors on the regulated rail). Since both paths are inverters of the same rail, the delay follows the clock receiver's over process and temperature. Channels of 1 um gave a margin of only 0.54 ns at fast_cold in the scratch deck, and channels of 2 um held a code back by up to 4.75 ns at slow_cold, so 1.5 um was kept. The bench pin_timing, now 7 codes that move every bit both ways at both ends of the window, reads 0 at fast_cold and slow_cold.
+
+The flow's constraints now describe the logic at the macro's pins: the clock receiver's delay is the clock's source latency and the code receivers' delays are inside the inputs' delays, which count from the pin. ``flow/run.sh`` then gives 8.78 ns of setup slack (slow) and 0.354 ns of hold slack (fast), the latter between two of the logic's own flops.

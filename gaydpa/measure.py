@@ -566,6 +566,61 @@ def thermometer_count(bits, threshold):
     return np.sum([array > threshold for array in arrays], axis=0).astype(np.int64)
 
 
+def thermometer_at(time, bits, at, low, high):
+    """The thermometer code that the bits hold at a time, each bit below low or above high.
+
+    A bit between the two levels, or a set bit above a clear one, is no code and fails.
+    """
+    low, high = _number(low, "low"), _number(high, "high")
+    if low >= high:
+        raise MeasurementError("low must lie below high")
+    if not bits:
+        raise MeasurementError("no thermometer bits")
+    at = _number(at, "sample time")
+    levels = []
+    for index, bit in enumerate(bits):
+        times, values = _signal(time, bit)
+        if not times[0] <= at <= times[-1]:
+            raise MeasurementError(f"sample time {at:.6g} s is outside the data ({times[0]:.6g} to {times[-1]:.6g} s)")
+        level = float(np.interp(at, times, values))
+        if low < level < high:
+            raise MeasurementError(f"bit {index} is undecided at {at:.4g} s ({level:.3f} V)")
+        levels.append(level >= high)
+    code = sum(levels)
+    if not all(levels[:code]):
+        raise MeasurementError(f"the bits at {at:.4g} s are no thermometer code")
+    return code
+
+
+def crossings(time, values, level, rising):
+    """Times at which the values cross a level in one direction, by linear interpolation."""
+    time, values = _signal(time, values)
+    level = _number(level, "level")
+    above = values > level
+    if rising:
+        found = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        found = np.nonzero(above[:-1] & ~above[1:])[0]
+    share = (level - values[found]) / (values[found + 1] - values[found])
+    return time[found] + share * (time[found + 1] - time[found])
+
+
+def delays(time, source, target, source_level, target_level, rising, window):
+    """Delay from each crossing of the source to the target's first crossing in the same direction within a window."""
+    window = _positive(window, "window")
+    starts = crossings(time, source, source_level, rising)
+    ends = crossings(time, target, target_level, rising)
+    if starts.size == 0:
+        raise MeasurementError("the source never crosses its level")
+    found = []
+    for start in starts:
+        following = ends[(ends >= start) & (ends <= start + window)]
+        if following.size == 0:
+            raise MeasurementError(f"no target crossing within {window:.3g} s of {start:.4g} s")
+        found.append(following[0] - start)
+    return np.asarray(found)
+
+
 def phase_error_deg(measured_deg, expected_deg):
     """Largest phase error of the symbols about their mean offset, so a fixed delay does not count."""
     measured, expected = _pair(measured_deg, expected_deg, "measured and expected phases", 2)

@@ -36,6 +36,8 @@ RUNS = [
     ("carrier_gap_1us", "stress", ["--corner", "fast_cold"], {"GAYDPA_GAP": "1e-6"}),
     # the trim bench's 20 ns probes against the same probes run to 1 us, at typical
     ("trim_probe_settling", "trim_settling", ["--corner", "typical"], {}),
+    # the whole macro with each code changing 0.5 ns after the clk edge before the one that samples it
+    ("function_codes_after_edge", "function", ["--corner", "slow_cold"], {"GAYDPA_CODE_DELAY": "0.5e-9"}),
 ]
 
 # recorded runs only, so these benches are registered in the sweeps' copy of the configuration and not in CI's
@@ -43,19 +45,19 @@ SWEEP_BENCHES = '''
 [[bench]]
 name = "trim_curve"
 command = "cd benches && python3 trim_curve.py"
-cell = ["limiter", "unit_array", "cascode_bias", "level_shifter", "output_match", "sky130_fd_sc_hd__and2_2", "bit_delay", "pin_receiver", "rail_regulator", "carrier_guard"]
+cell = ["limiter", "unit_array", "cascode_bias", "level_shifter", "output_match", "sky130_fd_sc_hd__and2_2", "bit_delay", "pin_receiver", "clock_receiver", "rail_regulator", "carrier_guard"]
 
 [[bench]]
 name = "trim_settling"
 command = "cd benches && python3 trim_settling.py"
 minutes = 60
-cell = ["limiter", "unit_array", "cascode_bias", "level_shifter", "output_match", "sky130_fd_sc_hd__and2_2", "bit_delay", "pin_receiver", "rail_regulator", "carrier_guard"]
+cell = ["limiter", "unit_array", "cascode_bias", "level_shifter", "output_match", "sky130_fd_sc_hd__and2_2", "bit_delay", "pin_receiver", "clock_receiver", "rail_regulator", "carrier_guard"]
 
 [[bench]]
 name = "model_records"
 command = "cd benches && python3 model_records.py"
 minutes = 30
-cell = ["limiter", "unit_array", "cascode_bias", "level_shifter", "output_match", "sky130_fd_sc_hd__and2_2", "bit_delay", "pin_receiver", "rail_regulator", "carrier_guard"]
+cell = ["limiter", "unit_array", "cascode_bias", "level_shifter", "output_match", "sky130_fd_sc_hd__and2_2", "bit_delay", "pin_receiver", "clock_receiver", "rail_regulator", "carrier_guard"]
 '''
 
 # crossings that the specification's ranges allow, each block's shortest benches once

@@ -12,7 +12,7 @@ sys.path.insert(0, str(BENCHES))
 
 import macro  # noqa: E402
 
-CELLS = ["limiter", "unit_array", "cascode_bias", "level_shifter", "output_match", "sky130_fd_sc_hd__and2_2", "bit_delay", "pin_receiver", "rail_regulator", "carrier_guard"]
+CELLS = ["limiter", "unit_array", "cascode_bias", "level_shifter", "output_match", "sky130_fd_sc_hd__and2_2", "bit_delay", "pin_receiver", "clock_receiver", "rail_regulator", "carrier_guard"]
 
 
 class Captured(Exception):
@@ -31,6 +31,7 @@ def signoff(tmp_path, monkeypatch):
         monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(value))
     monkeypatch.delenv("GAYDPA_BOND", raising=False)
     monkeypatch.delenv("GAYDPA_FULLCODE_STOP", raising=False)
+    monkeypatch.delenv("GAYDPA_CODE_DELAY", raising=False)
     return tmp_path
 
 
@@ -59,7 +60,7 @@ def kept(lines, skip=()):
 
 # the decks as committed are the benches' own runs at typical
 
-@pytest.mark.parametrize("bench", ["fullcode", "function", "codes", "stress"])
+@pytest.mark.parametrize("bench", ["fullcode", "function", "codes", "stress", "pin_timing"])
 def test_deck_is_the_bench_run(signoff, monkeypatch, bench):
     run = first_run(monkeypatch, bench)
     assert kept(run) == kept(macro.expand(BENCHES / f"{bench}.sp"))
@@ -126,6 +127,17 @@ def test_missing_or_repeated_card_fails(signoff):
         macro.deck("fullcode.sp", 16)
     with pytest.raises(macro.BenchError, match="cannot read"):
         macro.deck("nothing.sp")
+
+
+def test_code_delay_moves_codes_after_the_edge(monkeypatch):
+    monkeypatch.setenv("GAYDPA_CODE_DELAY", "0.5e-9")
+    source = next(line for line in macro.logic_sources([1, 0, 1]) if line.startswith("vcode0"))
+    points = source.replace("\n+", "").split("pwl(")[1].rstrip(")").split()
+    times = [float(word) for word in points[::2]]
+    # code 0 half a period before edge 0, code 1 0.5 ns after edge 0 and code 2 0.5 ns after edge 1
+    assert times[1:] == pytest.approx([macro.edge_time(0) - 0.5 / macro.CLOCK_HZ, macro.edge_time(0) - 0.5 / macro.CLOCK_HZ + macro.EDGE,
+                                       macro.edge_time(0) + 0.5e-9, macro.edge_time(0) + 0.5e-9 + macro.EDGE,
+                                       macro.edge_time(1) + 0.5e-9, macro.edge_time(1) + 0.5e-9 + macro.EDGE], rel=1e-5)
 
 
 def test_replace_takes_continuation_lines():

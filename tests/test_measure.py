@@ -459,3 +459,59 @@ def test_rating_ratio_missing_node_fails():
         measure.rating_ratio([thin], {"a": np.zeros(3), "b": np.zeros(4)})
     with pytest.raises(MeasurementError):
         measure.rating_ratio([], {"a": np.zeros(3)})
+
+
+# codes at a clock edge
+
+def test_thermometer_at_reads_the_code():
+    time = np.linspace(0, 10e-9, 101)
+    bits = [np.where(time < 5e-9, 1.8, 0.0) if index < 3 else np.where(time < 5e-9, 0.0, 1.8) * (index < 7) for index in range(31)]
+    assert measure.thermometer_at(time, bits, 2e-9, 0.36, 1.44) == 3
+    # after the edge bits 0 to 2 are low and 3 to 6 high, which is no thermometer code
+    with pytest.raises(MeasurementError, match="no thermometer"):
+        measure.thermometer_at(time, bits, 8e-9, 0.36, 1.44)
+
+
+def test_thermometer_at_fails_on_undecided_bit_or_bad_window():
+    time = np.linspace(0, 10e-9, 101)
+    bits = [np.full(time.size, 1.8), 0.9 * np.ones(time.size), np.zeros(time.size)]
+    with pytest.raises(MeasurementError, match="undecided"):
+        measure.thermometer_at(time, bits, 5e-9, 0.36, 1.44)
+    with pytest.raises(MeasurementError, match="outside"):
+        measure.thermometer_at(time, bits[:1], 11e-9, 0.36, 1.44)
+    with pytest.raises(MeasurementError, match="no thermometer bits"):
+        measure.thermometer_at(time, [], 5e-9, 0.36, 1.44)
+    with pytest.raises(MeasurementError, match="below"):
+        measure.thermometer_at(time, bits[:1], 5e-9, 1.44, 0.36)
+    with pytest.raises(MeasurementError):
+        measure.thermometer_at(time, [np.full(time.size, np.nan)], 5e-9, 0.36, 1.44)
+
+
+def test_crossings_by_direction():
+    time = np.linspace(0, 4e-9, 401)
+    ramp = np.interp(time, [0, 1e-9, 2e-9, 3e-9, 4e-9], [0, 2, 2, 0, 0])
+    assert measure.crossings(time, ramp, 0.5, True) == pytest.approx([0.25e-9], abs=1e-15)
+    assert measure.crossings(time, ramp, 0.5, False) == pytest.approx([2.75e-9], abs=1e-15)
+    assert measure.crossings(time, ramp, 3.0, True).size == 0
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_delays_known_answer(rising):
+    time = uneven_grid(20e-9, step=5e-12)
+    source = np.interp(time, [0, 2e-9, 2.2e-9, 12e-9, 12.2e-9, 20e-9], [0, 0, 1.8, 1.8, 0, 0])
+    # the target follows 0.3 ns later on its rise and 0.6 ns later on its fall, at a rail of 1.6 V
+    target = np.interp(time, [0, 2.3e-9, 2.5e-9, 12.6e-9, 12.8e-9, 20e-9], [0, 0, 1.6, 1.6, 0, 0])
+    found = measure.delays(time, source, target, 0.9, 0.8, rising, 2e-9)
+    assert found == pytest.approx([0.3e-9 if rising else 0.6e-9], abs=2e-12)
+
+
+def test_delays_fail_without_a_crossing():
+    time = np.linspace(0, 10e-9, 1001)
+    source = np.where(time > 2e-9, 1.8, 0.0)
+    with pytest.raises(MeasurementError, match="no target"):
+        measure.delays(time, source, np.zeros(time.size), 0.9, 0.8, True, 2e-9)
+    with pytest.raises(MeasurementError, match="never crosses"):
+        measure.delays(time, np.zeros(time.size), source, 0.9, 0.8, True, 2e-9)
+    late = np.where(time > 5e-9, 1.8, 0.0)
+    with pytest.raises(MeasurementError, match="no target"):
+        measure.delays(time, source, late, 0.9, 0.9, True, 2e-9)

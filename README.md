@@ -13,7 +13,7 @@ The datasheet in `doc/` is the reference manual for integrating the macro and tr
   0 dBm, 900 MHz                         |                                  (4 x 8 sites,
                                    [carrier_guard]                           31 cells + spare)
                                          | enable_early, enable_late             |        13.8 nH shunt (Q 20)
- code[4:0], clk, rst_n --[pin_receiver]--[code_register]--[thermometer_decoder]   drain---[3.5 pF]--- 50 ohm
+ code[4:0], clk, rst_n --[receivers]-----[code_register]--[thermometer_decoder]   drain---[3.5 pF]--- 50 ohm
                                          --therm[30:0]--and2 (odd bits: RC delay first)--^   ^
  trim[3:0] --[level shifters]--[cascode_bias: beta multiplier, two-diode reference, 16-tap ladder,
                                 tap select tree, vg2 buffer, 78 pF + 48 pF in the array]--vg2--+
@@ -102,8 +102,9 @@ Every figure below comes from the clean-clone run of `.ci/run` of commit a723822
 | Drain efficiency 6 dB below full code (stretch) | at least 25% | 20.2% (unmet) | slow_hot | codes | extracted array |
 | Logic bench mismatches | 0 | 0 | | logic | RTL |
 | Unknown outputs after reset, clk held still | 0 | 0 | | logic | RTL |
-| Setup slack, slow and fast with 5% derate | at least 0 ns | 11.26 ns | slow | flow | routed logic |
-| Hold slack, slow and fast with 5% derate | at least 0 ns | 0.228 ns | fast | flow | routed logic |
+| Codes and rst_n releases taken at the wrong edge, the pins changing 0 and 0.4 of the period after the clk pin's edge (project row) | 0 | 0 at slow_cold and fast_cold | | pin_timing | pin receivers and synthesised logic on transistors |
+| Setup slack, slow and fast with 5% derate | at least 0 ns | 8.78 ns | slow | flow | routed logic |
+| Hold slack, slow and fast with 5% derate | at least 0 ns | 0.354 ns | fast | flow | routed logic |
 | Detailed-router violations | 0 | 0 | | flow | routed logic |
 | Unit array DRC (the kit's KLayout deck and Magic), LVS | no error, a match | no error, 412 devices and 36 ports match | | drc, lvs | layout |
 
@@ -141,6 +142,7 @@ Each bench of the whole macro keeps its circuit and analysis in a plain ngspice 
 | `trim.sp` | trim, and the trim search of every bench | Code 31 held through 1 kohm at 25 C, 1.8 V and 3.3 V, 20 ns |
 | `fullcode.sp` | fullcode | Code 31 held through 1 kohm at the corner, 40 ns |
 | `fullcode_logic.sp` | fullcode | The synthesised logic at code 31, clock, reset and code from 50 ohm, loaded by the core's bit buffers, four clock periods |
+| `pin_timing.sp` | pin_timing | The synthesised logic on transistors behind the pin receivers, on the regulated rail and loaded by the core's bit drivers, with rst_n released and codes changing 0 and 0.4 of a period after the clk pin's edge through 100 ohm with 200 ps edges |
 | `function.sp` | function | Eight symbols of phase and amplitude through the logic in d_cosim, then rst_n asserted |
 | `codes.sp` | codes | Codes 0 to 31 through the logic in d_cosim, one clock period each |
 | `stress.sp` | stress | Code 31 at trim 15 with the carrier stopped for 20 ns, 10 ps steps |
