@@ -57,6 +57,13 @@ def bench():
     therm = [f"v(therm{index})" for index in range(macro.CELLS)]
     saved = ["v(clk)", "v(clk_core)", "v(rst_n)", "v(rst_n_core)", "v(vdd_core)"] + [f"v(code{bit})" for bit in range(5)] \
         + [f"v(code{bit}_core)" for bit in range(5)] + therm
+
+    # every device of the receivers, rated over the whole run
+    receivers = [line for line in macro.deck("pin_timing.sp") if line.lower().startswith("xreceive_")]
+    found = macro.devices(["receivers"] + receivers)
+    nodes = sorted({node for device in found for node in device.nodes.values()} - {"0"})
+    saved += [f"v({node})" for node in nodes if f"v({node})" not in saved]
+
     vectors = macro.simulate("pin_timing", macro.deck("pin_timing.sp", sources=sources(), settings={"stop": f"{stop:g}", "saved": saved}))
     time = vectors["time"]
     rail = float(measure.mean_over(time, vectors["v(vdd_core)"], time[-1], 0.5 * time[-1]))
@@ -70,13 +77,17 @@ def bench():
             print(f"code {seen} half a period after edge {edge}, where {code} belongs")
 
     # receiver delays, from the pin's half swing to the logic input's
-    window = period / 4
+    window = period / 2
     clock = measure.delays(time, vectors["v(clk)"], vectors["v(clk_core)"], supplies["vdd"] / 2, rail / 2, True, window)
     data = []
     for pin in ["rst_n"] + [f"code{bit}" for bit in range(5)]:
         for rising in (True, False):
             if measure.crossings(time, vectors[f"v({pin})"], supplies["vdd"] / 2, rising).size:
                 data += list(measure.delays(time, vectors[f"v({pin})"], vectors[f"v({pin}_core)"], supplies["vdd"] / 2, rail / 2, rising, window))
+    worst, thick = measure.rating_ratio(found, {node: vectors[f"v({node})"] for node in nodes})
+    print(f"worst receiver device {worst.device} across {''.join(worst.pair)} at {worst.volts:.3f} V")
+    macro.report({"receiver_ratio": worst.ratio, "receiver_thick_ratio": thick.ratio})
+
     macro.report({"wrong_edge_codes": misses, "clock_receiver_ns": 1e9 * float(clock.max()),
                   "data_receiver_min_ns": 1e9 * min(data), "data_receiver_max_ns": 1e9 * max(data),
                   "hold_margin_ns": 1e9 * (min(data) - float(clock.max()))})

@@ -474,7 +474,7 @@ Timing
 
 The logic is two registers. The code register samples code[4:0] at a rising edge of clk, and the thermometer decoder registers the 31 bits at the next rising edge, so a code reaches the cells at the second rising edge that sees it, one clock period (22.2 ns) after the edge that sampled it. Every bit leaves a flop, so all bits change on the same edge. The even bits then pass a kit and gate (sky130_fd_sc_hd__and2_2) with the guard's early enable, and the odd bits an RC delay and an and gate with the late enable, which brings them to their cells 1.4 ns (fast_cold) to 3.3 ns (slow_cold) after the even bits when they turn on, and 2.0 to 4.5 ns after when they turn off. The logic bench checks the latency, and the function bench runs eight phase and amplitude symbols through it.
 
-The pins reach the logic through thick-oxide receivers on vdd_core. The clk receiver drives the clock of all 36 flops and adds 0.175 ns (fast_cold) to 0.295 ns (slow_cold). The code and rst_n receivers each hold their input back by two inverters of 1.5 um long channels, 1.15 to 3.50 ns over the same corners, so an input that changes together with the clk pin's edge reaches the flops after that edge has taken the previous value. code[4:0] and the release of rst_n must arrive between 0 and 0.4 of the clock period (8.9 ns) after the rising edge at the clk pin, because the parent's registers and the macro hang from the same clock tree. The flow's constraints describe the logic at the macro's pins, with the receivers' delays as the clock's source latency and inside the inputs' delays. The bits are given 0.4 of the period to reach the cells.
+The pins reach the logic through receivers of thick-oxide devices on vdd_core. The clk receiver, two inverters, drives the clock of all 36 flops and adds 0.37 ns (fast_cold) to 0.71 ns (slow_cold). The code and rst_n receivers hold their input back by an RC delay ahead of a Schmitt trigger, 1.45 to 5.86 ns over the same corners, so an input that changes together with the clk pin's edge reaches the flops after that edge has taken the previous value. code[4:0] and the release of rst_n must arrive between 0 and 0.4 of the clock period (8.9 ns) after the rising edge at the clk pin, because the parent's registers and the macro hang from the same clock tree. The flow's constraints describe the logic at the macro's pins, with each corner's receiver delays as the clock's source latency and inside the inputs' delays. The bits are given 0.4 of the period to reach the cells.
 
 .. list-table::
    :header-rows: 1
@@ -492,19 +492,19 @@ The pins reach the logic through thick-oxide receivers on vdd_core. The clk rece
      - 0
      - CI, pin_timing, pin receivers and synthesised logic on transistors
    * - Delay from the clk pin to the flops' clock
-     - 0.175 ns (fast_cold) to 0.295 ns (slow_cold)
+     - 0.37 ns (fast_cold) to 0.71 ns (slow_cold)
      -
      - CI, pin_timing, schematic
    * - Delay from a code or rst_n pin to the logic's input
-     - 1.15 ns (fast_cold) to 3.50 ns (slow_cold)
+     - 1.45 ns (fast_cold) to 5.86 ns (slow_cold)
      -
      - CI, pin_timing, schematic
    * - Setup slack, slow and fast with 5% derate
-     - 8.78 ns (slow)
+     - 8.01 ns (slow)
      - at least 0 ns
      - CI, flow, routed logic
    * - Hold slack, slow and fast with 5% derate
-     - 0.354 ns (fast)
+     - 0.359 ns (fast)
      - at least 0 ns
      - CI, flow, routed logic
    * - Outputs unknown after reset with clk held still

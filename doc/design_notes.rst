@@ -369,8 +369,13 @@ The first clean-clone CI run of the current circuit failed the trim_mismatch row
 Codes taken a clock period early
 --------------------------------
 
-A code from a register in the parent changes a clk-to-q delay after the clk pin's edge, which the datasheet's window (0 to 0.4 of the period after the edge) allows, and the macro took such a code at that same edge. The clk pin's receiver, an output inverter of 1 by 0.15 um, drove the clock of all 36 flops, so the flops' clock came 0.39 ns (fast_cold) to 0.54 ns (slow_cold) after the pin, while a code bit passed its own receiver in 0.11 to 0.28 ns (a scratch deck of the receivers and the synthesised logic on transistors, on an ideal rail). The flow's constraints counted from the logic's clock port with no receiver, so its hold slack of 0.228 ns said nothing about the pins, and the function and codes benches present each code half a period before the edge that takes it. The first version of the bench pin_timing (15 codes, rst_n and the even codes changing with the clk pin's edge and the odd codes 0.4 of a period after it) read 9 codes at the wrong edge at fast_cold, the release of rst_n among them.
+A code from a register in the parent changes a clk-to-q delay after the clk pin's edge, which the datasheet's window (0 to 0.4 of the period after the edge) allows, and the macro took such a code at that same edge. The clk pin's receiver, an output inverter of 1 by 0.15 um, drove the clock of all 36 flops, so the flops' clock came 0.39 ns (fast_cold) to 0.54 ns (slow_cold) after the pin, while a code bit passed its own receiver in 0.11 to 0.28 ns (a scratch deck of the receivers and the synthesised logic on transistors, on an ideal rail). The flow's constraints counted from the logic's clock port with no receiver, so its hold slack of 0.228 ns said nothing about the pins, and the function and codes benches present each code half a period before the edge that takes it. The first version of the bench pin_timing (15 codes, rst_n and the even codes changing with the clk pin's edge and the odd codes 0.4 of a period after it) read 9 codes at the wrong edge at fast_cold, the release of rst_n among them, and the present bench reads 5 with those receivers, whose devices it rates at 1.038 (a scratch copy of the configuration with the former receivers).
 
-The clk pin now has a receiver of its own (``cells/clock_receiver.spice``) with twice the thick-oxide input and four times the output inverter, 0.175 ns (fast_cold) to 0.295 ns (slow_cold) from the pin to the flops. The code and rst_n receivers hold their input back with two inverters of 1.5 um long channels, 1.15 to 3.50 ns over the same corners, so the hold margin at the flops is 0.98 ns at fast_cold and 1.92 ns at slow_cold (pin_timing, schematic receivers and the synthesised logic on transistors on the regulated rail). Since both paths are inverters of the same rail, the delay follows the clock receiver's over process and temperature. Channels of 1 um gave a margin of only 0.54 ns at fast_cold in the scratch deck, and channels of 2 um held a code back by up to 4.75 ns at slow_cold, so 1.5 um was kept. The bench pin_timing, now 7 codes that move every bit both ways at both ends of the window, reads 0 at fast_cold and slow_cold.
+The clk pin now has a receiver of its own (``cells/clock_receiver.spice``), two thick-oxide inverters whose second (16 by 0.5 um and 8 by 0.5 um) drives the 36 flops in 0.37 ns (fast_cold) to 0.71 ns (slow_cold) from the pin. The code and rst_n receivers hold their input back by about 7 kohm of res_high_po and a MIM of 5 by 5 um ahead of a Schmitt trigger of thick-oxide devices, 1.45 to 5.86 ns over the same corners (rst_n, which drives every flop's reset, is the slowest), so the hold margin at the flops is 1.07 ns at fast_cold and 2.82 ns at slow_cold (pin_timing, schematic receivers and the synthesised logic on transistors on the regulated rail). The bench, now 7 codes that move every bit both ways at both ends of the window, reads 0 at fast_cold and slow_cold, and it rates every device of the receivers at 0.37 of its rating at fast_cold (project row pin_receiver_stress). The Schmitt trigger keeps rail noise on the slow ramp from pulsing rst_n, and its thick-oxide devices keep the pin's edge, which couples past the rails into the input inverter's output, away from thin-oxide gates.
 
-The flow's constraints now describe the logic at the macro's pins: the clock receiver's delay is the clock's source latency and the code receivers' delays are inside the inputs' delays, which count from the pin. ``flow/run.sh`` then gives 8.78 ns of setup slack (slow) and 0.354 ns of hold slack (fast), the latter between two of the logic's own flops.
+Two attempts failed on the way:
+
+- The clk receiver with a thin-oxide output inverter of 4 by 0.15 um and 2 by 0.15 um (0.175 to 0.295 ns), and code receivers with two thin-oxide inverters of 1.5 um long channels (1.15 to 3.50 ns), met the timing at both corners. But the long channels' gate capacitance coupled each inverter's edge back into the one before it, and at fast_cold the bench rated a code receiver's output pfet at 1.176 (2.293 V from drain to gate, its gate kicked to -0.44 V) and the clk receiver's output nfet at 1.028. Channels of 1 um had given a margin of only 0.54 ns at fast_cold in a scratch deck, and 2 um held a code back by up to 4.75 ns at slow_cold.
+- A thin-oxide Schmitt trigger behind the RC delay kept the thin devices within 1.0 only narrowly (0.995 to 1.000 at fast_cold in a scratch deck), since its feedback devices span the whole rail.
+
+The flow's constraints now describe the logic at the macro's pins: the clock receiver's delay is the clock's source latency and the code receivers' delays are inside the inputs' delays, which count from the pin. ``flow/run.sh`` then gives 8.01 ns of setup slack (slow) and 0.359 ns of hold slack (fast), the latter between two of the logic's own flops. Sign-off times each corner with its own receivers. With the receivers' earliest input and latest clock of both corners together, the slow corner read -0.18 ns of removal slack on rst_n, a case that no die meets.

@@ -205,5 +205,5 @@ The plan was reviewed before any design work, by reading and hand calculation, a
    * - P1
      - Codes changing with the clk pin's edge were taken at that edge, since the clk receiver reached the 36 flops late.
      - high
-     - Stronger clk receiver, code and rst_n receivers delayed by long-channel inverters, constraints at the pins.
+     - Stronger clk receiver, code and rst_n receivers delayed by an RC and a Schmitt trigger, constraints at the pins.
      - pin_timing (met).

@@ -18,17 +18,36 @@ set_load 0.010 $therm_ports
 # Budgets count from the edge at the macro's clk pin, because the parent's
 # registers and the macro hang from the same parent tree. The pins reach this
 # block through the macro's thick-oxide receivers, which the inputs' delays and
-# the clock's source latency carry: 0.175 to 0.295 ns for the clock receiver and
-# 1.15 to 3.50 ns for the code and rst_n receivers, whose two long-channel
-# inverters hold every input past the clock (pin_timing bench at fast_cold and
-# slow_cold, schematic). The inputs' delays already count from the pin, so the
-# clock's source latency is not added to them. rst_n is released by a
+# the clock's source latency carry (pin_timing bench, schematic, fast_cold for
+# fast and slow_cold for slow). The code and rst_n receivers' RC delay holds
+# every input past the clock. The inputs' delays already count from the pin, so
+# the clock's source latency is not added to them. rst_n is released by a
 # synchronizer in the parent, so its deassertion is timed like code (recovery
 # and removal).
-set_clock_latency -source -min 0.175 [get_clocks clk]
-set_clock_latency -source -max 0.295 [get_clocks clk]
-set_input_delay -max [expr {0.4 * $period + 3.50}] -clock clk -source_latency_included $data_ports
-set_input_delay -min 1.15 -clock clk -source_latency_included $data_ports
+set receivers {
+  fast {clock 0.37 data_min 1.45 data_max 2.72}
+  slow {clock 0.71 data_min 3.53 data_max 5.86}
+}
+
+# sign-off times one corner at a time with its own receivers, and the flow,
+# which optimizes both at once, the earliest and latest of either
+if {[info exists ::env(FLOW_CORNER)]} {
+  set corner [dict get $receivers $::env(FLOW_CORNER)]
+  set clock_min [dict get $corner clock]
+  set clock_max [dict get $corner clock]
+  set data_min [dict get $corner data_min]
+  set data_max [dict get $corner data_max]
+} else {
+  set clock_min [dict get $receivers fast clock]
+  set clock_max [dict get $receivers slow clock]
+  set data_min [dict get $receivers fast data_min]
+  set data_max [dict get $receivers slow data_max]
+}
+
+set_clock_latency -source -min $clock_min [get_clocks clk]
+set_clock_latency -source -max $clock_max [get_clocks clk]
+set_input_delay -max [expr {0.4 * $period + $data_max}] -clock clk -source_latency_included $data_ports
+set_input_delay -min $data_min -clock clk -source_latency_included $data_ports
 
 # therm is captured by no register. Every bit gates the carrier through a
 # kit buffer and the cell's driver chain, which get 40% of the period to

@@ -105,7 +105,7 @@ cp "$logs/5_2_route.log" "$timing/"
 # sign-off timing, each corner alone
 for corner in "${corners[@]}"; do
   [[ -s ${liberty[$corner]} ]] || fail "missing ${liberty[$corner]}"
-  FLOW_LIBERTY=${liberty[$corner]} FLOW_RESULTS=$results \
+  FLOW_CORNER=$corner FLOW_LIBERTY=${liberty[$corner]} FLOW_RESULTS=$results \
     FLOW_RCX=$flow_home/platforms/sky130hd/rcx_patterns.rules \
     FLOW_SDC=$root/flow/constraint.sdc FLOW_REPORT=$timing/$corner \
     openroad -no_init -no_splash -exit "$root/flow/slack.tcl" \

@@ -103,8 +103,9 @@ Every figure below comes from the clean-clone run of `.ci/run` of commit a723822
 | Logic bench mismatches | 0 | 0 | | logic | RTL |
 | Unknown outputs after reset, clk held still | 0 | 0 | | logic | RTL |
 | Codes and rst_n releases taken at the wrong edge, the pins changing 0 and 0.4 of the period after the clk pin's edge (project row) | 0 | 0 at slow_cold and fast_cold | | pin_timing | pin receivers and synthesised logic on transistors |
-| Setup slack, slow and fast with 5% derate | at least 0 ns | 8.78 ns | slow | flow | routed logic |
-| Hold slack, slow and fast with 5% derate | at least 0 ns | 0.354 ns | fast | flow | routed logic |
+| Pin receivers' peak over rating, every pin switching with 200 ps edges (project row) | at most 1.0 | 0.37 | fast_cold | pin_timing | schematic |
+| Setup slack, slow and fast with 5% derate | at least 0 ns | 8.01 ns | slow | flow | routed logic |
+| Hold slack, slow and fast with 5% derate | at least 0 ns | 0.359 ns | fast | flow | routed logic |
 | Detailed-router violations | 0 | 0 | | flow | routed logic |
 | Unit array DRC (the kit's KLayout deck and Magic), LVS | no error, a match | no error, 412 devices and 36 ports match | | drc, lvs | layout |
 
