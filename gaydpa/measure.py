@@ -661,3 +661,53 @@ def toggle_time(time, values, low, high, start, period, last=20):
     if failing >= windows - last:
         raise MeasurementError("the signal does not swing rail to rail in its last periods")
     return float((failing + 1) * period)
+
+
+# mode of the rail regulator
+
+def level_changes(time, values, low, high):
+    """Changes of a two-level signal as (time, above): a rise counts once it passes high, a fall once it passes low.
+
+    A signal that starts between the two takes its first level without a change.
+    """
+    time, values = _signal(time, values)
+    low, high = _number(low, "low"), _number(high, "high")
+    if low >= high:
+        raise MeasurementError("low must lie below high")
+    state = True if values[0] >= high else False if values[0] <= low else None
+    changes = []
+    for index in np.nonzero((values >= high) | (values <= low))[0]:
+        above = bool(values[index] >= high)
+        if state is not None and above != state:
+            changes.append((float(time[index]), above))
+        state = above
+    return changes
+
+
+@dataclass
+class ModeSweep:
+    rising_v: float
+    falling_v: float
+    rising_changes: int
+    falling_changes: int
+
+    @property
+    def most_changes(self):
+        return max(self.rising_changes, self.falling_changes)
+
+
+def mode_sweep(time, supply, mode, low, high, turn):
+    """Mode changes of a supply swept up until turn and down after it, and the supply at the first change each way."""
+    time, supply = _signal(time, supply)
+    _, mode = _signal(time, mode)
+    turn = _number(turn, "turn")
+    _inside(time, time[0], turn)
+    peak = float(np.interp(turn, time, supply))
+    if not peak > supply[0] or not peak > supply[-1]:
+        raise MeasurementError(f"the supply does not rise to {peak:.4g} V at the turn and fall after it")
+    changes = level_changes(time, mode, low, high)
+    rising = [when for when, _ in changes if when <= turn]
+    falling = [when for when, _ in changes if when > turn]
+    if not rising or not falling:
+        raise MeasurementError(f"no mode change on the way {'up' if not rising else 'down'}")
+    return ModeSweep(float(np.interp(rising[0], time, supply)), float(np.interp(falling[0], time, supply)), len(rising), len(falling))

@@ -459,3 +459,93 @@ def test_rating_ratio_missing_node_fails():
         measure.rating_ratio([thin], {"a": np.zeros(3), "b": np.zeros(4)})
     with pytest.raises(MeasurementError):
         measure.rating_ratio([], {"a": np.zeros(3)})
+
+
+# mode of the rail regulator
+
+def mode_signal(time, edges, level=3.3):
+    """A mode node that starts high and toggles at each edge time, with 5 ns edges."""
+    values = np.full_like(time, level)
+    for index, edge in enumerate(edges):
+        ramp = np.clip((time - edge) / 5e-9, 0, 1)
+        values = values - level * ramp if index % 2 == 0 else values + level * ramp
+    return values
+
+
+def test_level_changes_of_known_signal():
+    time = np.linspace(0, 10e-6, 20001)
+    changes = measure.level_changes(time, mode_signal(time, [2e-6, 5e-6, 5.4e-6]), 0.8, 2.5)
+    assert [above for _, above in changes] == [False, True, False]
+    assert [when for when, _ in changes] == pytest.approx([2.0038e-6, 5.0038e-6, 5.4038e-6], abs=1e-9)
+
+
+def test_level_changes_ignore_a_dip_that_misses_a_threshold():
+    time = np.linspace(0, 10e-6, 20001)
+    values = 3.3 - 1.5 * np.exp(-((time - 4e-6) / 0.1e-6) ** 2)
+    assert measure.level_changes(time, values, 0.8, 2.5) == []
+    assert len(measure.level_changes(time, values, 0.8, 2.0)) == 0
+    assert len(measure.level_changes(time, values, 1.9, 2.5)) == 2
+
+
+def test_level_changes_start_between_thresholds():
+    time = np.linspace(0, 1e-6, 101)
+    values = np.where(time < 0.5e-6, 1.6, 0.0)
+    assert measure.level_changes(time, values, 0.8, 2.5) == []
+
+
+def test_level_changes_garbled_input_fails():
+    time = np.linspace(0, 1e-6, 101)
+    values = np.zeros_like(time)
+    with pytest.raises(MeasurementError, match="below high"):
+        measure.level_changes(time, values, 2.5, 0.8)
+    values[50] = np.nan
+    with pytest.raises(MeasurementError, match="finite"):
+        measure.level_changes(time, values, 0.8, 2.5)
+    with pytest.raises(MeasurementError):
+        measure.level_changes(time[:-1], values, 0.8, 2.5)
+
+
+def swept_supply(time, turn=20e-6, low=1.62, high=1.98):
+    return np.where(time <= turn, low + (high - low) * time / turn, high - (high - low) * (time - turn) / turn)
+
+
+def test_mode_sweep_thresholds_and_changes():
+    time = np.linspace(0, 40e-6, 80001)
+    supply = swept_supply(time)
+    # up at 1.872 V, down at 1.800 V
+    edges = [(1.872 - 1.62) / 0.36 * 20e-6, 20e-6 + (1.98 - 1.800) / 0.36 * 20e-6]
+    sweep = measure.mode_sweep(time, supply, mode_signal(time, edges), 0.8, 2.5, 20e-6)
+    assert sweep.rising_v == pytest.approx(1.872, abs=1e-3)
+    assert sweep.falling_v == pytest.approx(1.800, abs=1e-3)
+    assert (sweep.rising_changes, sweep.falling_changes, sweep.most_changes) == (1, 1, 1)
+
+
+@pytest.mark.parametrize("up, down", [(3, 1), (1, 3)])
+def test_mode_sweep_most_changes_either_way(up, down):
+    time = np.linspace(0, 40e-6, 80001)
+    supply = swept_supply(time)
+    edges = [10e-6 + 0.3e-6 * index for index in range(up)] + [30e-6 + 0.3e-6 * index for index in range(down)]
+    sweep = measure.mode_sweep(time, supply, mode_signal(time, edges), 0.8, 2.5, 20e-6)
+    assert (sweep.rising_changes, sweep.falling_changes, sweep.most_changes) == (up, down, 3)
+    assert sweep.rising_v == pytest.approx(1.62 + 0.36 * 0.5, abs=1e-3)
+    assert sweep.falling_v == pytest.approx(1.98 - 0.36 * 0.5, abs=1e-3)
+
+
+def test_mode_sweep_without_a_change_fails():
+    time = np.linspace(0, 40e-6, 8001)
+    supply = swept_supply(time)
+    with pytest.raises(MeasurementError, match="way up"):
+        measure.mode_sweep(time, supply, mode_signal(time, [30e-6]), 0.8, 2.5, 20e-6)
+    with pytest.raises(MeasurementError, match="way down"):
+        measure.mode_sweep(time, supply, mode_signal(time, [10e-6]), 0.8, 2.5, 20e-6)
+
+
+def test_mode_sweep_garbled_supply_fails():
+    time = np.linspace(0, 40e-6, 8001)
+    mode = mode_signal(time, [10e-6, 30e-6])
+    with pytest.raises(MeasurementError, match="does not rise"):
+        measure.mode_sweep(time, 3.6 - swept_supply(time), mode, 0.8, 2.5, 20e-6)
+    with pytest.raises(MeasurementError, match="outside"):
+        measure.mode_sweep(time, swept_supply(time), mode, 0.8, 2.5, 50e-6)
+    with pytest.raises(MeasurementError):
+        measure.mode_sweep(time, swept_supply(time)[:-1], mode, 0.8, 2.5, 20e-6)
