@@ -59,7 +59,7 @@ def kept(lines, skip=()):
 
 # the decks as committed are the benches' own runs at typical
 
-@pytest.mark.parametrize("bench", ["fullcode", "function", "codes", "stress"])
+@pytest.mark.parametrize("bench", ["fullcode", "function", "codes", "stress", "rail_mode"])
 def test_deck_is_the_bench_run(signoff, monkeypatch, bench):
     run = first_run(monkeypatch, bench)
     assert kept(run) == kept(macro.expand(BENCHES / f"{bench}.sp"))
