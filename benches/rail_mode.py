@@ -25,7 +25,9 @@ def bench():
     vectors = macro.simulate("rail_mode", macro.deck("rail_mode.sp", macro.MIDDLE_TRIM, settings={"saved": SAVED}))
     time, vdd, rail, mode = vectors["time"], vectors["v(vdd)"], vectors["v(vdd_core)"], vectors["v(xcore.xregulator.low)"]
     sweep = measure.mode_sweep(time, vdd, mode, low, high, SWEEP_TURN)
-    drop = measure.mean_over(time, (vdd - rail) / vdd, SWEEP_STOP, 1e-6)
+    share = (vdd - rail) / vdd
+    drop = measure.mean_over(time, share, SWEEP_STOP, 1e-6)
+    drop_near = measure.mean_over(time, share, sweep.rising_time - 0.5e-6, 0.5e-6)
     peak = float(numpy.max(rail))
 
     # held at each change, approached from its own side
@@ -40,7 +42,8 @@ def bench():
     macro.report({"mode_changes": sweep.most_changes, "rising_changes": sweep.rising_changes, "falling_changes": sweep.falling_changes,
                   "threshold_rising_v": sweep.rising_v, "threshold_falling_v": sweep.falling_v,
                   "hysteresis_mv": 1e3 * (sweep.rising_v - sweep.falling_v), "hold_changes": held_changes,
-                  "hold_rail_pp_mv": 1e3 * held_swing, "rail_peak_v": peak, "tracking_drop_pct": 100 * drop})
+                  "hold_rail_pp_mv": 1e3 * held_swing, "rail_peak_v": peak, "tracking_drop_lowest_pct": 100 * drop,
+                  "tracking_drop_change_pct": 100 * drop_near})
 
 
 if __name__ == "__main__":

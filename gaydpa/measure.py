@@ -690,6 +690,8 @@ class ModeSweep:
     falling_v: float
     rising_changes: int
     falling_changes: int
+    rising_time: float
+    falling_time: float
 
     @property
     def most_changes(self):
@@ -710,4 +712,5 @@ def mode_sweep(time, supply, mode, low, high, turn):
     falling = [when for when, _ in changes if when > turn]
     if not rising or not falling:
         raise MeasurementError(f"no mode change on the way {'up' if not rising else 'down'}")
-    return ModeSweep(float(np.interp(rising[0], time, supply)), float(np.interp(falling[0], time, supply)), len(rising), len(falling))
+    return ModeSweep(float(np.interp(rising[0], time, supply)), float(np.interp(falling[0], time, supply)), len(rising), len(falling),
+                     rising[0], falling[0])

@@ -518,6 +518,7 @@ def test_mode_sweep_thresholds_and_changes():
     assert sweep.rising_v == pytest.approx(1.872, abs=1e-3)
     assert sweep.falling_v == pytest.approx(1.800, abs=1e-3)
     assert (sweep.rising_changes, sweep.falling_changes, sweep.most_changes) == (1, 1, 1)
+    assert (sweep.rising_time, sweep.falling_time) == pytest.approx((edges[0] + 3.8e-9, edges[1] + 3.8e-9), abs=1e-9)
 
 
 @pytest.mark.parametrize("up, down", [(3, 1), (1, 3)])
