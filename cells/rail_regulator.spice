@@ -142,7 +142,7 @@ xunit59 lower38 lower39 vss sky130_fd_pr__res_high_po w=1.41 l=4
 xunit60 lower39 vss vss sky130_fd_pr__res_high_po w=1.41 l=4
 .ends track_divider
 
-.subckt mode_divider top tap vss
+.subckt mode_divider top tap bottom vss
 * 13 of 20 units, the reference at vdd 1.878 V, low enough that the rail, which follows vdd below it, and the
 * 50 mV by which its switching nodes overshoot it stay within the thin-oxide rating
 xunit0 top upper1 vss sky130_fd_pr__res_high_po w=1.41 l=4
@@ -164,19 +164,25 @@ xunit15 lower8 lower9 vss sky130_fd_pr__res_high_po w=1.41 l=4
 xunit16 lower9 lower10 vss sky130_fd_pr__res_high_po w=1.41 l=4
 xunit17 lower10 lower11 vss sky130_fd_pr__res_high_po w=1.41 l=4
 xunit18 lower11 lower12 vss sky130_fd_pr__res_high_po w=1.41 l=4
-xunit19 lower12 vss vss sky130_fd_pr__res_high_po w=1.41 l=4
+xunit19 lower12 bottom vss sky130_fd_pr__res_high_po w=1.41 l=4
 .ends mode_divider
 
 .subckt rail_amplifier fb ref track vdd_mode pg drive low vdd vpa vss
 
-* mode, high above vdd 1.878 V
-xmc_tail mode_tail pg vpa vpa sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* mode, high once vdd rises past 1.87 V and until it falls below 1.82 V
+* twice the bandgap's branch current, about 11 uA at typical, so that the default pull-up is a small share
+xmc_tail mode_tail pg vpa vpa sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmc_vdd mode_mirror vdd_mode mode_tail vpa sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmc_ref mode_out ref mode_tail vpa sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmc_diode mode_mirror mode_mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmc_copy mode_out mode_mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* a weak pull-up holds the high mode until the bias is up, so that the thin-oxide device below stays off
-xmc_default mode_out vss vpa vpa sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* a weak pull-up holds the high mode until the bias is up, so that the thin-oxide device below stays off. Its
+* current is an offset of the comparator, so four devices in series keep it near 0.3 uA: one alone drew 1.3 to
+* 2.2 uA and moved the change from 1.878 V down to 1.70 to 1.85 V over the corners
+xmc_default0 mode_out vss default1 vpa sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmc_default1 default1 vss default2 vpa sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmc_default2 default2 vss default3 vpa sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmc_default3 default3 vss vpa vpa sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmc_low_p low mode_out vpa vpa sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc_low_n low mode_out vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc_high_p high low vpa vpa sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -235,7 +241,16 @@ xmsink drive nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=2 ad=58 as=58 pd
 xreference ref pg vpa vss rail_reference
 xcref ref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xsense sense fb vss rail_divider
-xmode vdd vdd_mode vss mode_divider
+xmode vdd vdd_mode mode_bottom vss mode_divider
+
+* hysteresis: the high mode puts a 21st unit under the tap (14 of 21), 28 mV at the comparator and about 45 mV of
+* vdd. Each change kicks ref through pg, and the swing back that opposes the new mode reaches 12 to 15 mV a few
+* hundred ns later. One unit keeps the falling change above the 1.8 V of the typical corner, where an operating
+* point inside the band could take either mode. The switch is wide, so that its resistance moves the rising change
+* by only a few mV
+xrhysteresis mode_bottom vss vss sky130_fd_pr__res_high_po w=1.41 l=4
+xmhysteresis mode_bottom low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
 xtrack vdd track vss track_divider
 xctrack track vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xamplifier fb ref track vdd_mode pg drive low vdd vpa vss rail_amplifier
