@@ -244,7 +244,7 @@ xsense sense fb vss rail_divider
 xmode vdd vdd_mode mode_bottom vss mode_divider
 
 * hysteresis: the high mode puts a 21st unit under the tap (14 of 21), 28 mV at the comparator and about 45 mV of
-* vdd. Each change kicks ref through pg, and the swing back that opposes the new mode reaches 12 to 15 mV a few
+* vdd. Each change kicks ref through pg, and the swing back that opposes the new mode reaches 11 to 15 mV a few
 * hundred ns later. One unit keeps the falling change above the 1.8 V of the typical corner, where an operating
 * point inside the band could take either mode. The switch is wide, so that its resistance moves the rising change
 * by only a few mV
