@@ -272,7 +272,7 @@ When the benches moved into plain decks, ``benches/macro.py`` lost the function 
 The regulated rail
 ------------------
 
-The regulator's pass device is a pfet_g5v0d10v5 of 3200 by 0.5 um from vdd to vdd_core. A pnp bandgap from vpa (1 and 8 emitters of the kit's 3.4 um pnp, with an amplifier that holds the two core drains equal) gives 1.2200 to 1.2251 V over the kit's process, resistor and capacitor corners, -40 to 85 C and vpa 2.7 to 3.6 V, and a divider of 23 units in 35 sets the rail to 1.858 V from it. A comparator against a divider of vdd (13 units in 20) selects the mode at vdd 1.878 V. Above it a slow integrator sets the dc point against the reference and a proportional stage with a gain near 4 drives the pass gate through a thick-oxide follower. Below it a pfet_01v8 of 20000 by 0.15 um joins the pass device, its gate on the same drive, and a fast integrator holds the rail 0.2% below vdd, so that the rail's source is about an ohm and a code step settles without help from the loop. The thin-oxide device's gate is held at vdd above the threshold, where it would see the whole of 1.98 V when on. Below the threshold it sees at most 1.878 V. A bleeder of about 1 mA loads the rail at all times and a second one is switched in below the threshold, so a step to full code is a smaller share of the rail's current. About 320 pF decouple the rail, in 40 sites of a 30 by 30 um MIM over a thin-oxide MOS capacitor, 36,000 um2. The bench rail_loop opens the loop at the regulator's sense input and takes the worse margin of the circuits at rest and of a 625 ohm full-code load, the lowest of the four corners' measured loads.
+The regulator's pass device is a pfet_g5v0d10v5 of 3200 by 0.5 um from vdd to vdd_core. A pnp bandgap from vpa (1 and 8 emitters of the kit's 3.4 um pnp, with an amplifier that holds the two core drains equal) gives 1.2200 to 1.2251 V over the kit's process, resistor and capacitor corners, -40 to 85 C and vpa 2.7 to 3.6 V, and a divider of 23 units in 35 sets the rail to 1.858 V from it. A comparator between ref and a divider of vdd (13 units in 20, and 14 in 21 in the high mode) selects the mode. The high mode is taken as vdd rises past 1.860 to 1.870 V and left as it falls below 1.813 to 1.823 V (next entry). In the high mode a slow integrator sets the dc point against the reference and a proportional stage with a gain near 4 drives the pass gate through a thick-oxide follower. In the low mode a pfet_01v8 of 20000 by 0.15 um joins the pass device, its gate on the same drive, and a fast integrator holds the rail 0.2% below vdd, so that the rail's source is about an ohm and a code step settles without help from the loop. The thin-oxide device's gate is held at vdd in the high mode, where it would see the whole of 1.98 V when on. In the low mode it sees at most the rising change, 1.870 V. A bleeder of about 1 mA loads the rail at all times and a second one is switched in in the low mode, so a step to full code is a smaller share of the rail's current. About 320 pF decouple the rail, in 40 sites of a 30 by 30 um MIM over a thin-oxide MOS capacitor, 36,000 um2. The bench rail_loop opens the loop at the regulator's sense input and takes the worse margin of the circuits at rest and of a 625 ohm full-code load, the lowest of the four corners' measured loads.
 
 ``signoff sim signoff/gaydpa.toml rail_loop`` at the four corners gives 85.3, 58.0, 86.4 and 58.3 degrees at typical, slow_cold, slow_hot and fast_cold, crossing at 0.9 to 3.1 MHz below the threshold and at 17.5 to 28.9 MHz above it. In copies of ``benches/rail_steps.sp`` (code steps from 0 to 31 and back with the carrier running, trim at the pick, with the header and extracted cells of a ``signoff sim`` fullcode run of each corner, before the limiter's stack fix below) the rail is within 3.7 mV of its final value 10 ns after each step at typical and slow_hot, 6.6 mV at slow_cold (within 5 mV after 35.5 ns), and 34.4 mV at fast_cold, where it settles over about 90 ns and peaks at 1.886 V on the step down, with a mean of 1.851 V at code 31. Full-code power at slow_hot is 13.98 dBm and idd18 at typical 5.83 mA against the 6 mA row, of which about 2.1 mA is the two bleeders.
 
@@ -290,13 +290,103 @@ Failures met on the way, in scratch decks of the core with the extracted array:
 
 The step at fast_cold is the loop's own limit, since the pass device drops 122 mV there and is about 40 ohm to a step before the loop acts. The model agreement at fast_cold is judged by the codes bench.
 
-Start-up at fast_cold is not within rating. With vdd and vpa ramped together in 1 us the bandgap overshoots to about 1.59 V while vpa rises, the comparator then takes the low mode at vdd 1.98 V, and vdd_core follows vdd to 1.979 V for about 150 ns (startup bench, peak of vdd_core in its bias transient; the regulator before the thin-oxide device reached 1.877 V in the same deck, because its low-mode loop was slow). Three attempts failed, and the case stays in ``signoff/pending``:
+Start-up at fast_cold is not within rating. With vdd and vpa ramped together in 1 us the bandgap overshoots to about 1.59 V while vpa rises, the comparator then takes the low mode at vdd 1.98 V, and vdd_core follows vdd to 1.979 V for about 210 ns above the 1.95 V rating (startup bench at commit 7fef832, peak of vdd_core in its bias transient; 176 ns in a scratch copy of the same deck with the regulator before its mode hysteresis, whose weaker default pull-up lets the low mode last a little longer; the regulator before the thin-oxide device reached 1.877 V in the same deck, because its low-mode loop was slow). Three attempts failed, and the case stays in ``signoff/pending``:
 
 - The low mode held off until the bias is up (a weak pull-up and 0.8 pF on the mode node). The thin-oxide device stayed off, but the high mode's set point followed the overshooting reference and the rail reached 1.975 V.
 - A soft start of about 0.5 us between the bandgap and its users (a res_high_po of 0.35 by 300 um and a 30 by 30 um MIM). The rail peaked at 1.855 V at fast_cold, but at slow_cold the reference rings at start-up (1.25 V, then 0.88 V), the rail rose with the filtered reference to only 1.09 V by 1.2 us, and the start-up bench's carrier run, which ends 0.2 us after the ramp, saw no toggling at any corner.
 - The same with about 0.25 us (150 um). fast_cold held (1.855 V, settled 0.88 us after the ramp), slow_cold failed as before.
 
 A bandgap whose amplifier follows the ramp without overshoot, or a start-up run of the carrier long enough for a slower soft start, would close it. A scratch copy of the start-up deck at slow_cold with 5 ns steps also shows the rail dipping to 1.37 V at 1.3 us while the reference rings, and settling within 1% at 1.77 us from the start of the ramp, later than the bench's 0.74 us from its 20 ns steps.
+
+The rail's mode changed back and forth near its threshold
+---------------------------------------------------------
+
+With vdd held near the mode change, the regulator's comparator flipped between its two modes every 0.2 to 0.25 us, and vdd_core swung by up to 200 mV. The comparator had no hysteresis, and every change kicks ref. A change switches the integrators' tails and the proportional stage's load, whose sources swing by the whole of vpa under pfets gated by pg, so pg moves by up to 85 mV and the bandgap's output follows it (1.18 to 1.27 V against 1.22 V at rest, regulator alone). ref first moves in favour of the new mode and then swings back against it a few hundred nanoseconds later, which undid the decision. The change also came well below the 1.878 V that the divider sets, at 1.81 V at typical and 1.75 V at fast_cold, because the comparator's default pull-up (a pfet of 0.5 by 20 um, which holds the high mode until the bias is up) drew 1.3 uA at typical and 2.2 uA at fast_cold from a tail of 5.2 to 5.5 uA.
+
+No bench held vdd near the change. The bench rail_mode now does. It runs the core at code 0 with the carrier off, sweeps vdd from 1.62 to 1.98 V and back at 18 mV/us, and then holds vdd for 8 us at each change that the sweep found, approached from its own side. Rows rail_mode_sweep (at most one change each way), rail_mode_hold (no change from 2 us into each hold) and rail_mode_peak (vdd_core at most 1.95 V) judge it at typical and fast_cold. On the regulator before the fix (``signoff sim signoff/gaydpa.toml rail_mode`` at commit 5a43eb2, extracted array, regulator on the schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Changes up, down
+     - First change up, down
+     - Changes while held
+     - vdd_core peak to peak while held
+   * - typical
+     - 3, 5
+     - 1.8093 V, 1.8032 V
+     - 54
+     - 149 mV
+   * - fast_cold
+     - 3, 5
+     - 1.7530 V, 1.7481 V
+     - 67
+     - 201 mV
+
+The high mode now switches a 21st unit under the mode divider's tap (14 of 21 against 13 of 20) through a 20 um thick-oxide nfet gated by the mode. That moves the comparator's input by 28 mV, about 45 mV of vdd, against the 11 to 15 mV by which ref swings back after a change. The default pull-up is four such pfets in series (about 0.3 uA), and the comparator's tail is twice as wide (about 11 uA), so the rising change sits within 20 mV of 1.878 V at every corner. One unit is the most hysteresis that keeps the falling change above the typical corner's 1.8 V, where an operating point inside the band could take either mode or stall between them. The bench at commit 7fef832 (``signoff sim signoff/gaydpa.toml rail_mode`` at each corner, extracted array, regulator on the schematic) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - Change as vdd rises
+     - 1.8695 V
+     - 1.8689 V
+     - 1.8678 V
+     - 1.8597 V
+   * - Change as vdd falls
+     - 1.8230 V
+     - 1.8205 V
+     - 1.8219 V
+     - 1.8131 V
+   * - Hysteresis in the sweep
+     - 46.5 mV
+     - 48.5 mV
+     - 45.9 mV
+     - 46.6 mV
+   * - Changes up, down, and while held
+     - 1, 1, 0
+     - 1, 1, 0
+     - 1, 1, 0
+     - 1, 1, 0
+   * - vdd_core peak to peak while held
+     - 0.91 mV
+     - 0.11 mV
+     - 1.03 mV
+     - 0.52 mV
+   * - Highest vdd_core in the sweep
+     - 1.8682 V
+     - 1.8637 V
+     - 1.8718 V
+     - 1.8583 V
+   * - Low mode's drop below vdd at 1.62 V
+     - 0.45%
+     - 0.53%
+     - 0.31%
+     - 0.56%
+   * - Low mode's drop in the 0.5 us before the rising change
+     - 0.27%
+     - 0.35%
+     - 0.16%
+     - 0.38%
+   * - CPU time of the bench
+     - 2 min 22 s
+     - 1 min 56 s
+     - 1 min 56 s
+     - 3 min 1 s
+
+The changes in the sweep lag the static ones by a few mV. In scratch decks of the regulator alone (with the core's decoupling, the bits' filter and 1.2 kohm), vdd held at either change with 40 mV peak to peak of ripple at 1 and 3 MHz, or 60 mV at 1 MHz, gave no further change at typical and fast_cold, and a sweep at 18 mV/us with 40 mV peak to peak at 1 MHz changed the mode once each way. Between the two changes the high mode runs in the pass device's dropout, and at code 0 vdd_core lies 0.29 to 0.34% below vdd in the 0.5 us before the falling change (the same runs). Each change still moves the rail once as one loop hands over to the other: in the bench, vdd_core dips 61 to 157 mV about 100 ns after the change into the high mode and 36 to 65 mV at the change into the low mode. rail_loop reads 85.4, 58.0, 86.4 and 58.2 degrees at typical, slow_cold, slow_hot and fast_cold, and startup 0.74 us at slow_cold and 0.42 us at fast_cold (``signoff sim`` at commit 7fef832).
+
+Three attempts failed, in scratch decks of the regulator alone unless stated:
+
+- A low-pass of about 0.4 us (a res_high_po of 0.35 by 200 um and a 30 by 30 um MIM) between ref and the comparator, with the same hysteresis. The comparator then saw 2 to 4 mV of the kick, and rail_mode passed at the four corners, but the start-up bench failed at slow_cold (``signoff sim signoff/gaydpa.toml startup`` on a working copy), where the limiter stopped toggling 0.16 us into its carrier run. With ref direct, the bandgap's overshoot to 1.27 V during the ramp puts the regulator in the low mode at 0.86 us. The filtered copy missed it, so the regulator stayed in the high mode until 3.3 us while ref rang between 0.91 and 1.10 V, and the rail fell to 1.32 V. A filter of a quarter of that failed in the same way, and one bypassed by an nfet in the high mode took the low mode at 1.0 us but fell back to the high mode from 1.8 to 4.0 us (scratch copies of the start-up deck at slow_cold).
+- One and a half units of hysteresis (a 6 um resistor) with a filter of half that resistance. The sweep gave 70 mV, but the falling change came at 1.80 V at typical.
+- The tails' switches moved below their pg-gated current sources, so that no source under pg swings. pg's kick fell from 70 to 26 mV, but the rail dipped 220 mV at the change into the high mode, and the mode changed back at once at typical and fast_cold.
 
 vg2 from a buffer
 -----------------

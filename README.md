@@ -1,6 +1,6 @@
 # gaydpa
 
-gaydpa is a digitally modulated polar power amplifier macro for the transmitter of a sub-GHz radio on SKY130. A constant-envelope 900 MHz carrier carries the phase, and a 5-bit amplitude code clocked at 45 MHz selects how many of 31 equal unit cells switch that carrier onto a common drain. Each unit cell is an nfet_01v8 switch under an nfet_g5v0d10v5 cascode with a res_high_po ballast in its drain leg. The cascode gates (vg2) are driven by a buffer from a trimmed tap of a two-diode thick-oxide reference, fed by a beta multiplier from the drain supply, so full-code power is set to 16 dBm at 25 C and 3.3 V on every die by a 4-bit trim, and no longer by the board. The limiter's gain stages, the unit cells, the bit drivers and the logic run from a regulated thin-oxide rail (vdd_core), which a thick-oxide pass device holds at 1.858 V when vdd is above 1.878 V and 0.2% below vdd under it, and the pins reach the logic through thick-oxide receivers. A carrier guard ends a pulse that a stopping carrier holds high, and holds the bits low while the carrier is missing, releasing the even and then the odd bits when it returns. The odd bits reach their cells 1.4 to 3.3 ns after the even ones, so that a large code step turns the cells on over two carrier cycles and the drain does not overshoot. The unit array is drawn by a klayout.db script, and every bench simulates it extracted from its layout.
+gaydpa is a digitally modulated polar power amplifier macro for the transmitter of a sub-GHz radio on SKY130. A constant-envelope 900 MHz carrier carries the phase, and a 5-bit amplitude code clocked at 45 MHz selects how many of 31 equal unit cells switch that carrier onto a common drain. Each unit cell is an nfet_01v8 switch under an nfet_g5v0d10v5 cascode with a res_high_po ballast in its drain leg. The cascode gates (vg2) are driven by a buffer from a trimmed tap of a two-diode thick-oxide reference, fed by a beta multiplier from the drain supply, so full-code power is set to 16 dBm at 25 C and 3.3 V on every die by a 4-bit trim, and no longer by the board. The limiter's gain stages, the unit cells, the bit drivers and the logic run from a regulated thin-oxide rail (vdd_core), and the pins reach the logic through thick-oxide receivers. A thick-oxide pass device regulates vdd_core to 1.858 V. The regulator enters that mode as vdd rises past 1.860 to 1.870 V and leaves it as vdd falls below 1.813 to 1.823 V, and in the other mode the rail follows vdd 0.16 to 0.56% lower at code 0 (rail_mode bench at the four corners, commit 7fef832, extracted array). A carrier guard ends a pulse that a stopping carrier holds high, and holds the bits low while the carrier is missing, releasing the even and then the odd bits when it returns. The odd bits reach their cells 1.4 to 3.3 ns after the even ones, so that a large code step turns the cells on over two carrier cycles and the drain does not overshoot. The unit array is drawn by a klayout.db script, and every bench simulates it extracted from its layout.
 
 The datasheet in `doc/` is the reference manual for integrating the macro and trimming it at the tester, and `make datasheet` redraws its plots from the benches' runs.
 
@@ -147,6 +147,7 @@ Each bench of the whole macro keeps its circuit and analysis in a plain ngspice 
 | `stress_steps.sp` | stress_steps | Code steps from 0 to 31 and back through 1 kohm with the carrier running, 10 ps steps |
 | `loop.sp`, `startup.sp` | loop, startup | The limiter's loop gain, and start-up from the supply ramp (decks that signoff runs itself) |
 | `rail_loop.sp`, `vg2_loop.sp` | rail_loop, vg2_loop | The loop gains of the rail regulator and of the vg2 buffer, each opened at its sense input at its lightest and heaviest load (decks that signoff runs itself) |
+| `rail_mode.sp` | rail_mode | The rail regulator's mode change at code 0 with the carrier off: vdd swept from 1.62 to 1.98 V and back at 18 mV/us, then held for 8 us at each change that the sweep found |
 | `rail_steps.sp` | none, by hand | Code steps from 0 to 31 and back with the carrier running, the rail 10 ns after each step |
 | `model_vg2.sp`, `model_passives.sp`, `model_limiter.sp`, `model_cell.sp` | codes, model | The model's block benches (see Model) |
 
