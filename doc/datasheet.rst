@@ -3,7 +3,7 @@ gaydpa datasheet
 
 gaydpa is a digitally modulated polar power amplifier macro for the transmitter of a sub-GHz radio on SKY130. A constant-envelope 900 MHz carrier at rf_in carries the phase, and a 5-bit amplitude code clocked at 45 MHz selects how many of 31 equal unit cells switch that carrier onto a common drain. The drain drives a 50 ohm load through an output match that lies outside the drawn core. Full-code output power is at least 13 dBm at every corner, and a 4-bit trim of the cascode bias sets it to 16 dBm at 25 C and 3.3 V on every die.
 
-Each unit cell gates the carrier with its bit in a NAND and drives an nfet_01v8 switch under an nfet_g5v0d10v5 cascode, with a res_high_po ballast in the drain leg. The cascode gates (vg2) are driven by a buffer from one tap of a 16-tap ladder on a two-diode thick-oxide reference, which a beta multiplier feeds from vpa. The limiter's gain stages, the unit cells, the bit drivers and the logic run from a regulated thin-oxide rail (vdd_core), held at 1.858 V when vdd is above 1.878 V and 0.2% below vdd under it, so that no thin-oxide device sees more than its rating at vdd 1.98 V. The pins reach the logic through thick-oxide receivers. A carrier guard ends a pulse that a stopping carrier holds high, holds the bits low while the carrier is missing, and releases the even and then the odd bits when it returns. The odd bits pass an RC delay ahead of their drivers, so a large code step turns the cells on over two carrier cycles and the drain does not overshoot.
+Each unit cell gates the carrier with its bit in a NAND and drives an nfet_01v8 switch under an nfet_g5v0d10v5 cascode, with a res_high_po ballast in the drain leg. The cascode gates (vg2) are driven by a buffer from one tap of a 16-tap ladder on a two-diode thick-oxide reference, which a beta multiplier feeds from vpa. The limiter's gain stages, the unit cells, the bit drivers and the logic run from a regulated thin-oxide rail (vdd_core), so that no thin-oxide device sees more than its rating at vdd 1.98 V. The rail is regulated to 1.858 V once vdd rises past 1.860 to 1.870 V and until it falls below 1.813 to 1.823 V (about 46 mV of hysteresis), and otherwise follows vdd 0.16 to 0.56% lower at code 0 (rail_mode bench at the four corners, extracted array). The pins reach the logic through thick-oxide receivers. A carrier guard ends a pulse that a stopping carrier holds high, holds the bits low while the carrier is missing, and releases the even and then the odd bits when it returns. The odd bits pass an RC delay ahead of their drivers, so a large code step turns the cells on over two carrier cycles and the drain does not overshoot.
 
 Block diagram
 -------------
@@ -177,6 +177,9 @@ The figures come from the runs below. In every run the unit array is simulated e
    * - CI
      - Clean-clone run of ``.ci/run`` (``signoff run`` of ``signoff/gaydpa.toml`` and ``signoff/unit_array.toml``)
      - a723822
+   * - rail_mode
+     - ``signoff sim signoff/gaydpa.toml rail_mode`` at the four corners (CI runs it at typical and fast_cold)
+     - 7fef832
    * - trim_curve
      - Recorded run ``python3 scripts/sweeps.py trim_curve`` (the trim_curve bench at typical, slow_cold and fast_cold, each at 25 C, 1.8 V and 3.3 V), before the regulated rail, the carrier guard and the vg2 buffer
      - 3c496ed
@@ -395,6 +398,46 @@ Typ is the typical corner. Min and Max are the least and greatest figures over t
      - us
      - at most 10
      - CI, startup, extracted array
+   * - vdd at which vdd_core's high mode is taken
+     - vdd rising at 18 mV/us, code 0, no carrier
+     - 1.860 (fast_cold)
+     - 1.870
+     - 1.870 (typical)
+     - V
+     -
+     - rail_mode, extracted array
+   * - vdd at which vdd_core's high mode is left
+     - vdd falling at 18 mV/us, code 0, no carrier
+     - 1.813 (fast_cold)
+     - 1.823
+     - 1.823 (typical)
+     - V
+     -
+     - rail_mode, extracted array
+   * - Hysteresis of the rail's mode
+     - the two changes above
+     - 45.9 (slow_hot)
+     - 46.5
+     - 48.5 (slow_cold)
+     - mV
+     -
+     - rail_mode, extracted array
+   * - vdd_core below vdd in the low mode
+     - code 0, vdd from just below the rising change to 1.62 V
+     - 0.16 (slow_hot)
+     - 0.27 to 0.45
+     - 0.56 (fast_cold)
+     - %
+     -
+     - rail_mode, extracted array
+   * - Highest vdd_core, vdd swept from 1.62 to 1.98 V and back
+     - code 0, no carrier
+     - 1.858 (fast_cold)
+     - 1.868
+     - 1.872 (slow_hot)
+     - V
+     - at most 1.95 (project row)
+     - rail_mode, extracted array
 
 The figures below were made by ``scripts/datasheet_plots.py`` (``make datasheet``) from the codes bench of the CI run of e10c916 at the four corners, on the extracted array, before the regulated rail, the carrier guard and the vg2 buffer, and were not redrawn for the current circuit, whose figures are in the table above. The staircase holds each code for one clock period at the corner's own temperature and supplies and at the trim code that the corner's probes pick, and each point is taken over the last 10 carrier cycles of its code's window.
 
@@ -522,7 +565,7 @@ Start-up
 
 From the end of the supply ramp, vdd_core settles, vg2 comes within 1% of its final value and the limiter toggles rail to rail within the start-up time of the electrical characteristics (at most 10 us). The start-up bench runs at code 0 and no start at another code was simulated, so code 0 or rst_n low should be held for 10 us after the supplies are up.
 
-With vdd and vpa ramped together in 1 us at fast_cold, the rail's bandgap overshoots while vpa rises, and vdd_core follows vdd to 1.979 V for about 150 ns before it settles at 1.855 V, 1.5% over the thin-oxide rating (startup bench, extracted array). This case is open (design notes, The regulated rail). Other ramps and sequences were not simulated.
+With vdd and vpa ramped together in 1 us at fast_cold, the rail's bandgap overshoots while vpa rises, and vdd_core follows vdd to 1.979 V, above 1.95 V for about 210 ns, before it settles at 1.855 V, 1.5% over the thin-oxide rating (startup bench, extracted array). This case is open (design notes, The regulated rail). Other ramps and sequences were not simulated.
 
 Carrier stop
 ------------
@@ -606,7 +649,7 @@ The stress benches rate every device's peak terminal voltages against the PDK's 
      - at most 1.0
      - CI, stress, extracted array
 
-The specification's vdd range reaches 1.98 V, above the 1.95 V rating of every thin-oxide device in the PDK, so no thin-oxide device spans vdd and vss. The regulator holds vdd_core at 1.858 V when vdd is above 1.878 V and 0.2% below vdd under it, with a pfet_g5v0d10v5 pass device and, below the threshold only, a pfet_01v8 beside it whose gate is then at most 1.878 V below its source. The logic, the bit drivers, the limiter's gain stages and the array run from vdd_core, the pins enter through thick-oxide receivers, and the trim level shifters' input inverters are thick-oxide devices. Only the limiter's self-biased input stage stays on vdd, where its pfet sees 1.916 V from drain to source at fast_cold (0.982, the worst device of the stress bench). At start-up at fast_cold, however, vdd_core follows vdd to 1.979 V for about 150 ns (Start-up).
+The specification's vdd range reaches 1.98 V, above the 1.95 V rating of every thin-oxide device in the PDK, so no thin-oxide device spans vdd and vss. The regulator holds vdd_core at 1.858 V in its high mode and 0.16 to 0.56% below vdd in its low mode (Electrical characteristics), with a pfet_g5v0d10v5 pass device and, in the low mode only, a pfet_01v8 beside it whose gate is then at most 1.870 V below its source, the highest vdd at which the high mode is taken. The highest vdd_core over a sweep of vdd from 1.62 to 1.98 V and back is 1.858 to 1.872 V over the corners (rail_mode, project row rail_mode_peak). The logic, the bit drivers, the limiter's gain stages and the array run from vdd_core, the pins enter through thick-oxide receivers, and the trim level shifters' input inverters are thick-oxide devices. Only the limiter's self-biased input stage stays on vdd, where its pfet sees 1.916 V from drain to source at fast_cold (0.982, the worst device of the stress bench). At start-up at fast_cold, however, vdd_core follows vdd to 1.979 V for about 210 ns (Start-up).
 
 Behavioural model
 -----------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading and hand calculation, and fixed where a case failed. A second review of the plan added three cases (R1 to R3), and a review of the first whole circuit, which reran its decks with one change at a time, added DR13 to DR19. A review of the real-number model and its benches, by reading and by runs of the model in Icarus on stored parameter files, added M1 to M8. A review of the circuit with its unit array drawn and extracted added DR20 to DR27, and a check of the pins' timing added P1. Each case below keeps the run or test that covers it and its state in the current design. Figures name their run, and say whether they come from the schematic or the extracted array.
+The plan was reviewed before any design work, by reading and hand calculation, and fixed where a case failed. A second review of the plan added three cases (R1 to R3), and a review of the first whole circuit, which reran its decks with one change at a time, added DR13 to DR19. A review of the real-number model and its benches, by reading and by runs of the model in Icarus on stored parameter files, added M1 to M8. A review of the circuit with its unit array drawn and extracted added DR20 to DR27, and later checks of the circuit added C1 and C2. Each case below keeps the run or test that covers it and its state in the current design. Figures name their run, and say whether they come from the schematic or the extracted array.
 
 .. list-table::
    :header-rows: 1
@@ -202,8 +202,13 @@ The plan was reviewed before any design work, by reading and hand calculation, a
      - low
      - The datasheet states the phase of the cosine on the carrier's time origin. The check fits an exponential through three means (50, 75 and 100 ns) and fails if more than 1 mV of drift is still to come.
      - codes and model at every corner.
-   * - P1
+   * - C1
      - Codes changing with the clk pin's edge were taken at that edge, since the clk receiver reached the 36 flops late.
      - high
      - Stronger clk receiver, code and rst_n receivers delayed by an RC and a Schmitt trigger, constraints at the pins.
      - pin_timing (met).
+   * - C2
+     - With vdd held near the rail's mode change, the comparator, without hysteresis, flipped without end and vdd_core swung up to 464 mV.
+     - high
+     - 46 mV of hysteresis in the mode divider, a weaker default pull-up.
+     - rail_mode (met).

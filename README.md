@@ -121,7 +121,7 @@ The picks are trim 6 at typical, 8 at ss and 3 at ff. The fullcode bench also pr
 | vg2 peak to peak over the last 20 carrier cycles | 29.3 mV | 24.4 mV | 23.8 mV | 34.3 mV |
 | Current from vdd (idd18 at typical, the core's at the others) | 5.83 mA | 4.86 mA | 4.97 mA | 5.23 mA |
 
-The duty is up to 2.5 points above the 53% of the plan at the slow corners, where the rail now sits 0.2% below vdd. The carrier guard costs no power at slow_hot: a scratch copy of the CI run's fullcode deck at slow_hot and trim 8 with the limiter from before the guard gives 13.980 dBm and 37.7% against 13.982 dBm and 37.6%, and at slow_cold 14.967 against 14.918 dBm. Of the 5.83 mA at typical, about 2.1 mA are the rail's two bleeders.
+The duty is up to 2.5 points above the 53% of the plan at the slow corners, where the rail follows vdd in its low mode (0.31 to 0.53% below it at code 0 in the rail_mode runs). The carrier guard costs no power at slow_hot: a scratch copy of the CI run's fullcode deck at slow_hot and trim 8 with the limiter from before the guard gives 13.980 dBm and 37.7% against 13.982 dBm and 37.6%, and at slow_cold 14.967 against 14.918 dBm. Of the 5.83 mA at typical, about 2.1 mA are the rail's two bleeders.
 
 ## Commands
 
