@@ -565,7 +565,9 @@ Start-up
 
 From the end of the supply ramp, vdd_core settles, vg2 comes within 1% of its final value and the limiter toggles rail to rail within the start-up time of the electrical characteristics (at most 10 us). The start-up bench runs at code 0 and no start at another code was simulated, so code 0 or rst_n low should be held for 10 us after the supplies are up.
 
-With vdd and vpa ramped together in 1 us at fast_cold, the rail's bandgap overshoots while vpa rises, and vdd_core follows vdd to 1.979 V, above 1.95 V for about 210 ns, before it settles at 1.855 V, 1.5% over the thin-oxide rating (startup bench, extracted array). This case is open (design notes, The regulated rail). Other ramps and sequences were not simulated.
+With vdd and vpa ramped together in 1 us at fast_cold, the rail's bandgap overshoots while vpa rises, and vdd_core follows vdd to 1.979 V, above 1.95 V for about 210 ns, before it settles at 1.855 V, 1.5% over the thin-oxide rating (startup bench, extracted array). This case is open (design notes, The regulated rail).
+
+The supplies must be sequenced. Bring vpa up before vdd, and take vdd and vpa down together. vdd present without vpa, and vdd removed while vpa stays, take thin-oxide devices over their rating. In scratch runs at fast_cold, trim 15 and code 0, vdd brought up before vpa, vdd and vpa ramped together within about 1 us or faster, and vpa taken down before vdd each left vdd present while the bias was missing, and vdd_core followed vdd to about 1.98 V. vdd taken down while vpa stayed took the limiter's late-edge latch (its nfet xmnclear, drain to source) over its rating as vdd fell through about 1.7 V. vpa brought up before vdd, both ramped together over 100 us, and both taken down together held. No bench of the project repeats these runs.
 
 Carrier stop
 ------------
@@ -615,7 +617,7 @@ Inside the array, the common resistance from the pin to the cells is 0.140 ohm o
 Device ratings
 --------------
 
-The stress benches rate every device's peak terminal voltages against the PDK's ratings: 1.95 V between any two terminals of a thin-oxide device (nfet_01v8, pfet_01v8 and the standard cells), and for the thick-oxide nfet_g5v0d10v5 and pfet_g5v0d10v5 5.5 V from the gate to the source or the drain and 10.5 V between drain, source and bulk. The stress rows run at vpa 3.6 V, trim 15 and the corner's own vdd.
+The stress benches rate every device's peak terminal voltages against the PDK's ratings: 1.95 V between any two terminals of the project's own thin-oxide devices (nfet_01v8, pfet_01v8), and for the thick-oxide nfet_g5v0d10v5 and pfet_g5v0d10v5 5.5 V from the gate to the source or the drain and 10.5 V between drain, source and bulk. The kit's standard cells are rated by their supply (vdd_core, at most 1.95 V) and by 1.95 V between any two of their pins, because the stack nodes inside the kit's own cells run past their rails at every supply that the library allows. The benches also rate the devices inside the kit's cells, and the figures below include them. The stress rows run at vpa 3.6 V, trim 15 and the corner's own vdd.
 
 .. list-table::
    :header-rows: 1

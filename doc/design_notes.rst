@@ -210,7 +210,7 @@ Three attempts were run on the stress deck cut to 20 ns at code 31, trim 15 and 
      - Unchanged, 1.970 V (1.0105) in the core, since the clamp drew no current at the rail's 1.919 V
      - None, and no gain. A clamp with a lower knee was not run
 
-The fix is a regulated rail. A regulator (``cells/rail_regulator.spice``, next entry) holds vdd_core at 1.858 V when vdd is above 1.878 V and 0.2% below vdd under it. The limiter's gain stages, the array, the bit drivers and the logic run from it. The pins reach the logic through thick-oxide receivers (``cells/pin_receiver.spice``), the trim level shifters' input inverters are thick-oxide devices on vdd, and the benches drive the held thermometer inputs and the logic's outputs at the rail's level. The limiter's self-biased input stage stays on vdd, where its duty is set. The locked stress row then reads 0.982 at fast_cold, 0.939 at typical, 0.857 at slow_cold and 0.939 at slow_hot (``signoff sim signoff/gaydpa.toml stress`` at each corner on the extracted array, with the regulator's second cut, the vg2 buffer and the carrier guard in place), and its worst device at fast_cold is the limiter's input pfet at 1.916 V from drain to source. Full-code power at slow_hot went from 13.91 to 13.98 dBm (fullcode, the same circuit).
+The fix is a regulated rail. A regulator (``cells/rail_regulator.spice``, The regulated rail) holds vdd_core at 1.858 V above its mode change near vdd 1.87 V and follows vdd below it. The limiter's gain stages, the array, the bit drivers and the logic run from it. The pins reach the logic through thick-oxide receivers (``cells/pin_receiver.spice``), the trim level shifters' input inverters are thick-oxide devices on vdd, and the benches drive the held thermometer inputs and the logic's outputs at the rail's level. The limiter's self-biased input stage stays on vdd, where its duty is set. The locked stress row then reads 0.982 at fast_cold, 0.939 at typical, 0.857 at slow_cold and 0.939 at slow_hot (``signoff sim signoff/gaydpa.toml stress`` at each corner on the extracted array, with the regulator's second cut, the vg2 buffer and the carrier guard in place), and its worst device at fast_cold is the limiter's input pfet at 1.916 V from drain to source. Full-code power at slow_hot went from 13.91 to 13.98 dBm (fullcode, the same circuit).
 
 Start-up run too short to judge
 -------------------------------
