@@ -141,6 +141,12 @@ def mean_over(time, values, stop, duration):
     return _integral(time, values, max(start, time[0]), min(stop, time[-1])) / duration
 
 
+def drift(time, values, stop, window):
+    """Mean over the window ending at stop less the mean over the window before it, positive for a rise."""
+    window = _positive(window, "window")
+    return mean_over(time, values, stop, window) - mean_over(time, values, _number(stop, "stop") - window, window)
+
+
 def drain_efficiency_pct(pout_w, vpa_volts, mean_supply_current, expected_sign=-1, floor=1e-6):
     pout = _positive(pout_w, "output power")
     vpa = _positive(vpa_volts, "vpa")

@@ -162,3 +162,15 @@ def test_trim_pins_follow_the_code(tmp_path):
         assert done.returncode == 0, done.stderr
         levels = [float(re.search(rf"v\(trim_source{bit}\) = (\S+)", done.stdout)[1]) for bit in range(4)]
         assert levels == [1.8 if code >> bit & 1 else 0.0 for bit in range(4)]
+
+
+def test_settled_gap_follows_the_rail(signoff, monkeypatch):
+    monkeypatch.delenv("GAYDPA_GAP_START", raising=False)
+    monkeypatch.delenv("GAYDPA_GAP", raising=False)
+    run = first_run(monkeypatch, "stress_settled")
+    module = importlib.import_module("stress_settled")
+    assert ".param trim=15" in run
+    assert macro.gap_source(100e-9, 120e-9).split("\n") == run[run.index(next(line for line in run if line.startswith("venvelope"))):][:2]
+    start = float(next(line for line in run if line.startswith("set start")).split("=")[1])
+    assert start < 100e-9 - 2 * module.WINDOW
+    assert float(next(line for line in run if line.startswith("set stop")).split("=")[1]) == pytest.approx(135e-9)

@@ -150,6 +150,24 @@ def test_mean_over_whole_cycles():
         measure.mean_over(time, ramp, 15e-9, 0.0)
 
 
+def test_drift_of_a_settling_rail():
+    time = uneven_grid(30 * PERIOD)
+    ripple = 0.02 * np.cos(2 * np.pi * CARRIER * time + 0.4)
+    assert measure.drift(time, 1.84 + ripple, 28 * PERIOD, 10 * PERIOD) == pytest.approx(0.0, abs=2e-5)
+
+    # 1 mV/ns over 10 ns windows, rising and falling
+    window = 10 * PERIOD
+    rising = 1.80 + 1e6 * time + ripple
+    assert measure.drift(time, rising, 28 * PERIOD, window) == pytest.approx(1e6 * window, abs=2e-5)
+    assert measure.drift(time, 3.6 - rising, 28 * PERIOD, window) == pytest.approx(-1e6 * window, abs=2e-5)
+    with pytest.raises(MeasurementError):
+        measure.drift(time, rising, 15 * PERIOD, window)
+    with pytest.raises(MeasurementError):
+        measure.drift(time, rising, 28 * PERIOD, 0.0)
+    with pytest.raises(MeasurementError):
+        measure.drift(time, np.where(time > 20 * PERIOD, np.nan, rising), 28 * PERIOD, window)
+
+
 def test_drain_efficiency():
     assert measure.drain_efficiency_pct(0.04, 3.3, -0.030) == pytest.approx(40.404, abs=1e-3)
     assert measure.drain_efficiency_pct(0.04, 3.3, 0.030, expected_sign=+1) == pytest.approx(40.404, abs=1e-3)
