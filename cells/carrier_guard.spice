@@ -30,9 +30,10 @@ xmplate enable_late lagging vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 a
 xmnlate enable_late lagging vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * rail load
-* about 3 mA from the rail while the carrier is missing, in place of what the cells and the limiter draw at full code
-* (5.15 against 2.2 mA from vdd at ff, -40 C and 1.98 V), so that the regulator sees no load drop in a gap. A small
-* inverter keeps the switch's gate off the enables, whose timing the returning sites follow
+* 3.5 mA at ff and -40 C while the carrier is missing, a little more than the 2.9 mA that the cells and the limiter
+* stop drawing, so that the regulator sees no load drop in a gap. A small inverter keeps the switch's gate off the
+* enables, whose timing the returning sites follow. The inverter is of the least width, so enable_early carries only
+* a few fF more, and the switch is wide enough that the resistor sets the current
 xmpload_sense load_on enable_early vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
 xmnload_sense load_on enable_early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmnload load_low load_on vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
