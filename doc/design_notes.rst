@@ -469,3 +469,75 @@ Two attempts failed on the way:
 - A thin-oxide Schmitt trigger behind the RC delay kept the thin devices within 1.0 only narrowly (0.995 to 1.000 at fast_cold in a scratch deck), since its feedback devices span the whole rail.
 
 The flow's constraints now describe the logic at the macro's pins: the clock receiver's delay is the clock's source latency and the code receivers' delays are inside the inputs' delays, which count from the pin. ``flow/run.sh`` then gives 8.01 ns of setup slack (slow) and 0.359 ns of hold slack (fast), the latter between two of the logic's own flops. Sign-off times each corner with its own receivers. With the receivers' earliest input and latest clock of both corners together, the slow corner read -0.18 ns of removal slack on rst_n, a case that no die meets.
+
+The core rail rose in a carrier gap
+-----------------------------------
+
+In a carrier gap the cells and the limiter stop drawing about 2.9 mA from vdd_core (5.15 mA from vdd at code 31 with the carrier running against 2.2 mA at rest, fast_cold, trim 15). The regulator's high mode answers a load drop through its proportional stage alone at first, so the rail rose by about 50 mV within 10 ns of the stop and was still high when the carrier returned. The stress bench does not show the full rise, because its gap starts 20 ns after the carrier starts, while the rail is still recovering from the carrier's start.
+
+The bench stress_settled stops the carrier for 20 ns at code 31 and trim 15, starting 100 ns after the carrier starts, and rates every device from two windows of ten carrier cycles before the gap to 15 ns after the return (row stress_gap_settled, fast_cold and 3.6 V). Row stress_gap_settled_rail holds the change of the rail's mean between those two windows to 2 mV, which shows that the fast part of the rail's answer to the carrier's start is over. The slow integrator still moves the rail toward its set point, from 1.8437 V at 100 ns to 1.8491 V at 200 ns in a scratch copy of the stress deck at fast_cold without the gap, run to 220 ns, so a gap microseconds after the start would begin a few millivolts higher. That case was not run. The bench takes 409 to 508 s of one core at fast_cold on a busy machine.
+
+On the circuit before the fix (``signoff sim signoff/gaydpa.toml stress_settled --corner fast_cold``, commit a4e7010, extracted array):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gap start
+     - Rail before the gap
+     - Highest rail from the gap on
+     - Drift over ten cycles
+     - Every device
+   * - 100 ns
+     - 1.8426 V
+     - 1.8917 V
+     - 1.24 mV
+     - 0.9968 (the limiter's output stage, 1.944 V from gate to source at the return)
+   * - 60 ns (GAYDPA_GAP_START=60e-9)
+     - 1.8362 V
+     - 1.8874 V
+     - 3.27 mV
+     - 0.9944 (the same stage, 1.939 V)
+
+Both runs kept within the rating, by 0.3 and 0.6%, and the cells' NANDs came next at 1.923 V. How close a device comes depends on the carrier's phase when each half of the sites starts, and a NAND output overshoots the rail by 40 to 105 mV as its bit rises, so the rail's 50 mV took most of the margin.
+
+The carrier guard now loads the rail while the carrier is missing (``cells/carrier_guard.spice``). An nfet_01v8 of 10 um and a res_high_po of 5.73 by 8.5 um draw 3.51 mA at fast_cold, slightly more than the cells and the limiter stop drawing, so that the rail rises only in the 2 ns before the guard finds the carrier missing. The switch's gate comes from a small inverter on enable_early, which turns the load off as the even sites are released. The load costs that current whenever the carrier is missing, idle included: an operating point of the stress deck at fast_cold, code 31 and the carrier at rest gives 5.748 mA from vdd against 2.235 mA without the load.
+
+One attempt failed. Half of the load was switched by a pfet of 10 um on each enable. Its gate slowed enable_late by about 0.2 ns, the late sites then started at another phase of the carrier, and a late NAND's output overshot the rail by 105 mV as its bit rose. stress_settled read 1.0033 (site 29's driver, 1.956 V from gate to drain, 4.8 ns after the return) with the rail at only 1.851 V.
+
+After the fix, from ``signoff sim signoff/gaydpa.toml`` of each bench (commit 9b8dad4, extracted array, the guard and the other blocks on the schematic), against the runs before it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench and corner
+     - Before
+     - After
+   * - Every device through the settled gap (row stress_gap_settled)
+     - stress_settled, fast_cold
+     - 0.9968
+     - 0.9872 (the limiter's late-edge block at the stop, 1.925 V, the same device and figure as before the fix)
+   * - Highest rail from the gap on, rail before the gap
+     - stress_settled, fast_cold
+     - 1.8917 V, 1.8426 V
+     - 1.8576 V, 1.8426 V
+   * - Every device, code 31 (locked stress row)
+     - stress, fast_cold
+     - 0.982
+     - 0.982
+   * - Every device and thick-oxide devices through the stress bench's gap
+     - stress, fast_cold
+     - 0.989 and 0.948
+     - 0.982 and 0.951
+   * - Full-code power and efficiency
+     - fullcode, slow_hot
+     - 13.98 dBm, 37.6%
+     - 13.98 dBm, 37.6%
+   * - idd18 and full-code power
+     - fullcode, typical
+     - 5.83 mA, 16.11 dBm
+     - 5.83 mA, 16.11 dBm
+   * - Start-up, rail's peak
+     - startup, fast_cold
+     - 1.979 V (1.015) for 210 ns
+     - 1.975 V (1.013) for 228 ns
