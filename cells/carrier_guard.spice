@@ -29,14 +29,4 @@ xclagging vss lagging vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd
 xmplate enable_late lagging vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnlate enable_late lagging vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* rail load
-* 3.5 mA at ff and -40 C while the carrier is missing, a little more than the 2.9 mA that the cells and the limiter
-* stop drawing, so that the regulator sees no load drop in a gap. A small inverter keeps the switch's gate off the
-* enables, whose timing the returning sites follow. The inverter is of the least width, so enable_early carries only
-* a few fF more, and the switch is wide enough that the resistor sets the current
-xmpload_sense load_on enable_early vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
-xmnload_sense load_on enable_early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmnload load_low load_on vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrload vdd load_low vss sky130_fd_pr__res_high_po w=5.73 l=8.5
-
 .ends carrier_guard
