@@ -500,11 +500,14 @@ On the circuit before the fix (``signoff sim signoff/gaydpa.toml stress_settled 
 
 Both runs kept within the rating, by 0.3 and 0.6%, and the cells' NANDs came next at 1.923 V. How close a device comes depends on the carrier's phase when each half of the sites starts, and a NAND output overshoots the rail by 40 to 105 mV as its bit rises, so the rail's 50 mV took most of the margin.
 
-The carrier guard now loads the rail while the carrier is missing (``cells/carrier_guard.spice``). An nfet_01v8 of 10 um and a res_high_po of 5.73 by 8.5 um draw 3.51 mA at fast_cold, slightly more than the cells and the limiter stop drawing, so that the rail rises only in the 2 ns before the guard finds the carrier missing. The switch's gate comes from a small inverter on enable_early, which turns the load off as the even sites are released. The load costs that current whenever the carrier is missing, idle included: an operating point of the stress deck at fast_cold, code 31 and the carrier at rest gives 5.748 mA from vdd against 2.235 mA without the load.
+Two attempts at the cause, a load on the rail that the carrier guard switches in while the carrier is missing, both failed:
 
-One attempt failed. Half of the load was switched by a pfet of 10 um on each enable. Its gate slowed enable_late by about 0.2 ns, the late sites then started at another phase of the carrier, and a late NAND's output overshot the rail by 105 mV as its bit rose. stress_settled read 1.0033 (site 29's driver, 1.956 V from gate to drain, 4.8 ns after the return) with the rail at only 1.851 V.
+- Half of the load was switched by a pfet of 10 um on each enable. Its gate slowed enable_late by about 0.2 ns, the late sites then started at another phase of the carrier, and a late NAND's output overshot the rail by 105 mV as its bit rose. stress_settled read 1.0033 (site 29's driver, 1.956 V from gate to drain, 4.8 ns after the return) with the rail at only 1.851 V.
+- An nfet_01v8 of 10 um and a res_high_po of 5.73 by 8.5 um, the switch's gate on a small inverter from enable_early, so that the enables kept their timing (commit 9b8dad4). It drew 3.51 mA at fast_cold and 2.77 mA at typical whenever the carrier was missing, idle included (operating points of the stress deck at code 31 with the carrier at rest, 5.748 against 2.235 mA and 5.649 against 2.877 mA from vdd). The rail then rose only in the 2 ns before the guard finds the carrier missing, and every row that was run held but one (table below). In the stress_steps deck at fast_cold and trim 3, whose operating point fails and falls back to ngspice's transient one with or without the load, the fallback now left every site's switch drain floating at 4.06 V until the first step, and row stress_steps_switch read 2.110 against 0.722 for the same deck without the load (scratch copy of that run's deck with the guard of commit a4e7010). The load was taken out again (commit 5b0829b).
 
-After the fix, from ``signoff sim signoff/gaydpa.toml`` of each bench (commit 9b8dad4, extracted array, the guard and the other blocks on the schematic), against the runs before it:
+The row stress_gap_settled is met on the present circuit, by 0.3%, and the rail still rises by 49 mV in a gap. A rail load whose switch keeps the code-step deck's operating point, or an operating point of that deck that converges, would remove the rise.
+
+Figures with the second load, from ``signoff sim signoff/gaydpa.toml`` of each bench (commit 9b8dad4, extracted array, the guard and the other blocks on the schematic). The figures before it come from runs at commit a4e7010 for stress_settled, stress at fast_cold and the switch drains of the code-step deck (a scratch copy of its run at trim 3), from the startup bench at commit 7fef832, and from the clean-clone CI run of commit a723822 for the others:
 
 .. list-table::
    :header-rows: 1
@@ -516,7 +519,7 @@ After the fix, from ``signoff sim signoff/gaydpa.toml`` of each bench (commit 9b
    * - Every device through the settled gap (row stress_gap_settled)
      - stress_settled, fast_cold
      - 0.9968
-     - 0.9872 (the limiter's late-edge block at the stop, 1.925 V, the same device and figure as before the fix)
+     - 0.9872 (the limiter's late-edge block at the stop, 1.925 V, the same device and figure as without the load)
    * - Highest rail from the gap on, rail before the gap
      - stress_settled, fast_cold
      - 1.8917 V, 1.8426 V
@@ -541,3 +544,11 @@ After the fix, from ``signoff sim signoff/gaydpa.toml`` of each bench (commit 9b
      - startup, fast_cold
      - 1.979 V (1.015) for 210 ns
      - 1.975 V (1.013) for 228 ns
+   * - Code steps, thick-oxide devices and switch drains
+     - stress_steps, fast_cold
+     - 0.971, switches 0.722 at trim 3
+     - 0.978, switches 2.110 at trim 3 (the failed operating point)
+   * - Locked stress row at typical, slow_cold and slow_hot
+     - stress
+     - 0.939, 0.857 and 0.939
+     - 0.944, 0.857 and 0.939
