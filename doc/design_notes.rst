@@ -507,7 +507,7 @@ Two attempts at the cause, a load on the rail that the carrier guard switches in
 
 The row stress_gap_settled is met on the present circuit, by 0.3%, and the rail still rises by 49 mV in a gap. A rail load whose switch keeps the code-step deck's operating point, or an operating point of that deck that converges, would remove the rise.
 
-Figures with the second load, from ``signoff sim signoff/gaydpa.toml`` of each bench (commit 9b8dad4, extracted array, the guard and the other blocks on the schematic). The figures before it come from runs at commit a4e7010 for stress_settled, stress at fast_cold and the switch drains of the code-step deck (a scratch copy of its run at trim 3), from the startup bench at commit 7fef832, and from the clean-clone CI run of commit a723822 for the others:
+Figures with the second load, from ``signoff sim signoff/gaydpa.toml`` of each bench (commit 9b8dad4, extracted array, the guard and the other blocks on the schematic). The figures before it come from runs at commit a4e7010 for stress_settled, stress at fast_cold and the switch drains of the code-step deck (a scratch copy of its run at trim 3), from the startup bench at commit 7fef832, for the locked stress row at typical, slow_cold and slow_hot from the runs in Thin-oxide rating against the 1.98 V supply, and from the clean-clone CI run of commit a723822 for the others:
 
 .. list-table::
    :header-rows: 1
