@@ -475,9 +475,9 @@ The core rail rose in a carrier gap
 
 In a carrier gap the cells and the limiter stop drawing about 2.9 mA from vdd_core (5.15 mA from vdd at code 31 with the carrier running against 2.2 mA at rest, fast_cold, trim 15). The regulator's high mode answers a load drop through its proportional stage alone at first, so the rail rose by about 50 mV within 10 ns of the stop and was still high when the carrier returned. The stress bench does not show the full rise, because its gap starts 20 ns after the carrier starts, while the rail is still recovering from the carrier's start.
 
-The bench stress_settled stops the carrier for 20 ns at code 31 and trim 15, starting 100 ns after the carrier starts, and rates every device from two windows of ten carrier cycles before the gap to 15 ns after the return (row stress_gap_settled, fast_cold and 3.6 V). Row stress_gap_settled_rail holds the change of the rail's mean between those two windows to 2 mV, which shows that the fast part of the rail's answer to the carrier's start is over. The slow integrator still moves the rail toward its set point, from 1.8437 V at 100 ns to 1.8491 V at 200 ns in a scratch copy of the stress deck at fast_cold without the gap, run to 220 ns, so a gap microseconds after the start would begin a few millivolts higher. That case was not run. The bench takes 409 to 508 s of one core at fast_cold on a busy machine.
+The bench stress_settled stops the carrier for 20 ns at code 31 and trim 15, starting 100 ns after the carrier starts, and rates every device from two windows of ten carrier cycles before the gap to 15 ns after the return (row stress_gap_settled, fast_cold and 3.6 V). Row stress_gap_settled_rail holds the change of the rail's mean between those two windows to 2 mV, which shows that the fast part of the rail's answer to the carrier's start is over. The slow integrator still moves the rail toward its set point, from 1.8437 V at 100 ns to 1.8491 V at 200 ns in a scratch copy of the stress deck at fast_cold without the gap, run to 220 ns, so a gap microseconds after the start would begin a few millivolts higher. That case was not run. The bench takes 409 to 538 s of one core at fast_cold on a busy machine.
 
-On the circuit before the fix (``signoff sim signoff/gaydpa.toml stress_settled --corner fast_cold``, commit a4e7010, extracted array):
+On the present circuit (``signoff sim signoff/gaydpa.toml stress_settled --corner fast_cold``, the 100 ns gap at commit f563d17 and the 60 ns gap at commit a4e7010, the same circuit, extracted array):
 
 .. list-table::
    :header-rows: 1
