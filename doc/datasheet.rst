@@ -558,7 +558,7 @@ The pins reach the logic through receivers of thick-oxide devices on vdd_core. T
 Reset
 ~~~~~
 
-Asserting rst_n clears both registers asynchronously, with or without a clock, and every cell turns off after its bit's and gate, and on the odd bits the RC delay. The release of rst_n must be synchronous to clk (a synchronizer in the parent), since it is timed like code. After release the code register holds 0, and the first code reaches the cells as above.
+Asserting rst_n clears both registers asynchronously, with or without a clock, after its receiver's RC delay (Timing), and every cell turns off after its bit's and gate, and on the odd bits the RC delay. The release of rst_n must be synchronous to clk (a synchronizer in the parent), since it is timed like code. After release the code register holds 0, and the first code reaches the cells as above.
 
 Start-up
 ~~~~~~~~

@@ -475,9 +475,9 @@ The core rail rose in a carrier gap
 
 In a carrier gap the cells and the limiter stop drawing about 2.9 mA from vdd_core (5.15 mA from vdd at code 31 with the carrier running against 2.2 mA at rest, fast_cold, trim 15). The regulator's high mode answers a load drop through its proportional stage alone at first, so the rail rose by about 50 mV within 10 ns of the stop and was still high when the carrier returned. The stress bench does not show the full rise, because its gap starts 20 ns after the carrier starts, while the rail is still recovering from the carrier's start.
 
-The bench stress_settled stops the carrier for 20 ns at code 31 and trim 15, starting 100 ns after the carrier starts, and rates every device from two windows of ten carrier cycles before the gap to 15 ns after the return (row stress_gap_settled, fast_cold and 3.6 V). Row stress_gap_settled_rail holds the change of the rail's mean between those two windows to 2 mV, which shows that the fast part of the rail's answer to the carrier's start is over. The slow integrator still moves the rail toward its set point, from 1.8437 V at 100 ns to 1.8491 V at 200 ns in a scratch copy of the stress deck at fast_cold without the gap, run to 220 ns, so a gap microseconds after the start would begin a few millivolts higher. That case was not run. The bench takes 409 to 538 s of one core at fast_cold on a busy machine.
+The bench stress_settled stops the carrier for 20 ns at code 31 and trim 15, starting 100 ns after the carrier starts, and rates every device from two windows of ten carrier cycles before the gap to 15 ns after the return, at fast_cold and 3.6 V. It prints the change of the rail's mean between those two windows (at most 2 mV), which shows that the fast part of the rail's answer to the carrier's start is over. The slow integrator still moves the rail toward its set point, from 1.8437 V at 100 ns to 1.8491 V at 200 ns in a scratch copy of the stress deck at fast_cold without the gap, run to 220 ns, so a gap microseconds after the start would begin a few millivolts higher. That case was not run. The bench takes 409 to 538 s of one core at fast_cold on a busy machine.
 
-On the present circuit (``signoff sim signoff/gaydpa.toml stress_settled --corner fast_cold``, the 100 ns gap at commit f563d17 and the 60 ns gap at commit a4e7010, the same circuit, extracted array):
+On the present circuit (``signoff sim`` of the bench at fast_cold, the 100 ns gap at commit f563d17 and the 60 ns gap at commit a4e7010, the same circuit, extracted array):
 
 .. list-table::
    :header-rows: 1
@@ -505,7 +505,7 @@ Two attempts at the cause, a load on the rail that the carrier guard switches in
 - Half of the load was switched by a pfet of 10 um on each enable. Its gate slowed enable_late by about 0.2 ns, the late sites then started at another phase of the carrier, and a late NAND's output overshot the rail by 105 mV as its bit rose. stress_settled read 1.0033 (site 29's driver, 1.956 V from gate to drain, 4.8 ns after the return) with the rail at only 1.851 V.
 - An nfet_01v8 of 10 um and a res_high_po of 5.73 by 8.5 um, the switch's gate on a small inverter from enable_early, so that the enables kept their timing (commit 9b8dad4). It drew 3.51 mA at fast_cold and 2.77 mA at typical whenever the carrier was missing, idle included (operating points of the stress deck at code 31 with the carrier at rest, 5.748 against 2.235 mA and 5.649 against 2.877 mA from vdd). The rail then rose only in the 2 ns before the guard finds the carrier missing, and every row that was run held but one (table below). In the stress_steps deck at fast_cold and trim 3, whose operating point fails and falls back to ngspice's transient one with or without the load, the fallback now left every site's switch drain floating at 4.06 V until the first step, and row stress_steps_switch read 2.110 against 0.722 for the same deck without the load (scratch copy of that run's deck with the guard of commit a4e7010). The load was taken out again (commit 5b0829b).
 
-The row stress_gap_settled is met on the present circuit, by 0.3%, and the rail still rises by 49 mV in a gap. A rail load whose switch keeps the code-step deck's operating point, or an operating point of that deck that converges, would remove the rise.
+The settled gap stays within the rating on the present circuit, by 0.3%, and the rail still rises by 49 mV in a gap. The bench runs as the recorded run carrier_gap_settled (``make sweeps``), since its 135 ns at 10 ps steps would take CI past its CPU budget, and the rise stays in ``signoff/pending``. A rail load whose switch keeps the code-step deck's operating point, or an operating point of that deck that converges, would remove the rise.
 
 Figures with the second load, from ``signoff sim signoff/gaydpa.toml`` of each bench (commit 9b8dad4, extracted array, the guard and the other blocks on the schematic). The figures before it come from runs at commit a4e7010 for stress_settled, stress at fast_cold and the switch drains of the code-step deck (a scratch copy of its run at trim 3), from the startup bench at commit 7fef832, for the locked stress row at typical, slow_cold and slow_hot from the runs in Thin-oxide rating against the 1.98 V supply, and from the clean-clone CI run of commit a723822 for the others:
 
@@ -516,7 +516,7 @@ Figures with the second load, from ``signoff sim signoff/gaydpa.toml`` of each b
      - Bench and corner
      - Before
      - After
-   * - Every device through the settled gap (row stress_gap_settled)
+   * - Every device through the settled gap
      - stress_settled, fast_cold
      - 0.9968
      - 0.9872 (the limiter's late-edge block at the stop, 1.925 V, the same device and figure as without the load)

@@ -133,7 +133,7 @@ Two commands cover the project. Both build what they need from source first (the
 | Main job: the whole macro at typical (trim search, then eight phase and amplitude symbols through the logic) | `make typical` |
 | Tests: pytest, then `signoff run` whole on every configuration in `signoff/` | `make check` |
 
-`make sweeps` runs the recorded sweeps that are too long for CI (vdd at 25 C, vg2 settling over four time constants, the slow and fast picks moved by one code, bond wires, 100 trim samples, full-code power at every trim code, the model's long 16-QAM run, carrier gaps of 2 ns, 20 ns and 1 us, the trim probes against 1 us runs, and the crossings of the specification's ranges). `python3 scripts/sweeps.py NAME ...` runs some of them. CI runs `.ci/run`, which installs what it uses and runs `make check`.
+`make sweeps` runs the recorded sweeps that are too long for CI (vdd at 25 C, vg2 settling over four time constants, the slow and fast picks moved by one code, bond wires, 100 trim samples, full-code power at every trim code, the model's long 16-QAM run, carrier gaps of 2 ns, 20 ns and 1 us, the trim probes against 1 us runs, the whole macro with codes changing just after the clk edge, a carrier gap once the rail has settled, and the crossings of the specification's ranges). `python3 scripts/sweeps.py NAME ...` runs some of them. CI runs `.ci/run`, which installs what it uses and runs `make check`.
 
 ## Benches
 
@@ -216,12 +216,14 @@ ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-script
 
 ## Recorded runs
 
-Runs too long for CI are made by `make sweeps` (`scripts/sweeps.py`, which leaves each run's figures in `build/sweeps/NAME.summary`). The runs of the first table were made on the current circuit on 2026-12-23 (`python3 scripts/sweeps.py NAME`, commit 5349437, extracted array).
+Runs too long for CI are made by `make sweeps` (`scripts/sweeps.py`, which leaves each run's figures in `build/sweeps/NAME.summary`). The runs of the first table were made on 2026-12-23 (`python3 scripts/sweeps.py NAME`, extracted array) at commit 5349437, before the pin receivers and the rail's mode comparator were changed, unless the row names its commit.
 
 | Run | Bench and condition | Result |
 |---|---|---|
 | carrier_gap_2ns, carrier_gap_20ns, carrier_gap_1us | stress at fast_cold with the carrier stopped for 2 ns, 20 ns and 1 us at code 31, trim 15 and 3.6 V, stop and return rated | Met: thick-oxide 0.956, 0.948 and 0.948, every device 0.984, 0.989 and 0.982. 48 s, 73 s and 648 s wall |
 | trim_probe_settling | trim_settling at typical: the trim probes at codes 4 and 11 run 20 ns, as the trim bench, and 1 us | Met: 15.827 against 15.849 dBm at trim 4 (-0.023 dB) and 16.534 against 16.548 dBm at trim 11 (-0.014 dB), both pairs pick 6. 534 s wall at four jobs |
+| carrier_gap_settled | stress_settled at fast_cold: code 31, trim 15 and 3.6 V, the carrier stopped for 20 ns 100 ns after it starts, once the rail has settled (commit f563d17) | Within the rating, not mended: every device 0.9968 (the limiter's output stage), vdd_core from 1.8426 to 1.8917 V in the gap, rail drift 1.24 mV over the ten cycles before it (`signoff/pending`) |
+| function_codes_after_edge | function at slow_cold with each code changing 0.5 ns after the clk edge before the one that samples it, through the pin receivers (commit ac33495) | Met: least full-code symbol power 14.86 dBm, phase error 1.63 deg, every symbol at its own edge. 1240 s wall |
 
 The runs below were made earlier and are not yet repeated on the current circuit. They were made on 2026-12-22 with the unit array extracted from its layout, unless the row says otherwise, before the regulated rail, the carrier guard and the vg2 buffer. The bond-wire run, the crossings and the runs of the last table were also made before the odd bits were delayed and the ladder was moved to end at 0.90 of ref, with the picks of then (7 at ss, 3 at ff). Failures are recorded as they came.
 
