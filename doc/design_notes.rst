@@ -552,3 +552,8 @@ Figures with the second load, from ``signoff sim signoff/gaydpa.toml`` of each b
      - stress
      - 0.939, 0.857 and 0.939
      - 0.944, 0.857 and 0.939
+
+The codes bench outran its time-out
+-----------------------------------
+
+The clean-clone run of commit 12a2e07 failed at the codes bench at fast_cold, which reached its 60-minute time-out 17 s before the end of its model's 16-QAM run. Its staircase took 47 minutes, against 16 to 19 minutes of one core a corner in the run of a723822. In scratch copies of the codes deck at fast_cold run to 60 ns, the rail's mode hysteresis and the new pin receivers take 23% more Newton iterations at the same time points (26538 against 21608), most of it from the hysteresis, and the rest of the slowdown was the machine's, since the same decks of the earlier circuit ran as slowly. The codes bench's time-out is now 100 minutes and the function bench's 60 minutes.

@@ -69,7 +69,7 @@ The extraction is capacitance only, so the straps' resistance above stays out of
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` of commit a723822 (`signoff run signoff/gaydpa.toml` and `signoff run signoff/unit_array.toml`), with the unit array extracted from its layout and the limiter, the bias, the rail regulator, the carrier guard, the level shifters, the pin receivers, the odd bits' RC delay and the match as schematics, unless the row says otherwise. The model's rows come from the model, with its parameters from the block benches of the same corner, which simulate a site cut from the extracted array. The worst corner is named. Rows not met stand in `signoff/pending` with their reasons.
+Every figure below comes from the clean-clone run of `.ci/run` of commit a723822 (`signoff run signoff/gaydpa.toml` and `signoff run signoff/unit_array.toml`), with the unit array extracted from its layout and the limiter, the bias, the rail regulator, the carrier guard, the level shifters, the pin receivers, the odd bits' RC delay and the match as schematics, unless the row says otherwise. The model's rows come from the model, with its parameters from the block benches of the same corner, which simulate a site cut from the extracted array. The worst corner is named. Rows not met stand in `signoff/pending` with their reasons. The rows of the pin receivers and the flow come from the clean-clone run of commit 12a2e07, which ran every bench of `signoff/gaydpa.toml` to its end but the codes bench at fast_cold (CPU time, below). In that run every other row read as in the table, within its last digit.
 
 | Row | Limit | Figure | Worst corner | Bench | Source |
 |---|---|---|---|---|---|
@@ -212,7 +212,9 @@ ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-script
 
 ## CPU time
 
-`.ci/run` on a clean clone with an empty HOME took 31 min 19 s of wall time on this 8-core machine for commit a723822, installs and builds included, and 194 CPU minutes (11480 s user and 177 s system), against the 30 minutes that CI aims at and the budget of about 200 CPU minutes. Of that, the spec check of `signoff/gaydpa.toml` took 1352 s and its three faults 390 s, and `signoff/unit_array.toml` (drc, lvs, pex, its row at four corners and the swapped-stack fault) about 2 minutes. The critical path is the codes bench, whose 32-code staircase on the extracted array takes 16 to 19 minutes of one core a corner, with the four corners in parallel; its time-out is 60 minutes. The regulated rail, the guard and the vg2 buffer raised the CPU time from 153 minutes at 4a08b7d. Every simulation uses KLU, which is about a quarter faster than the default solver on the whole macro with the same waveforms. The extracted array splits every transistor into its fingers, where LVS counts 412 devices after merging.
+`.ci/run` on a clean clone with an empty HOME took 31 min 19 s of wall time on this 8-core machine for commit a723822, installs and builds included, and 194 CPU minutes (11480 s user and 177 s system), against the 30 minutes that CI aims at and the budget of about 200 CPU minutes. Of that, the spec check of `signoff/gaydpa.toml` took 1352 s and its three faults 390 s, and `signoff/unit_array.toml` about 2 minutes, and the codes bench's staircase took 16 to 19 minutes of one core a corner.
+
+The clean-clone run of commit 12a2e07, with the pin receivers, the pin_timing and rail_mode benches and the rail's mode hysteresis, did not finish. Its codes benches took 40 to 51 minutes of wall time at three corners, with the staircase 33 to 47 minutes of it, and the codes bench at fast_cold reached its 60-minute time-out 17 s before the end of its model's 16-QAM run, after every other bench of the spec check had met its rows. The run was then stopped, so its CPU time and the faults and `signoff/unit_array.toml` were not measured. In scratch copies of its codes deck at fast_cold run to 60 ns, the mode hysteresis and the new receivers together take 23 % more Newton iterations than the circuit before them (26538 against 21608 at the same time points), most of it from the hysteresis, which does not account for the rest: the same decks ran slower on this machine than when the earlier figures were taken. The codes bench's time-out is now 100 minutes and the function bench's 60, so the whole run needs about 80 minutes of wall time on 8 cores at that speed, and it is over the CPU budget of about 200 minutes. Every simulation uses KLU, which is about a quarter faster than the default solver on the whole macro with the same waveforms. The extracted array splits every transistor into its fingers, where LVS counts 412 devices after merging.
 
 ## Recorded runs
 
