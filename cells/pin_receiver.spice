@@ -5,8 +5,8 @@ xmp_in inb pin vdd_core vdd_core sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 
 xmn_in inb pin vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * hold delay
-* the code and rst_n are held back by about 7 kohm and 0.05 pF, 1.4 ns at fast_cold to 5.8 ns at slow_cold from
-* the pin, against the clock receiver's 0.36 to 0.68 ns into the logic's 36 flops, so that an input that changes
+* the code and rst_n are held back by about 7 kohm and 0.05 pF, 1.45 ns at fast_cold to 5.86 ns at slow_cold from
+* the pin, against the clock receiver's 0.37 to 0.71 ns into the logic's 36 flops, so that an input that changes
 * with the clk pin's edge reaches the flops after that edge; the bottom plate on vss
 xr inb ramp vss sky130_fd_pr__res_high_po w=0.35 l=8
 xc ramp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
