@@ -19,6 +19,7 @@ vrf rf_source 0 sin(0 0.632 9e+08)
 rrf rf_source rf_in 50
 
 .include macro.sp
+.include running.sp
 
 * clock, reset and code through 50 ohm with 100 ps edges
 * codes 0 to 31 a clock period each, then 31 held

@@ -18,6 +18,7 @@ vrf rf_source 0 sin(0 0.632 9e+08)
 rrf rf_source rf_in 50
 
 .include macro.sp
+.include running.sp
 
 * code 31 held through 1 kohm from the logic's supply, the core rail
 rtherm0 vdd_core therm0 1k

@@ -23,6 +23,7 @@ brf rf_source 0 v = 0.632 * sin(2 * pi * 9e+08 * time + v(phase))
 rrf rf_source rf_in 50
 
 .include macro.sp
+.include running.sp
 
 * clock, reset and code through 50 ohm with 100 ps edges
 * symbols 31, 16, 31, 0, 31, 8, 24 and 31, then 31 held while the clock stops and rst_n is asserted

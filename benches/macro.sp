@@ -12,10 +12,6 @@ rtrim2 trim_source2 trim2 1k
 vtrim3 trim_source3 0 {vdd * bit(trim, 3)}
 rtrim3 trim_source3 trim3 1k
 
-* the carrier guard and the limiter's late edge block start as after a running carrier, so that the cells
-* start with the carrier at t = 0 as they did before the guard
-.ic v(xcore.xguard.idle)=0 v(xcore.xlimiter.xoutput.quiet)=0 v(xcore.xlimiter.xoutput.block)=0
-
 xcore rf_in
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15
 + therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30

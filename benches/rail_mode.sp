@@ -19,6 +19,7 @@ vrf rf_source 0 0
 rrf rf_source rf_in 50
 
 .include macro.sp
+.include running.sp
 
 * code 0 through 1 kohm
 rtherm0 0 therm0 1k

@@ -18,6 +18,7 @@ vrf rf_source 0 sin(0 0.632 9e+08)
 rrf rf_source rf_in 50
 
 .include macro.sp
+.include running.sp
 
 * code 0 while the limiter and the rail settle, code 31 from 300 ns, code 0 again from 550 ns, at the rail's level
 vcode_shape code_shape 0 pwl(0 0 300n 0 300.1n 1 550n 1 550.1n 0)

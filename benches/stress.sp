@@ -19,6 +19,7 @@ brf rf_source 0 v = 0.632 * v(envelope) * sin(2 * pi * 9e+08 * time)
 rrf rf_source rf_in 50
 
 .include macro.sp
+.include running.sp
 
 * the receivers of the logic's pins, the pins held at vdd
 xreceive_clk vdd clk_core vdd_core 0 clock_receiver

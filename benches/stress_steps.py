@@ -6,8 +6,10 @@ from gaydpa import measure
 # two pairs of steps, the second half a carrier cycle later in phase, since the first peak after a step
 # depends on where in the carrier cycle the cells turn on
 HALF_CYCLE = 0.5 / macro.CARRIER_HZ
-STEPS = [(0.0, 0), (4e-9, 31), (12e-9, 0), (20e-9 + HALF_CYCLE, 31), (28e-9 + HALF_CYCLE, 0)]
-STOP = 36e-9 + HALF_CYCLE
+# the macro starts at rest, and the guard raises the enables 7.7 ns after the carrier starts at slow_cold
+FIRST = 12e-9
+STEPS = [(0.0, 0), (FIRST, 31), (FIRST + 8e-9, 0), (FIRST + 16e-9 + HALF_CYCLE, 31), (FIRST + 24e-9 + HALF_CYCLE, 0)]
+STOP = FIRST + 32e-9 + HALF_CYCLE
 SITES = 32
 
 
@@ -50,6 +52,12 @@ def bench():
         name = f"steps{trim_code}"
         vectors = macro.simulate(name, macro.deck("stress_steps.sp", trim_code, [stepped_code()], settings))
         voltages = {node: vectors[f"v({node})"] for node in nodes}
+
+        # every cycle counts from t = 0, so a node that the operating point left outside the supplies, as
+        # ngspice's transient fallback can leave a switch's drain that floats at code 0, fails the run
+        left = measure.outside_supplies(voltages, 0.0, macro.conditions(nominal=False)["vpa"])
+        if left:
+            raise macro.BenchError(f"trim {trim_code}: the operating point left {left[0]} at {left[1]:.3f} V, outside the supplies")
 
         # every cycle from the start counts, the steps' own included
         _, thick_ratios[trim_code] = measure.rating_ratio(thick, voltages)

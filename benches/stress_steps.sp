@@ -19,10 +19,15 @@ rrf rf_source rf_in 50
 
 .include macro.sp
 
+* the macro starts at rest, without running.sp, since the bench rates every cycle from t = 0 and forcing the
+* guard and the limiter to their running states made the operating point fail at fast_cold, where ngspice's
+* transient fallback left a switch's drain, floating at code 0, at 13.9 V. The guard raises the enables 3.5 ns
+* after the carrier starts at typical and 7.7 ns at slow_cold, so the first step comes at 12 ns
+
 * every thermometer input steps between codes 0 and 31 through 1 kohm, at the level of the logic's supply, the core rail
-vcode_shape code_shape 0 pwl(0 0 4e-09 0 4.1e-09 1 1.2e-08 1
-+ 1.21e-08 0 2.05556e-08 0 2.06556e-08 1 2.85556e-08 1
-+ 2.86556e-08 0)
+vcode_shape code_shape 0 pwl(0 0 1.2e-08 0 1.21e-08 1 2e-08 1
++ 2.01e-08 0 2.85556e-08 0 2.86556e-08 1 3.65556e-08 1
++ 3.66556e-08 0)
 bcode_step code_step 0 v = v(code_shape) * v(vdd_core)
 rtherm0 code_step therm0 1k
 rtherm1 code_step therm1 1k
@@ -61,7 +66,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set waveforms = stress_steps.txt
-set stop = 3.65556e-08
+set stop = 4.45556e-08
 * the bench saves every node of the core's transistors
 set saved = ( v(drain) v(xcore.vg2) )
 save $saved

@@ -457,6 +457,23 @@ def _node_voltage(voltages, name):
     raise MeasurementError(f"no voltage for node {name}")
 
 
+def outside_supplies(voltages, low, high, margin=0.05):
+    """The node whose first sample, the operating point, lies furthest outside low to high by more than margin,
+    as (node, volts), or None. No node of a circuit at rest lies outside its supplies, so one that does was left
+    where a failed operating point stopped."""
+    if not voltages:
+        raise MeasurementError("no node voltages to check")
+    worst, worst_by = None, margin
+    for node, values in voltages.items():
+        values = np.asarray(values, dtype=float)
+        if values.size == 0 or not np.isfinite(values[0]):
+            raise MeasurementError(f"{node}: no finite first sample")
+        by = max(low - values[0], values[0] - high)
+        if by > worst_by:
+            worst, worst_by = (node, float(values[0])), by
+    return worst
+
+
 def rating_ratio(devices, voltages):
     voltages = {key.lower(): value for key, value in voltages.items()}
     if not devices:

@@ -36,8 +36,6 @@ RUNS = [
     ("carrier_gap_1us", "stress", ["--corner", "fast_cold"], {"GAYDPA_GAP": "1e-6"}),
     # the trim bench's 20 ns probes against the same probes run to 1 us, at typical
     ("trim_probe_settling", "trim_settling", ["--corner", "typical"], {}),
-    # a 20 ns carrier gap 100 ns after the carrier starts, once the core rail has settled, at code 31, trim 15 and 3.6 V
-    ("carrier_gap_settled", "stress_settled", ["--corner", "fast_cold"], {}),
     # the whole macro with each code changing 0.5 ns after the clk edge before the one that samples it
     ("function_codes_after_edge", "function", ["--corner", "slow_cold"], {"GAYDPA_CODE_DELAY": "0.5e-9"}),
 ]
@@ -53,13 +51,6 @@ cell = ["limiter", "unit_array", "cascode_bias", "level_shifter", "output_match"
 name = "trim_settling"
 command = "cd benches && python3 trim_settling.py"
 minutes = 60
-cell = ["limiter", "unit_array", "cascode_bias", "level_shifter", "output_match", "sky130_fd_sc_hd__and2_2", "bit_delay", "pin_receiver", "clock_receiver", "rail_regulator", "carrier_guard"]
-
-[[bench]]
-name = "stress_settled"
-command = "cd benches && python3 stress_settled.py"
-# a settled rail drifts by hundredths of a millivolt
-as_printed = ["rail_drift_mv"]
 cell = ["limiter", "unit_array", "cascode_bias", "level_shifter", "output_match", "sky130_fd_sc_hd__and2_2", "bit_delay", "pin_receiver", "clock_receiver", "rail_regulator", "carrier_guard"]
 
 [[bench]]

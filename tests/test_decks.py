@@ -72,6 +72,9 @@ def test_steps_deck_is_the_bench_run(signoff, monkeypatch):
     committed = macro.expand(BENCHES / "stress_steps.sp")
     assert ".param trim=15" in committed
     assert kept(run) == [line.replace(".param trim=15", ".param trim=0") for line in kept(committed)]
+    # the code steps start from rest, the other whole-macro decks as after a running carrier
+    assert not any(line.lower().startswith(".ic") for line in run)
+    assert sum(line.startswith(".ic v(xcore.xguard.idle)=0") for line in macro.expand(BENCHES / "stress.sp")) == 1
 
 
 def test_fullcode_saves_schematic_names(signoff, monkeypatch):

@@ -624,3 +624,24 @@ def test_mode_sweep_garbled_supply_fails():
         measure.mode_sweep(time, swept_supply(time), mode, 0.8, 2.5, 50e-6)
     with pytest.raises(MeasurementError):
         measure.mode_sweep(time, swept_supply(time)[:-1], mode, 0.8, 2.5, 20e-6)
+
+
+def test_outside_supplies_finds_a_node_left_by_a_failed_operating_point():
+    rest = {"a": np.array([1.36, 0.2]), "b": np.array([3.6, 9.0]), "c": np.array([-0.01, -1.0])}
+    # only the first sample counts: b's later 9 V and c's -1 V are the run, not the start
+    assert measure.outside_supplies(rest, 0.0, 3.6) is None
+    left = dict(rest, d=np.array([13.9, 1.0]), e=np.array([4.2, 1.0]))
+    assert measure.outside_supplies(left, 0.0, 3.6) == ("d", 13.9)
+    assert measure.outside_supplies({"e": left["e"], "d": left["d"]}, 0.0, 3.6) == ("d", 13.9)
+    assert measure.outside_supplies({"f": np.array([-0.3]), "g": np.array([3.8])}, 0.0, 3.6) == ("f", -0.3)
+    assert measure.outside_supplies({"f": np.array([-0.3]), "g": np.array([3.8])}, 0.0, 3.9) == ("f", -0.3)
+    assert measure.outside_supplies({"g": np.array([3.64])}, 0.0, 3.6) is None
+
+
+def test_outside_supplies_needs_samples():
+    with pytest.raises(MeasurementError):
+        measure.outside_supplies({}, 0.0, 3.6)
+    with pytest.raises(MeasurementError):
+        measure.outside_supplies({"a": np.array([])}, 0.0, 3.6)
+    with pytest.raises(MeasurementError):
+        measure.outside_supplies({"a": np.array([np.nan, 1.0])}, 0.0, 3.6)
