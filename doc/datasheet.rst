@@ -183,6 +183,12 @@ The figures come from the runs below. In every run the unit array is simulated e
    * - rail_mode
      - ``signoff sim signoff/gaydpa.toml rail_mode`` at the four corners (CI runs it at typical and fast_cold)
      - 7fef832
+   * - steps
+     - ``signoff sim signoff/gaydpa.toml stress_steps`` at the four corners
+     - 15ae864
+   * - gap
+     - ``signoff sim signoff/gaydpa.toml`` of stress and stress_settled at fast_cold, with the carrier guard's rail load
+     - 0351cd5
    * - trim_curve
      - Recorded run ``python3 scripts/sweeps.py trim_curve`` (the trim_curve bench at typical, slow_cold and fast_cold, each at 25 C, 1.8 V and 3.3 V), before the regulated rail, the carrier guard and the vg2 buffer
      - 3c496ed
@@ -568,7 +574,7 @@ Start-up
 
 From the end of the supply ramp, vdd_core settles, vg2 comes within 1% of its final value and the limiter toggles rail to rail within the start-up time of the electrical characteristics (at most 10 us). The start-up bench runs at code 0 and no start at another code was simulated, so code 0 or rst_n low should be held for 10 us after the supplies are up.
 
-With vdd and vpa ramped together in 1 us at fast_cold, the rail's bandgap overshoots while vpa rises, and vdd_core follows vdd to 1.979 V, above 1.95 V for about 210 ns, before it settles at 1.855 V, 1.5% over the thin-oxide rating (startup bench, extracted array). This case is open (design notes, The regulated rail).
+With vdd and vpa ramped together in 1 us at fast_cold, the rail's bandgap overshoots while vpa rises, and vdd_core follows vdd to 1.979 V, above 1.95 V for about 215 ns, before it settles at 1.855 V, 1.5% over the thin-oxide rating (startup bench, extracted array). This case is open (design notes, The regulated rail).
 
 The supplies must be sequenced. Bring vpa up before vdd, and take vdd and vpa down together. vdd present without vpa, and vdd removed while vpa stays, take thin-oxide devices over their rating. In scratch runs at fast_cold, trim 15 and code 0, vdd brought up before vpa, vdd and vpa ramped together within about 1 us or faster, and vpa taken down before vdd each left vdd present while the bias was missing, and vdd_core followed vdd to about 1.98 V. vdd taken down while vpa stayed took the limiter's late-edge latch (its nfet xmnclear, drain to source) over its rating as vdd fell through about 1.7 V. vpa brought up before vdd, both ramped together over 100 us, and both taken down together held. No bench of the project repeats these runs.
 
@@ -579,8 +585,9 @@ The carrier may stop and return at any code. Two circuits hold the cells within 
 
 - In the limiter's second gain stage a pulse cut ends any carrier pulse that the input holds high for about 0.95 ns (ff, -40 C) to 1.9 ns (ss, -40 C), where a normal pulse lasts about 0.55 ns at ss, and a late-edge block stops the one late pulse that a creeping input gives as the carrier stops. Without a carrier the limiter rests low, which holds every switch off.
 - A carrier-loss flag (``cells/carrier_guard.spice``) drops both enables of the bit drivers about 2 ns after the last carrier pulse, so every bit goes low while the carrier is missing. When the carrier returns, it releases the even bits about 1.5 ns after the first pulse and the odd bits 1.4 ns later (ff, -40 C), so the cells start over two carrier cycles, as on a code step.
+- The flag also puts a load of about 3 mA (3.2 mA at ff, -40 C, 2.5 mA at tt) on vdd_core when the carrier goes missing, in place of the cells' current, and lets it fade over 200 to 300 ns, by when the rail regulator has taken back its pass current. The rail then rises by about 15 mV in a gap instead of 50 mV, and at rest the load draws nothing.
 
-With the carrier stopped for 20 ns at code 31, trim 15 and vpa 3.6 V, the worst thick-oxide device reaches 0.948 of its rating and the worst device of any kind 0.989, stop and return included, at fast_cold (stress bench, extracted array). The recorded runs carrier_gap_2ns, carrier_gap_20ns and carrier_gap_1us at fast_cold read 0.956, 0.948 and 0.948 for the thick-oxide devices and 0.984, 0.989 and 0.982 for every device.
+With the carrier stopped for 20 ns at code 31, trim 15 and vpa 3.6 V, 20 ns after it starts, the worst thick-oxide device reaches 0.950 of its rating and the worst device of any kind 0.982, stop and return included, at fast_cold (stress bench, ``signoff sim`` at commit 0351cd5, extracted array). With the gap 100 ns after the carrier starts, once vdd_core has settled, vdd_core goes from 1.8426 V to at most 1.8579 V and every device reaches 0.9872 of its rating (stress_settled bench, the same run). The recorded runs carrier_gap_2ns, carrier_gap_20ns and carrier_gap_1us at fast_cold, made before the rail load, read 0.956, 0.948 and 0.948 for the thick-oxide devices and 0.984, 0.989 and 0.982 for every device.
 
 The bench stops the carrier near 0 degrees of its phase. A stop within 10 ps in its high half (45 to 180 degrees) at fast_cold, 3.6 V and trim 15 still rings the drain to about 9.1 V, and the worst thick-oxide device reads 1.27 to 1.31 of its rating (scratch runs, design notes, The carrier guard). An envelope that falls over 2 ns or more reads 0.986 or less. This case is open.
 
@@ -642,19 +649,27 @@ The stress benches rate every device's peak terminal voltages against the PDK's 
      - at most 1.0
      - CI, stress, extracted array
    * - Thick-oxide devices, code steps 0 to 31 and back with the carrier running, trims 0, the pick and 15
-     - 0.971 at fast_cold
+     - 0.974 at fast_cold
      - at most 1.0
-     - CI, stress_steps, extracted array
+     - steps, stress_steps, extracted array
    * - Switch drain over 1.95 V, the same code steps
-     - 0.968 at slow_hot
+     - 0.967 at slow_hot
      - at most 1.0
-     - CI, stress_steps, extracted array
-   * - Thick-oxide devices, 20 ns carrier gap at code 31
-     - 0.948 at fast_cold, stop and return (0.989 for every device)
+     - steps, stress_steps, extracted array
+   * - Thick-oxide devices, 20 ns carrier gap at code 31, 20 ns after the carrier starts
+     - 0.950 at fast_cold, stop and return (0.982 for every device)
      - at most 1.0
-     - CI, stress, extracted array
+     - gap, stress, extracted array
+   * - Every device, 20 ns carrier gap at code 31 once vdd_core has settled, 100 ns after the carrier starts
+     - 0.9872 at fast_cold, stop and return
+     - at most 1.0
+     - gap, stress_settled, extracted array
+   * - Every device of the pin receivers, every pin switching through 100 ohm with 200 ps edges
+     - 0.37 at fast_cold
+     - at most 1.0
+     - CI2, pin_timing, schematic
 
-The specification's vdd range reaches 1.98 V, above the 1.95 V rating of every thin-oxide device in the PDK, so no thin-oxide device spans vdd and vss. The regulator holds vdd_core at 1.858 V in its high mode and 0.16 to 0.56% below vdd in its low mode (Electrical characteristics), with a pfet_g5v0d10v5 pass device and, in the low mode only, a pfet_01v8 beside it whose gate is then at most 1.870 V below its source, the highest vdd at which the high mode is taken. The highest vdd_core over a sweep of vdd from 1.62 to 1.98 V and back is 1.858 to 1.872 V over the corners (rail_mode, project row rail_mode_peak). The logic, the bit drivers, the limiter's gain stages and the array run from vdd_core, the pins enter through thick-oxide receivers, and the trim level shifters' input inverters are thick-oxide devices. Only the limiter's self-biased input stage stays on vdd, where its pfet sees 1.916 V from drain to source at fast_cold (0.982, the worst device of the stress bench). At start-up at fast_cold, however, vdd_core follows vdd to 1.979 V for about 210 ns (Start-up).
+The specification's vdd range reaches 1.98 V, above the 1.95 V rating of every thin-oxide device in the PDK, so no thin-oxide device spans vdd and vss. The regulator holds vdd_core at 1.858 V in its high mode and 0.16 to 0.56% below vdd in its low mode (Electrical characteristics), with a pfet_g5v0d10v5 pass device and, in the low mode only, a pfet_01v8 beside it whose gate is then at most 1.870 V below its source, the highest vdd at which the high mode is taken. The highest vdd_core over a sweep of vdd from 1.62 to 1.98 V and back is 1.858 to 1.872 V over the corners (rail_mode, project row rail_mode_peak). The logic, the bit drivers, the limiter's gain stages and the array run from vdd_core, the pins enter through thick-oxide receivers, and the trim level shifters' input inverters are thick-oxide devices. Only the limiter's self-biased input stage stays on vdd, where its pfet sees 1.916 V from drain to source at fast_cold (0.982, the worst device of the stress bench). At start-up at fast_cold, however, vdd_core follows vdd to 1.979 V for about 215 ns (Start-up).
 
 Behavioural model
 -----------------

@@ -477,7 +477,7 @@ In a carrier gap the cells and the limiter stop drawing about 2.9 mA from vdd_co
 
 The bench stress_settled stops the carrier for 20 ns at code 31 and trim 15, starting 100 ns after the carrier starts, and rates every device from two windows of ten carrier cycles before the gap to 15 ns after the return, at fast_cold and 3.6 V. It prints the change of the rail's mean between those two windows (at most 2 mV), which shows that the fast part of the rail's answer to the carrier's start is over. The slow integrator still moves the rail toward its set point, from 1.8437 V at 100 ns to 1.8491 V at 200 ns in a scratch copy of the stress deck at fast_cold without the gap, run to 220 ns, so a gap microseconds after the start would begin a few millivolts higher. That case was not run. The bench takes 409 to 538 s of one core at fast_cold on a busy machine.
 
-On the present circuit (``signoff sim`` of the bench at fast_cold, the 100 ns gap at commit f563d17 and the 60 ns gap at commit a4e7010, the same circuit, extracted array):
+On the circuit before the rail load (``signoff sim`` of the bench at fast_cold, the 100 ns gap at commit f563d17 and the 60 ns gap at commit a4e7010, the same circuit, extracted array):
 
 .. list-table::
    :header-rows: 1
@@ -504,8 +504,6 @@ Two attempts at the cause, a load on the rail that the carrier guard switches in
 
 - Half of the load was switched by a pfet of 10 um on each enable. Its gate slowed enable_late by about 0.2 ns, the late sites then started at another phase of the carrier, and a late NAND's output overshot the rail by 105 mV as its bit rose. stress_settled read 1.0033 (site 29's driver, 1.956 V from gate to drain, 4.8 ns after the return) with the rail at only 1.851 V.
 - An nfet_01v8 of 10 um and a res_high_po of 5.73 by 8.5 um, the switch's gate on a small inverter from enable_early, so that the enables kept their timing (commit 9b8dad4). It drew 3.51 mA at fast_cold and 2.77 mA at typical whenever the carrier was missing, idle included (operating points of the stress deck at code 31 with the carrier at rest, 5.748 against 2.235 mA and 5.649 against 2.877 mA from vdd). The rail then rose only in the 2 ns before the guard finds the carrier missing, and every row that was run held but one (table below). In the stress_steps deck at fast_cold and trim 3, whose operating point fails and falls back to ngspice's transient one with or without the load, the fallback now left every site's switch drain floating at 4.06 V until the first step, and row stress_steps_switch read 2.110 against 0.722 for the same deck without the load (scratch copy of that run's deck with the guard of commit a4e7010). The load was taken out again (commit 5b0829b).
-
-The settled gap stays within the rating on the present circuit, by 0.3%, and the rail still rises by 49 mV in a gap. The bench runs as the recorded run carrier_gap_settled (``make sweeps``), since its 135 ns at 10 ps steps would take CI past its CPU budget, and the rise stays in ``signoff/pending``. A rail load whose switch keeps the code-step deck's operating point, or an operating point of that deck that converges, would remove the rise.
 
 Figures with the second load, from ``signoff sim signoff/gaydpa.toml`` of each bench (commit 9b8dad4, extracted array, the guard and the other blocks on the schematic). The figures before it come from runs at commit a4e7010 for stress_settled, stress at fast_cold and the switch drains of the code-step deck (a scratch copy of its run at trim 3), from the startup bench at commit 7fef832, for the locked stress row at typical, slow_cold and slow_hot from the runs in Thin-oxide rating against the 1.98 V supply, and from the clean-clone CI run of commit a723822 for the others:
 
@@ -553,7 +551,75 @@ Figures with the second load, from ``signoff sim signoff/gaydpa.toml`` of each b
      - 0.939, 0.857 and 0.939
      - 0.944, 0.857 and 0.939
 
+The third attempt, kept (commit 0351cd5), draws the load only for a while after the carrier goes missing. The guard's rail load (3.2 mA at fast_cold, 2.5 mA at typical, set by a res_high_po of 5.73 by 10 um) hangs from two nfets in series. The upper one follows enable_early through a small inverter, so the load stops at once when the carrier returns and the enables keep their timing (both return edges 44 ps later in the stress deck, 1.419 against 1.420 ns apart). The lower one is gated by a copy of enable_early delayed through 200 um of res_high_po into a 30 by 30 um MIM, so the load fades out over 200 to 300 ns after the stop, by when the loop has taken back its pass current, and draws nothing at rest. Half the load is gone 199 ns after the stop at fast_cold, 223 ns at slow_cold and 238 ns at typical (scratch decks of the guard). The fade is left soft on purpose, since a sharp end stepped the rail up just as the gap did. In a scratch whole-macro deck with a 500 ns gap at fast_cold the rail peaked at 1.8714 V, at the fade, and was back at 1.858 V well before the return.
+
+The stress_settled bench is now CI's rows stress_settled_gap and stress_settled_drift at fast_cold. ``signoff sim`` of each bench on the circuit before and after the load (the figures before come from runs at commit 15ae864, or from the runs named above for stress_settled and fullcode, extracted array):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench and corner
+     - Before
+     - After
+   * - Every device through the settled gap
+     - stress_settled, fast_cold
+     - 0.9968
+     - 0.9872 (the limiter's late-edge block, 1.925 V)
+   * - Rail before the gap, highest rail from the gap on
+     - stress_settled, fast_cold
+     - 1.8426 V, 1.8917 V
+     - 1.8426 V, 1.8579 V
+   * - Every device and thick-oxide devices through the stress bench's gap
+     - stress, fast_cold
+     - 0.989 and 0.948
+     - 0.982 and 0.950
+   * - Code steps, thick-oxide devices and switch drains
+     - stress_steps, fast_cold
+     - 0.974 and 0.847
+     - 0.974 and 0.853
+   * - Start-up, rail's peak and time above 1.95 V
+     - startup, fast_cold
+     - 1.9786 V for 207 ns
+     - 1.9784 V for 215 ns
+   * - Full-code power and idd18
+     - fullcode, typical
+     - 16.11 dBm, 5.83 mA
+     - 16.11 dBm, 5.83 mA
+   * - Current from vdd at rest, after 4 us of transient
+     - stress deck at rest, fast_cold
+     - 2.1323 mA
+     - 2.1323 mA
+
+The start-up overshoot, a listed miss, peaks 0.2 mV lower and lasts 8 ns (4%) longer.
+
 The codes bench outran its time-out
 -----------------------------------
 
 The clean-clone run of commit 12a2e07 failed at the codes bench at fast_cold, which reached its 60-minute time-out 17 s before the end of its model's 16-QAM run. Its staircase took 47 minutes, against 16 to 19 minutes of one core a corner in the run of a723822. In scratch copies of the codes deck at fast_cold run to 60 ns, the rail's mode hysteresis and the new pin receivers take 23% more Newton iterations at the same time points (26538 against 21608), most of it from the hysteresis, and the rest of the slowdown was the machine's, since the same decks of the earlier circuit ran as slowly. The codes bench's time-out is now 100 minutes and the function bench's 60 minutes.
+
+The code-step bench's operating point failed at fast_cold
+---------------------------------------------------------
+
+The clean-clone run of commit 8237215 failed rows stress_steps_thick (2.257) and stress_steps_switch (7.32) at fast_cold and trim 15. The deck forced the carrier guard and the limiter's late-edge block to their running states with an ``.ic``, and at fast_cold ngspice's gmin and source stepping both failed on it and its transient fallback, which does not apply the ``.ic``, stopped with site 17's switch drain at 13.9 V. That node floats at code 0 between an off switch and its cascode, so no current pulled it back before the first step. In scratch copies of the deck at fast_cold and trim 15, source stepping completed once the limiter's part of the ``.ic`` was left out, and failed with it, with or without a ``.nodeset`` of every node from a converged operating point. Started at rest, the deck converges at trim 15 and falls back at trims 0 and 3 with the switch drains at 1.06 to 1.12 V.
+
+The code-step deck now starts the macro at rest, and the running-carrier ``.ic`` moved from ``benches/macro.sp`` to ``benches/running.sp``, which the other whole-macro decks include. From rest, the guard raises the early enable 3.5 ns after the carrier starts at typical, 6.1 ns at slow_hot and 7.7 ns at slow_cold (scratch runs of the deck at trim 15), so the first step moved from 4 ns to 12 ns, which adds 8 ns to each run. The bench also fails a run whose first sample puts any rated node outside 0 to vpa by more than 50 mV, since no node of a circuit at rest lies there. ``signoff sim`` of the bench at each corner (commit 15ae864, extracted array):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Thick-oxide devices
+     - Switch drains
+   * - typical
+     - 0.913
+     - 0.915
+   * - slow_cold
+     - 0.859
+     - 0.841
+   * - slow_hot
+     - 0.785
+     - 0.967
+   * - fast_cold
+     - 0.974
+     - 0.847

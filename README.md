@@ -88,10 +88,12 @@ Every figure below comes from the clean-clone run of `.ci/run` of commit a723822
 | Peak terminal voltage over rating, every device, 3.6 V, trim 15 | at most 1.0 | 0.982 (the limiter's input pfet, 1.916 V) | fast_cold | stress | extracted array |
 | Thick-oxide peak over rating, 3.6 V, trim 15 (project row) | at most 1.0 | 0.948 | fast_cold | stress | extracted array |
 | Switch drain over 1.95 V, 3.6 V, trim 15 (project row) | at most 1.0 | 0.939 | slow_hot | stress | extracted array |
-| Thick-oxide peak over rating, 20 ns carrier gap at code 31, stop and return (project row) | at most 1.0 | 0.948 | fast_cold | stress | extracted array |
-| Every device's peak over rating, the same gap (project row) | at most 1.0 | 0.989 | fast_cold | stress | extracted array |
-| Thick-oxide peak over rating, code steps 0 to 31 and back, trims 0, pick and 15 (project row) | at most 1.0 | 0.971 | fast_cold | stress_steps | extracted array |
-| Switch drain over 1.95 V, code steps 0 to 31 and back, trims 0, pick and 15 (project row) | at most 1.0 | 0.968 | slow_hot | stress_steps | extracted array |
+| Thick-oxide peak over rating, 20 ns carrier gap at code 31, stop and return (project row) | at most 1.0 | 0.950 (`signoff sim`, commit 0351cd5) | fast_cold | stress | extracted array |
+| Every device's peak over rating, the same gap (project row) | at most 1.0 | 0.982 (`signoff sim`, commit 0351cd5) | fast_cold | stress | extracted array |
+| Thick-oxide peak over rating, code steps 0 to 31 and back from rest, trims 0, pick and 15 (project row) | at most 1.0 | 0.974 (`signoff sim`, commit 15ae864) | fast_cold | stress_steps | extracted array |
+| Switch drain over 1.95 V, code steps 0 to 31 and back from rest, trims 0, pick and 15 (project row) | at most 1.0 | 0.967 (`signoff sim`, commit 15ae864) | slow_hot | stress_steps | extracted array |
+| Every device's peak over rating, 20 ns carrier gap at code 31 starting 100 ns after the carrier, once the rail has settled (project row) | at most 1.0 | 0.9872 (the limiter's late-edge block, `signoff sim`, commit 0351cd5) | fast_cold | stress_settled | extracted array |
+| Change of the rail's mean over the ten carrier cycles before that gap (project row) | at most 2 mV | 1.25 mV, vdd_core 1.8426 V before the gap and 1.8579 V at most in it (`signoff sim`, commit 0351cd5) | fast_cold | stress_settled | extracted array |
 | Limiter loop phase margin | at least 45 deg | 68.3 deg | slow_cold | loop | extracted array |
 | Rail regulator phase margin, lightest and heaviest load | at least 45 deg | 58.0 deg (58.3 deg at fast_cold) | slow_cold | rail_loop | schematic |
 | vg2 buffer phase margin (project row) | at least 45 deg | 70.2 deg | fast_cold | vg2_loop | extracted array |
@@ -224,7 +226,6 @@ Runs too long for CI are made by `make sweeps` (`scripts/sweeps.py`, which leave
 |---|---|---|
 | carrier_gap_2ns, carrier_gap_20ns, carrier_gap_1us | stress at fast_cold with the carrier stopped for 2 ns, 20 ns and 1 us at code 31, trim 15 and 3.6 V, stop and return rated | Met: thick-oxide 0.956, 0.948 and 0.948, every device 0.984, 0.989 and 0.982. 48 s, 73 s and 648 s wall |
 | trim_probe_settling | trim_settling at typical: the trim probes at codes 4 and 11 run 20 ns, as the trim bench, and 1 us | Met: 15.827 against 15.849 dBm at trim 4 (-0.023 dB) and 16.534 against 16.548 dBm at trim 11 (-0.014 dB), both pairs pick 6. 534 s wall at four jobs |
-| carrier_gap_settled | stress_settled at fast_cold: code 31, trim 15 and 3.6 V, the carrier stopped for 20 ns 100 ns after it starts, once the rail has settled (commit f563d17) | Within the rating, not mended: every device 0.9968 (the limiter's output stage), vdd_core from 1.8426 to 1.8917 V in the gap, rail drift 1.24 mV over the ten cycles before it (`signoff/pending`) |
 | function_codes_after_edge | function at slow_cold with each code changing 0.5 ns after the clk edge before the one that samples it, through the pin receivers (commit ac33495) | Met: least full-code symbol power 14.86 dBm, phase error 1.63 deg, every symbol at its own edge. 1240 s wall |
 
 The runs below were made earlier and are not yet repeated on the current circuit. They were made on 2026-12-22 with the unit array extracted from its layout, unless the row says otherwise, before the regulated rail, the carrier guard and the vg2 buffer. The bond-wire run, the crossings and the runs of the last table were also made before the odd bits were delayed and the ladder was moved to end at 0.90 of ref, with the picks of then (7 at ss, 3 at ff). Failures are recorded as they came.
