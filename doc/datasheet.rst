@@ -180,6 +180,9 @@ The figures come from the runs below. In every run the unit array is simulated e
    * - CI2
      - Clean-clone run of ``.ci/run``, every bench but the codes bench at fast_cold run to its end (README, CPU time)
      - 12a2e07
+   * - CI3
+     - Clean-clone run of ``.ci/run``, both configurations passed; rows citing CI read the same in it within their last digit unless they cite CI3
+     - 1a99f4a
    * - rail_mode
      - ``signoff sim signoff/gaydpa.toml rail_mode`` at the four corners (CI runs it at typical and fast_cold)
      - 7fef832
@@ -289,20 +292,20 @@ Typ is the typical corner. Min and Max are the least and greatest figures over t
      - CI, fullcode, extracted array
    * - Smallest step over mean step
      - 32-code staircase
-     - 0.425 (slow_cold)
-     - 0.527
+     - 0.424 (slow_cold)
+     - 0.528
      - 0.549 (slow_hot)
      -
      - at least 0.25
-     - CI, codes, extracted array
+     - CI3, codes, extracted array
    * - Phase spread over codes 4 to 31
      - staircase
-     - 2.16 (slow_hot)
+     - 2.17 (slow_hot)
      - 3.28
-     - 4.82 (fast_cold)
+     - 4.81 (fast_cold)
      - deg
      - at most 25
-     - CI, codes, extracted array
+     - CI3, codes, extracted array
    * - Model agreement over codes 8 to 31
      - largest difference between the model's amplitude and the transistors'
      - 0.058 (typical)
@@ -345,12 +348,12 @@ Typ is the typical corner. Min and Max are the least and greatest figures over t
      - CI, trim, extracted array
    * - Full-code power after trim, 20 mismatch samples
      - 25 C, 1.8 V, 3.3 V, typical process
-     - 16.03
+     - 16.00
      -
-     - 16.13
+     - 16.12
      - dBm
      - 15.5 to 16.5
-     - CI, trim, extracted array
+     - CI3, trim, extracted array
    * - Full-code power at trim 8, untrimmed (stretch)
      - 25 C, 1.8 V, 3.3 V, each process
      - 16.08 (ss)
@@ -361,12 +364,12 @@ Typ is the typical corner. Min and Max are the least and greatest figures over t
      - CI, trim, extracted array
    * - Full-code power at trim 8, untrimmed, 20 mismatch samples (stretch)
      - 25 C, 1.8 V, 3.3 V, typical process
-     - 15.97
+     - 16.07
      -
-     - 16.34
+     - 16.39
      - dBm
      - 15.5 to 16.5, printed
-     - CI, trim, extracted array
+     - CI3, trim, extracted array
    * - Duty at the switch gates
      - code 31 held
      - 51.8 (fast_cold)
@@ -403,10 +406,10 @@ Typ is the typical corner. Min and Max are the least and greatest figures over t
      - from the end of the supply ramp
      -
      -
-     - 0.74 (slow_cold)
+     - 0.73 (slow_cold)
      - us
      - at most 10
-     - CI, startup, extracted array
+     - CI3, startup, extracted array
    * - vdd at which vdd_core's high mode is taken
      - vdd rising at 18 mV/us, code 0, no carrier
      - 1.860 (fast_cold)

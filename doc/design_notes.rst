@@ -598,6 +598,8 @@ The codes bench outran its time-out
 
 The clean-clone run of commit 12a2e07 failed at the codes bench at fast_cold, which reached its 60-minute time-out 17 s before the end of its model's 16-QAM run. Its staircase took 47 minutes, against 16 to 19 minutes of one core a corner in the run of a723822. In scratch copies of the codes deck at fast_cold run to 60 ns, the rail's mode hysteresis and the new pin receivers take 23% more Newton iterations at the same time points (26538 against 21608), most of it from the hysteresis, and the rest of the slowdown was the machine's, since the same decks of the earlier circuit ran as slowly. The codes bench's time-out is now 100 minutes and the function bench's 60 minutes.
 
+Copies of the codes deck at typical run to 100 ns (commit 15ae864, header and array of a ``signoff sim`` run, one at a time beside three other runs) took 272 s of user time, 244 s with the pins wired straight to the logic, 303 s with the rail regulator of commit a723822, and 229 s with a 40 ps limit on the time step in place of 20 ps. The receivers therefore cost about 10% at typical and the hysteresis nothing. The 40 ps limit moved the output's power by up to 0.004 dB and its phase by 0.2 degrees over the first codes, and it was not taken for 16%.
+
 The code-step bench's operating point failed at fast_cold
 ---------------------------------------------------------
 

@@ -69,7 +69,7 @@ The extraction is capacitance only, so the straps' resistance above stays out of
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` of commit a723822 (`signoff run signoff/gaydpa.toml` and `signoff run signoff/unit_array.toml`), with the unit array extracted from its layout and the limiter, the bias, the rail regulator, the carrier guard, the level shifters, the pin receivers, the odd bits' RC delay and the match as schematics, unless the row says otherwise. The model's rows come from the model, with its parameters from the block benches of the same corner, which simulate a site cut from the extracted array. The worst corner is named. Rows not met stand in `signoff/pending` with their reasons. The rows of the pin receivers and the flow come from the clean-clone run of commit 12a2e07, which ran every bench of `signoff/gaydpa.toml` to its end but the codes bench at fast_cold (CPU time, below). In that run every other row read as in the table, within its last digit.
+Every figure below comes from the clean-clone run of `.ci/run` of commit 1a99f4a (`signoff run signoff/gaydpa.toml` and `signoff run signoff/unit_array.toml`), with the unit array extracted from its layout and the limiter, the bias, the rail regulator, the carrier guard, the level shifters, the pin receivers, the odd bits' RC delay and the match as schematics, unless the row says otherwise. The model's rows come from the model, with its parameters from the block benches of the same corner, which simulate a site cut from the extracted array. The worst corner is named. Rows not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Worst corner | Bench | Source |
 |---|---|---|---|---|---|
@@ -79,27 +79,27 @@ Every figure below comes from the clean-clone run of `.ci/run` of commit a723822
 | Full-code power, ff at 85 C, 1.62 V and 2.7 V (project row) | at least 13 dBm | 14.13 dBm | | fullcode | extracted array |
 | Full-code drain efficiency | at least 30% | 37.6% | slow_hot | fullcode | extracted array |
 | Current from the 1.8 V supply at full code | at most 6 mA | 5.83 mA | typical | fullcode | extracted array |
-| Smallest step over mean step, 32-code staircase | at least 0.25 | 0.425 | slow_cold | codes | extracted array |
-| Phase spread over codes 4 to 31 | at most 25 deg | 4.82 deg | fast_cold | codes | extracted array |
+| Smallest step over mean step, 32-code staircase | at least 0.25 | 0.424 | slow_cold | codes | extracted array |
+| Phase spread over codes 4 to 31 | at most 25 deg | 4.81 deg | fast_cold | codes | extracted array |
 | Power after trim, each process at 25 C and 3.3 V | 15.5 to 16.5 dBm | 16.00 to 16.10 dBm | | trim | extracted array |
-| Power after trim, 20 mismatch samples | 15.5 to 16.5 dBm | 16.03 to 16.13 dBm | | trim | extracted array |
+| Power after trim, 20 mismatch samples | 15.5 to 16.5 dBm | 16.00 to 16.12 dBm | | trim | extracted array |
 | Power at trim 8 before trim, printed | 15.5 to 16.5 dBm | 16.08 to 16.43 dBm (stretch) | | trim | extracted array |
-| Power at trim 8 before trim, 20 samples, printed | 15.5 to 16.5 dBm | 15.97 to 16.34 dBm | | trim | extracted array |
+| Power at trim 8 before trim, 20 samples, printed | 15.5 to 16.5 dBm | 16.07 to 16.39 dBm | | trim | extracted array |
 | Peak terminal voltage over rating, every device, 3.6 V, trim 15 | at most 1.0 | 0.982 (the limiter's input pfet, 1.916 V) | fast_cold | stress | extracted array |
 | Thick-oxide peak over rating, 3.6 V, trim 15 (project row) | at most 1.0 | 0.948 | fast_cold | stress | extracted array |
 | Switch drain over 1.95 V, 3.6 V, trim 15 (project row) | at most 1.0 | 0.939 | slow_hot | stress | extracted array |
-| Thick-oxide peak over rating, 20 ns carrier gap at code 31, stop and return (project row) | at most 1.0 | 0.950 (`signoff sim`, commit 0351cd5) | fast_cold | stress | extracted array |
-| Every device's peak over rating, the same gap (project row) | at most 1.0 | 0.982 (`signoff sim`, commit 0351cd5) | fast_cold | stress | extracted array |
-| Thick-oxide peak over rating, code steps 0 to 31 and back from rest, trims 0, pick and 15 (project row) | at most 1.0 | 0.974 (`signoff sim`, commit 15ae864) | fast_cold | stress_steps | extracted array |
-| Switch drain over 1.95 V, code steps 0 to 31 and back from rest, trims 0, pick and 15 (project row) | at most 1.0 | 0.967 (`signoff sim`, commit 15ae864) | slow_hot | stress_steps | extracted array |
-| Every device's peak over rating, 20 ns carrier gap at code 31 starting 100 ns after the carrier, once the rail has settled (project row) | at most 1.0 | 0.9872 (the limiter's late-edge block, `signoff sim`, commit 0351cd5) | fast_cold | stress_settled | extracted array |
-| Change of the rail's mean over the ten carrier cycles before that gap (project row) | at most 2 mV | 1.25 mV, vdd_core 1.8426 V before the gap and 1.8579 V at most in it (`signoff sim`, commit 0351cd5) | fast_cold | stress_settled | extracted array |
+| Thick-oxide peak over rating, 20 ns carrier gap at code 31, stop and return (project row) | at most 1.0 | 0.950 | fast_cold | stress | extracted array |
+| Every device's peak over rating, the same gap (project row) | at most 1.0 | 0.982 | fast_cold | stress | extracted array |
+| Thick-oxide peak over rating, code steps 0 to 31 and back from rest, trims 0, pick and 15 (project row) | at most 1.0 | 0.974 | fast_cold | stress_steps | extracted array |
+| Switch drain over 1.95 V, code steps 0 to 31 and back from rest, trims 0, pick and 15 (project row) | at most 1.0 | 0.967 | slow_hot | stress_steps | extracted array |
+| Every device's peak over rating, 20 ns carrier gap at code 31 starting 100 ns after the carrier, once the rail has settled (project row) | at most 1.0 | 0.9872 (the limiter's late-edge block) | fast_cold | stress_settled | extracted array |
+| Change of the rail's mean over the ten carrier cycles before that gap (project row) | at most 2 mV | 1.25 mV, vdd_core 1.8426 V before the gap and 1.8579 V at most in it | fast_cold | stress_settled | extracted array |
 | Limiter loop phase margin | at least 45 deg | 68.3 deg | slow_cold | loop | extracted array |
-| Rail regulator phase margin, lightest and heaviest load | at least 45 deg | 58.0 deg (58.3 deg at fast_cold) | slow_cold | rail_loop | schematic |
+| Rail regulator phase margin, lightest and heaviest load | at least 45 deg | 58.0 deg (58.2 deg at fast_cold) | slow_cold | rail_loop | schematic |
 | vg2 buffer phase margin (project row) | at least 45 deg | 70.2 deg | fast_cold | vg2_loop | extracted array |
 | vg2 peak to peak at the array over the last 20 carrier cycles (project row) | at most 40 mV | 34.3 mV | fast_cold | fullcode | extracted array |
-| Start-up, rail and vg2 within 1% and limiter toggling | at most 10 us | 0.74 us | slow_cold | startup | extracted array |
-| Model agreement over codes 8 to 31 | at most 0.3 dB | 0.276 dB (0.058, 0.092 and 0.075 dB at typical, slow_hot and fast_cold) | slow_cold | codes | model against extracted array |
+| Start-up, rail and vg2 within 1% and limiter toggling | at most 10 us | 0.73 us | slow_cold | startup | extracted array |
+| Model agreement over codes 8 to 31 | at most 0.3 dB | 0.276 dB (0.058, 0.092 and 0.091 dB at typical, slow_hot and fast_cold) | slow_cold | codes | model against extracted array |
 | Model EVM, 16-QAM after predistortion (stretch) | at most 4% | 0.70% (0.62 to 0.70% over the corners) | slow_cold | codes | model |
 | Model's full-code power rises at every trim step (project row) | at least 0 dB a step | 0.035 dB, the smallest step | slow_cold | model | model |
 | Drain efficiency 6 dB below full code (stretch) | at least 25% | 20.2% (unmet) | slow_hot | codes | extracted array |
@@ -216,7 +216,7 @@ ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-script
 
 `.ci/run` on a clean clone with an empty HOME took 31 min 19 s of wall time on this 8-core machine for commit a723822, installs and builds included, and 194 CPU minutes (11480 s user and 177 s system), against the 30 minutes that CI aims at and the budget of about 200 CPU minutes. Of that, the spec check of `signoff/gaydpa.toml` took 1352 s and its three faults 390 s, and `signoff/unit_array.toml` about 2 minutes, and the codes bench's staircase took 16 to 19 minutes of one core a corner.
 
-The clean-clone run of commit 12a2e07, with the pin receivers, the pin_timing and rail_mode benches and the rail's mode hysteresis, did not finish. Its codes benches took 40 to 51 minutes of wall time at three corners, with the staircase 33 to 47 minutes of it, and the codes bench at fast_cold reached its 60-minute time-out 17 s before the end of its model's 16-QAM run, after every other bench of the spec check had met its rows. The run was then stopped, so its CPU time and the faults and `signoff/unit_array.toml` were not measured. In scratch copies of its codes deck at fast_cold run to 60 ns, the mode hysteresis and the new receivers together take 23 % more Newton iterations than the circuit before them (26538 against 21608 at the same time points), most of it from the hysteresis, which does not account for the rest: the same decks ran slower on this machine than when the earlier figures were taken. The codes bench's time-out is now 100 minutes and the function bench's 60, so the whole run needs about 80 minutes of wall time on 8 cores at that speed, and it is over the CPU budget of about 200 minutes. Every simulation uses KLU, which is about a quarter faster than the default solver on the whole macro with the same waveforms. The extracted array splits every transistor into its fingers, where LVS counts 412 devices after merging.
+The clean-clone run of commit 1a99f4a, with the pin receivers, the rail's mode hysteresis, the carrier guard's rail load and the benches pin_timing, rail_mode and stress_settled, passed both configurations in 90 min 31 s of wall time on the same 8-core machine and took 592 CPU minutes (35244 s user and 309 s system). That is three times the budget of about 200 CPU minutes, so on a 2-core machine the run would take about five hours, past the 120 minutes that CI allows. The spec check of `signoff/gaydpa.toml` took 4191 s and its three faults 930 s, and `signoff/unit_array.toml` about 5 minutes. Over the spec check's jobs, each one core, the codes bench took 195 minutes (39 to 62 a corner), trim 108 with its 20 samples, function 60, stress_steps 42, model 33, fullcode 20, stress 14 and stress_settled 11. The codes staircase took 16 to 19 minutes of one core a corner in the run of a723822. Scratch runs of its deck (design notes, The codes bench outran its time-out) put about 10% of the rise on the pin receivers and none on the hysteresis, and the same decks of the earlier circuit ran more slowly on this machine than when the earlier figures were taken. Every simulation uses KLU, which is about a quarter faster than the default solver on the whole macro with the same waveforms. The extracted array splits every transistor into its fingers, where LVS counts 412 devices after merging.
 
 ## Recorded runs
 
