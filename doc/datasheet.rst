@@ -246,18 +246,18 @@ Typ is the typical corner. Min and Max are the least and greatest figures over t
      - staircase
      - -13.51 (slow_hot)
      - -11.37
-     - -10.17 (fast_cold)
+     - -10.16 (fast_cold)
      - dBm
      -
-     - CI, codes, extracted array
+     - CI3, codes, extracted array
    * - Output power at code 0
      - staircase
      - -46.69 (slow_cold)
      - -44.78
-     - -44.06 (fast_cold)
+     - -43.68 (fast_cold)
      - dBm
      -
-     - CI, codes, extracted array
+     - CI3, codes, extracted array
    * - Full-code drain efficiency
      - code 31 held, the corner's trim pick
      - 37.6 (slow_hot)
@@ -269,19 +269,19 @@ Typ is the typical corner. Min and Max are the least and greatest figures over t
    * - Drain efficiency at code 31
      - staircase
      - 37.9 (slow_hot)
-     - 40.5
+     - 40.4
      - 43.5 (fast_cold)
      - %
      -
-     - CI, codes, extracted array
+     - CI3, codes, extracted array
    * - Drain efficiency 6 dB below full code (stretch)
-     - staircase, the code nearest 6 dB below code 31 (11 or 12)
+     - staircase, the code nearest 6 dB below code 31 (11 to 13)
      - 20.2 (slow_hot)
      - 21.4
      - 22.5 (slow_cold)
      - %
      - at least 25, unmet
-     - CI, codes, extracted array
+     - CI3, codes, extracted array
    * - Current from vdd at full code
      - the rail regulator with its bleeders, limiter, drivers, bias and logic
      -
@@ -740,7 +740,7 @@ Only the unit array is drawn, by ``scripts/layout/unit_array.py`` (klayout.db), 
      - tab 8 um against 5.9 um needed, stripe 4 um against 0.8 um
      - the PDK's met5 rating of 10.17 mA/um at 90 C, asserted by the layout script
    * - DRC (the PDK's KLayout deck and Magic) and LVS
-     - no error, 412 devices and 36 ports match
-     - CI, drc and lvs
+     - no error, 389 devices and 36 ports match
+     - CI3, drc and lvs
 
-The extraction splits every transistor into its fingers, where LVS counts 412 devices after merging.
+The extraction splits every transistor into its fingers, where LVS counts 389 devices after merging (CI3).

@@ -63,7 +63,7 @@ The unit array is drawn by `scripts/layout/unit_array.py` (klayout.db) as 4 by 8
 | Narrowest metal on that path | cascode and switch rows 0.29 um of met1 at 0.74 of the rating, met2 riser 1.45 um at 0.30 | asserted by the script, average against the average rating and peak against the rms rating |
 | met5 drain | tab 8 um at 0.46 of the rating, trunk 10 um at 0.19, stripe 4 um at 0.12, at the 79.3 mA peak | asserted by the script, the kit's met5 rating at 90 C |
 | vdd drop to the farthest site | 3.5 mV mean and 25.3 mV at the switching edge (2 um rails fed from both spines and a met3 strap, 33.2 mV from the left alone, 132.9 mV for the first 0.5 um rail) | computed by the script at typical, code 31, trim 8 (2.02 mA mean and 14.5 mA peak for 31 sites) |
-| DRC (the kit's KLayout deck and Magic), LVS | no error, 412 devices and 36 ports match | CI, drc and lvs |
+| DRC (the kit's KLayout deck and Magic), LVS | no error, 389 devices and 36 ports match | CI of commit 1a99f4a, drc and lvs |
 
 The extraction is capacitance only, so the straps' resistance above stays out of every simulation. `make layout` writes `build/layout/unit_array.gds`, and `make png` renders the picture.
 
@@ -110,7 +110,7 @@ Every figure below comes from the clean-clone run of `.ci/run` of commit 1a99f4a
 | Setup slack, slow and fast with 5% derate | at least 0 ns | 8.01 ns | slow | flow | routed logic |
 | Hold slack, slow and fast with 5% derate | at least 0 ns | 0.359 ns | fast | flow | routed logic |
 | Detailed-router violations | 0 | 0 | | flow | routed logic |
-| Unit array DRC (the kit's KLayout deck and Magic), LVS | no error, a match | no error, 412 devices and 36 ports match | | drc, lvs | layout |
+| Unit array DRC (the kit's KLayout deck and Magic), LVS | no error, a match | no error, 389 devices and 36 ports match | | drc, lvs | layout |
 
 The picks are trim 6 at typical, 8 at ss and 3 at ff. The fullcode bench also prints, over the four corners:
 
@@ -135,11 +135,11 @@ Two commands cover the project. Both build what they need from source first (the
 | Main job: the whole macro at typical (trim search, then eight phase and amplitude symbols through the logic) | `make typical` |
 | Tests: pytest, then `signoff run` whole on every configuration in `signoff/` | `make check` |
 
-`make sweeps` runs the recorded sweeps that are too long for CI (vdd at 25 C, vg2 settling over four time constants, the slow and fast picks moved by one code, bond wires, 100 trim samples, full-code power at every trim code, the model's long 16-QAM run, carrier gaps of 2 ns, 20 ns and 1 us, the trim probes against 1 us runs, the whole macro with codes changing just after the clk edge, a carrier gap once the rail has settled, and the crossings of the specification's ranges). `python3 scripts/sweeps.py NAME ...` runs some of them. CI runs `.ci/run`, which installs what it uses and runs `make check`.
+`make sweeps` runs the recorded sweeps that are too long for CI (vdd at 25 C, vg2 settling over four time constants, the slow and fast picks moved by one code, bond wires, 100 trim samples, full-code power at every trim code, the model's long 16-QAM run, carrier gaps of 2 ns, 20 ns and 1 us, the trim probes against 1 us runs, the whole macro with codes changing just after the clk edge, and the crossings of the specification's ranges). `python3 scripts/sweeps.py NAME ...` runs some of them. CI runs `.ci/run`, which installs what it uses and runs `make check`.
 
 ## Benches
 
-Each bench of the whole macro keeps its circuit and analysis in a plain ngspice deck in `benches/`. `macro.sp` holds what the decks share (the trim pins through 1 kohm, the core, the output match and the 50 ohm load), and each bench's deck adds the supplies, the 0 dBm carrier from 50 ohm, the code inputs and the analysis.
+Each bench of the whole macro keeps its circuit and analysis in a plain ngspice deck in `benches/`. `macro.sp` holds what the decks share (the trim pins through 1 kohm, the core, the output match and the 50 ohm load), `running.sp` starts the carrier guard and the limiter as after a running carrier for every deck but the code steps', and each bench's deck adds the supplies, the 0 dBm carrier from 50 ohm, the code inputs and the analysis.
 
 | Deck | Bench | Circuit and analysis |
 |---|---|---|
@@ -149,8 +149,8 @@ Each bench of the whole macro keeps its circuit and analysis in a plain ngspice 
 | `pin_timing.sp` | pin_timing | The synthesised logic on transistors behind the pin receivers, on the regulated rail and loaded by the core's bit drivers, with rst_n released and codes changing 0 and 0.4 of a period after the clk pin's edge through 100 ohm with 200 ps edges |
 | `function.sp` | function | Eight symbols of phase and amplitude through the logic in d_cosim, then rst_n asserted |
 | `codes.sp` | codes | Codes 0 to 31 through the logic in d_cosim, one clock period each |
-| `stress.sp` | stress | Code 31 at trim 15 with the carrier stopped for 20 ns, 10 ps steps |
-| `stress_steps.sp` | stress_steps | Code steps from 0 to 31 and back through 1 kohm with the carrier running, 10 ps steps |
+| `stress.sp` | stress, stress_settled | Code 31 at trim 15 with the carrier stopped for 20 ns, 20 ns after it starts (stress) or 100 ns after, once the rail has settled (stress_settled), 10 ps steps |
+| `stress_steps.sp` | stress_steps | The macro from rest, then code steps from 0 to 31 and back through 1 kohm with the carrier running from 12 ns, 10 ps steps |
 | `loop.sp`, `startup.sp` | loop, startup | The limiter's loop gain, and start-up from the supply ramp (decks that signoff runs itself) |
 | `rail_loop.sp`, `vg2_loop.sp` | rail_loop, vg2_loop | The loop gains of the rail regulator and of the vg2 buffer, each opened at its sense input at its lightest and heaviest load (decks that signoff runs itself) |
 | `rail_mode.sp` | rail_mode | The rail regulator's mode change at code 0 with the carrier off: vdd swept from 1.62 to 1.98 V and back at 18 mV/us, then held for 8 us at each change that the sweep found |
@@ -216,7 +216,7 @@ ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-script
 
 `.ci/run` on a clean clone with an empty HOME took 31 min 19 s of wall time on this 8-core machine for commit a723822, installs and builds included, and 194 CPU minutes (11480 s user and 177 s system), against the 30 minutes that CI aims at and the budget of about 200 CPU minutes. Of that, the spec check of `signoff/gaydpa.toml` took 1352 s and its three faults 390 s, and `signoff/unit_array.toml` about 2 minutes, and the codes bench's staircase took 16 to 19 minutes of one core a corner.
 
-The clean-clone run of commit 1a99f4a, with the pin receivers, the rail's mode hysteresis, the carrier guard's rail load and the benches pin_timing, rail_mode and stress_settled, passed both configurations in 90 min 31 s of wall time on the same 8-core machine and took 592 CPU minutes (35244 s user and 309 s system). That is three times the budget of about 200 CPU minutes, so on a 2-core machine the run would take about five hours, past the 120 minutes that CI allows. The spec check of `signoff/gaydpa.toml` took 4191 s and its three faults 930 s, and `signoff/unit_array.toml` about 5 minutes. Over the spec check's jobs, each one core, the codes bench took 195 minutes (39 to 62 a corner), trim 108 with its 20 samples, function 60, stress_steps 42, model 33, fullcode 20, stress 14 and stress_settled 11. The codes staircase took 16 to 19 minutes of one core a corner in the run of a723822. Scratch runs of its deck (design notes, The codes bench outran its time-out) put about 10% of the rise on the pin receivers and none on the hysteresis, and the same decks of the earlier circuit ran more slowly on this machine than when the earlier figures were taken. Every simulation uses KLU, which is about a quarter faster than the default solver on the whole macro with the same waveforms. The extracted array splits every transistor into its fingers, where LVS counts 412 devices after merging.
+The clean-clone run of commit 1a99f4a, with the pin receivers, the rail's mode hysteresis, the carrier guard's rail load and the benches pin_timing, rail_mode and stress_settled, passed both configurations in 90 min 31 s of wall time on the same 8-core machine and took 592 CPU minutes (35244 s user and 309 s system). That is three times the budget of about 200 CPU minutes, so on a 2-core machine the run would take about five hours, past the 120 minutes that CI allows. The spec check of `signoff/gaydpa.toml` took 4191 s and its three faults 930 s, and `signoff/unit_array.toml` about 5 minutes. Over the spec check's jobs, each one core, the codes bench took 195 minutes (39 to 62 a corner), trim 108 with its 20 samples, function 60, stress_steps 42, model 33, fullcode 20, stress 14 and stress_settled 11. The codes staircase took 16 to 19 minutes of one core a corner in the run of a723822. Scratch runs of its deck (design notes, The codes bench outran its time-out) put about 10% of the rise on the pin receivers and none on the hysteresis, and the same decks of the earlier circuit ran more slowly on this machine than when the earlier figures were taken. Every simulation uses KLU, which is about a quarter faster than the default solver on the whole macro with the same waveforms. The extracted array splits every transistor into its fingers, where LVS counts 389 devices after merging.
 
 ## Recorded runs
 
