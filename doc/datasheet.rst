@@ -579,7 +579,7 @@ From the end of the supply ramp, vdd_core settles, vg2 comes within 1% of its fi
 
 With vdd and vpa ramped together in 1 us at fast_cold, the rail's bandgap overshoots while vpa rises, and vdd_core follows vdd to 1.979 V, above 1.95 V for about 215 ns, before it settles at 1.855 V, 1.5% over the thin-oxide rating (startup bench, extracted array). This case is open (design notes, The regulated rail).
 
-The supplies must be sequenced. Bring vpa up before vdd, and take vdd and vpa down together. vdd present without vpa, and vdd removed while vpa stays, take thin-oxide devices over their rating. In scratch runs at fast_cold, trim 15 and code 0, vdd brought up before vpa, vdd and vpa ramped together within about 1 us or faster, and vpa taken down before vdd each left vdd present while the bias was missing, and vdd_core followed vdd to about 1.98 V. vdd taken down while vpa stayed took the limiter's late-edge latch (its nfet xmnclear, drain to source) over its rating as vdd fell through about 1.7 V. vpa brought up before vdd, both ramped together over 100 us, and both taken down together held. No bench of the project repeats these runs.
+The supplies must be sequenced. Bring vpa up before vdd, with vpa rising over 1 us or more, and take vdd and vpa down together. In scratch runs at typical and at fast_cold with vpa brought up first, a vpa ramp of 50 ns took the rail regulator's mode-comparator pull-up, the four pfet_g5v0d10v5 in series xmc_default0 to xmc_default3, over their 5.5 V gate rating: the inner nodes of that stack have no path but the weak devices themselves, and their channels' charge pulls those nodes below vss while vpa rises. A ramp of 1 us, the startup bench's, kept them within it. vdd present without vpa, and vdd removed while vpa stays, take thin-oxide devices over their rating. In scratch runs at fast_cold, trim 15 and code 0, vdd brought up before vpa, vdd and vpa ramped together within about 1 us or faster, and vpa taken down before vdd each left vdd present while the bias was missing, and vdd_core followed vdd to about 1.98 V. vdd taken down while vpa stayed took the limiter's late-edge latch (its nfet xmnclear, drain to source) over its rating as vdd fell through about 1.7 V. vpa brought up before vdd, both ramped together over 100 us, and both taken down together held. No bench of the project repeats these runs.
 
 Carrier stop
 ------------

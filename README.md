@@ -41,7 +41,7 @@ The output match (13.8 nH shunt inductor from vpa to drain with Q 20, 3.5 pF ser
 
 - The match is a high-pass, so it passes the drain's harmonics. At the 50 ohm load H2 is -17.3 to -18.8 dBc and H3 -13.1 to -14.2 dBc over the corners (fullcode in the CI run, extracted array), so the board must place a low-pass filter between the match and the antenna. At 16 dBm H3 is near +2 to +3 dBm, and the filter's rejection at 2.7 GHz must cover the gap from there to the radio's spurious limit.
 - The vss return and the drain each need a low inductance to the board. Four bond wires of 0.5 nH on vss and two on the drain (0.125 nH and 0.25 nH) cost no power at slow_hot (recorded run bond_wires_slow_hot), but they raise vg2's peak to peak against the board's ground from 42 mV (slow_hot in the CI run) to 100 mV, so vss must not have more than about 0.125 nH. That run was made before the vg2 buffer and the regulated rail, and was not repeated.
-- Power sequence: bring vpa up before vdd, and take vdd and vpa down together. vdd present without vpa, or removed while vpa stays, takes thin-oxide devices over their rating (datasheet, Start-up).
+- Power sequence: bring vpa up before vdd, with vpa rising over 1 us or more (a 50 ns ramp took the rail regulator's mode-comparator pull-up over its gate rating), and take vdd and vpa down together. vdd present without vpa, or removed while vpa stays, takes thin-oxide devices over their rating (datasheet, Start-up).
 - Trim: with code 31 held at 25 C, 1.8 V and 3.3 V, measure the carrier power at trim codes 4 and 11, and set the code that `python3 -m gaydpa.trim 4 P4 11 P11` prints (a straight line in dBm over the code, nearest to 16 dBm, clamped to 0 to 15).
 
 The carrier may stop and return at any code. The guard holds every switch within its rating through a gap (stress bench, row stress_carrier_gap), and the cells need no code 0 ahead of it.
