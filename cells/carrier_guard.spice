@@ -32,7 +32,7 @@ xmnlate enable_late lagging vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 a
 * rail load
 * about 3 mA from the rail in place of the cells and the limiter at full code (5.15 against 2.2 mA from vdd at
 * ff, -40 C and 1.98 V) for about 200 ns after the carrier goes missing, until the regulator's loop has taken back
-* its pass current, and nothing at rest
+* its pass current, armed within a few ns of the carrier's start, and nothing at rest
 xmpstopped stopped enable_early vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
 xmnstopped stopped enable_early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmprunning running stopped vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
@@ -41,6 +41,9 @@ xmnrunning running stopped vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 * fade switch's threshold slowly, so the load goes over some 50 ns, slower than the loop, and not as a step
 xrhold running held vss sky130_fd_pr__res_high_po w=0.35 l=200
 xchold held vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* arms the load as the carrier starts: 4 um takes held past 0.9 V 2 ns after enable_early rises at ff and -40 C,
+* and is off from the stop on, so that the fade still runs through the resistor
+xmparm held stopped vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 10 um for 3.2 mA at ff and -40 C, 2.5 mA at typical
 xrload vdd load_top vss sky130_fd_pr__res_high_po w=5.73 l=10
 * both switches 20 um, so that the resistor sets the current

@@ -147,6 +147,17 @@ def drift(time, values, stop, window):
     return mean_over(time, values, stop, window) - mean_over(time, values, _number(stop, "stop") - window, window)
 
 
+def rise(time, values, start, window):
+    """Highest value from start on less the mean over the window ending at start, positive for a rise."""
+    time, values = _signal(time, values)
+    start = _number(start, "start")
+    before = mean_over(time, values, start, window)
+    after = values[time >= start]
+    if after.size == 0:
+        raise MeasurementError(f"no samples from {start:.6g} s on")
+    return float(np.max(after)) - before
+
+
 def drain_efficiency_pct(pout_w, vpa_volts, mean_supply_current, expected_sign=-1, floor=1e-6):
     pout = _positive(pout_w, "output power")
     vpa = _positive(vpa_volts, "vpa")

@@ -167,13 +167,23 @@ def test_trim_pins_follow_the_code(tmp_path):
         assert levels == [1.8 if code >> bit & 1 else 0.0 for bit in range(4)]
 
 
-def test_settled_gap_follows_the_rail(signoff, monkeypatch):
-    monkeypatch.delenv("GAYDPA_GAP_START", raising=False)
-    monkeypatch.delenv("GAYDPA_GAP", raising=False)
-    run = first_run(monkeypatch, "stress_settled")
-    module = importlib.import_module("stress_settled")
+@pytest.mark.parametrize("name, gap", [("early", 100e-9), ("late", 1e-6)])
+def test_gap_starts_from_rest(signoff, monkeypatch, name, gap):
+    monkeypatch.setattr(sys, "argv", ["stress_gaps.py", name])
+    run = first_run(monkeypatch, "stress_gaps")
+    module = importlib.import_module("stress_gaps")
     assert ".param trim=15" in run
-    assert macro.gap_source(100e-9, 120e-9).split("\n") == run[run.index(next(line for line in run if line.startswith("venvelope"))):][:2]
+    # the carrier runs from t = 0 and the guard and the limiter start from the operating point
+    assert not [line for line in run if line.lower().startswith(".ic")]
+    assert macro.gap_source(gap, gap + 20e-9).split("\n") == run[run.index(next(line for line in run if line.startswith("venvelope"))):][:2]
     start = float(next(line for line in run if line.startswith("set start")).split("=")[1])
-    assert start < 100e-9 - 2 * module.WINDOW
-    assert float(next(line for line in run if line.startswith("set stop")).split("=")[1]) == pytest.approx(135e-9)
+    assert gap - 2 * module.WINDOW - 2e-9 < start < gap - 2 * module.WINDOW
+    assert float(next(line for line in run if line.startswith("set stop")).split("=")[1]) == pytest.approx(gap + 35e-9)
+
+
+@pytest.mark.parametrize("argv", [["stress_gaps.py"], ["stress_gaps.py", "middle"], ["stress_gaps.py", "early", "late"]])
+def test_gap_must_be_named(signoff, monkeypatch, argv):
+    monkeypatch.setattr(sys, "argv", argv)
+    module = importlib.reload(importlib.import_module("stress_gaps"))
+    with pytest.raises(macro.BenchError):
+        module.bench()

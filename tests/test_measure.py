@@ -168,6 +168,28 @@ def test_drift_of_a_settling_rail():
         measure.drift(time, np.where(time > 20 * PERIOD, np.nan, rising), 28 * PERIOD, window)
 
 
+def test_rise_of_a_rail_in_a_gap():
+    time = uneven_grid(40 * PERIOD)
+    ripple = 0.02 * np.cos(2 * np.pi * CARRIER * time)
+    start = 20 * PERIOD
+    # 50 mV up within a cycle of the stop, then back down
+    bump = 0.05 * np.clip((time - start) / PERIOD, 0, 1) * np.exp(-np.clip(time - start - PERIOD, 0, None) / (5 * PERIOD))
+    assert measure.rise(time, 1.84 + ripple + bump, start, 10 * PERIOD) == pytest.approx(0.05 + 0.02, abs=1e-3)
+    # a rail that only falls from the stop rises by no more than its ripple
+    assert measure.rise(time, 1.84 + ripple - bump, start, 10 * PERIOD) == pytest.approx(0.02, abs=1e-3)
+    # the mean before the stop, not the level at it
+    step = np.where(time < start - 5 * PERIOD, 1.80, 1.84)
+    assert measure.rise(time, step, start, 10 * PERIOD) == pytest.approx(0.02, abs=1e-3)
+    with pytest.raises(MeasurementError):
+        measure.rise(time, 1.84 + ripple, 5 * PERIOD, 10 * PERIOD)
+    with pytest.raises(MeasurementError):
+        measure.rise(time, 1.84 + ripple, 41 * PERIOD, 10 * PERIOD)
+    with pytest.raises(MeasurementError):
+        measure.rise(time, np.where(time > 30 * PERIOD, np.nan, 1.84 + ripple), start, 10 * PERIOD)
+    with pytest.raises(MeasurementError):
+        measure.rise(time[:5], 1.84 + ripple, start, 10 * PERIOD)
+
+
 def test_drain_efficiency():
     assert measure.drain_efficiency_pct(0.04, 3.3, -0.030) == pytest.approx(40.404, abs=1e-3)
     assert measure.drain_efficiency_pct(0.04, 3.3, 0.030, expected_sign=+1) == pytest.approx(40.404, abs=1e-3)
