@@ -190,8 +190,11 @@ The figures come from the runs below. In every run the unit array is simulated e
      - ``signoff sim signoff/gaydpa.toml stress_steps`` at the four corners
      - 15ae864
    * - gap
-     - ``signoff sim signoff/gaydpa.toml`` of stress and stress_settled at fast_cold, with the carrier guard's rail load
+     - ``signoff sim signoff/gaydpa.toml`` of stress at fast_cold, with the carrier guard's rail load
      - 0351cd5
+   * - gaps
+     - ``signoff sim signoff/gaydpa.toml`` of stress_gap_early and stress_gap_late at fast_cold, with the rail load armed as the carrier starts
+     - 9f27cd5
    * - trim_curve
      - Recorded run ``python3 scripts/sweeps.py trim_curve`` (the trim_curve bench at typical, slow_cold and fast_cold, each at 25 C, 1.8 V and 3.3 V), before the regulated rail, the carrier guard and the vg2 buffer
      - 3c496ed
@@ -588,11 +591,16 @@ The carrier may stop and return at any code. Two circuits hold the cells within 
 
 - In the limiter's second gain stage a pulse cut ends any carrier pulse that the input holds high for about 0.95 ns (ff, -40 C) to 1.9 ns (ss, -40 C), where a normal pulse lasts about 0.55 ns at ss, and a late-edge block stops the one late pulse that a creeping input gives as the carrier stops. Without a carrier the limiter rests low, which holds every switch off.
 - A carrier-loss flag (``cells/carrier_guard.spice``) drops both enables of the bit drivers about 2 ns after the last carrier pulse, so every bit goes low while the carrier is missing. When the carrier returns, it releases the even bits about 1.5 ns after the first pulse and the odd bits 1.4 ns later (ff, -40 C), so the cells start over two carrier cycles, as on a code step.
-- The flag also puts a load of about 3 mA (3.2 mA at ff, -40 C, 2.5 mA at tt) on vdd_core when the carrier goes missing, in place of the cells' current, and lets it fade over 200 to 300 ns, by when the rail regulator has taken back its pass current. The rail then rises by about 15 mV in a gap instead of 50 mV, and at rest the load draws nothing.
+- The flag also puts a load of about 3 mA (3.2 mA at ff, -40 C, 2.5 mA at tt) on vdd_core when the carrier goes missing, in place of the cells' current, and lets it fade over 200 to 300 ns, by when the rail regulator has taken back its pass current. The load is armed within a few ns of the carrier's start. The rail then rises by about 15 mV in a gap instead of 50 mV, and at rest the load draws nothing.
 
-With the carrier stopped for 20 ns at code 31, trim 15 and vpa 3.6 V, 20 ns after it starts, the worst thick-oxide device reaches 0.950 of its rating and the worst device of any kind 0.982, stop and return included, at fast_cold (stress bench, ``signoff sim`` at commit 0351cd5, extracted array). With the gap 100 ns after the carrier starts, once vdd_core has settled, vdd_core goes from 1.8426 V to at most 1.8579 V and every device reaches 0.9872 of its rating (stress_settled bench, the same run). The recorded runs carrier_gap_2ns, carrier_gap_20ns and carrier_gap_1us at fast_cold, made before the rail load, read 0.956, 0.948 and 0.948 for the thick-oxide devices and 0.984, 0.989 and 0.982 for every device.
+With the carrier stopped for 20 ns at code 31, trim 15 and vpa 3.6 V, 20 ns after it starts, the worst thick-oxide device reaches 0.950 of its rating and the worst device of any kind 0.982, stop and return included, at fast_cold (stress bench, ``signoff sim`` at commit 0351cd5, extracted array). That bench starts the guard and the limiter as after a running carrier. Two benches start the macro from its operating point with the carrier at t = 0, as a transmission starts, and stop the carrier for 20 ns at phase 0 with the same code, trim, supply and corner, every device rated from 23 ns before the stop to 15 ns after the return (run gaps, extracted array):
 
-The bench stops the carrier near 0 degrees of its phase. A stop within 10 ps in its high half (45 to 180 degrees) at fast_cold, 3.6 V and trim 15 still rings the drain to about 9.1 V, and the worst thick-oxide device reads 1.27 to 1.31 of its rating (scratch runs, design notes, The carrier guard). An envelope that falls over 2 ns or more reads 0.986 or less. This case is open.
+- 100 ns after the carrier starts (stress_gap_early), while vdd_core still rises toward its set point, vdd_core goes from 1.8422 V to at most 1.8575 V, a rise of 15.3 mV, and every device reaches 0.9871 of its rating.
+- 1 us after the carrier starts (stress_gap_late), once vdd_core is within 4 mV of its set point, vdd_core goes from 1.8543 V to at most 1.8689 V, a rise of 14.6 mV, and every device reaches 0.9931 of its rating.
+
+The recorded runs carrier_gap_2ns, carrier_gap_20ns and carrier_gap_1us at fast_cold, made before the rail load, read 0.956, 0.948 and 0.948 for the thick-oxide devices and 0.984, 0.989 and 0.982 for every device.
+
+These benches stop the carrier near 0 degrees of its phase. A stop within 10 ps in its high half (45 to 180 degrees) at fast_cold, 3.6 V and trim 15 still rings the drain to about 9.1 V, and the worst thick-oxide device reads 1.27 to 1.31 of its rating (scratch runs, design notes, The carrier guard). An envelope that falls over 2 ns or more reads 0.986 or less. This case is open.
 
 Harmonics and board filtering
 -----------------------------
@@ -663,10 +671,14 @@ The stress benches rate every device's peak terminal voltages against the PDK's 
      - 0.950 at fast_cold, stop and return (0.982 for every device)
      - at most 1.0
      - gap, stress, extracted array
-   * - Every device, 20 ns carrier gap at code 31 once vdd_core has settled, 100 ns after the carrier starts
-     - 0.9872 at fast_cold, stop and return
+   * - Every device, 20 ns carrier gap at code 31, 100 ns after the carrier starts from the operating point
+     - 0.9871 at fast_cold, stop and return
      - at most 1.0
-     - gap, stress_settled, extracted array
+     - gaps, stress_gap_early, extracted array
+   * - Every device, 20 ns carrier gap at code 31, 1 us after the carrier starts from the operating point
+     - 0.9931 at fast_cold, stop and return
+     - at most 1.0
+     - gaps, stress_gap_late, extracted array
    * - Every device of the pin receivers, every pin switching through 100 ohm with 200 ps edges
      - 0.37 at fast_cold
      - at most 1.0

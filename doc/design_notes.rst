@@ -475,7 +475,7 @@ The core rail rose in a carrier gap
 
 In a carrier gap the cells and the limiter stop drawing about 2.9 mA from vdd_core (5.15 mA from vdd at code 31 with the carrier running against 2.2 mA at rest, fast_cold, trim 15). The regulator's high mode answers a load drop through its proportional stage alone at first, so the rail rose by about 50 mV within 10 ns of the stop and was still high when the carrier returned. The stress bench does not show the full rise, because its gap starts 20 ns after the carrier starts, while the rail is still recovering from the carrier's start.
 
-The bench stress_settled stops the carrier for 20 ns at code 31 and trim 15, starting 100 ns after the carrier starts, and rates every device from two windows of ten carrier cycles before the gap to 15 ns after the return, at fast_cold and 3.6 V. It prints the change of the rail's mean between those two windows (at most 2 mV), which shows that the fast part of the rail's answer to the carrier's start is over. The slow integrator still moves the rail toward its set point, from 1.8437 V at 100 ns to 1.8491 V at 200 ns in a scratch copy of the stress deck at fast_cold without the gap, run to 220 ns, so a gap microseconds after the start would begin a few millivolts higher. That case was not run. The bench takes 409 to 538 s of one core at fast_cold on a busy machine.
+The bench stress_settled stops the carrier for 20 ns at code 31 and trim 15, starting 100 ns after the carrier starts, and rates every device from two windows of ten carrier cycles before the gap to 15 ns after the return, at fast_cold and 3.6 V. It prints the change of the rail's mean between those two windows (at most 2 mV), which shows that the fast part of the rail's answer to the carrier's start is over. The slow integrator still moves the rail toward its set point, from 1.8437 V at 100 ns to 1.8491 V at 200 ns in a scratch copy of the stress deck at fast_cold without the gap, run to 220 ns, so a gap microseconds after the start would begin a few millivolts higher. That case is now the bench stress_gap_late (A gap early in a transmission met no rail load, below). The bench takes 409 to 538 s of one core at fast_cold on a busy machine.
 
 On the circuit before the rail load (``signoff sim`` of the bench at fast_cold, the 100 ns gap at commit f563d17 and the 60 ns gap at commit a4e7010, the same circuit, extracted array):
 
@@ -553,7 +553,7 @@ Figures with the second load, from ``signoff sim signoff/gaydpa.toml`` of each b
 
 The third attempt, kept (commit 0351cd5), draws the load only for a while after the carrier goes missing. The guard's rail load (3.2 mA at fast_cold, 2.5 mA at typical, set by a res_high_po of 5.73 by 10 um) hangs from two nfets in series. The upper one follows enable_early through a small inverter, so the load stops at once when the carrier returns and the enables keep their timing (both return edges 44 ps later in the stress deck, 1.419 against 1.420 ns apart). The lower one is gated by a copy of enable_early delayed through 200 um of res_high_po into a 30 by 30 um MIM, so the load fades out over 200 to 300 ns after the stop, by when the loop has taken back its pass current, and draws nothing at rest. Half the load is gone 199 ns after the stop at fast_cold, 223 ns at slow_cold and 238 ns at typical (scratch decks of the guard). The fade is left soft on purpose, since a sharp end stepped the rail up just as the gap did. In a scratch whole-macro deck with a 500 ns gap at fast_cold the rail peaked at 1.8714 V, at the fade, and was back at 1.858 V well before the return.
 
-The stress_settled bench is now CI's rows stress_settled_gap and stress_settled_drift at fast_cold. ``signoff sim`` of each bench on the circuit before and after the load (the figures before come from runs at commit 15ae864, or from the runs named above for stress_settled and fullcode, extracted array):
+The stress_settled bench then became CI's rows stress_settled_gap and stress_settled_drift at fast_cold, since replaced by the gap benches from rest (below). ``signoff sim`` of each bench on the circuit before and after the load (the figures before come from runs at commit 15ae864, or from the runs named above for stress_settled and fullcode, extracted array):
 
 .. list-table::
    :header-rows: 1
@@ -625,3 +625,41 @@ The code-step deck now starts the macro at rest, and the running-carrier ``.ic``
    * - fast_cold
      - 0.974
      - 0.847
+
+A gap early in a transmission met no rail load
+----------------------------------------------
+
+The guard's rail load hangs below a fade switch gated by held, and held charged from running only through the 200 um res_high_po into the 30 by 30 um MIM that sets the fade. After a transmission starts from rest, held reached 0.52 V at 100 ns and 1.80 V at 1 us, so a gap in about the first 200 ns met little or no load, and vdd_core rose by 49 mV in it, as it did before the load. The stress_settled bench did not show it, because ``running.sp``'s initial condition on the guard's idle node put its operating point in the state of a long-running carrier, with held already charged, and its rail had not reached the set point that a long-running carrier gives it.
+
+The gap benches now run the stress deck without that initial condition, the macro from its operating point and the carrier from t = 0, and stop the carrier for 20 ns at phase 0 at code 31, trim 15, vpa 3.6 V and fast_cold: 100 ns after it starts (stress_gap_early), while vdd_core still rises, and 1 us after it (stress_gap_late), once the rail's slow integrator has brought it to its set point. Each rates every device from two windows of ten carrier cycles before the stop to 15 ns after the return, and prints the rail's rise in the gap, from its mean over the last ten cycles before the stop to its highest after it (rows stress_gap_early_rise and stress_gap_late_rise, at most 25 mV, half the rise without a load).
+
+The fix is a pfet_01v8 of 4 um from the rail to held, gated by stopped. It charges the MIM as the carrier starts, taking held past 0.9 V 2 ns after enable_early rises at fast_cold (scratch copy of the early deck run to 20 ns), and is off from the stop on, so the fade still runs through the resistor. At rest stopped is high and the pfet is off, and it loads only stopped, so the enables keep their timing. A load of 4.2 mA in place of 3.2 mA (a res_high_po of 7.6 by 10 um) with the same pfet read the same early gap, 0.98713 with the rail at most 1.8575 V, since the rail's highest in the gap comes in the 2 ns before the guard finds the carrier missing, and was not taken.
+
+``signoff sim`` of the gap benches at fast_cold, extracted array, on the circuit of commit 1311e73 with the benches added (before) and at commit 9f27cd5 (after):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Before
+     - After
+   * - Every device through the gap
+     - stress_gap_early
+     - 0.9966 (the limiter's output stage, xmpsource, 1.943 V from gate to source at the return)
+     - 0.9871 (the limiter's late-edge latch, xmnkeep, 1.925 V)
+   * - vdd_core before the gap, highest from the gap on, rise
+     - stress_gap_early
+     - 1.8421 V, 1.8914 V, 49.3 mV
+     - 1.8422 V, 1.8575 V, 15.3 mV
+   * - Every device through the gap
+     - stress_gap_late
+     - 0.9931 (the limiter's late-edge latch, xmnkeep, 1.937 V at the stop)
+     - 0.9931 (the same device and volts)
+   * - vdd_core before the gap, highest from the gap on, rise
+     - stress_gap_late
+     - 1.8543 V, 1.8689 V, 14.6 mV
+     - 1.8543 V, 1.8689 V, 14.6 mV
+
+Scratch copies of the early deck on the circuit before the fix, with the code inputs held through 100 ohm in place of 1 kohm, with a 20 ps limit on the time step or with envelope edges of 10 ps, read 0.9966, 0.9964 and 0.9968, so no variant of the project's deck took a device over its rating before the fix. Gaps stopped through the pins, the receivers and the logic were not run. On the fixed circuit the stress bench's gap (0.950 thick-oxide, 0.982 every device), idd18 at typical (5.83 mA) and the startup bench's rail peak at fast_cold (1.978 V, 214 ns above 1.95 V) read as before (``signoff sim`` of stress and startup at fast_cold and of fullcode at typical, the circuit of commit 9f27cd5). The late gap is rated as before, since held was already charged 1 us after the start. Its bench runs 1035 ns at 10 ps steps and took 28 minutes of one core at fast_cold on an otherwise idle machine.
+

@@ -44,7 +44,7 @@ The output match (13.8 nH shunt inductor from vpa to drain with Q 20, 3.5 pF ser
 - Power sequence: bring vpa up before vdd, with vpa rising over 1 us or more (a 50 ns ramp took the rail regulator's mode-comparator pull-up over its gate rating), and take vdd and vpa down together. vdd present without vpa, or removed while vpa stays, takes thin-oxide devices over their rating (datasheet, Start-up).
 - Trim: with code 31 held at 25 C, 1.8 V and 3.3 V, measure the carrier power at trim codes 4 and 11, and set the code that `python3 -m gaydpa.trim 4 P4 11 P11` prints (a straight line in dBm over the code, nearest to 16 dBm, clamped to 0 to 15).
 
-The carrier may stop and return at any code. The guard holds every switch within its rating through a gap (stress bench, row stress_carrier_gap), and the cells need no code 0 ahead of it.
+The carrier may stop and return at any code. The guard holds every switch within its rating through a gap (stress bench, row stress_carrier_gap, and the gap benches from rest, rows stress_gap_early and stress_gap_late), and the cells need no code 0 ahead of it.
 
 ## Layout
 
@@ -92,8 +92,11 @@ Every figure below comes from the clean-clone run of `.ci/run` of commit 1a99f4a
 | Every device's peak over rating, the same gap (project row) | at most 1.0 | 0.982 | fast_cold | stress | extracted array |
 | Thick-oxide peak over rating, code steps 0 to 31 and back from rest, trims 0, pick and 15 (project row) | at most 1.0 | 0.974 | fast_cold | stress_steps | extracted array |
 | Switch drain over 1.95 V, code steps 0 to 31 and back from rest, trims 0, pick and 15 (project row) | at most 1.0 | 0.967 | slow_hot | stress_steps | extracted array |
-| Every device's peak over rating, 20 ns carrier gap at code 31 starting 100 ns after the carrier, once the rail has settled (project row) | at most 1.0 | 0.9872 (the limiter's late-edge block) | fast_cold | stress_settled | extracted array |
-| Change of the rail's mean over the ten carrier cycles before that gap (project row) | at most 2 mV | 1.25 mV, vdd_core 1.8426 V before the gap and 1.8579 V at most in it | fast_cold | stress_settled | extracted array |
+| Every device's peak over rating, 20 ns carrier gap at code 31 starting 100 ns after the carrier starts from the operating point (project row) | at most 1.0 | 0.9871 (the limiter's late-edge latch) | fast_cold | stress_gap_early | extracted array, `signoff sim` at commit 9f27cd5 |
+| Rise of vdd_core in that gap over its mean before it (project row) | at most 25 mV | 15.3 mV, from 1.8422 V to 1.8575 V | fast_cold | stress_gap_early | extracted array, `signoff sim` at commit 9f27cd5 |
+| Every device's peak over rating, the same gap 1 us after the carrier starts (project row) | at most 1.0 | 0.9931 (the limiter's late-edge latch at the stop) | fast_cold | stress_gap_late | extracted array, `signoff sim` at commit 9f27cd5 |
+| Rise of vdd_core in that gap (project row) | at most 25 mV | 14.6 mV, from 1.8543 V to 1.8689 V | fast_cold | stress_gap_late | extracted array, `signoff sim` at commit 9f27cd5 |
+| Change of the rail's mean over the ten carrier cycles before the late gap (project row) | at most 2 mV | 0.0009 mV | fast_cold | stress_gap_late | extracted array, `signoff sim` at commit 9f27cd5 |
 | Limiter loop phase margin | at least 45 deg | 68.3 deg | slow_cold | loop | extracted array |
 | Rail regulator phase margin, lightest and heaviest load | at least 45 deg | 58.0 deg (58.2 deg at fast_cold) | slow_cold | rail_loop | schematic |
 | vg2 buffer phase margin (project row) | at least 45 deg | 70.2 deg | fast_cold | vg2_loop | extracted array |
@@ -139,7 +142,7 @@ Two commands cover the project. Both build what they need from source first (the
 
 ## Benches
 
-Each bench of the whole macro keeps its circuit and analysis in a plain ngspice deck in `benches/`. `macro.sp` holds what the decks share (the trim pins through 1 kohm, the core, the output match and the 50 ohm load), `running.sp` starts the carrier guard and the limiter as after a running carrier for every deck but the code steps', and each bench's deck adds the supplies, the 0 dBm carrier from 50 ohm, the code inputs and the analysis.
+Each bench of the whole macro keeps its circuit and analysis in a plain ngspice deck in `benches/`. `macro.sp` holds what the decks share (the trim pins through 1 kohm, the core, the output match and the 50 ohm load), `running.sp` starts the carrier guard and the limiter as after a running carrier for every deck but those of the code steps and the gaps from rest, and each bench's deck adds the supplies, the 0 dBm carrier from 50 ohm, the code inputs and the analysis.
 
 | Deck | Bench | Circuit and analysis |
 |---|---|---|
@@ -149,7 +152,7 @@ Each bench of the whole macro keeps its circuit and analysis in a plain ngspice 
 | `pin_timing.sp` | pin_timing | The synthesised logic on transistors behind the pin receivers, on the regulated rail and loaded by the core's bit drivers, with rst_n released and codes changing 0 and 0.4 of a period after the clk pin's edge through 100 ohm with 200 ps edges |
 | `function.sp` | function | Eight symbols of phase and amplitude through the logic in d_cosim, then rst_n asserted |
 | `codes.sp` | codes | Codes 0 to 31 through the logic in d_cosim, one clock period each |
-| `stress.sp` | stress, stress_settled | Code 31 at trim 15 with the carrier stopped for 20 ns, 20 ns after it starts (stress) or 100 ns after, once the rail has settled (stress_settled), 10 ps steps |
+| `stress.sp` | stress, stress_gap_early, stress_gap_late | Code 31 at trim 15 with the carrier stopped for 20 ns, 20 ns after it starts (stress), or without `running.sp`'s initial condition, the macro from its operating point, 100 ns (stress_gap_early) or 1 us (stress_gap_late) after it starts, 10 ps steps |
 | `stress_steps.sp` | stress_steps | The macro from rest, then code steps from 0 to 31 and back through 1 kohm with the carrier running from 12 ns, 10 ps steps |
 | `loop.sp`, `startup.sp` | loop, startup | The limiter's loop gain, and start-up from the supply ramp (decks that signoff runs itself) |
 | `rail_loop.sp`, `vg2_loop.sp` | rail_loop, vg2_loop | The loop gains of the rail regulator and of the vg2 buffer, each opened at its sense input at its lightest and heaviest load (decks that signoff runs itself) |
