@@ -8,7 +8,7 @@ from gaydpa import measure
 TRIM = 15
 GAP = 20e-9
 # a gap early in a transmission, while the core rail still rises, and one after a long-running carrier, when the
-# rail's slow integrator has brought it to its set point
+# rail's slow integrator has brought it within a few millivolts of its set point
 STARTS = {"early": 100e-9, "late": 1e-6}
 WINDOW = 10 / macro.CARRIER_HZ
 AFTER = 15e-9

@@ -92,11 +92,11 @@ Every figure below comes from the clean-clone run of `.ci/run` of commit 1a99f4a
 | Every device's peak over rating, the same gap (project row) | at most 1.0 | 0.982 | fast_cold | stress | extracted array |
 | Thick-oxide peak over rating, code steps 0 to 31 and back from rest, trims 0, pick and 15 (project row) | at most 1.0 | 0.974 | fast_cold | stress_steps | extracted array |
 | Switch drain over 1.95 V, code steps 0 to 31 and back from rest, trims 0, pick and 15 (project row) | at most 1.0 | 0.967 | slow_hot | stress_steps | extracted array |
-| Every device's peak over rating, 20 ns carrier gap at code 31 starting 100 ns after the carrier starts from the operating point (project row) | at most 1.0 | 0.9871 (the limiter's late-edge latch) | fast_cold | stress_gap_early | extracted array, `signoff sim` at commit 9f27cd5 |
-| Rise of vdd_core in that gap over its mean before it (project row) | at most 25 mV | 15.3 mV, from 1.8422 V to 1.8575 V | fast_cold | stress_gap_early | extracted array, `signoff sim` at commit 9f27cd5 |
-| Every device's peak over rating, the same gap 1 us after the carrier starts (project row) | at most 1.0 | 0.9931 (the limiter's late-edge latch at the stop) | fast_cold | stress_gap_late | extracted array, `signoff sim` at commit 9f27cd5 |
-| Rise of vdd_core in that gap (project row) | at most 25 mV | 14.6 mV, from 1.8543 V to 1.8689 V | fast_cold | stress_gap_late | extracted array, `signoff sim` at commit 9f27cd5 |
-| Change of the rail's mean over the ten carrier cycles before the late gap (project row) | at most 2 mV | 0.0009 mV | fast_cold | stress_gap_late | extracted array, `signoff sim` at commit 9f27cd5 |
+| Every device's peak over rating, 20 ns carrier gap at code 31 starting 100 ns after the carrier starts from the operating point (project row) | at most 1.0 | 0.9871 (the limiter's late-edge latch) | fast_cold | stress_gap_early | extracted array, CI of bf2ca22 |
+| Rise of vdd_core in that gap over its mean before it (project row) | at most 25 mV | 15.3 mV, from 1.8422 V to 1.8575 V | fast_cold | stress_gap_early | extracted array, CI of bf2ca22 |
+| Every device's peak over rating, the same gap 1 us after the carrier starts (project row) | at most 1.0 | 0.9931 (the limiter's late-edge latch at the stop) | fast_cold | stress_gap_late | extracted array, CI of bf2ca22 |
+| Rise of vdd_core in that gap (project row) | at most 25 mV | 14.6 mV, from 1.8543 V to 1.8689 V | fast_cold | stress_gap_late | extracted array, CI of bf2ca22 |
+| Change of the rail's mean over the ten carrier cycles before the late gap (project row) | at most 2 mV | 0.0009 mV | fast_cold | stress_gap_late | extracted array, CI of bf2ca22 |
 | Limiter loop phase margin | at least 45 deg | 68.3 deg | slow_cold | loop | extracted array |
 | Rail regulator phase margin, lightest and heaviest load | at least 45 deg | 58.0 deg (58.2 deg at fast_cold) | slow_cold | rail_loop | schematic |
 | vg2 buffer phase margin (project row) | at least 45 deg | 70.2 deg | fast_cold | vg2_loop | extracted array |
@@ -220,6 +220,8 @@ ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-script
 `.ci/run` on a clean clone with an empty HOME took 31 min 19 s of wall time on this 8-core machine for commit a723822, installs and builds included, and 194 CPU minutes (11480 s user and 177 s system), against the 30 minutes that CI aims at and the budget of about 200 CPU minutes. Of that, the spec check of `signoff/gaydpa.toml` took 1352 s and its three faults 390 s, and `signoff/unit_array.toml` about 2 minutes, and the codes bench's staircase took 16 to 19 minutes of one core a corner.
 
 The clean-clone run of commit 1a99f4a, with the pin receivers, the rail's mode hysteresis, the carrier guard's rail load and the benches pin_timing, rail_mode and stress_settled, passed both configurations in 90 min 31 s of wall time on the same 8-core machine and took 592 CPU minutes (35244 s user and 309 s system). That is three times the budget of about 200 CPU minutes, so on a 2-core machine the run would take about five hours, past the 120 minutes that CI allows. The spec check of `signoff/gaydpa.toml` took 4191 s and its three faults 930 s, and `signoff/unit_array.toml` about 5 minutes. Over the spec check's jobs, each one core, the codes bench took 195 minutes (39 to 62 a corner), trim 108 with its 20 samples, function 60, stress_steps 42, model 33, fullcode 20, stress 14 and stress_settled 11. The codes staircase took 16 to 19 minutes of one core a corner in the run of a723822. Scratch runs of its deck (design notes, The codes bench outran its time-out) put about 10% of the rise on the pin receivers and none on the hysteresis, and the same decks of the earlier circuit ran more slowly on this machine than when the earlier figures were taken. Every simulation uses KLU, which is about a quarter faster than the default solver on the whole macro with the same waveforms. The extracted array splits every transistor into its fingers, where LVS counts 389 devices after merging.
+
+The clean-clone run of commit bf2ca22, with the gap benches from rest in place of stress_settled, passed both configurations in 59 min 23 s of wall time on the same 8-core machine and took 273 CPU minutes (16164 s user and 230 s system), still over the budget of about 200, so a 2-core machine would need about 2 h 20 min against CI's 120 minutes. The spec check of `signoff/gaydpa.toml` took 2882 s and its three faults 484 s. Over the spec check's jobs the codes bench took 83 minutes (17 to 25 a corner), trim 45, function 29, stress_gap_late 24.5, stress_steps 13, model 12, fullcode 8, stress 6 and stress_gap_early 3. The same benches ran more than twice as fast as in the run of 1a99f4a, so the machine's speed, not the circuit, made most of the difference between the two runs. stress_gap_late started 24 minutes into the spec check, whatever its place in the configuration, and ended 19 minutes after every other job.
 
 ## Recorded runs
 
