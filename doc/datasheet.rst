@@ -183,6 +183,9 @@ The figures come from the runs below. In every run the unit array is simulated e
    * - CI3
      - Clean-clone run of ``.ci/run``, both configurations passed; rows citing CI read the same in it within their last digit unless they cite CI3
      - 1a99f4a
+   * - CI4
+     - Clean-clone run of ``.ci/run``, both configurations passed; rows citing CI or CI3 read the same in it within their last digit unless they cite CI4
+     - bf2ca22
    * - rail_mode
      - ``signoff sim signoff/gaydpa.toml rail_mode`` at the four corners (CI runs it at typical and fast_cold)
      - 7fef832
@@ -249,18 +252,18 @@ Typ is the typical corner. Min and Max are the least and greatest figures over t
      - staircase
      - -13.51 (slow_hot)
      - -11.37
-     - -10.16 (fast_cold)
+     - -10.17 (fast_cold)
      - dBm
      -
-     - CI3, codes, extracted array
+     - CI4, codes, extracted array
    * - Output power at code 0
      - staircase
      - -46.69 (slow_cold)
      - -44.78
-     - -43.68 (fast_cold)
+     - -44.07 (fast_cold)
      - dBm
      -
-     - CI3, codes, extracted array
+     - CI4, codes, extracted array
    * - Full-code drain efficiency
      - code 31 held, the corner's trim pick
      - 37.6 (slow_hot)
@@ -305,10 +308,10 @@ Typ is the typical corner. Min and Max are the least and greatest figures over t
      - staircase
      - 2.17 (slow_hot)
      - 3.28
-     - 4.81 (fast_cold)
+     - 4.85 (fast_cold)
      - deg
      - at most 25
-     - CI3, codes, extracted array
+     - CI4, codes, extracted array
    * - Model agreement over codes 8 to 31
      - largest difference between the model's amplitude and the transistors'
      - 0.058 (typical)
@@ -351,12 +354,12 @@ Typ is the typical corner. Min and Max are the least and greatest figures over t
      - CI, trim, extracted array
    * - Full-code power after trim, 20 mismatch samples
      - 25 C, 1.8 V, 3.3 V, typical process
-     - 16.00
+     - 15.96
      -
-     - 16.12
+     - 16.14
      - dBm
      - 15.5 to 16.5
-     - CI3, trim, extracted array
+     - CI4, trim, extracted array
    * - Full-code power at trim 8, untrimmed (stretch)
      - 25 C, 1.8 V, 3.3 V, each process
      - 16.08 (ss)
@@ -652,17 +655,17 @@ The stress benches rate every device's peak terminal voltages against the PDK's 
      - at most 1.0
      - CI, stress, extracted array
    * - Thick-oxide devices, code 31 held
-     - 0.948 at fast_cold
+     - 0.946 at fast_cold
      - at most 1.0
-     - CI, stress, extracted array
+     - CI4, stress, extracted array
    * - Switch drain over 1.95 V, code 31 held
      - 0.939 at slow_hot
      - at most 1.0
      - CI, stress, extracted array
    * - Thick-oxide devices, code steps 0 to 31 and back with the carrier running, trims 0, the pick and 15
-     - 0.974 at fast_cold
+     - 0.973 at fast_cold
      - at most 1.0
-     - steps, stress_steps, extracted array
+     - CI4, stress_steps, extracted array
    * - Switch drain over 1.95 V, the same code steps
      - 0.967 at slow_hot
      - at most 1.0

@@ -69,7 +69,7 @@ The extraction is capacitance only, so the straps' resistance above stays out of
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` of commit 1a99f4a (`signoff run signoff/gaydpa.toml` and `signoff run signoff/unit_array.toml`), with the unit array extracted from its layout and the limiter, the bias, the rail regulator, the carrier guard, the level shifters, the pin receivers, the odd bits' RC delay and the match as schematics, unless the row says otherwise. The model's rows come from the model, with its parameters from the block benches of the same corner, which simulate a site cut from the extracted array. The worst corner is named. Rows not met stand in `signoff/pending` with their reasons.
+Every figure below comes from the clean-clone run of `.ci/run` of commit bf2ca22 (`signoff run signoff/gaydpa.toml` and `signoff run signoff/unit_array.toml`), with the unit array extracted from its layout and the limiter, the bias, the rail regulator, the carrier guard, the level shifters, the pin receivers, the odd bits' RC delay and the match as schematics, unless the row says otherwise. The model's rows come from the model, with its parameters from the block benches of the same corner, which simulate a site cut from the extracted array. The worst corner is named. Rows not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Worst corner | Bench | Source |
 |---|---|---|---|---|---|
@@ -80,23 +80,23 @@ Every figure below comes from the clean-clone run of `.ci/run` of commit 1a99f4a
 | Full-code drain efficiency | at least 30% | 37.6% | slow_hot | fullcode | extracted array |
 | Current from the 1.8 V supply at full code | at most 6 mA | 5.83 mA | typical | fullcode | extracted array |
 | Smallest step over mean step, 32-code staircase | at least 0.25 | 0.424 | slow_cold | codes | extracted array |
-| Phase spread over codes 4 to 31 | at most 25 deg | 4.81 deg | fast_cold | codes | extracted array |
+| Phase spread over codes 4 to 31 | at most 25 deg | 4.85 deg | fast_cold | codes | extracted array |
 | Power after trim, each process at 25 C and 3.3 V | 15.5 to 16.5 dBm | 16.00 to 16.10 dBm | | trim | extracted array |
-| Power after trim, 20 mismatch samples | 15.5 to 16.5 dBm | 16.00 to 16.12 dBm | | trim | extracted array |
+| Power after trim, 20 mismatch samples | 15.5 to 16.5 dBm | 15.96 to 16.14 dBm | | trim | extracted array |
 | Power at trim 8 before trim, printed | 15.5 to 16.5 dBm | 16.08 to 16.43 dBm (stretch) | | trim | extracted array |
 | Power at trim 8 before trim, 20 samples, printed | 15.5 to 16.5 dBm | 16.07 to 16.39 dBm | | trim | extracted array |
 | Peak terminal voltage over rating, every device, 3.6 V, trim 15 | at most 1.0 | 0.982 (the limiter's input pfet, 1.916 V) | fast_cold | stress | extracted array |
-| Thick-oxide peak over rating, 3.6 V, trim 15 (project row) | at most 1.0 | 0.948 | fast_cold | stress | extracted array |
+| Thick-oxide peak over rating, 3.6 V, trim 15 (project row) | at most 1.0 | 0.946 | fast_cold | stress | extracted array |
 | Switch drain over 1.95 V, 3.6 V, trim 15 (project row) | at most 1.0 | 0.939 | slow_hot | stress | extracted array |
 | Thick-oxide peak over rating, 20 ns carrier gap at code 31, stop and return (project row) | at most 1.0 | 0.950 | fast_cold | stress | extracted array |
 | Every device's peak over rating, the same gap (project row) | at most 1.0 | 0.982 | fast_cold | stress | extracted array |
-| Thick-oxide peak over rating, code steps 0 to 31 and back from rest, trims 0, pick and 15 (project row) | at most 1.0 | 0.974 | fast_cold | stress_steps | extracted array |
+| Thick-oxide peak over rating, code steps 0 to 31 and back from rest, trims 0, pick and 15 (project row) | at most 1.0 | 0.973 | fast_cold | stress_steps | extracted array |
 | Switch drain over 1.95 V, code steps 0 to 31 and back from rest, trims 0, pick and 15 (project row) | at most 1.0 | 0.967 | slow_hot | stress_steps | extracted array |
-| Every device's peak over rating, 20 ns carrier gap at code 31 starting 100 ns after the carrier starts from the operating point (project row) | at most 1.0 | 0.9871 (the limiter's late-edge latch) | fast_cold | stress_gap_early | extracted array, CI of bf2ca22 |
-| Rise of vdd_core in that gap over its mean before it (project row) | at most 25 mV | 15.3 mV, from 1.8422 V to 1.8575 V | fast_cold | stress_gap_early | extracted array, CI of bf2ca22 |
-| Every device's peak over rating, the same gap 1 us after the carrier starts (project row) | at most 1.0 | 0.9931 (the limiter's late-edge latch at the stop) | fast_cold | stress_gap_late | extracted array, CI of bf2ca22 |
-| Rise of vdd_core in that gap (project row) | at most 25 mV | 14.6 mV, from 1.8543 V to 1.8689 V | fast_cold | stress_gap_late | extracted array, CI of bf2ca22 |
-| Change of the rail's mean over the ten carrier cycles before the late gap (project row) | at most 2 mV | 0.0009 mV | fast_cold | stress_gap_late | extracted array, CI of bf2ca22 |
+| Every device's peak over rating, 20 ns carrier gap at code 31 starting 100 ns after the carrier starts from the operating point (project row) | at most 1.0 | 0.9871 (the limiter's late-edge latch) | fast_cold | stress_gap_early | extracted array |
+| Rise of vdd_core in that gap over its mean before it (project row) | at most 25 mV | 15.3 mV, from 1.8422 V to 1.8575 V | fast_cold | stress_gap_early | extracted array |
+| Every device's peak over rating, the same gap 1 us after the carrier starts (project row) | at most 1.0 | 0.9931 (the limiter's late-edge latch at the stop) | fast_cold | stress_gap_late | extracted array |
+| Rise of vdd_core in that gap (project row) | at most 25 mV | 14.6 mV, from 1.8543 V to 1.8689 V | fast_cold | stress_gap_late | extracted array |
+| Change of the rail's mean over the ten carrier cycles before the late gap (project row) | at most 2 mV | 0.0009 mV | fast_cold | stress_gap_late | extracted array |
 | Limiter loop phase margin | at least 45 deg | 68.3 deg | slow_cold | loop | extracted array |
 | Rail regulator phase margin, lightest and heaviest load | at least 45 deg | 58.0 deg (58.2 deg at fast_cold) | slow_cold | rail_loop | schematic |
 | vg2 buffer phase margin (project row) | at least 45 deg | 70.2 deg | fast_cold | vg2_loop | extracted array |
