@@ -661,5 +661,5 @@ The fix is a pfet_01v8 of 4 um from the rail to held, gated by stopped. It charg
      - 1.8543 V, 1.8689 V, 14.6 mV
      - 1.8543 V, 1.8689 V, 14.6 mV
 
-Scratch copies of the early deck on the circuit before the fix, with the code inputs held through 100 ohm in place of 1 kohm, with a 20 ps limit on the time step or with envelope edges of 10 ps, read 0.9966, 0.9964 and 0.9968, so no variant of the project's deck took a device over its rating before the fix. Gaps stopped through the pins, the receivers and the logic were not run. On the fixed circuit the stress bench's gap (0.950 thick-oxide, 0.982 every device), idd18 at typical (5.83 mA) and the startup bench's rail peak at fast_cold (1.978 V, 214 ns above 1.95 V) read as before (``signoff sim`` of stress and startup at fast_cold and of fullcode at typical, the circuit of commit 9f27cd5). The late gap is rated as before, since held was already charged 1 us after the start. Its bench runs 1035 ns at 10 ps steps and took 28 minutes of one core at fast_cold on an otherwise idle machine.
+Scratch copies of the early deck on the circuit before the fix, with the code inputs held through 100 ohm in place of 1 kohm, with a 20 ps limit on the time step or with envelope edges of 10 ps, read 0.9966, 0.9964 and 0.9968, so no variant of the project's deck took a device over its rating before the fix. Gaps stopped through the pins, the receivers and the logic were not run. On the fixed circuit the stress bench's gap (0.950 thick-oxide, 0.982 every device), idd18 at typical (5.83 mA) and the startup bench's rail peak at fast_cold (1.978 V, 214 ns above 1.95 V) read as before (``signoff sim`` of stress and startup at fast_cold and of fullcode at typical, the circuit of commit 9f27cd5). In the clean-clone run of bf2ca22 the thick-oxide figures at fast_cold read 0.946 at code 31 and 0.973 through the code steps, against 0.948 and 0.974 in the run of 1a99f4a, and the trim bench's 20 mismatch samples read 15.96 to 16.14 dBm after trim, against 16.00 to 16.12 dBm, while its process corners read the same. The added device takes a mismatch draw of its own, which moves the draws of the devices after it, and that is the likely cause of the samples' move; it was not run apart. The late gap is rated as before, since held was already charged 1 us after the start. Its bench runs 1035 ns at 10 ps steps and took 28 minutes of one core at fast_cold on an otherwise idle machine.
 
