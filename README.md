@@ -221,7 +221,7 @@ ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-script
 
 The clean-clone run of commit 1a99f4a, with the pin receivers, the rail's mode hysteresis, the carrier guard's rail load and the benches pin_timing, rail_mode and stress_settled, passed both configurations in 90 min 31 s of wall time on the same 8-core machine and took 592 CPU minutes (35244 s user and 309 s system). That is three times the budget of about 200 CPU minutes, so on a 2-core machine the run would take about five hours, past the 120 minutes that CI allows. The spec check of `signoff/gaydpa.toml` took 4191 s and its three faults 930 s, and `signoff/unit_array.toml` about 5 minutes. Over the spec check's jobs, each one core, the codes bench took 195 minutes (39 to 62 a corner), trim 108 with its 20 samples, function 60, stress_steps 42, model 33, fullcode 20, stress 14 and stress_settled 11. The codes staircase took 16 to 19 minutes of one core a corner in the run of a723822. Scratch runs of its deck (design notes, The codes bench outran its time-out) put about 10% of the rise on the pin receivers and none on the hysteresis, and the same decks of the earlier circuit ran more slowly on this machine than when the earlier figures were taken. Every simulation uses KLU, which is about a quarter faster than the default solver on the whole macro with the same waveforms. The extracted array splits every transistor into its fingers, where LVS counts 389 devices after merging.
 
-The clean-clone run of commit bf2ca22, with the gap benches from rest in place of stress_settled, passed both configurations in 59 min 23 s of wall time on the same 8-core machine and took 273 CPU minutes (16164 s user and 230 s system), still over the budget of about 200, so a 2-core machine would need about 2 h 20 min against CI's 120 minutes. The spec check of `signoff/gaydpa.toml` took 2882 s and its three faults 484 s. Over the spec check's jobs the codes bench took 83 minutes (17 to 25 a corner), trim 45, function 29, stress_gap_late 24.5, stress_steps 13, model 12, fullcode 8, stress 6 and stress_gap_early 3. The same benches ran more than twice as fast as in the run of 1a99f4a, so the machine's speed, not the circuit, made most of the difference between the two runs. stress_gap_late started 24 minutes into the spec check, whatever its place in the configuration, and ended 19 minutes after every other job.
+The clean-clone run of commit bf2ca22, with the gap benches from rest in place of stress_settled, passed both configurations in 59 min 23 s of wall time on the same 8-core machine and took 273 CPU minutes (16164 s user and 230 s system), still over the budget of about 200, so a 2-core machine would need about 2 h 20 min against CI's 120 minutes. The spec check of `signoff/gaydpa.toml` took 2882 s and its three faults 484 s. Over the spec check's jobs the codes bench took 83 minutes (17 to 25 a corner), trim 45, function 29, stress_gap_late 24.5, stress_steps 13, model 12, fullcode 8, stress 6 and stress_gap_early 3. The same benches ran more than twice as fast as in the run of 1a99f4a, so the machine's speed, not the circuit, made most of the difference between the two runs. stress_gap_late started 24 minutes into the spec check, whatever its place in the configuration, and ended 19 minutes after every other job. A second clean-clone run, of commit d2ffad1, which changes only documents and comments after bf2ca22, gave the same figures in 59 min 8 s of wall time and 314 CPU minutes (18591 s user and 243 s system), so the CPU time of one run moves by about 15% from run to run on this machine.
 
 ## Recorded runs
 
