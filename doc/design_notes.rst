@@ -631,7 +631,7 @@ A gap early in a transmission met no rail load
 
 The guard's rail load hangs below a fade switch gated by held, and held charged from running only through the 200 um res_high_po into the 30 by 30 um MIM that sets the fade. After a transmission starts from rest, held reached 0.52 V at 100 ns and 1.80 V at 1 us, so a gap in about the first 200 ns met little or no load, and vdd_core rose by 49 mV in it, as it did before the load. The stress_settled bench did not show it, because ``running.sp``'s initial condition on the guard's idle node put its operating point in the state of a long-running carrier, with held already charged, and its rail had not reached the set point that a long-running carrier gives it.
 
-The gap benches now run the stress deck without that initial condition, the macro from its operating point and the carrier from t = 0, and stop the carrier for 20 ns at phase 0 at code 31, trim 15, vpa 3.6 V and fast_cold: 100 ns after it starts (stress_gap_early), while vdd_core still rises, and 1 us after it (stress_gap_late), once the rail's slow integrator has brought it to its set point. Each rates every device from two windows of ten carrier cycles before the stop to 15 ns after the return, and prints the rail's rise in the gap, from its mean over the last ten cycles before the stop to its highest after it (rows stress_gap_early_rise and stress_gap_late_rise, at most 25 mV, half the rise without a load).
+The gap benches now run the stress deck without that initial condition, the macro from its operating point and the carrier from t = 0, and stop the carrier for 20 ns at phase 0 at code 31, trim 15, vpa 3.6 V and fast_cold: 100 ns after it starts (stress_gap_early), while vdd_core still rises, and 1 us after it (stress_gap_late), once the rail's slow integrator has brought it within 4 mV of its set point of 1.858 V. Each rates every device from two windows of ten carrier cycles before the stop to 15 ns after the return, and prints the rail's rise in the gap, from its mean over the last ten cycles before the stop to its highest after it (rows stress_gap_early_rise and stress_gap_late_rise, at most 25 mV, half the rise without a load).
 
 The fix is a pfet_01v8 of 4 um from the rail to held, gated by stopped. It charges the MIM as the carrier starts, taking held past 0.9 V 2 ns after enable_early rises at fast_cold (scratch copy of the early deck run to 20 ns), and is off from the stop on, so the fade still runs through the resistor. At rest stopped is high and the pfet is off, and it loads only stopped, so the enables keep their timing. A load of 4.2 mA in place of 3.2 mA (a res_high_po of 7.6 by 10 um) with the same pfet read the same early gap, 0.98713 with the rail at most 1.8575 V, since the rail's highest in the gap comes in the 2 ns before the guard finds the carrier missing, and was not taken.
 

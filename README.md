@@ -41,7 +41,7 @@ The output match (13.8 nH shunt inductor from vpa to drain with Q 20, 3.5 pF ser
 
 - The match is a high-pass, so it passes the drain's harmonics. At the 50 ohm load H2 is -17.3 to -18.8 dBc and H3 -13.1 to -14.2 dBc over the corners (fullcode in the CI run, extracted array), so the board must place a low-pass filter between the match and the antenna. At 16 dBm H3 is near +2 to +3 dBm, and the filter's rejection at 2.7 GHz must cover the gap from there to the radio's spurious limit.
 - The vss return and the drain each need a low inductance to the board. Four bond wires of 0.5 nH on vss and two on the drain (0.125 nH and 0.25 nH) cost no power at slow_hot (recorded run bond_wires_slow_hot), but they raise vg2's peak to peak against the board's ground from 42 mV (slow_hot in the CI run) to 100 mV, so vss must not have more than about 0.125 nH. That run was made before the vg2 buffer and the regulated rail, and was not repeated.
-- Power sequence: bring vpa up before vdd, with vpa rising over 1 us or more (a 50 ns ramp took the rail regulator's mode-comparator pull-up over its gate rating), and take vdd and vpa down together. vdd present without vpa, or removed while vpa stays, takes thin-oxide devices over their rating (datasheet, Start-up).
+- Power sequence: bring vpa up before vdd, with vpa rising over 1 us or more (in scratch runs a 50 ns ramp took the rail regulator's mode-comparator pull-up over its gate rating), and take vdd and vpa down together. vdd present without vpa, or removed while vpa stays, takes thin-oxide devices over their rating (datasheet, Start-up).
 - Trim: with code 31 held at 25 C, 1.8 V and 3.3 V, measure the carrier power at trim codes 4 and 11, and set the code that `python3 -m gaydpa.trim 4 P4 11 P11` prints (a straight line in dBm over the code, nearest to 16 dBm, clamped to 0 to 15).
 
 The carrier may stop and return at any code. The guard holds every switch within its rating through a gap (stress bench, row stress_carrier_gap, and the gap benches from rest, rows stress_gap_early and stress_gap_late), and the cells need no code 0 ahead of it.
@@ -221,7 +221,7 @@ ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-script
 
 The clean-clone run of commit 1a99f4a, with the pin receivers, the rail's mode hysteresis, the carrier guard's rail load and the benches pin_timing, rail_mode and stress_settled, passed both configurations in 90 min 31 s of wall time on the same 8-core machine and took 592 CPU minutes (35244 s user and 309 s system). That is three times the budget of about 200 CPU minutes, so on a 2-core machine the run would take about five hours, past the 120 minutes that CI allows. The spec check of `signoff/gaydpa.toml` took 4191 s and its three faults 930 s, and `signoff/unit_array.toml` about 5 minutes. Over the spec check's jobs, each one core, the codes bench took 195 minutes (39 to 62 a corner), trim 108 with its 20 samples, function 60, stress_steps 42, model 33, fullcode 20, stress 14 and stress_settled 11. The codes staircase took 16 to 19 minutes of one core a corner in the run of a723822. Scratch runs of its deck (design notes, The codes bench outran its time-out) put about 10% of the rise on the pin receivers and none on the hysteresis, and the same decks of the earlier circuit ran more slowly on this machine than when the earlier figures were taken. Every simulation uses KLU, which is about a quarter faster than the default solver on the whole macro with the same waveforms. The extracted array splits every transistor into its fingers, where LVS counts 389 devices after merging.
 
-The clean-clone run of commit bf2ca22, with the gap benches from rest in place of stress_settled, passed both configurations in 59 min 23 s of wall time on the same 8-core machine and took 273 CPU minutes (16164 s user and 230 s system), still over the budget of about 200, so a 2-core machine would need about 2 h 20 min against CI's 120 minutes. The spec check of `signoff/gaydpa.toml` took 2882 s and its three faults 484 s. Over the spec check's jobs the codes bench took 83 minutes (17 to 25 a corner), trim 45, function 29, stress_gap_late 24.5, stress_steps 13, model 12, fullcode 8, stress 6 and stress_gap_early 3. The same benches ran more than twice as fast as in the run of 1a99f4a, so the machine's speed, not the circuit, made most of the difference between the two runs. stress_gap_late started 24 minutes into the spec check, whatever its place in the configuration, and ended 19 minutes after every other job. A second clean-clone run, of commit d2ffad1, which changes only documents and comments after bf2ca22, gave the same figures in 59 min 8 s of wall time and 314 CPU minutes (18591 s user and 243 s system), so the CPU time of one run moves by about 15% from run to run on this machine.
+The clean-clone run of commit bf2ca22, with the gap benches from rest in place of stress_settled, passed both configurations in 59 min 23 s of wall time on the same 8-core machine and took 273 CPU minutes (16164 s user and 230 s system), still over the budget of about 200, so a 2-core machine would need about 2 h 20 min to 2 h 40 min against CI's 120 minutes, with the run below. The spec check of `signoff/gaydpa.toml` took 2882 s and its three faults 484 s. Over the spec check's jobs the codes bench took 83 minutes (17 to 25 a corner), trim 45, function 29, stress_gap_late 24.5, stress_steps 13, model 12, fullcode 8, stress 6 and stress_gap_early 3. The same benches ran more than twice as fast as in the run of 1a99f4a, so the machine's speed, not the circuit, made most of the difference between the two runs. stress_gap_late started 24 minutes into the spec check, whatever its place in the configuration, and ended 19 minutes after every other job. A second clean-clone run, of commit d2ffad1, which changes only documents and comments after bf2ca22, gave the same figures in 59 min 8 s of wall time and 314 CPU minutes (18591 s user and 243 s system), so the CPU time of one run moves by about 15% from run to run on this machine.
 
 ## Recorded runs
 
