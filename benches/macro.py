@@ -122,9 +122,36 @@ def expand(path):
             lines += [f'.include "{file}"' for file in netlist_files()]
         elif whole(name).is_relative_to(BENCHES):
             lines += expand(whole(name))
+        elif whole(name) == KIT_CELLS:
+            lines.append(f'.include "{kit_library()}"')
         else:
             lines.append(f'.include "{whole(name)}"')
     return lines
+
+
+def subcircuits(text):
+    """Each .subckt of a netlist by its name in lower case, from its card to its .ends."""
+    found = re.finditer(r"^[ \t]*\.subckt[ \t]+(\S+)[^\n]*\n.*?^[ \t]*\.ends\b[^\n]*\n?", text, re.I | re.M | re.S)
+    return {match[1].lower(): match[0] for match in found}
+
+
+def kit_library():
+    """The kit's cell library for a deck that includes it whole, the logic's gates among them: where the run's
+    netlist hands over a kit cell, extracted from the kit's layout, a copy in the run's folder with that
+    definition in place of the library's."""
+    text = pathlib.Path(environment()["netlist"]).read_text()
+    handed = subcircuits(text)
+    if len(re.findall(r"^[ \t]*\.subckt\b", text, re.I | re.M)) != len(handed):
+        raise BenchError(f"{environment()['netlist']}: a .subckt without its .ends")
+    library = KIT_CELLS.read_text()
+    ours = {name: text for name, text in subcircuits(library).items() if name in handed}
+    if not ours:
+        return KIT_CELLS
+    for name, text in ours.items():
+        library = library.replace(text, handed[name].rstrip("\n") + "\n")
+    copy = pathlib.Path(environment()["dir"]) / "kit_cells.spice"
+    copy.write_text(library)
+    return copy
 
 
 def whole(name):

@@ -187,3 +187,29 @@ def test_gap_must_be_named(signoff, monkeypatch, argv):
     module = importlib.reload(importlib.import_module("stress_gaps"))
     with pytest.raises(macro.BenchError):
         module.bench()
+
+
+# the logic's deck takes the kit's library whole, with the and gate as the run's netlist hands it over
+
+def test_kit_library_takes_the_handed_and_gate(signoff):
+    lines = macro.deck("fullcode_logic.sp")
+    copy = signoff / "kit_cells.spice"
+    assert f'.include "{copy}"' in lines and f'.include "{macro.KIT_CELLS}"' not in lines
+    kit, ours = macro.subcircuits(macro.KIT_CELLS.read_text()), macro.subcircuits(copy.read_text())
+    assert ours.keys() == kit.keys()
+    assert ours["sky130_fd_sc_hd__and2_2"] == ".subckt sky130_fd_sc_hd__and2_2 a b\n.ends\n"
+    assert kit["sky130_fd_sc_hd__and2_2"] != ours["sky130_fd_sc_hd__and2_2"]
+    assert all(ours[name] == kit[name] for name in kit if name != "sky130_fd_sc_hd__and2_2")
+
+
+def test_kit_library_whole_where_no_kit_cell_is_handed(signoff):
+    netlist = signoff / "cells.spice"
+    netlist.write_text(".subckt limiter a b\n.ends\n")
+    assert f'.include "{macro.KIT_CELLS}"' in macro.deck("fullcode_logic.sp")
+    assert not (signoff / "kit_cells.spice").exists()
+
+
+def test_kit_library_fails_on_an_unended_subcircuit(signoff):
+    (signoff / "cells.spice").write_text(".subckt sky130_fd_sc_hd__and2_2 a b\nx1 a b r\n")
+    with pytest.raises(macro.BenchError, match="without its .ends"):
+        macro.deck("fullcode_logic.sp")
