@@ -130,19 +130,25 @@ def expand(path):
 
 
 def subcircuits(text):
-    """Each .subckt of a netlist by its name in lower case, from its card to its .ends."""
-    found = re.finditer(r"^[ \t]*\.subckt[ \t]+(\S+)[^\n]*\n.*?^[ \t]*\.ends\b[^\n]*\n?", text, re.I | re.M | re.S)
-    return {match[1].lower(): match[0] for match in found}
+    """Each .subckt of a netlist by its name in lower case, from its card to its .ends: the first of a name, which
+    ngspice takes. A .subckt card without its .ends fails."""
+    found = list(re.finditer(r"^[ \t]*\.subckt[ \t]+(\S+)[^\n]*\n.*?^[ \t]*\.ends\b[^\n]*\n?", text, re.I | re.M | re.S))
+    if len(re.findall(r"^[ \t]*\.subckt\b", text, re.I | re.M)) != len(found):
+        raise BenchError("a .subckt without its .ends")
+    named = {}
+    for match in found:
+        named.setdefault(match[1].lower(), match[0])
+    return named
 
 
 def kit_library():
     """The kit's cell library for a deck that includes it whole, the logic's gates among them: where the run's
     netlist hands over a kit cell, extracted from the kit's layout, a copy in the run's folder with that
     definition in place of the library's."""
-    text = pathlib.Path(environment()["netlist"]).read_text()
-    handed = subcircuits(text)
-    if len(re.findall(r"^[ \t]*\.subckt\b", text, re.I | re.M)) != len(handed):
-        raise BenchError(f"{environment()['netlist']}: a .subckt without its .ends")
+    try:
+        handed = subcircuits(pathlib.Path(environment()["netlist"]).read_text())
+    except BenchError as error:
+        raise BenchError(f"{environment()['netlist']}: {error}") from None
     library = KIT_CELLS.read_text()
     ours = {name: text for name, text in subcircuits(library).items() if name in handed}
     if not ours:

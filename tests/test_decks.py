@@ -213,3 +213,12 @@ def test_kit_library_fails_on_an_unended_subcircuit(signoff):
     (signoff / "cells.spice").write_text(".subckt sky130_fd_sc_hd__and2_2 a b\nx1 a b r\n")
     with pytest.raises(macro.BenchError, match="without its .ends"):
         macro.deck("fullcode_logic.sp")
+
+
+def test_kit_library_takes_the_first_of_a_repeated_name(signoff):
+    (signoff / "cells.spice").write_text(".subckt limiter a b\n.ends\n.subckt sky130_fd_sc_hd__and2_2 a b\n.ends\n"
+                                         ".subckt limiter c d\n.ends\n.subckt sky130_fd_sc_hd__and2_2 c d\n.ends\n")
+    assert macro.subcircuits((signoff / "cells.spice").read_text())["limiter"] == ".subckt limiter a b\n.ends\n"
+    macro.deck("fullcode_logic.sp")
+    ours = macro.subcircuits((signoff / "kit_cells.spice").read_text())
+    assert ours["sky130_fd_sc_hd__and2_2"] == ".subckt sky130_fd_sc_hd__and2_2 a b\n.ends\n"
