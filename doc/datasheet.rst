@@ -166,7 +166,7 @@ Output power is the power of the 900 MHz component of the voltage across the 50 
 Electrical characteristics
 --------------------------
 
-The figures come from the runs below. In every run the unit array is simulated extracted from its layout (capacitance only), and the rest of the core (the limiter, the bias with its vg2 buffer, the level shifters, the rail regulator, the carrier guard, the pin receivers, the odd bits' RC delay and the kit and gates) and the match from their schematics. The model's rows come from the real-number model (Behavioural model), with its parameters from the block benches of the same corner.
+The figures come from the runs below. In every run the unit array is simulated extracted from its layout (capacitance only), and the rest of the core (the limiter, the bias with its vg2 buffer, the level shifters, the rail regulator, the carrier guard, the pin receivers, the odd bits' RC delay and, except in the runs CI5 and gaps, the kit's and gates) and the match from their schematics. In CI5 and gaps the and gates are extracted from the kit's layout. The model's rows come from the real-number model (Behavioural model), with its parameters from the block benches of the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -186,6 +186,9 @@ The figures come from the runs below. In every run the unit array is simulated e
    * - CI4
      - Clean-clone run of ``.ci/run``, both configurations passed; rows citing CI or CI3 read the same in it within their last digit unless they cite CI4
      - bf2ca22
+   * - CI5
+     - Clean-clone run of ``.ci/run`` with the kit's and gates extracted from the kit's layout; unit_array passed and gaydpa ended open, with stress_gap_late unmet and on the pending list
+     - b0e35e8
    * - rail_mode
      - ``signoff sim signoff/gaydpa.toml rail_mode`` at the four corners (CI runs it at typical and fast_cold)
      - 7fef832
@@ -196,8 +199,8 @@ The figures come from the runs below. In every run the unit array is simulated e
      - ``signoff sim signoff/gaydpa.toml`` of stress at fast_cold, with the carrier guard's rail load
      - 0351cd5
    * - gaps
-     - ``signoff sim signoff/gaydpa.toml`` of stress_gap_early and stress_gap_late at fast_cold, with the rail load armed as the carrier starts
-     - 9f27cd5
+     - ``signoff sim signoff/gaydpa.toml`` of stress_gap_early and stress_gap_late at fast_cold, with the rail load armed as the carrier starts and the and gates extracted from the kit's layout
+     - 4dfdffb
    * - trim_curve
      - Recorded run ``python3 scripts/sweeps.py trim_curve`` (the trim_curve bench at typical, slow_cold and fast_cold, each at 25 C, 1.8 V and 3.3 V), before the regulated rail, the carrier guard and the vg2 buffer
      - 3c496ed
@@ -308,10 +311,10 @@ Typ is the typical corner. Min and Max are the least and greatest figures over t
      - staircase
      - 2.17 (slow_hot)
      - 3.28
-     - 4.85 (fast_cold)
+     - 4.84 (fast_cold)
      - deg
      - at most 25
-     - CI4, codes, extracted array
+     - CI5, codes, extracted array and gates
    * - Model agreement over codes 8 to 31
      - largest difference between the model's amplitude and the transistors'
      - 0.058 (typical)
@@ -596,10 +599,12 @@ The carrier may stop and return at any code. Two circuits hold the cells within 
 - A carrier-loss flag (``cells/carrier_guard.spice``) drops both enables of the bit drivers about 2 ns after the last carrier pulse, so every bit goes low while the carrier is missing. When the carrier returns, it releases the even bits about 1.5 ns after the first pulse and the odd bits 1.4 ns later (ff, -40 C), so the cells start over two carrier cycles, as on a code step.
 - The flag also puts a load of about 3 mA (3.2 mA at ff, -40 C, 2.5 mA at tt) on vdd_core when the carrier goes missing, in place of the cells' current, and lets it fade over 200 to 300 ns, by when the rail regulator has taken back its pass current. The load is armed within a few ns of the carrier's start. The rail then rises by about 15 mV in a gap instead of 50 mV, and at rest the load draws nothing.
 
-With the carrier stopped for 20 ns at code 31, trim 15 and vpa 3.6 V, 20 ns after it starts, the worst thick-oxide device reaches 0.950 of its rating and the worst device of any kind 0.982, stop and return included, at fast_cold (stress bench, ``signoff sim`` at commit 0351cd5, extracted array). That bench starts the guard and the limiter as after a running carrier. Two benches start the macro from its operating point with the carrier at t = 0, as a transmission starts, and stop the carrier for 20 ns at phase 0 with the same code, trim, supply and corner, every device rated from 23 ns before the stop to 15 ns after the return (run gaps, extracted array):
+With the carrier stopped for 20 ns at code 31, trim 15 and vpa 3.6 V, 20 ns after it starts, the worst thick-oxide device reaches 0.957 of its rating and the worst device of any kind 0.992 (an array driver, 1.934 V from gate to source), stop and return included, at fast_cold (stress bench in CI5, extracted array and gates). That bench starts the guard and the limiter as after a running carrier. Two benches start the macro from its operating point with the carrier at t = 0, as a transmission starts, and stop the carrier for 20 ns at phase 0 with the same code, trim, supply and corner, every device rated from 23 ns before the stop to 15 ns after the return (run gaps, extracted array):
 
-- 100 ns after the carrier starts (stress_gap_early), while vdd_core still rises toward its set point, vdd_core goes from 1.8422 V to at most 1.8575 V, a rise of 15.3 mV, and every device reaches 0.9871 of its rating.
-- 1 us after the carrier starts (stress_gap_late), once vdd_core is within 4 mV of its set point, vdd_core goes from 1.8543 V to at most 1.8689 V, a rise of 14.6 mV, and every device reaches 0.9931 of its rating.
+- 100 ns after the carrier starts (stress_gap_early), while vdd_core still rises toward its set point, vdd_core goes from 1.8422 V to at most 1.8578 V, a rise of 15.6 mV, and every device reaches 0.9978 of its rating (site 29's gate driver, 1.946 V from its NAND's output to the switch gate).
+- 1 us after the carrier starts (stress_gap_late), once vdd_core is within 4 mV of its set point, vdd_core goes from 1.8542 V to at most 1.8692 V, a rise of 15.0 mV, and site 19's gate driver reaches 1.00155 of its rating, 1.953 V from gate to source 4.8 ns after the return. This gap is not within rating, and a later one, with the rail up to 4 mV higher, was not run.
+
+The driver's gate is its NAND's output. When a bit rises within about 50 ps of a carrier rising edge, both of the NAND's pull-ups turn off together and lift its output about 100 mV above vdd_core; at other times a carrier edge lifts it about 40 mV. After a gap the enables rise at a fixed delay after the carrier returns, so at fast_cold an odd bit meets a carrier edge. The same can follow a code step, which no bench rates for thin oxide. Three repairs failed (design notes, A bit rising with a carrier edge lifts the NAND over its rating), and the case is open.
 
 The recorded runs carrier_gap_2ns, carrier_gap_20ns and carrier_gap_1us at fast_cold, made before the rail load, read 0.956, 0.948 and 0.948 for the thick-oxide devices and 0.984, 0.989 and 0.982 for every device.
 
@@ -663,25 +668,25 @@ The stress benches rate every device's peak terminal voltages against the PDK's 
      - at most 1.0
      - CI, stress, extracted array
    * - Thick-oxide devices, code steps 0 to 31 and back with the carrier running, trims 0, the pick and 15
-     - 0.973 at fast_cold
+     - 0.978 at fast_cold
      - at most 1.0
-     - CI4, stress_steps, extracted array
+     - CI5, stress_steps, extracted array and gates
    * - Switch drain over 1.95 V, the same code steps
      - 0.967 at slow_hot
      - at most 1.0
      - steps, stress_steps, extracted array
    * - Thick-oxide devices, 20 ns carrier gap at code 31, 20 ns after the carrier starts
-     - 0.950 at fast_cold, stop and return (0.982 for every device)
+     - 0.957 at fast_cold, stop and return (0.992 for every device)
      - at most 1.0
-     - gap, stress, extracted array
+     - CI5, stress, extracted array and gates
    * - Every device, 20 ns carrier gap at code 31, 100 ns after the carrier starts from the operating point
-     - 0.9871 at fast_cold, stop and return
+     - 0.9978 at fast_cold, at the return
      - at most 1.0
-     - gaps, stress_gap_early, extracted array
+     - gaps, stress_gap_early, extracted array and gates
    * - Every device, 20 ns carrier gap at code 31, 1 us after the carrier starts from the operating point
-     - 0.9931 at fast_cold, stop and return
+     - 1.00155 at fast_cold, at the return (unmet)
      - at most 1.0
-     - gaps, stress_gap_late, extracted array
+     - gaps, stress_gap_late, extracted array and gates
    * - Every device of the pin receivers, every pin switching through 100 ohm with 200 ps edges
      - 0.37 at fast_cold
      - at most 1.0

@@ -663,3 +663,33 @@ The fix is a pfet_01v8 of 4 um from the rail to held, gated by stopped. It charg
 
 Scratch copies of the early deck on the circuit before the fix, with the code inputs held through 100 ohm in place of 1 kohm, with a 20 ps limit on the time step or with envelope edges of 10 ps, read 0.9966, 0.9964 and 0.9968, so no variant of the project's deck took a device over its rating before the fix. Gaps stopped through the pins, the receivers and the logic were not run. On the fixed circuit the stress bench's gap (0.950 thick-oxide, 0.982 every device), idd18 at typical (5.83 mA) and the startup bench's rail peak at fast_cold (1.978 V, 214 ns above 1.95 V) read as before (``signoff sim`` of stress and startup at fast_cold and of fullcode at typical, the circuit of commit 9f27cd5). In the clean-clone run of bf2ca22 the thick-oxide figures at fast_cold read 0.946 at code 31 and 0.973 through the code steps, against 0.948 and 0.974 in the run of 1a99f4a, and the trim bench's 20 mismatch samples read 15.96 to 16.14 dBm after trim, against 16.00 to 16.12 dBm, while its process corners read the same. The added device takes a mismatch draw of its own, which moves the draws of the devices after it, and that is the likely cause of the samples' move; it was not run apart. The late gap is rated as before, since held was already charged 1 us after the start. Its bench runs 1035 ns at 10 ps steps and took 28 minutes of one core at fast_cold on an otherwise idle machine.
 
+
+A bit rising with a carrier edge lifts the NAND over its rating
+---------------------------------------------------------------
+
+The benches took sky130_fd_sc_hd__and2_2, the gate ahead of each bit, from the kit's library netlist, which gives no junction areas and no wire capacitance. The configuration now lists the gate with the kit's own layout, so that signoff extracts it with Magic for every bench of the whole macro, as it does the unit array, and the logic's current deck takes the same extraction in its copy of the library. With that view the gap benches at fast_cold read (``signoff sim`` at commit 4dfdffb, extracted array and gates):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Library netlist (CI of bf2ca22)
+     - Extracted gates
+   * - stress_gap_early
+     - 0.9871 (the limiter's late-edge latch)
+     - 0.9978 (site 29's driver, 1.946 V from its NAND's output to the switch gate)
+   * - stress_gap_late
+     - 0.9931 (the limiter's late-edge latch)
+     - 1.00155 (site 19's driver nfet, 1.953 V from gate to source 4.8 ns after the return)
+
+The rail before and in the gaps reads as before (late gap: 1.8542 V before the stop, at most 1.8692 V, a rise of 15.0 mV). Only the array's drivers move, because the extracted gate moves the bits' edges by some tens of picoseconds.
+
+The cause is in the unit cell's NAND. When a bit rises within about 50 ps of a carrier rising edge, both of the NAND's pull-ups turn off together, and their gate-drain overlap and channel charge, with the carrier's coupling through xnand_n1, lift its output above vdd_core before the pull-down stack conducts. In the late gap site 19's bit rises with a carrier edge as the late enable comes up, 4.8 ns after the return, and its NAND's output reaches 1.9518 V on a rail of 1.8515 V, a lift of 100 mV; the output then stands across the driver's gate oxide and the junctions of xnand_n1. Away from such an edge a carrier edge lifts the output about 40 mV. A scratch deck of one unit cell (the fast_cold models, vdd_core held at 1.87 V, an ideal 900 MHz carrier with 130 ps edges, the extracted gate driving each bit with 16 fF of wire, 32 copies with the bit's rise stepped by 35 ps over a carrier period) puts the output at 1.910 V away from the edge and at up to 1.987 V, 117 mV above the rail, on it. The rail's set point leaves 92 mV to the rating, so the coincidence alone takes the output over it. After a gap the coincidence is not chance: the enables rise at a fixed delay after the carrier returns. After a code step it is, and no bench rates the thin-oxide devices through code steps, so that case stands in ``signoff/pending`` (bit_rise_with_carrier_edge) and was not run in the macro.
+
+Three attempts failed, in scratch copies of the project with ``signoff sim`` at fast_cold, extracted array and gates:
+
+1. A larger rail load in the carrier guard, 3.5, 3.75 and 4.2 mA in place of 3.2 mA (res_high_po of 6.27, 6.7 and 7.5 by 10 um): stress_gap_early 0.9975, 0.9973 and 0.9968. With 4.2 mA the rail falls to 1.827 V 10 ns after the stop, but the regulator takes it back, and it stands at 1.840 V against 1.842 V when the odd bits rise.
+2. A res_high_po of 0.35 by 50 or 80 um (43.5 or 69 kohm at fast_cold) between each gate and its site, so that the bit rises over a few nanoseconds. The NAND's lift falls to 78 and 70 mV in the late gap, but the bit node, now of high impedance at the carrier's rate, rides up to 90 mV above its rail from what the NAND couples back into it, and nand_n2's gate reaches 1.946 and 1.957 V: stress_gap_late 0.99795 and 1.00343, stress_gap_early 0.9931 and 0.9986. With 80 um the code-step bench did not finish within its 30 minutes, because the operating point from rest, which falls back to ngspice's transient, ran past them.
+3. The resistor at 35 um (about 30 kohm) with a MIM of 4.5 by 4.5 um on each bit, which holds the bit's ripple to about 17 mV, and an ``optran`` line in the code-step deck, which takes its operating point in seconds: stress_gap_early 0.9871 and stress_gap_late 0.9931 (both the limiter's late-edge latch; the NAND's lift at most 71 mV), function at slow_cold met (14.854 dBm, 1.75 deg) and fullcode at typical met (16.11 dBm, idd18 5.834 mA). The bits then reach their sites over about 4 ns, and the code-step bench read 1.0038 for the thick-oxide devices at trim 15, against 0.978 without the filters (drain at 7.48 V against 7.25 V), a row that holds now. The filters also drew vdd_bits down to 1.778 V at the early gap's return, against 1.797 V.
+
+None is taken. The row stress_gap_late carries the three attempts in its ``out_of_reach`` records and stays in ``signoff/pending`` at 1.00155. A gap later than 1 us starts with the rail up to 4 mV higher, which was not run.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading and hand calculation, and fixed where a case failed. A second review of the plan added three cases (R1 to R3), and a review of the first whole circuit, which reran its decks with one change at a time, added DR13 to DR19. A review of the real-number model and its benches, by reading and by runs of the model in Icarus on stored parameter files, added M1 to M8. A review of the circuit with its unit array drawn and extracted added DR20 to DR27, and later checks of the circuit added C1 to C4. Each case below keeps the run or test that covers it and its state in the current design. Figures name their run, and say whether they come from the schematic or the extracted array.
+The plan was reviewed before any design work, by reading and hand calculation, and fixed where a case failed. A second review of the plan added three cases (R1 to R3), and a review of the first whole circuit, which reran its decks with one change at a time, added DR13 to DR19. A review of the real-number model and its benches, by reading and by runs of the model in Icarus on stored parameter files, added M1 to M8. A review of the circuit with its unit array drawn and extracted added DR20 to DR27, and later checks of the circuit added C1 to C5. Each case below keeps the run or test that covers it and its state in the current design. Figures name their run, and say whether they come from the schematic or the extracted array.
 
 .. list-table::
    :header-rows: 1
@@ -216,9 +216,14 @@ The plan was reviewed before any design work, by reading and hand calculation, a
      - Thin-oxide devices passed their rating at fast_cold: receivers with switching pins, and bit drivers returning after a gap that raised the rail 50 mV.
      - medium
      - Thick-oxide receivers, a fading rail load in the carrier guard.
-     - pin_receiver_stress, stress_gap_early and stress_gap_late (met).
+     - pin_receiver_stress and stress_gap_early (met), stress_gap_late (unmet, C5).
    * - C4
      - A gap early in a transmission met an unarmed rail load, whose fade capacitor charged only through its resistor; vdd_core rose 49 mV.
      - low
      - A pfet charges it as the carrier starts.
-     - stress_gap_early, stress_gap_late (met).
+     - stress_gap_early (met), stress_gap_late (unmet, C5).
+   * - C5
+     - With the and gates extracted, a bit rising with a carrier edge lifts its NAND 100 mV above vdd_core: 1.0016 after a late gap.
+     - low
+     - None: three attempts failed (design notes).
+     - stress_gap_late (unmet, pending); code steps unrated.

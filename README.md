@@ -44,7 +44,7 @@ The output match (13.8 nH shunt inductor from vpa to drain with Q 20, 3.5 pF ser
 - Power sequence: bring vpa up before vdd, with vpa rising over 1 us or more (in scratch runs a 50 ns ramp took the rail regulator's mode-comparator pull-up over its gate rating), and take vdd and vpa down together. vdd present without vpa, or removed while vpa stays, takes thin-oxide devices over their rating (datasheet, Start-up).
 - Trim: with code 31 held at 25 C, 1.8 V and 3.3 V, measure the carrier power at trim codes 4 and 11, and set the code that `python3 -m gaydpa.trim 4 P4 11 P11` prints (a straight line in dBm over the code, nearest to 16 dBm, clamped to 0 to 15).
 
-The carrier may stop and return at any code. The guard holds every switch within its rating through a gap (stress bench, row stress_carrier_gap, and the gap benches from rest, rows stress_gap_early and stress_gap_late), and the cells need no code 0 ahead of it.
+The carrier may stop and return at any code, and the cells need no code 0 ahead of a gap. The guard holds every switch within its rating through a gap (stress bench, row stress_carrier_gap, and the gap bench from rest, row stress_gap_early). A gap 1 us after the carrier starts is not yet within rating at fast_cold (row stress_gap_late, 1.0016): a bit that rises with a carrier edge lifts its NAND's output about 100 mV above vdd_core, and after a gap the odd bits meet such an edge (datasheet, Carrier stop).
 
 ## Layout
 
@@ -69,7 +69,7 @@ The extraction is capacitance only, so the straps' resistance above stays out of
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` of commit bf2ca22 (`signoff run signoff/gaydpa.toml` and `signoff run signoff/unit_array.toml`), with the unit array extracted from its layout and the limiter, the bias, the rail regulator, the carrier guard, the level shifters, the pin receivers, the odd bits' RC delay and the match as schematics, unless the row says otherwise. The model's rows come from the model, with its parameters from the block benches of the same corner, which simulate a site cut from the extracted array. The worst corner is named. Rows not met stand in `signoff/pending` with their reasons.
+Every figure below comes from the clean-clone run of `.ci/run` of commit b0e35e8 (`signoff run signoff/gaydpa.toml` and `signoff run signoff/unit_array.toml`), with the unit array extracted from its layout, the kit's and gates ahead of the bits extracted from the kit's layout (from the kit's library netlist in `signoff/unit_array.toml`, which lists the array alone), and the limiter, the bias, the rail regulator, the carrier guard, the level shifters, the pin receivers, the odd bits' RC delay and the match as schematics, unless the row says otherwise. The model's rows come from the model, with its parameters from the block benches of the same corner, which simulate a site cut from the extracted array. The worst corner is named. Rows not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Worst corner | Bench | Source |
 |---|---|---|---|---|---|
@@ -80,7 +80,7 @@ Every figure below comes from the clean-clone run of `.ci/run` of commit bf2ca22
 | Full-code drain efficiency | at least 30% | 37.6% | slow_hot | fullcode | extracted array |
 | Current from the 1.8 V supply at full code | at most 6 mA | 5.83 mA | typical | fullcode | extracted array |
 | Smallest step over mean step, 32-code staircase | at least 0.25 | 0.424 | slow_cold | codes | extracted array |
-| Phase spread over codes 4 to 31 | at most 25 deg | 4.85 deg | fast_cold | codes | extracted array |
+| Phase spread over codes 4 to 31 | at most 25 deg | 4.84 deg | fast_cold | codes | extracted array |
 | Power after trim, each process at 25 C and 3.3 V | 15.5 to 16.5 dBm | 16.00 to 16.10 dBm | | trim | extracted array |
 | Power after trim, 20 mismatch samples | 15.5 to 16.5 dBm | 15.96 to 16.14 dBm | | trim | extracted array |
 | Power at trim 8 before trim, printed | 15.5 to 16.5 dBm | 16.08 to 16.43 dBm (stretch) | | trim | extracted array |
@@ -88,15 +88,15 @@ Every figure below comes from the clean-clone run of `.ci/run` of commit bf2ca22
 | Peak terminal voltage over rating, every device, 3.6 V, trim 15 | at most 1.0 | 0.982 (the limiter's input pfet, 1.916 V) | fast_cold | stress | extracted array |
 | Thick-oxide peak over rating, 3.6 V, trim 15 (project row) | at most 1.0 | 0.946 | fast_cold | stress | extracted array |
 | Switch drain over 1.95 V, 3.6 V, trim 15 (project row) | at most 1.0 | 0.939 | slow_hot | stress | extracted array |
-| Thick-oxide peak over rating, 20 ns carrier gap at code 31, stop and return (project row) | at most 1.0 | 0.950 | fast_cold | stress | extracted array |
-| Every device's peak over rating, the same gap (project row) | at most 1.0 | 0.982 | fast_cold | stress | extracted array |
-| Thick-oxide peak over rating, code steps 0 to 31 and back from rest, trims 0, pick and 15 (project row) | at most 1.0 | 0.973 | fast_cold | stress_steps | extracted array |
+| Thick-oxide peak over rating, 20 ns carrier gap at code 31, stop and return (project row) | at most 1.0 | 0.957 | fast_cold | stress | extracted array |
+| Every device's peak over rating, the same gap (project row) | at most 1.0 | 0.992 | fast_cold | stress | extracted array |
+| Thick-oxide peak over rating, code steps 0 to 31 and back from rest, trims 0, pick and 15 (project row) | at most 1.0 | 0.978 | fast_cold | stress_steps | extracted array |
 | Switch drain over 1.95 V, code steps 0 to 31 and back from rest, trims 0, pick and 15 (project row) | at most 1.0 | 0.967 | slow_hot | stress_steps | extracted array |
-| Every device's peak over rating, 20 ns carrier gap at code 31 starting 100 ns after the carrier starts from the operating point (project row) | at most 1.0 | 0.9871 (the limiter's late-edge latch) | fast_cold | stress_gap_early | extracted array |
-| Rise of vdd_core in that gap over its mean before it (project row) | at most 25 mV | 15.3 mV, from 1.8422 V to 1.8575 V | fast_cold | stress_gap_early | extracted array |
-| Every device's peak over rating, the same gap 1 us after the carrier starts (project row) | at most 1.0 | 0.9931 (the limiter's late-edge latch at the stop) | fast_cold | stress_gap_late | extracted array |
-| Rise of vdd_core in that gap (project row) | at most 25 mV | 14.6 mV, from 1.8543 V to 1.8689 V | fast_cold | stress_gap_late | extracted array |
-| Change of the rail's mean over the ten carrier cycles before the late gap (project row) | at most 2 mV | 0.0009 mV | fast_cold | stress_gap_late | extracted array |
+| Every device's peak over rating, 20 ns carrier gap at code 31 starting 100 ns after the carrier starts from the operating point (project row) | at most 1.0 | 0.9978 (site 29's gate driver at the return) | fast_cold | stress_gap_early | extracted array and gates |
+| Rise of vdd_core in that gap over its mean before it (project row) | at most 25 mV | 15.6 mV, from 1.8422 V to 1.8578 V | fast_cold | stress_gap_early | extracted array and gates |
+| Every device's peak over rating, the same gap 1 us after the carrier starts (project row) | at most 1.0 | 1.0016 (unmet: site 19's gate driver at the return) | fast_cold | stress_gap_late | extracted array and gates |
+| Rise of vdd_core in that gap (project row) | at most 25 mV | 15.0 mV, from 1.8542 V to 1.8692 V | fast_cold | stress_gap_late | extracted array and gates |
+| Change of the rail's mean over the ten carrier cycles before the late gap (project row) | at most 2 mV | 0.0010 mV | fast_cold | stress_gap_late | extracted array and gates |
 | Limiter loop phase margin | at least 45 deg | 68.3 deg | slow_cold | loop | extracted array |
 | Rail regulator phase margin, lightest and heaviest load | at least 45 deg | 58.0 deg (58.2 deg at fast_cold) | slow_cold | rail_loop | schematic |
 | vg2 buffer phase margin (project row) | at least 45 deg | 70.2 deg | fast_cold | vg2_loop | extracted array |
