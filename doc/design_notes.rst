@@ -692,4 +692,4 @@ Three attempts failed, in scratch copies of the project with ``signoff sim`` at 
 2. A res_high_po of 0.35 by 50 or 80 um (43.5 or 69 kohm at fast_cold) between each gate and its site, so that the bit rises over a few nanoseconds. The NAND's lift falls to 78 and 70 mV in the late gap, but the bit node, now of high impedance at the carrier's rate, rides up to 90 mV above its rail from what the NAND couples back into it, and nand_n2's gate reaches 1.946 and 1.957 V: stress_gap_late 0.99795 and 1.00343, stress_gap_early 0.9931 and 0.9986. With 80 um the code-step bench did not finish within its 30 minutes, because the operating point from rest, which falls back to ngspice's transient, ran past them.
 3. The resistor at 35 um (about 30 kohm) with a MIM of 4.5 by 4.5 um on each bit, which holds the bit's ripple to about 17 mV, and an ``optran`` line in the code-step deck, which takes its operating point in seconds: stress_gap_early 0.9871 and stress_gap_late 0.9931 (both the limiter's late-edge latch; the NAND's lift at most 71 mV), function at slow_cold met (14.854 dBm, 1.75 deg) and fullcode at typical met (16.11 dBm, idd18 5.834 mA). The bits then reach their sites over about 4 ns, and the code-step bench read 1.0038 for the thick-oxide devices at trim 15, against 0.978 without the filters (drain at 7.48 V against 7.25 V), a row that holds now. The filters also drew vdd_bits down to 1.778 V at the early gap's return, against 1.797 V.
 
-None is taken. The row stress_gap_late carries the three attempts in its ``out_of_reach`` records and stays in ``signoff/pending`` at 1.00155. A gap later than 1 us starts with the rail up to 4 mV higher, which was not run.
+None is taken. The row stress_gap_late stays in ``signoff/pending`` at 1.00155. A gap later than 1 us starts with the rail up to 4 mV higher, which was not run.
