@@ -187,7 +187,7 @@ The figures come from the runs below. In every run the unit array is simulated e
      - Clean-clone run of ``.ci/run``, both configurations passed; rows citing CI or CI3 read the same in it within their last digit unless they cite CI4
      - bf2ca22
    * - CI5
-     - Clean-clone run of ``.ci/run`` with the kit's and gates extracted from the kit's layout; unit_array passed and gaydpa ended open, with stress_gap_late unmet and on the pending list
+     - Clean-clone run of ``.ci/run`` with the kit's and gates extracted from the kit's layout; the spec check of gaydpa ended open, with stress_gap_late unmet and on the pending list
      - b0e35e8
    * - rail_mode
      - ``signoff sim signoff/gaydpa.toml rail_mode`` at the four corners (CI runs it at typical and fast_cold)
