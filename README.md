@@ -223,6 +223,8 @@ The clean-clone run of commit 1a99f4a, with the pin receivers, the rail's mode h
 
 The clean-clone run of commit bf2ca22, with the gap benches from rest in place of stress_settled, passed both configurations in 59 min 23 s of wall time on the same 8-core machine and took 273 CPU minutes (16164 s user and 230 s system), still over the budget of about 200, so a 2-core machine would need about 2 h 20 min to 2 h 40 min against CI's 120 minutes, with the run below. The spec check of `signoff/gaydpa.toml` took 2882 s and its three faults 484 s. Over the spec check's jobs the codes bench took 83 minutes (17 to 25 a corner), trim 45, function 29, stress_gap_late 24.5, stress_steps 13, model 12, fullcode 8, stress 6 and stress_gap_early 3. The same benches ran more than twice as fast as in the run of 1a99f4a, so the machine's speed, not the circuit, made most of the difference between the two runs. stress_gap_late started 24 minutes into the spec check, whatever its place in the configuration, and ended 19 minutes after every other job. A second clean-clone run, of commit d2ffad1, which changes only documents and comments after bf2ca22, gave the same figures in 59 min 8 s of wall time and 314 CPU minutes (18591 s user and 243 s system), so the CPU time of one run moves by about 15% from run to run on this machine.
 
+The clean-clone run of commit b0e35e8, the first with the kit's and gates extracted from the kit's layout, ended with SIGNOFF OPEN for `signoff/gaydpa.toml` (stress_gap_late unmet and on the pending list) and SIGNOFF PASS for `signoff/unit_array.toml` in 130 min 40 s of wall time on the same 8-core machine, and took 652 CPU minutes (38808 s user and 313 s system), past CI's 120 minutes. The codes staircase took more than 33 minutes of one core a corner, against 17 to 25 in the run of bf2ca22, and stress_gap_late about 45 minutes, against 24.5. The run is over its budget, and the item stands in `signoff/pending` (ci_cpu_time).
+
 ## Recorded runs
 
 Runs too long for CI are made by `make sweeps` (`scripts/sweeps.py`, which leaves each run's figures in `build/sweeps/NAME.summary`). The runs of the first table were made on 2026-12-23 (`python3 scripts/sweeps.py NAME`, extracted array) at commit 5349437, before the pin receivers and the rail's mode comparator were changed, unless the row names its commit.
