@@ -5,7 +5,7 @@ CONFIG := signoff/gaydpa.toml
 
 include mk/logic.mk
 
-.PHONY: all netlists layout png test signoff check typical sweeps model-records datasheet clean
+.PHONY: all netlists layout png test signoff check typical trim-picks sweeps model-records datasheet clean
 
 all: netlists layout cosim synth
 
@@ -29,8 +29,17 @@ doc/unit_array.png: build/layout/unit_array.gds scripts/layout/png.py
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# every configuration at once, each one's output printed whole when it ends; any failure fails
 signoff: all
-	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; signoff run $$config || exit 1; done
+	@status=0; runs=""; \
+	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
+	  log=build/$$(basename $$config .toml).signoff.log; signoff run $$config > $$log 2>&1 & runs="$$runs $$!:$$log"; done; \
+	for run in $$runs; do wait $${run%%:*} || status=1; cat $${run#*:}; done; \
+	exit $$status
+
+# the tester's pick at each process, which the benches take and the trim bench checks
+trim-picks: all
+	$(PYTHON) scripts/trim_picks.py
 
 check: test signoff
 

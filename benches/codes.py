@@ -8,7 +8,7 @@ BACKOFF_DB = 6.0
 
 
 def bench():
-    picked, _, _ = macro.trim_search()
+    picked = macro.corner_trim()
     supplies = macro.conditions(nominal=False)
 
     # two more periods so that code 31 reaches the cells and holds a whole window

@@ -22,7 +22,7 @@ def logic_current(vdd_volts):
 
 
 def bench():
-    picked, predicted, probes = macro.trim_search()
+    picked = macro.corner_trim()
     supplies = macro.conditions(nominal=False)
     gate, vg2 = macro.array_node(0, "gate"), macro.array_vg2()
     saved = ["v(out)", "v(drain)", "i(vvpa)", "i(vvdd)", gate, vg2]
@@ -44,10 +44,9 @@ def bench():
     harmonics = {order: measure.harmonic_dbc(time, vectors["v(out)"], macro.CARRIER_HZ, order, STOP, CYCLES) for order in (2, 3)}
     ripple = measure.peak_to_peak(time, vectors[vg2.lower()], STOP - window, STOP)
 
-    figures = {"trim_code": picked, "trim_predicted_dbm": predicted, "probe4_dbm": probes[4], "probe11_dbm": probes[11],
-               "pout_dbm": pout, "drain_eff_pct": efficiency, "idd18_core_ma": 1e3 * core_current, "vpa_drop_v": drop,
-               "duty_pct": duty, "ivpa_ma": -1e3 * vpa_current, "h2_dbc": harmonics[2], "h3_dbc": harmonics[3],
-               "vg2_ripple_mv": 1e3 * ripple}
+    figures = {"trim_code": picked, "pout_dbm": pout, "drain_eff_pct": efficiency, "idd18_core_ma": 1e3 * core_current,
+               "vpa_drop_v": drop, "duty_pct": duty, "ivpa_ma": -1e3 * vpa_current, "h2_dbc": harmonics[2],
+               "h3_dbc": harmonics[3], "vg2_ripple_mv": 1e3 * ripple}
 
     # the logic's gate-level run, a quarter of the bench's time, only where the current row is judged
     if macro.environment()["corner"] == CURRENT_CORNER:

@@ -10,7 +10,7 @@ RESET_SETTLE = 5e-9
 
 
 def bench():
-    picked, predicted, _ = macro.trim_search()
+    picked = macro.corner_trim()
     supplies = macro.conditions(nominal=False)
     period = 1 / macro.CLOCK_HZ
 

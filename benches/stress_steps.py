@@ -45,7 +45,7 @@ def bench():
     thick, switches = stacked(macro.deck("stress_steps.sp"))
     nodes = sorted({node for device in thick + switches for node in device.nodes.values()} - {"0"} | {"drain"})
     settings = {"stop": f"{STOP:g}", "saved": [f"v({node})" for node in nodes]}
-    picked, _, _ = macro.trim_search()
+    picked = macro.corner_trim()
 
     thick_ratios, switch_ratios, figures, timing = {}, {}, {"trim_code": picked}, {}
     for trim_code in sorted({0, picked, 15}):

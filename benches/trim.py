@@ -12,11 +12,12 @@ def bench():
     macro.report({"trim_code": picked, "predicted_dbm": predicted, "pout_dbm": check, "pout_untrimmed_dbm": middle,
                   "probe4_dbm": probes[4], "probe11_dbm": probes[11]})
 
-    # every code's step, once at typical without mismatch
-    if os.environ.get("SIGNOFF_CORNER") == "typical" and not os.environ.get("SIGNOFF_SEED"):
-        powers = {code: macro.probe_dbm(f"code{code}", code, STOP) for code in range(16)}
-        for code in range(1, 16):
-            print(f"trim_step{code}_db = {powers[code] - powers[code - 1]:.4f}")
+    # the other benches take the process's pick from the record, which must be this search's
+    if not os.environ.get("SIGNOFF_SEED"):
+        recorded = macro.recorded_pick()
+        if recorded != picked:
+            raise macro.BenchError(f"the search picks {picked} at process {macro.environment()['process']} and "
+                                   f"{macro.PICKS.name} records {recorded}: run make trim-picks")
 
 
 if __name__ == "__main__":

@@ -693,3 +693,21 @@ Three attempts failed, in scratch copies of the project with ``signoff sim`` at 
 3. The resistor at 35 um (about 30 kohm) with a MIM of 4.5 by 4.5 um on each bit, which holds the bit's ripple to about 17 mV, and an ``optran`` line in the code-step deck, which takes its operating point in seconds: stress_gap_early 0.9871 and stress_gap_late 0.9931 (both the limiter's late-edge latch; the NAND's lift at most 71 mV), function at slow_cold met (14.854 dBm, 1.75 deg) and fullcode at typical met (16.11 dBm, idd18 5.834 mA). The bits then reach their sites over about 4 ns, and the code-step bench read 1.0038 for the thick-oxide devices at trim 15, against 0.978 without the filters (drain at 7.48 V against 7.25 V), a row that holds now. The filters also drew vdd_bits down to 1.778 V at the early gap's return, against 1.797 V.
 
 None is taken. The row stress_gap_late stays in ``signoff/pending`` at 1.00155. A gap later than 1 us starts with the rail up to 4 mV higher, which was not run.
+
+CI ran past its 120 minutes
+---------------------------
+
+The clean-clone run of commit b0e35e8 took 130 min 40 s of wall time and 652 CPU minutes on 8 cores, and CI's own run of that commit reached its 120-minute limit while ``signoff/unit_array.toml`` ran. Its run folders show three causes:
+
+- signoff starts a configuration's benches in the order in which its rows name them, the locked rows first. stress_gap_late, 50 minutes of one core, started 58 minutes into the spec check of ``signoff/gaydpa.toml``, when every other run had started, and ended 40 minutes after the last of them.
+- Each bench of the whole macro ran the tester's trim search before its own runs, two 20 ns probes of about a minute each in that run: fullcode, function, codes and stress_steps at four corners, and the fault's fullcode runs again.
+- The trim bench at typical also ran every trim code, 16 more probes and 21 minutes of one core, which the recorded run trim_curve gives as well.
+
+The gap rows now have a configuration of their own, ``signoff/gaydpa_gaps.toml``, which ``make check`` runs beside the others. The tester's pick for each process is recorded in ``benches/trim_picks.txt`` (``make trim-picks``): the benches take it, and the trim bench, which still searches at typical, slow_hot and fast_cold, fails where its pick differs from the record. The every-code sweep left CI for trim_curve. The picks did not move: the record holds 6, 8 and 3 for tt, ss and ff, the codes that the benches of the run of b0e35e8 searched for. With the planted drain_plane fault, fullcode now stays at the recorded pick, and a ``signoff run --only faults`` read its efficiency at 24.9 to 29.5%, all four corners below the row's 30%.
+
+Four other savings were tried on copies of that run's decks and not taken:
+
+1. Any XSPICE event-driven instance costs about half again as many time points. The codes deck at typical run to 20 ns took 1574 time points, 288 of them rejected, and 5350 Newton iterations with the logic in d_cosim; with the bits tied low through 1 kohm and no event-driven instance, 1035, 14 and 3599; with the bits tied low and one adc_bridge on a grounded node, or one d_osc and inverter, 1561, 278 and 5204. The pin receivers change nothing, and neither did method=gear or xmu=0.5. The logic of the codes and function benches stays in d_cosim.
+2. The probe's step limit of 20 ps against 40, 50 and 80 ps: 45.6, 39.8, 37.5 and 39.8 s for 15.827, 15.799, 15.784 and 15.759 dBm, four runs at once. The time hardly falls, because each time point takes more iterations.
+3. The start-up deck's carrier run with a 1 ns step limit in place of 50 ps at typical gave the same figures in 180 s of analysis against 510 s, but the carrier swung to -110 mV against -13 mV.
+4. The model's cell fixture with its operating point found by a transient at once (``optran 0 0 0 100n 10u 0``) took 97 s at fast_cold, where the default gmin and source stepping fail and a transient ends the search as well, against 8 minutes in the codes bench of the run of b0e35e8; at typical it found another operating point, whose drain currents differ by up to 10%.

@@ -66,7 +66,7 @@ The plan was reviewed before any design work, by reading and hand calculation, a
      - Equal ladder segments on a cascode give uneven dB steps near the picks.
      - medium
      - Ladder segments in equal ratios, each code's step printed.
-     - trim prints ``trim_stepN_db`` at typical. Steps are not yet even in dB: the cell flattens at the top taps.
+     - The recorded run trim_curve (``make sweeps``) gives the power at every trim code at tt, ss and ff. Steps are not yet even in dB: the cell flattens at the top taps.
    * - DR12
      - CI was counted at 120 CPU minutes without the start-up deck and faults.
      - medium

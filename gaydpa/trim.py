@@ -46,6 +46,26 @@ def pick(first_code, first_dbm, second_code, second_dbm, target=TARGET_DBM):
     return code, predicted[code]
 
 
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+
+def read_picks(text):
+    """A record of picks, one 'PROCESS CODE' line a process, '#' starting a comment: each process's code."""
+    picks = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        if len(words) != 2 or words[0] not in PROCESSES:
+            raise MeasurementError(f"line {number} is not 'PROCESS CODE': {line!r}")
+        if words[0] in picks:
+            raise MeasurementError(f"line {number} repeats process {words[0]}")
+        picks[words[0]] = _code(words[1])
+    if not picks:
+        raise MeasurementError("the record holds no pick")
+    return picks
+
+
 def main(arguments):
     if len(arguments) != 4:
         print("usage: python3 -m gaydpa.trim CODE DBM CODE DBM", file=sys.stderr)

@@ -26,12 +26,14 @@ def signoff(tmp_path, monkeypatch):
     netlist = tmp_path / "cells.spice"
     header.write_text(".temp 25\n.param vdd=1.8\n.param vpa=3.3\n")
     netlist.write_text("".join(f".subckt {name} a b\n.ends\n" for name in CELLS))
-    for name, value in {"header": header, "netlist": netlist, "dir": tmp_path, "corner": "typical",
+    for name, value in {"header": header, "netlist": netlist, "dir": tmp_path, "corner": "typical", "process": "tt",
                         "vdd": "1.8", "vpa": "3.3", "temp": "25"}.items():
         monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(value))
     monkeypatch.delenv("GAYDPA_BOND", raising=False)
     monkeypatch.delenv("GAYDPA_FULLCODE_STOP", raising=False)
     monkeypatch.delenv("GAYDPA_CODE_DELAY", raising=False)
+    monkeypatch.delenv("GAYDPA_TRIM_OFFSET", raising=False)
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     return tmp_path
 
 
@@ -45,7 +47,7 @@ def first_run(monkeypatch, bench, trim_code=8):
         raise Captured
 
     monkeypatch.setattr(macro, "simulate", simulate)
-    monkeypatch.setattr(macro, "trim_search", lambda stop=macro.PROBE_STOP: (trim_code, 16.0, {4: 15.0, 11: 17.0}))
+    monkeypatch.setattr(macro, "corner_trim", lambda: trim_code)
     monkeypatch.setattr(macro, "devices", lambda lines: [])
     if bench == "stress_steps":
         monkeypatch.setattr(module, "stacked", lambda lines: ([], []))
@@ -222,3 +224,66 @@ def test_kit_library_takes_the_first_of_a_repeated_name(signoff):
     macro.deck("fullcode_logic.sp")
     ours = macro.subcircuits((signoff / "kit_cells.spice").read_text())
     assert ours["sky130_fd_sc_hd__and2_2"] == ".subckt sky130_fd_sc_hd__and2_2 a b\n.ends\n"
+
+
+# the corner's trim code: the recorded pick of its process, a mismatch sample's own search
+
+@pytest.fixture
+def picks(signoff, monkeypatch):
+    record = signoff / "trim_picks.txt"
+    record.write_text("# test record\ntt 8\nss 11\nff 4\n")
+    monkeypatch.setattr(macro, "PICKS", record)
+    monkeypatch.setattr(macro, "trim_search", lambda stop=macro.PROBE_STOP: (6, 16.0, {4: 15.0, 11: 17.0}))
+    return record
+
+
+@pytest.mark.parametrize("process, code", [("tt", 8), ("ss", 11), ("ff", 4)])
+def test_corner_trim_takes_the_process_record(picks, monkeypatch, process, code):
+    monkeypatch.setenv("SIGNOFF_PROCESS", process)
+    assert macro.corner_trim() == code
+
+
+def test_a_sample_searches_for_its_own_pick(picks, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    assert macro.corner_trim() == 6
+
+
+@pytest.mark.parametrize("offset, code", [("1", 9), ("-1", 7), ("9", 15), ("-9", 0)])
+def test_sweep_offset_moves_the_recorded_pick(picks, monkeypatch, offset, code):
+    monkeypatch.setenv("GAYDPA_TRIM_OFFSET", offset)
+    assert macro.corner_trim() == code
+
+
+@pytest.mark.parametrize("text", [None, "", "tt 8\ntt 9\n", "ss 11\nff 4\n", "tt 8 9\n"])
+def test_missing_or_garbled_record_fails(picks, text):
+    if text is None:
+        picks.unlink()
+    else:
+        picks.write_text(text)
+    with pytest.raises(macro.BenchError):
+        macro.corner_trim()
+
+
+def test_committed_record_names_the_three_processes():
+    assert set(macro.trim.read_picks(macro.PICKS.read_text())) == {"tt", "ss", "ff"}
+
+
+@pytest.mark.parametrize("searched, fails", [(8, False), (7, True), (9, True)])
+def test_trim_bench_checks_the_record(picks, monkeypatch, capsys, searched, fails):
+    module = importlib.reload(importlib.import_module("trim"))
+    monkeypatch.setattr(macro, "trim_search", lambda stop=macro.PROBE_STOP: (searched, 16.0, {4: 15.0, 11: 17.0}))
+    monkeypatch.setattr(macro, "probe_dbm", lambda name, code, stop=macro.PROBE_STOP: 16.0)
+    if fails:
+        with pytest.raises(macro.BenchError, match="make trim-picks"):
+            module.bench()
+    else:
+        module.bench()
+    assert f"trim_code = {searched}" in capsys.readouterr().out
+
+
+def test_trim_bench_sample_is_not_held_to_the_record(picks, monkeypatch):
+    module = importlib.reload(importlib.import_module("trim"))
+    monkeypatch.setenv("SIGNOFF_SEED", "2")
+    monkeypatch.setattr(macro, "trim_search", lambda stop=macro.PROBE_STOP: (5, 16.0, {4: 15.0, 11: 17.0}))
+    monkeypatch.setattr(macro, "probe_dbm", lambda name, code, stop=macro.PROBE_STOP: 16.0)
+    module.bench()

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from gaydpa import MeasurementError
-from gaydpa.trim import pick
+from gaydpa.trim import pick, read_picks
 
 ROOT = Path(__file__).parent.parent
 
@@ -67,3 +67,17 @@ def test_cli_fails_on_flat_line_and_garbage():
         run = run_cli(*arguments)
         assert run.returncode != 0
         assert "trim_code" not in run.stdout
+
+
+# the record of picks that the benches take
+
+def test_read_picks():
+    text = "# a header\ntt 8\nss 10  # slow\n\nff 5\n"
+    assert read_picks(text) == {"tt": 8, "ss": 10, "ff": 5}
+
+
+@pytest.mark.parametrize("text", ["", "# only a comment\n", "tt\n", "tt 8 9\n", "nokit 8\n", "tt 16\n", "tt 7.5\n",
+                                  "tt eight\n", "tt 8\ntt 9\n"])
+def test_garbled_picks_fail(text):
+    with pytest.raises(MeasurementError):
+        read_picks(text)

@@ -135,7 +135,7 @@ Two commands cover the project. Both build what they need from source first (the
 
 | Purpose | Command |
 |---|---|
-| Main job: the whole macro at typical (trim search, then eight phase and amplitude symbols through the logic) | `make typical` |
+| Main job: the whole macro at typical (the typical pick, then eight phase and amplitude symbols through the logic) | `make typical` |
 | Tests: pytest, then `signoff run` whole on every configuration in `signoff/` | `make check` |
 
 `make sweeps` runs the recorded sweeps that are too long for CI (vdd at 25 C, vg2 settling over four time constants, the slow and fast picks moved by one code, bond wires, 100 trim samples, full-code power at every trim code, the model's long 16-QAM run, carrier gaps of 2 ns, 20 ns and 1 us, the trim probes against 1 us runs, the whole macro with codes changing just after the clk edge, and the crossings of the specification's ranges). `python3 scripts/sweeps.py NAME ...` runs some of them. CI runs `.ci/run`, which installs what it uses and runs `make check`.
@@ -146,7 +146,7 @@ Each bench of the whole macro keeps its circuit and analysis in a plain ngspice 
 
 | Deck | Bench | Circuit and analysis |
 |---|---|---|
-| `trim.sp` | trim, and the trim search of every bench | Code 31 held through 1 kohm at 25 C, 1.8 V and 3.3 V, 20 ns |
+| `trim.sp` | trim, and `make trim-picks` | Code 31 held through 1 kohm at 25 C, 1.8 V and 3.3 V, 20 ns |
 | `fullcode.sp` | fullcode | Code 31 held through 1 kohm at the corner, 40 ns |
 | `fullcode_logic.sp` | fullcode | The synthesised logic at code 31, clock, reset and code from 50 ohm, loaded by the core's bit buffers, four clock periods |
 | `pin_timing.sp` | pin_timing | The synthesised logic on transistors behind the pin receivers, on the regulated rail and loaded by the core's bit drivers, with rst_n released and codes changing 0 and 0.4 of a period after the clk pin's edge through 100 ohm with 200 ps edges |
@@ -159,6 +159,8 @@ Each bench of the whole macro keeps its circuit and analysis in a plain ngspice 
 | `rail_mode.sp` | rail_mode | The rail regulator's mode change at code 0 with the carrier off: vdd swept from 1.62 to 1.98 V and back at 18 mV/us, then held for 8 us at each change that the sweep found |
 | `rail_steps.sp` | none, by hand | Code steps from 0 to 31 and back with the carrier running, the rail 10 ns after each step |
 | `model_vg2.sp`, `model_passives.sp`, `model_limiter.sp`, `model_cell.sp` | codes, model | The model's block benches (see Model) |
+
+The benches of the whole macro run at the trim code that the tester picks for the corner's process, which `benches/trim_picks.txt` records, one line a process. `make trim-picks` writes it (`scripts/trim_picks.py`) from `signoff sim` runs of the trim bench at the trim row's corners, typical, slow_hot and fast_cold, one for each of tt, ss and ff. The trim bench searches at each of them in every signoff run, two probes and a line as the tester, and fails where its pick differs from the record, so a change that moves a pick fails CI until the record is written again. A mismatch sample searches for its own pick.
 
 The Python command of a bench (`fullcode.py` and the others, around `macro.py`) writes each run from its deck. It includes signoff's header and netlist (`$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`) in place of the by-hand ones, sets the trim code (`.param trim`), the code sequence, the carrier's phase or gap, and the stop time and saved vectors (the `set` variables of the control block), runs ngspice in the bench's run folder and measures. A deck that lacks a line which its bench sets fails the bench. The run decks stay in the run folder. As committed, each deck holds one run of its bench at typical, at trim 8 (the typical pick) where the bench picks the code, and `tests/test_decks.py` compares it with what the bench writes. A deck runs by hand from `benches/` once `signoff sim signoff/gaydpa.toml fullcode --corner typical --out build/sim/hand` has written the typical header and the extracted netlist to `build/sim/hand/spec/fullcode/typical/`, where every deck looks for them:
 
@@ -185,7 +187,7 @@ The 16-QAM signal runs at 4.09 Msym/s (11 clock samples a symbol) with root-rais
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges every row of `signoff/gaydpa.limits.toml` (the locked specification) and the project's own rows in `signoff/gaydpa.toml`, and the drawn unit array (DRC, LVS, extraction and its locked row) in `signoff/unit_array.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything which failed is listed in `signoff/pending`, each with its reason, and that list is printed by CI.
+The project needs the `signoff` command, which judges every row of `signoff/gaydpa.limits.toml` (the locked specification) and the project's own rows in `signoff/gaydpa.toml`, the carrier gaps of a transmission from rest in `signoff/gaydpa_gaps.toml`, and the drawn unit array (DRC, LVS, extraction and its locked row) in `signoff/unit_array.toml`. The two configurations of the macro include the same cells and simulator options (`signoff/parts/gaydpa_cells.toml`). The gap rows have a configuration of their own because signoff starts a configuration's benches in the order in which its rows name them, the locked rows first, so that in `signoff/gaydpa.toml` the late gap's 1035 ns run, the longest of one core after the staircase, started after about fifty other runs and ended some 40 minutes after them. `make check` runs every configuration at once and prints each one's output when it ends. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything which failed is listed in `signoff/pending`, each with its reason, and that list is printed by CI.
 
 Each planted fault is a patch in `tests/faults/` (written by `scripts/fault_patches.sh`) that signoff applies to a copy of the project, and each must turn a passing item into a failing one:
 
