@@ -189,6 +189,9 @@ The figures come from the runs below. In every run the unit array is simulated e
    * - CI5
      - Clean-clone run of ``.ci/run`` with the kit's and gates extracted from the kit's layout; the spec check of gaydpa ended open, with stress_gap_late unmet and on the pending list
      - b0e35e8
+   * - CI6
+     - Clean-clone run of ``.ci/run`` with the carrier gaps in ``signoff/gaydpa_gaps.toml``; every figure reads as in CI5, gaydpa and unit_array passed, and gaydpa_gaps ended open with stress_gap_late unmet and on the pending list
+     - b18291d
    * - rail_mode
      - ``signoff sim signoff/gaydpa.toml rail_mode`` at the four corners (CI runs it at typical and fast_cold)
      - 7fef832

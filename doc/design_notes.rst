@@ -703,7 +703,7 @@ The clean-clone run of commit b0e35e8 took 130 min 40 s of wall time and 652 CPU
 - Each bench of the whole macro ran the tester's trim search before its own runs, two 20 ns probes of about a minute each in that run: fullcode, function, codes and stress_steps at four corners, and the fault's fullcode runs again.
 - The trim bench at typical also ran every trim code, 16 more probes and 21 minutes of one core, which the recorded run trim_curve gives as well.
 
-The gap rows now have a configuration of their own, ``signoff/gaydpa_gaps.toml``, which ``make check`` runs beside the others. The tester's pick for each process is recorded in ``benches/trim_picks.txt`` (``make trim-picks``): the benches take it, and the trim bench, which still searches at typical, slow_hot and fast_cold, fails where its pick differs from the record. The every-code sweep left CI for trim_curve. The picks did not move: the record holds 6, 8 and 3 for tt, ss and ff, the codes that the benches of the run of b0e35e8 searched for. With the planted drain_plane fault, fullcode now stays at the recorded pick, and a ``signoff run --only faults`` read its efficiency at 24.9 to 29.5%, all four corners below the row's 30%.
+The gap rows now have a configuration of their own, ``signoff/gaydpa_gaps.toml``, which ``make check`` runs beside the others. The tester's pick for each process is recorded in ``benches/trim_picks.txt`` (``make trim-picks``): the benches take it, and the trim bench, which still searches at typical, slow_hot and fast_cold, fails where its pick differs from the record. The every-code sweep left CI for trim_curve. The picks did not move: the record holds 6, 8 and 3 for tt, ss and ff, the codes that the benches of the run of b0e35e8 searched for. With the planted drain_plane fault, fullcode now stays at the recorded pick, and a ``signoff run --only faults`` read its efficiency at 24.9 to 29.5%, all four corners below the row's 30%. The clean-clone run of b18291d took 80 min 7 s and 543 CPU minutes, against 130 min 40 s and 652, with every figure the same. It is still over the CPU budget, which stays in ``signoff/pending`` (ci_cpu_time).
 
 Four other savings were tried on copies of that run's decks and not taken:
 
