@@ -703,11 +703,11 @@ The clean-clone run of commit b0e35e8 took 130 min 40 s of wall time and 652 CPU
 - Each bench of the whole macro ran the tester's trim search before its own runs, two 20 ns probes of about a minute each in that run: fullcode, function, codes and stress_steps at four corners, and the fault's fullcode runs again.
 - The trim bench at typical also ran every trim code, 16 more probes and 21 minutes of one core, which the recorded run trim_curve gives as well.
 
-The gap rows now have a configuration of their own, ``signoff/gaydpa_gaps.toml``, which ``make check`` runs beside the others. The tester's pick for each process is recorded in ``benches/trim_picks.txt`` (``make trim-picks``): the benches take it, and the trim bench, which still searches at typical, slow_hot and fast_cold, fails where its pick differs from the record. The every-code sweep left CI for trim_curve. The picks did not move: the record holds 6, 8 and 3 for tt, ss and ff, the codes that the benches of the run of b0e35e8 searched for. With the planted drain_plane fault, fullcode now stays at the recorded pick, and a ``signoff run --only faults`` read its efficiency at 24.9 to 29.5%, all four corners below the row's 30%. The clean-clone run of b18291d took 80 min 7 s and 543 CPU minutes, against 130 min 40 s and 652, with every figure the same. It is still over the CPU budget, which stays in ``signoff/pending`` (ci_cpu_time).
+The gap rows now have a configuration of their own, ``signoff/gaydpa_gaps.toml``, which ``make check`` runs beside the others. The tester's pick for each process is recorded in ``benches/trim_picks.txt`` (``make trim-picks``): the benches take it, and the trim bench, which still searches at typical, slow_hot and fast_cold, fails where its pick differs from the record. The every-code sweep left CI for trim_curve. The picks did not move: the record holds 6, 8 and 3 for tt, ss and ff, the codes that the benches of the run of b0e35e8 searched for. With the planted drain_plane fault, fullcode now stays at the recorded pick, and the faults of the clean-clone run of b18291d read its efficiency at 24.9 to 29.5%, all four corners below the row's 30%. The clean-clone run of b18291d took 80 min 7 s and 543 CPU minutes, against 130 min 40 s and 652, with every figure the same. It is still over the CPU budget, which stays in ``signoff/pending`` (ci_cpu_time).
 
 Four other savings were tried on copies of that run's decks and not taken:
 
 1. Any XSPICE event-driven instance costs about half again as many time points. The codes deck at typical run to 20 ns took 1574 time points, 288 of them rejected, and 5350 Newton iterations with the logic in d_cosim; with the bits tied low through 1 kohm and no event-driven instance, 1035, 14 and 3599; with the bits tied low and one adc_bridge on a grounded node, or one d_osc and inverter, 1561, 278 and 5204. The pin receivers change nothing, and neither did method=gear or xmu=0.5. The logic of the codes and function benches stays in d_cosim.
 2. The probe's step limit of 20 ps against 40, 50 and 80 ps: 45.6, 39.8, 37.5 and 39.8 s for 15.827, 15.799, 15.784 and 15.759 dBm, four runs at once. The time hardly falls, because each time point takes more iterations.
-3. The start-up deck's carrier run with a 1 ns step limit in place of 50 ps at typical gave the same figures in 180 s of analysis against 510 s, but the carrier swung to -110 mV against -13 mV.
-4. The model's cell fixture with its operating point found by a transient at once (``optran 0 0 0 100n 10u 0``) took 97 s at fast_cold, where the default gmin and source stepping fail and a transient ends the search as well, against 8 minutes in the codes bench of the run of b0e35e8; at typical it found another operating point, whose drain currents differ by up to 10%.
+3. The start-up deck's carrier run with a 1 ns step limit in place of 50 ps at typical gave the same figures in 180 s of analysis, beside four other runs, against 510 s in the run of b0e35e8, but the carrier swung to -110 mV against -13 mV.
+4. The model's cell fixture with its operating point found by a transient at once (``optran 0 0 0 100n 10u 0``) took 97 s at fast_cold beside three other runs, where the default gmin and source stepping fail and a transient ends the search as well, against 8 minutes in the codes bench of the run of b0e35e8; at typical it found another operating point, whose drain currents differ by up to 10%.

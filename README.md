@@ -69,7 +69,7 @@ The extraction is capacitance only, so the straps' resistance above stays out of
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` of commit b0e35e8 (`signoff run signoff/gaydpa.toml` and `signoff run signoff/unit_array.toml`), whose figures the clean-clone run of b18291d, with the gap rows in `signoff/gaydpa_gaps.toml`, repeated to the last digit, with the unit array extracted from its layout, the kit's and gates ahead of the bits extracted from the kit's layout (from the kit's library netlist in `signoff/unit_array.toml`, which lists the array alone), and the limiter, the bias, the rail regulator, the carrier guard, the level shifters, the pin receivers, the odd bits' RC delay and the match as schematics, unless the row says otherwise. The model's rows come from the model, with its parameters from the block benches of the same corner, which simulate a site cut from the extracted array. The worst corner is named. Rows not met stand in `signoff/pending` with their reasons.
+Every figure below comes from the clean-clone run of `.ci/run` of commit b0e35e8 (`signoff run signoff/gaydpa.toml` and `signoff run signoff/unit_array.toml`); the clean-clone run of b18291d, with the gap rows in `signoff/gaydpa_gaps.toml`, gave every figure to the last digit. Both ran with the unit array extracted from its layout, the kit's and gates ahead of the bits extracted from the kit's layout (from the kit's library netlist in `signoff/unit_array.toml`, which lists the array alone), and the limiter, the bias, the rail regulator, the carrier guard, the level shifters, the pin receivers, the odd bits' RC delay and the match as schematics, unless the row says otherwise. The model's rows come from the model, with its parameters from the block benches of the same corner, which simulate a site cut from the extracted array. The worst corner is named. Rows not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Worst corner | Bench | Source |
 |---|---|---|---|---|---|
@@ -227,7 +227,7 @@ The clean-clone run of commit bf2ca22, with the gap benches from rest in place o
 
 The clean-clone run of commit b0e35e8, the first with the kit's and gates extracted from the kit's layout, ended with SIGNOFF OPEN for `signoff/gaydpa.toml` (stress_gap_late unmet and on the pending list) and SIGNOFF PASS for `signoff/unit_array.toml` in 130 min 40 s of wall time on the same 8-core machine, and took 652 CPU minutes (38808 s user and 313 s system), past CI's 120 minutes. The codes staircase took more than 33 minutes of one core a corner, against 17 to 25 in the run of bf2ca22, and stress_gap_late about 45 minutes, against 24.5. The run is over its budget, and the item stands in `signoff/pending` (ci_cpu_time).
 
-The clean-clone run of commit b18291d, with the gap rows in `signoff/gaydpa_gaps.toml`, the picks recorded in `benches/trim_picks.txt` and the every-code trim sweep left to the recorded run trim_curve, ended with SIGNOFF PASS for `signoff/gaydpa.toml` (spec 34 of 34 items in 3996 s, faults 3 of 3 in 744 s), SIGNOFF OPEN for `signoff/gaydpa_gaps.toml` (stress_gap_late unmet and on the pending list, spec in 3790 s) and SIGNOFF PASS for `signoff/unit_array.toml`, in 80 min 7 s of wall time on the same 8-core machine and 543 CPU minutes (32383 s user and 202 s system). Every figure of the three configurations equals that of the run of b0e35e8. The configurations ran at once, about nine simulations on eight cores. The late gap took 63 minutes beside the macro's runs from the start, and the codes bench 42 to 61 minutes a corner. The runs' own times add up to 593 minutes: codes 200, trim 91, function 75, stress_gap_late 63, startup 40, stress_steps 34, model 30, fullcode 18 and stress 13. That is still almost three times the budget of about 200 CPU minutes, so a 2-core machine would need about four and a half hours, and the item stays in `signoff/pending` (ci_cpu_time).
+The clean-clone run of commit b18291d, with the gap rows in `signoff/gaydpa_gaps.toml`, the picks recorded in `benches/trim_picks.txt` and the every-code trim sweep left to the recorded run trim_curve, ended with SIGNOFF PASS for `signoff/gaydpa.toml` (spec 34 of 34 items in 3996 s, faults 3 of 3 in 744 s), SIGNOFF OPEN for `signoff/gaydpa_gaps.toml` (stress_gap_late unmet and on the pending list, spec in 3790 s) and SIGNOFF PASS for `signoff/unit_array.toml`, in 80 min 7 s of wall time on the same 8-core machine and 543 CPU minutes (32383 s user and 202 s system). Every figure of the three configurations equals that of the run of b0e35e8. The configurations ran at once, about nine simulations on eight cores. The late gap took 63 minutes beside the macro's runs from the start, and the codes bench 42 to 61 minutes a corner. The wall times of the runs, one core each beside the others, add up to 593 minutes: codes 200, trim 91, function 75, stress_gap_late 63, startup 40, stress_steps 34, model 30, fullcode 18 and stress 13. That is still almost three times the budget of about 200 CPU minutes, so a 2-core machine would need about four and a half hours, and the item stays in `signoff/pending` (ci_cpu_time).
 
 ## Recorded runs
 
