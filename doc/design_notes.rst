@@ -711,3 +711,8 @@ Four other savings were tried on copies of that run's decks and not taken:
 2. The probe's step limit of 20 ps against 40, 50 and 80 ps: 45.6, 39.8, 37.5 and 39.8 s for 15.827, 15.799, 15.784 and 15.759 dBm, four runs at once. The time hardly falls, because each time point takes more iterations.
 3. The start-up deck's carrier run with a 1 ns step limit in place of 50 ps at typical gave the same figures in 180 s of analysis, beside four other runs, against 510 s in the run of b0e35e8, but the carrier swung to -110 mV against -13 mV.
 4. The model's cell fixture with its operating point found by a transient at once (``optran 0 0 0 100n 10u 0``) took 97 s at fast_cold beside three other runs, where the default gmin and source stepping fail and a transient ends the search as well, against 8 minutes in the codes bench of the run of b0e35e8; at typical it found another operating point, whose drain currents differ by up to 10%.
+
+The p-tap row at the array's edge
+---------------------------------
+
+Each cell's p-tap row under its vss rail ran to the cell's left and right edges under psdm that ends there too. Between two cells the neighbour's psdm continued it, but at the outer edge of the dummy ring psdm enclosed the tap by 0 against the kit's 0.125 um (rules psd.5a and psd.5b), at both ends of each of the six rows, 12 places. The DRC of ``signoff run signoff/unit_array.toml`` does not report this rule and passed the drawing. The tap row now stops 0.135 um inside each cell, so that psdm encloses it within the cell alone and the taps of two abutting cells stand 0.27 um apart, the tap spacing. The extracted netlist of the array is the same file as before, byte for byte (``signoff run signoff/unit_array.toml --only drc,lvs,pex``). The layout script checks the enclosure of every diffusion and tap by nsdm or psdm and writes no GDS on a miss; ``tests/test_layout_implants.py`` holds that check to cases drawn at, inside and outside the limit.

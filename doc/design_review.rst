@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading and hand calculation, and fixed where a case failed. A second review of the plan added three cases (R1 to R3), and a review of the first whole circuit, which reran its decks with one change at a time, added DR13 to DR19. A review of the real-number model and its benches, by reading and by runs of the model in Icarus on stored parameter files, added M1 to M8. A review of the circuit with its unit array drawn and extracted added DR20 to DR27, and later checks of the circuit added C1 to C5. Each case below keeps the run or test that covers it and its state in the current design. Figures name their run, and say whether they come from the schematic or the extracted array.
+The plan was reviewed before any design work, by reading and hand calculation, and fixed where a case failed. A second review of the plan added three cases (R1 to R3), and a review of the first whole circuit, which reran its decks with one change at a time, added DR13 to DR19. A review of the real-number model and its benches, by reading and by runs of the model in Icarus on stored parameter files, added M1 to M8. A review of the circuit with its unit array drawn and extracted added DR20 to DR27, and later checks of the circuit added C1 to C6. Each case below keeps the run or test that covers it and its state in the current design. Figures name their run, and say whether they come from the schematic or the extracted array.
 
 .. list-table::
    :header-rows: 1
@@ -227,3 +227,8 @@ The plan was reviewed before any design work, by reading and hand calculation, a
      - low
      - None: three attempts failed (design notes).
      - stress_gap_late (unmet, pending); code steps unrated.
+   * - C6
+     - The p-tap row of each cell ran to the cell's edges, so at the outer edge of the dummy ring psdm enclosed it by 0 against 0.125 um (the kit's rules psd.5a and psd.5b, 12 places). signoff's DRC does not report the rule.
+     - low
+     - The tap row stops 0.135 um inside each cell, under psdm to the cell's edges.
+     - The layout script's implant check at ``make layout`` (no miss) and ``tests/test_layout_implants.py``; the extracted netlist is unchanged (design notes).

@@ -376,7 +376,9 @@ def ballast(c, dummy):
 
 def unit(layout, name, dummy):
     c = Cell(layout, name)
-    c.box("tap", 0, 0.83, PITCH_X, 1.17)       # p-tap row under the vss rail
+    # p-tap row under the vss rail, 0.135 in from each side: psdm, which runs to the cell's edge, encloses it by more
+    # than 0.125 on its own, and the taps of two abutting cells stand the 0.27 tap spacing apart
+    c.box("tap", 0.135, 0.83, PITCH_X - 0.135, 1.17)
     c.box("psdm", 0, 0.705, PITCH_X, 1.295)
     c.row(1.0, 0.2, PITCH_X - 0.2, metal=False)
     c.cuts("mcon", 0.2, 0.915, PITCH_X - 0.2, 1.085, inset=0)
@@ -671,13 +673,42 @@ def vdd_drop(site_ma, both_ends=True):
     return max(drops[index[(row, k)]] for row in range(ROWS) for k in range(COLUMNS))
 
 
+IMPLANT_ENCLOSURE = 0.125   # nsdm or psdm around diffusion and tap, the kit's rules nsd.5a, nsd.5b, psd.5a and psd.5b
+
+
+def implant_misses(layout, cell):
+    """Where the cell's diffusion or tap lies outside both implants, or nearer than IMPLANT_ENCLOSURE to the edge of
+    the implant over it, as (what, x, y) at the middle of each offending stretch. The rules' exception for a butted
+    junction is not taken: the array draws none."""
+    def region(name):
+        return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
+
+    implants = {"nsdm": region("nsdm"), "psdm": region("psdm")}
+    limit = round(IMPLANT_ENCLOSURE / layout.dbu)
+    misses = []
+    for name in ("diff", "tap"):
+        shapes = region(name)
+        found = [(f"{name} outside nsdm and psdm", polygon.bbox()) for polygon in (shapes - implants["nsdm"] - implants["psdm"]).each()]
+        for implant, cover in implants.items():
+            found += [(f"{name} under {implant} nearer than {IMPLANT_ENCLOSURE} um to its edge", pair.bbox())
+                      for pair in cover.enclosing_check(shapes & cover, limit).each()]
+        misses += [(what, box.center().x * layout.dbu, box.center().y * layout.dbu) for what, box in found]
+    return misses
+
+
 def main():
     if len(sys.argv) != 2:
         sys.exit("usage: unit_array.py OUT.gds")
     layout = db.Layout()
     layout.dbu = 0.001
     top, centre, trunk, path = array(layout)
+    misses = implant_misses(layout, top.cell)
+    for what, x, y in misses:
+        print(f"implant rule: {what} at ({x:.3f}, {y:.3f})", file=sys.stderr)
+    if misses:
+        sys.exit(f"{len(misses)} implant enclosure misses; no GDS written")
     layout.write(sys.argv[1])
+    print(f"implant enclosure: every diffusion and tap at least {IMPLANT_ENCLOSURE} um inside its nsdm or psdm")
     print(f"current path at {CELL_AVERAGE_MA:.2f} mA mean and {CELL_PEAK_MA:.2f} mA peak a cell, highest share of a rating:")
     for name, size, share in path:
         print(f"  {name}: {size}, {share:.2f}")
