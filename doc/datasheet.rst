@@ -192,6 +192,9 @@ The figures come from the runs below. In every run the unit array is simulated e
    * - CI6
      - Clean-clone run of ``.ci/run`` with the carrier gaps in ``signoff/gaydpa_gaps.toml``; every figure reads as in CI5, gaydpa and unit_array passed, and gaydpa_gaps ended open with stress_gap_late unmet and on the pending list
      - b18291d
+   * - CI7
+     - Clean-clone run of ``.ci/run`` with each cell's p-tap row 0.135 um inside the cell; the extracted array's netlist is the same file as the one extracted from the drawing of CI6's commit, and the figures compared (function, fullcode, the efficiencies and stress_gap_late) read as in CI6
+     - 1e6190d
    * - rail_mode
      - ``signoff sim signoff/gaydpa.toml rail_mode`` at the four corners (CI runs it at typical and fast_cold)
      - 7fef832
@@ -763,7 +766,10 @@ Only the unit array is drawn, by ``scripts/layout/unit_array.py`` (klayout.db), 
      - tab 8 um against 5.9 um needed, stripe 4 um against 0.8 um
      - the PDK's met5 rating of 10.17 mA/um at 90 C, asserted by the layout script
    * - DRC (the PDK's KLayout deck and Magic) and LVS
-     - no error, 389 devices and 36 ports match
-     - CI3, drc and lvs
+     - no error, 412 devices and 36 ports match
+     - CI7, drc and lvs
+   * - Enclosure of every diffusion and tap by nsdm or psdm (the PDK's rules nsd.5a, nsd.5b, psd.5a and psd.5b, which signoff's DRC does not report)
+     - no miss against 0.125 um
+     - checked by the layout script, which writes no GDS on a miss
 
-The extraction splits every transistor into its fingers, where LVS counts 389 devices after merging (CI3).
+The extraction splits every transistor into its fingers, where LVS counts 412 devices after merging (CI7).

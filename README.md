@@ -63,7 +63,8 @@ The unit array is drawn by `scripts/layout/unit_array.py` (klayout.db) as 4 by 8
 | Narrowest metal on that path | cascode and switch rows 0.29 um of met1 at 0.74 of the rating, met2 riser 1.45 um at 0.30 | asserted by the script, average against the average rating and peak against the rms rating |
 | met5 drain | tab 8 um at 0.46 of the rating, trunk 10 um at 0.19, stripe 4 um at 0.12, at the 79.3 mA peak | asserted by the script, the kit's met5 rating at 90 C |
 | vdd drop to the farthest site | 3.5 mV mean and 25.3 mV at the switching edge (2 um rails fed from both spines and a met3 strap, 33.2 mV from the left alone, 132.9 mV for the first 0.5 um rail) | computed by the script at typical, code 31, trim 8 (2.02 mA mean and 14.5 mA peak for 31 sites) |
-| DRC (the kit's KLayout deck and Magic), LVS | no error, 389 devices and 36 ports match | CI of commit 1a99f4a, drc and lvs |
+| DRC (the kit's KLayout deck and Magic), LVS | no error, 412 devices and 36 ports match | clean-clone CI run of commit 1e6190d, drc and lvs |
+| Enclosure of every diffusion and tap by nsdm or psdm, at least 0.125 um (the kit's rules nsd.5a, nsd.5b, psd.5a and psd.5b, which signoff's DRC does not report) | no miss | checked by the script, which writes no GDS on a miss |
 
 The extraction is capacitance only, so the straps' resistance above stays out of every simulation. `make layout` writes `build/layout/unit_array.gds`, and `make png` renders the picture.
 
@@ -113,7 +114,7 @@ Every figure below comes from the clean-clone run of `.ci/run` of commit b0e35e8
 | Setup slack, slow and fast with 5% derate | at least 0 ns | 8.01 ns | slow | flow | routed logic |
 | Hold slack, slow and fast with 5% derate | at least 0 ns | 0.359 ns | fast | flow | routed logic |
 | Detailed-router violations | 0 | 0 | | flow | routed logic |
-| Unit array DRC (the kit's KLayout deck and Magic), LVS | no error, a match | no error, 389 devices and 36 ports match | | drc, lvs | layout |
+| Unit array DRC (the kit's KLayout deck and Magic), LVS | no error, a match | no error, 412 devices and 36 ports match (clean-clone CI run of 1e6190d) | | drc, lvs | layout |
 
 The picks are trim 6 at typical, 8 at ss and 3 at ff. The fullcode bench also prints, over the four corners:
 
@@ -228,6 +229,8 @@ The clean-clone run of commit bf2ca22, with the gap benches from rest in place o
 The clean-clone run of commit b0e35e8, the first with the kit's and gates extracted from the kit's layout, ended with SIGNOFF OPEN for `signoff/gaydpa.toml` (stress_gap_late unmet and on the pending list) and SIGNOFF PASS for `signoff/unit_array.toml` in 130 min 40 s of wall time on the same 8-core machine, and took 652 CPU minutes (38808 s user and 313 s system), past CI's 120 minutes. The codes staircase took more than 33 minutes of one core a corner, against 17 to 25 in the run of bf2ca22, and stress_gap_late about 45 minutes, against 24.5. The run is over its budget, and the item stands in `signoff/pending` (ci_cpu_time).
 
 The clean-clone run of commit b18291d, with the gap rows in `signoff/gaydpa_gaps.toml`, the picks recorded in `benches/trim_picks.txt` and the every-code trim sweep left to the recorded run trim_curve, ended with SIGNOFF PASS for `signoff/gaydpa.toml` (spec 34 of 34 items in 3996 s, faults 3 of 3 in 744 s), SIGNOFF OPEN for `signoff/gaydpa_gaps.toml` (stress_gap_late unmet and on the pending list, spec in 3790 s) and SIGNOFF PASS for `signoff/unit_array.toml`, in 80 min 7 s of wall time on the same 8-core machine and 543 CPU minutes (32383 s user and 202 s system). Every figure of the three configurations equals that of the run of b0e35e8. The configurations ran at once, about nine simulations on eight cores. The late gap took 63 minutes beside the macro's runs from the start, and the codes bench 42 to 61 minutes a corner. The wall times of the runs, one core each beside the others, add up to 593 minutes: codes 200, trim 91, function 75, stress_gap_late 63, startup 40, stress_steps 34, model 30, fullcode 18 and stress 13. That is still almost three times the budget of about 200 CPU minutes, so a 2-core machine would need about four and a half hours, and the item stays in `signoff/pending` (ci_cpu_time).
+
+The clean-clone run of commit 1e6190d, which draws each cell's p-tap row 0.135 um inside the cell and leaves the extracted array's netlist the same file as before, ended with SIGNOFF PASS for `signoff/gaydpa.toml` (spec 34 of 34 items in 3516 s, faults 3 of 3 in 680 s), SIGNOFF OPEN for `signoff/gaydpa_gaps.toml` (stress_gap_late unmet at 1.00155 and on the pending list, spec in 3340 s) and SIGNOFF PASS for `signoff/unit_array.toml`, in 70 min 49 s of wall time on the same 8-core machine and 470 CPU minutes (27977 s user and 236 s system). The figures compared with those above (function, fullcode's power and drain efficiency, the backoff efficiency and stress_gap_late) read the same to the last digit. The jobs' wall times, read from their run folders, add up to 508 minutes: codes 174 (37 to 54 a corner), trim 87, function 61, stress_gap_late 56, startup 31, stress_steps 28, model 21, fullcode 14 and stress 12. With the same simulations, the run took 73 CPU minutes fewer than that of b18291d, which is the machine's speed from run to run. It is still more than twice the budget of about 200 CPU minutes, so a 2-core machine would need about four hours, and the item stays in `signoff/pending` (ci_cpu_time).
 
 ## Recorded runs
 
