@@ -68,6 +68,6 @@ def test_abutting_cells_with_the_array_tap_row_pass():
     for x in (0.0, 26.0):
         cells += [["tap", [x + 0.135, 0.83, x + 25.865, 1.17]], ["psdm", [x, 0.705, x + 26.0, 1.295]]]
     edge_to_edge = [["tap", [0.0, 0.83, 26.0, 1.17]], ["psdm", [0.0, 0.705, 26.0, 1.295]]]
-    together, old = misses(cells, edge_to_edge)
+    together, to_the_edge = misses(cells, edge_to_edge)
     assert together == []
-    assert sorted(round(x, 3) for _, x, _ in old) == [0.0, 26.0]
+    assert sorted(round(x, 3) for _, x, _ in to_the_edge) == [0.0, 26.0]
