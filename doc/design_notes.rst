@@ -715,4 +715,4 @@ Four other savings were tried on copies of that run's decks and not taken:
 The p-tap row at the array's edge
 ---------------------------------
 
-Each cell's p-tap row under its vss rail ran to the cell's left and right edges under psdm that ends there too. Between two cells the neighbour's psdm continued it, but at the outer edge of the dummy ring psdm enclosed the tap by 0 against the kit's 0.125 um (rules psd.5a and psd.5b), at both ends of each of the six rows, 12 places. The DRC of ``signoff run signoff/unit_array.toml`` does not report this rule and passed the drawing. The tap row now stops 0.135 um inside each cell, so that psdm encloses it within the cell alone and the taps of two abutting cells stand 0.27 um apart, the tap spacing. The extracted netlist of the array is the same file as before, byte for byte (``signoff run signoff/unit_array.toml --only drc,lvs,pex``). The layout script checks the enclosure of every diffusion and tap by nsdm or psdm and writes no GDS on a miss; ``tests/test_layout_implants.py`` holds that check to cases drawn at, inside and outside the limit.
+Each cell's p-tap row under its vss rail ran to the cell's left and right edges under psdm that ends there too. Between two cells the neighbour's psdm continued it, but at the outer edge of the dummy ring psdm enclosed the tap by 0 against the kit's 0.125 um (rules psd.5a and psd.5b), at both ends of each of the six rows, 12 places. The DRC of ``signoff run signoff/unit_array.toml`` does not report this rule and passed the drawing. The tap row now stops 0.135 um inside each cell, so that psdm encloses it within the cell alone and the taps of two abutting cells stand 0.27 um apart, the tap spacing. The extracted netlist of the array is the same file as before, byte for byte (``signoff run signoff/unit_array.toml --only drc,lvs,pex``), and DRC and LVS pass with 412 devices and 36 ports in the clean-clone CI run of 1e6190d. The layout script checks the enclosure of every diffusion and tap by nsdm or psdm and writes no GDS on a miss; ``tests/test_layout_implants.py`` holds that check to cases drawn at the limit, 0.1 um short of it on the left and on the right, short under nsdm, without an implant, and with the tap row both ways in two abutting cells.
